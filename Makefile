@@ -1,0 +1,67 @@
+# ActiveNdrSlices
+
+BUILD ?= build
+JOBS ?= 2
+NX ?= 1
+ACSLICE := $(BUILD)/cmake/acslice
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+ARRAY_ROWS := N N MX MX N/MX MX N N MX/N N MX MX N
+
+SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tech/sg13g2.rules
+CELLS := acs_ndr_1 acs_ndr_1_array
+VIEWS := $(foreach cell,$(CELLS),$(addprefix $(BUILD)/cells/$(cell),.cdl .lef .v))
+
+.PHONY: all acslice devices cells views test unit pytest signoff drc lvs sim corners clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+acslice: $(ACSLICE)
+
+$(ACSLICE): $(SOURCES)
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+# Freeze the kit's npn13G2 PCell into a device cell
+devices: $(BUILD)/devices/npn13G2_nx$(NX).gds
+
+$(BUILD)/devices/npn13G2_nx%.gds: scripts/npn13g2.py
+	mkdir -p $(BUILD)/devices
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/npn13g2.py -rd nx=$* -rd out=$(BUILD)/devices/npn13G2_nx$*
+
+cells: $(BUILD)/gds/acs_ndr_1.gds $(BUILD)/gds/acs_ndr_1_array.gds
+
+$(BUILD)/gds/acs_ndr_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) ndr --nx 1 --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
+$(BUILD)/gds/acs_ndr_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) array ndr --nx 1 --rows "$(ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
+# Refresh the committed views from the build
+views: cells
+	cp $(VIEWS) cells/
+
+test: unit pytest signoff
+
+unit: $(ACSLICE)
+	$(BUILD)/cmake/unit_tests
+
+pytest: cells
+	python3 -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/acslice.toml
+
+drc lvs: cells
+	signoff run signoff/acslice.toml --only $@
+
+sim: cells
+	signoff run signoff/acslice.toml --only logic,spec
+
+corners: cells
+	signoff run signoff/acslice.toml --only spec
+
+clean:
+	rm -rf $(BUILD)

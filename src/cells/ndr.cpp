@@ -1,0 +1,226 @@
+// MOS-BJT-NDR element
+#include "cells/ndr.hpp"
+
+#include <algorithm>
+#include <sstream>
+#include <stdexcept>
+
+namespace acs::cells {
+
+using geom::Box;
+using geom::Coord;
+using namespace slice::layer;
+
+namespace {
+
+std::string microns(Coord nm)
+{
+    std::ostringstream text;
+    text << nm / 1000.0 << "u";
+    return text.str();
+}
+
+Box centred(Coord x, Coord y, Coord size)
+{
+    return {x - size / 2, y - size / 2, x + size / 2, y + size / 2};
+}
+
+Box around(const Box& box, Coord margin)
+{
+    return box.grown(margin);
+}
+
+}  // namespace
+
+void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
+{
+    const Coord contact_width = rules["Cnt.a"] + 2 * rules["Cnt.c"];
+    auto fail = [](const std::string& message) { throw std::invalid_argument(message); };
+
+    if (sizes.nx != 1)
+        fail("--nx " + std::to_string(sizes.nx) + ": only Nx = 1 is drawn on the template so far");
+    for (Coord value : {sizes.wn1, sizes.wn2, sizes.ln1, sizes.ln2})
+        if (!geom::on_grid(value))
+            fail("device size " + microns(value) + " is off the 0.005 um grid");
+    if (sizes.wn1 < contact_width || sizes.wn2 < contact_width)
+        fail("MN1 and MN2 must be at least " + microns(contact_width) + " wide to hold a contact");
+    if (sizes.ln1 < rules["Gat.a"] || sizes.ln2 < rules["Gat.a"])
+        fail("MN1 and MN2 must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
+    if (sizes.ln1 < contact_width)
+        fail("MN1 must be at least " + microns(contact_width) + " long to hold its gate contact");
+    if (sizes.wn1 > 4000 || sizes.wn2 > 4000 || sizes.ln1 > 3000 || sizes.ln2 > 1000)
+        fail("MN1 or MN2 is larger than one slice holds (W up to 4 um, L up to 3 um for MN1 and 1 um for MN2)");
+}
+
+Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes)
+{
+    Circuit circuit;
+    circuit.name = name;
+    circuit.ports = {{"A", Direction::InOut}, {"K", Direction::InOut},  {"VGGD", Direction::Input},
+                     {"VGGL", Direction::Input}, {"VS", Direction::Input}, {"VDD", Direction::Power},
+                     {"VSS", Direction::Ground}};
+    circuit.devices = {
+        {"XMN1", {"VGGD", "VGGD", "B", "VSS"}, "sg13_lv_nmos",
+         {{"w", microns(sizes.wn1)}, {"l", microns(sizes.ln1)}, {"ng", "1"}, {"m", "1"}}},
+        {"XMN2", {"B", "A", "K", "VSS"}, "sg13_lv_nmos",
+         {{"w", microns(sizes.wn2)}, {"l", microns(sizes.ln2)}, {"ng", "1"}, {"m", "1"}}},
+        {"XQ1", {"A", "B", "K", "VSS"}, "npn13G2", {{"Nx", std::to_string(sizes.nx)}}},
+    };
+    return circuit;
+}
+
+Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules)
+{
+    check_sizes(sizes, rules);
+
+    const Coord contact = rules["Cnt.a"];
+    const Coord contact_space = rules["Cnt.b"];
+    const Coord activ_enclosure = rules["Cnt.c"];
+    const Coord poly_enclosure = rules["Cnt.d"];
+    const Coord contact_to_gate = rules["Cnt.f"];
+    const Coord poly_contact_to_activ = rules["Cnt.e"];
+    const Coord poly_to_activ = rules["Gat.d"];
+    const Coord end_cap = rules["Gat.c"];
+    const Coord metal1_space = rules["M1.b"];
+    const Coord metal1_end = rules["M1.c1"];
+    const Coord via = rules["V1.a"];
+    const Coord via_end = rules["V1.c1"];
+    const Coord pitch = contact + contact_space;
+
+    Cell cell{slice::Drawing(name), ndr_circuit(name, sizes), 0};
+    slice::Drawing& draw = cell.drawing;
+
+    // Place the npn13G2 with TRANS at the side keep-out, centred in height
+    const Coord trans_height = npn.trans.height();
+    const Coord origin_x = slice::kTransSide - npn.trans.x0;
+    const Coord origin_y = geom::snap_down((slice::kHeight - trans_height) / 2) - npn.trans.y0;
+    if (origin_y + npn.trans.y0 < slice::kTransEnd)
+        throw std::invalid_argument("the npn13G2 is taller than the slice holds");
+    draw.ref({npn.name, {origin_x, origin_y}, false, 0});
+    for (const auto& [layer, box] : npn.metal)
+        draw.device_metal(layer, box.moved(origin_x, origin_y));
+    const Box trans = npn.trans.moved(origin_x, origin_y);
+    const Box base = npn.base.moved(origin_x, origin_y);
+    const Box collector = npn.collector.moved(origin_x, origin_y);
+    const Box emitter = npn.emitter.moved(origin_x, origin_y);
+    const Box ring = npn.ring.moved(origin_x, origin_y);
+    const Box hole = npn.ring_hole.moved(origin_x, origin_y);
+
+    // Stack the MOS column from the bottom: MN1 contact, MN1 gate, shared contact, MN2 gate, MN2 contact
+    const Coord activ_x = trans.x1 + rules["npnG2.d"];
+    const Coord base_y = (base.y0 + base.y1) / 2;
+    const Coord shared_contact_y0 = base_y - contact / 2;
+    const Coord wide_y0 = shared_contact_y0 - activ_enclosure;
+    const Coord gate1_y1 = std::min(shared_contact_y0 - contact_to_gate, wide_y0 - poly_to_activ);
+    const Coord gate1_y0 = gate1_y1 - sizes.ln1;
+    const Coord bias_contact_y1 = gate1_y0 - contact_to_gate;
+    const Coord bias_contact_y0 = bias_contact_y1 - contact;
+    const Coord gate2_y0 = shared_contact_y0 + contact + contact_to_gate;
+    const Coord gate2_y1 = gate2_y0 + sizes.ln2;
+    const Coord cathode_contact_y0 = gate2_y1 + contact_to_gate;
+    const Coord cathode_contact_y1 = cathode_contact_y0 + contact;
+    const Coord activ_y0 = bias_contact_y0 - activ_enclosure;
+    const Coord activ_y1 = cathode_contact_y1 + activ_enclosure;
+    if (activ_y0 < slice::kNActivEnd || activ_y1 > slice::kHeight - slice::kNActivEnd)
+        throw std::invalid_argument("the MOS column is taller than the slice holds");
+
+    // Draw the Activ of both transistors
+    draw.box(Activ, {activ_x, activ_y0, activ_x + sizes.wn1, wide_y0});
+    draw.box(Activ, {activ_x, wide_y0, activ_x + sizes.wn2, activ_y1});
+
+    // Draw the gates, each with its contact pad beyond the right edge of its Activ
+    const Coord poly_x0 = activ_x - end_cap;
+    const Coord bias_pad_x0 = activ_x + std::max(sizes.wn1 + poly_contact_to_activ, sizes.wn1 + end_cap - poly_enclosure);
+    const Box bias_pad_contact{bias_pad_x0, (gate1_y0 + gate1_y1) / 2 - contact / 2, bias_pad_x0 + contact,
+                               (gate1_y0 + gate1_y1) / 2 + contact / 2};
+    draw.box(GatPoly, {poly_x0, gate1_y0, bias_pad_contact.x1 + poly_enclosure, gate1_y1});
+    draw.box(GatPoly, around(bias_pad_contact, poly_enclosure));
+    draw.box(Cont, bias_pad_contact);
+
+    const Coord anode_pad_x0 = activ_x + sizes.wn2 + poly_contact_to_activ;
+    const Coord gate2_centre = geom::snap_nearest((gate2_y0 + gate2_y1) / 2);
+    const Box anode_pad_contact{anode_pad_x0, gate2_centre - contact / 2, anode_pad_x0 + contact, gate2_centre + contact / 2};
+    draw.box(GatPoly, {poly_x0, gate2_y0, anode_pad_contact.x0, gate2_y1});
+    draw.box(GatPoly, around(anode_pad_contact, poly_enclosure));
+    draw.box(Cont, anode_pad_contact);
+
+    // Contact the diffusions, keeping the metal clear of the anode line on the right
+    const Box anode_pad_metal = around(anode_pad_contact, metal1_end);
+    const Coord last_contact_x1 = anode_pad_metal.x0 - metal1_space - metal1_end;
+    std::vector<Coord> columns;
+    for (Coord x = activ_x + activ_enclosure; x + contact <= std::min(activ_x + sizes.wn2 - activ_enclosure, last_contact_x1); x += pitch)
+        columns.push_back(x);
+    const Box bias_contact{activ_x + activ_enclosure, bias_contact_y0, activ_x + activ_enclosure + contact, bias_contact_y1};
+    draw.box(Cont, bias_contact);
+    for (Coord x : columns) {
+        draw.box(Cont, {x, shared_contact_y0, x + contact, shared_contact_y0 + contact});
+        draw.box(Cont, {x, cathode_contact_y0, x + contact, cathode_contact_y1});
+    }
+    const Coord row_x0 = columns.front() - metal1_end;
+    const Coord row_x1 = columns.back() + contact + metal1_end;
+
+    // Tie the substrate through the npn13G2 ring on three sides
+    const Coord ring_width = hole.y0 - ring.y0;
+    const Coord bottom_y = (ring.y0 + hole.y0) / 2;
+    const Coord top_y = (hole.y1 + ring.y1) / 2;
+    const Coord left_x = (ring.x0 + hole.x0) / 2;
+    const Coord strap = contact + 2 * metal1_end;
+    if (ring_width < contact + 2 * activ_enclosure)
+        throw std::invalid_argument("the npn13G2 ring is too narrow for a contact");
+    for (Coord x = ring.x0 + activ_enclosure + pitch; x + contact <= ring.x1 - activ_enclosure - pitch; x += pitch) {
+        draw.box(Cont, centred(x + contact / 2, bottom_y, contact));
+        draw.box(Cont, centred(x + contact / 2, top_y, contact));
+    }
+    for (Coord y = hole.y0 + pitch; y + contact <= hole.y1 - pitch; y += pitch)
+        draw.box(Cont, centred(left_x, y + contact / 2, contact));
+    const Coord strap_x0 = left_x - strap / 2;
+    const Coord strap_x1 = ring.x1 - activ_enclosure - pitch + metal1_end;
+    draw.box(Metal1, {strap_x0, 0, strap_x1, bottom_y + strap / 2});
+    draw.box(Metal1, {strap_x0, 0, strap_x0 + strap, top_y + strap / 2});
+    draw.box(Metal1, {strap_x0, top_y - strap / 2, strap_x1, top_y + strap / 2});
+
+    // Connect the base: the one strap from the npn13G2 base to the shared diffusion
+    draw.box(Metal1, {base.x1 - 100, base.y0, row_x1, base.y1});
+
+    // Connect the bias: MN1 drain and gate, then up to the VGGD track
+    const Box bias_metal{bias_contact.x0 - metal1_end, slice::kVggdY - via / 2 - 60,
+                         bias_pad_contact.x1 + metal1_end + 20, bias_contact.y1 + metal1_end};
+    draw.box(Metal1, bias_metal);
+    draw.box(Metal1, {bias_pad_contact.x0 - metal1_end, bias_metal.y0, bias_metal.x1, bias_pad_contact.y1 + metal1_end});
+    const Box bias_via = centred(bias_metal.x1 - via_end - via / 2, slice::kVggdY, via);
+    draw.box(Via1, bias_via);
+    draw.box(Metal2, around(bias_via, 100));
+    draw.box(Via2, bias_via);
+
+    // Connect the cathode: MN2 source to the npn13G2 emitter on Metal2
+    const Box cathode_metal{row_x0, cathode_contact_y0 - metal1_end, row_x1, cathode_contact_y1 + metal1_end};
+    draw.box(Metal1, cathode_metal);
+    const Coord cathode_via_x = (row_x0 + row_x1) / 2;
+    const Coord cathode_y = (cathode_contact_y0 + cathode_contact_y1) / 2;
+    const Box cathode_via = centred(cathode_via_x, cathode_y, via);
+    draw.box(Via1, cathode_via);
+    const Box cathode_line{emitter.x1 - 100, cathode_via.y0 - 30, cathode_via.x1 + via_end, cathode_via.y1 + 30};
+    if (cathode_line.y0 < emitter.y0)
+        throw std::logic_error("the cathode line misses the emitter");
+    draw.pin("K", 2, cathode_line);
+
+    // Connect the anode: npn13G2 collector to the MN2 gate, with its pin on Metal2
+    const Coord anode_x0 = anode_pad_metal.x0;
+    const Coord anode_x1 = anode_pad_metal.x1;
+    draw.box(Metal1, {anode_x0, anode_pad_metal.y0, anode_x1, collector.y1});
+    draw.box(Metal1, {collector.x1 - 100, collector.y0, anode_x1, collector.y1});
+    const Coord anode_via_y = geom::snap_nearest((cathode_line.y1 + collector.y0) / 2);
+    const Box anode_via = centred((anode_x0 + anode_x1) / 2, anode_via_y, via);
+    draw.box(Via1, anode_via);
+    draw.pin("A", 2, {anode_via.x0 - 50, anode_via.y0 - 200, anode_via.x1 + 50, anode_via.y1 + 200});
+
+    // Fit the width to whole units past the right keep-outs
+    const Coord right = std::max({anode_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
+                                  activ_x + std::max(sizes.wn1, sizes.wn2) + slice::kActivSide,
+                                  anode_x1 + slice::kMetalSide});
+    cell.width_units = static_cast<int>((right + slice::kWidthUnit - 1) / slice::kWidthUnit);
+    slice::draw_frame(draw, cell.width_units);
+    return cell;
+}
+
+}  // namespace acs::cells

@@ -1,0 +1,216 @@
+// acslice command line
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "cells/ndr.hpp"
+#include "cells/npn.hpp"
+#include "gds/gds.hpp"
+#include "tech/rules.hpp"
+#include "views/views.hpp"
+
+namespace {
+
+const char* kUsage =
+    "usage: acslice ndr [--wn1 UM] [--ln1 UM] [--wn2 UM] [--ln2 UM] [--nx N] [--name CELL] -o FILE.gds\n"
+    "       acslice array ndr --rows \"N MX/MX N\" [sizes as for ndr] [--name CELL] -o FILE.gds\n"
+    "common: [--views DIR] [--kit ihp-sg13g2] [--rules FILE] [--devices DIR]\n"
+    "ndr writes FILE.gds and, in DIR (default: FILE's folder), CELL.cdl, CELL.lef, CELL.v and CELL.layers\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Options {
+    std::map<std::string, std::string> values;
+    std::vector<std::string> words;
+};
+
+Options parse(int argc, char** argv, int first)
+{
+    static const std::vector<std::string> known{"--wn1", "--ln1", "--wn2", "--ln2", "--nx", "--name", "-o", "--views",
+                                                "--kit", "--rules", "--devices", "--rows"};
+    Options options;
+    for (int index = first; index < argc; ++index) {
+        std::string word = argv[index];
+        if (word.rfind("-", 0) != 0) {
+            options.words.push_back(word);
+            continue;
+        }
+        bool found = false;
+        for (const auto& name : known)
+            found = found || name == word;
+        if (!found)
+            throw UsageError("unknown option " + word);
+        const bool next_is_option = index + 1 < argc && std::find(known.begin(), known.end(), argv[index + 1]) != known.end();
+        if (index + 1 >= argc || next_is_option)
+            throw UsageError(word + " needs a value");
+        if (options.values.count(word))
+            throw UsageError(word + " given twice");
+        options.values[word] = argv[++index];
+    }
+    return options;
+}
+
+std::string value(const Options& options, const std::string& key, const std::string& fallback)
+{
+    auto found = options.values.find(key);
+    return found == options.values.end() ? fallback : found->second;
+}
+
+acs::geom::Coord microns(const Options& options, const std::string& key, acs::geom::Coord fallback)
+{
+    auto found = options.values.find(key);
+    if (found == options.values.end())
+        return fallback;
+    std::size_t used = 0;
+    double number = 0;
+    try {
+        number = std::stod(found->second, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != found->second.size() || !(number > 0) || number > 100)
+        throw UsageError(key + " " + found->second + ": expected a positive width or length in micrometres");
+    return acs::geom::um(number);
+}
+
+int count(const Options& options, const std::string& key, int fallback)
+{
+    auto found = options.values.find(key);
+    if (found == options.values.end())
+        return fallback;
+    std::size_t used = 0;
+    int number = 0;
+    try {
+        number = std::stoi(found->second, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != found->second.size() || number < 1)
+        throw UsageError(key + " " + found->second + ": expected a whole number of at least 1");
+    return number;
+}
+
+std::vector<std::vector<std::string>> parse_rows(const std::string& text)
+{
+    std::vector<std::vector<std::string>> rows;
+    std::stringstream all(text);
+    std::string row_text;
+    while (std::getline(all, row_text, '/')) {
+        std::stringstream words(row_text);
+        std::vector<std::string> row;
+        for (std::string word; words >> word;)
+            row.push_back(word);
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+int run(int argc, char** argv)
+{
+    if (argc < 2)
+        throw UsageError("no command");
+    const std::string command = argv[1];
+    bool array = false;
+    int first = 2;
+    if (command == "array") {
+        if (argc < 3 || std::string(argv[2]) != "ndr")
+            throw UsageError("acslice array takes the cell kind ndr");
+        array = true;
+        first = 3;
+    } else if (command != "ndr") {
+        throw UsageError("unknown command " + command);
+    }
+    Options options = parse(argc, argv, first);
+    if (!options.words.empty())
+        throw UsageError("unexpected argument " + options.words.front());
+
+    // Check the kit and the options before anything is written
+    const std::string kit = value(options, "--kit", "ihp-sg13g2");
+    if (kit != "ihp-sg13g2")
+        throw UsageError("unknown kit " + kit + "; acslice draws for ihp-sg13g2 only");
+    const std::string output = value(options, "-o", "");
+    if (output.empty())
+        throw UsageError("-o FILE.gds is required");
+    if (std::filesystem::path(output).extension() != ".gds")
+        throw UsageError("-o " + output + ": the layout file must end in .gds");
+    acs::cells::NdrSizes sizes;
+    sizes.wn1 = microns(options, "--wn1", sizes.wn1);
+    sizes.ln1 = microns(options, "--ln1", sizes.ln1);
+    sizes.wn2 = microns(options, "--wn2", sizes.wn2);
+    sizes.ln2 = microns(options, "--ln2", sizes.ln2);
+    sizes.nx = count(options, "--nx", sizes.nx);
+    if (array && !options.values.count("--rows"))
+        throw UsageError("acslice array needs --rows");
+    if (!array && options.values.count("--rows"))
+        throw UsageError("--rows goes with acslice array");
+
+    const std::string root = ACS_SOURCE_DIR;
+    const auto rules = acs::tech::RuleTable::load(value(options, "--rules", root + "/tech/sg13g2.rules"));
+    acs::cells::check_sizes(sizes, rules);
+    const auto npn = acs::cells::load_npn(value(options, "--devices", root + "/build/devices"), sizes.nx);
+
+    // Draw the element, and the array around it where asked
+    const std::string unit_name = array ? "acs_ndr_" + std::to_string(sizes.nx) : value(options, "--name", "acs_ndr_" + std::to_string(sizes.nx));
+    acs::cells::Cell unit = acs::cells::draw_ndr(unit_name, sizes, npn, rules);
+    acs::cells::Cell top = array ? acs::cells::draw_array(value(options, "--name", unit_name + "_array"), unit, parse_rows(options.values["--rows"]))
+                                 : unit;
+
+    acs::gds::Library library(top.circuit.name);
+    for (const auto& raw : npn.structures)
+        library.embed(raw);
+    if (array)
+        library.add(unit.drawing.structure());
+    library.add(top.drawing.structure());
+
+    // Write every file, or none
+    std::filesystem::path folder = value(options, "--views", std::filesystem::path(output).parent_path().string());
+    if (folder.empty())
+        folder = ".";
+    const std::string stem = (folder / top.circuit.name).string();
+    const std::string generator = "acslice " + command;
+    std::vector<std::string> written;
+    try {
+        library.write(output);
+        written.push_back(output);
+        acs::views::write_cdl(top.circuit, stem + ".cdl", generator);
+        written.push_back(stem + ".cdl");
+        acs::views::write_lef(top, stem + ".lef", generator);
+        written.push_back(stem + ".lef");
+        acs::views::write_verilog(top.circuit, stem + ".v", generator);
+        written.push_back(stem + ".v");
+        acs::views::write_report(top, stem + ".layers");
+        written.push_back(stem + ".layers");
+    } catch (...) {
+        for (const auto& path : written)
+            std::remove(path.c_str());
+        throw;
+    }
+    std::cout << "acslice: " << top.circuit.name << " " << acs::slice::width_of(top.width_units) / 1000.0 << " x "
+              << top.height_rows * acs::slice::kHeight / 1000.0 << " um, wrote " << output << " and " << stem
+              << ".{cdl,lef,v,layers}\n";
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const UsageError& error) {
+        std::cerr << "acslice: " << error.what() << "\n" << kUsage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "acslice: " << error.what() << "\n";
+        return 1;
+    }
+}
