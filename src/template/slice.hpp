@@ -62,7 +62,9 @@ constexpr Coord kGatPolySide = 90;       // half of Gat.b
 constexpr Coord kPsdSide = 155;          // half of pSD.b
 constexpr Coord kNActivEnd = 105;        // N+Activ to the top or bottom edge
 constexpr Coord kMetalSide = 105;        // signal metal to a side edge: half of Metal2 space
-constexpr Coord kMacroHalo = 480;
+constexpr Coord kNWellInside = 240;      // a CMOS slice's NWell inside every edge: NW.f against a P+ tap
+constexpr Coord kMacroHaloSide = 480;    // macro to kit rows at its sides
+constexpr Coord kMacroHaloEnd = 720;     // macro to kit rows above and below, off the row grid
 
 // Metal stack used for routing and pins
 struct Metal {

@@ -1,0 +1,209 @@
+Design review
+=============
+
+The plan of the kit was reviewed three times by people who had no part in it. Each finding below
+names the test or run that covers it. A test that belongs to a cell not built yet is marked
+planned, and stands as a ``planned:`` row in ``signoff/pending`` until it exists.
+
+First review of the architecture
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - A full-adder slice that chains XOR2 into XOR2 on one VS edge latches the second gate while
+       the first still reads 0, so every pattern with A ^ B = 1 gives S = 0.
+     - One gate level per phase; a full-adder bit spans two rows and operands are skewed by bit.
+     - planned: transients of acs_fa_slice_1 and acs_adder4 over every input pattern
+   * - R2
+     - high
+     - NMAJ3 gives the inverted carry to an identical next slice, so 0001 + 0001 returns 1100 with
+       COUT = 1.
+     - Odd bits take inverted operands (the majority is self-dual) and use XNOR2.
+     - planned: the acs_adder4 vector set with carry chains through every bit
+   * - R3
+     - high
+     - A load-line solver that sweeps the load as a two-terminal device with its cathode grounded
+       predicts the wrong state for both inputs of the first-look inverter.
+     - The load is swept as a family I_L(VS, Y) with its real bias pins, and the solver follows
+       the stable branch from Y = 0 as VS rises.
+     - planned: load-line agreement at every input combination, corner and VS edge
+   * - R4
+     - high
+     - A switched element draws 18 to 61 uA from its bias line; a row of eight sags a 250 ohm
+       source by 122 mV and Ip falls to a third. VGGL of 1.2 V can't come from VDD at 1.08 V.
+     - VGG below the slow-corner VDD with headroom, a weak MN1, one bias cell a row with
+       decoupling, droop judged by decisions.
+     - planned: row bench of acs_vgg_bias at every corner
+   * - R5
+     - high
+     - The ratio r of peak current to input-branch current moves with the corner, so an NMAJ3
+       sized at typ misreads a single 1 at slow or loses the carry at the fast bipolar corner.
+     - A bias loop holds a replica's peak at a fixed multiple of a replica input branch; a fast
+       corner; a margin row for each threshold cell.
+     - planned: margin spec rows at typ, slow and fast; signoff logic at every corner
+   * - R6
+     - high
+     - There is no static high state: a stored 1 leaks away in microseconds while VS stays high,
+       and a Verilog model that holds it forever hides a slow or stopped clock.
+     - A stated retention time and minimum clock rate; the Verilog model goes to X past
+       retention; clocks stop with VS low.
+     - planned: retention bench at slow and fast with real fanout
+   * - R7
+     - high
+     - A template that ignores npnG2.d puts a neighbour's N+Activ 0.91 um from TRANS (1.21 um
+       required) and the npn13G2 pSD 0.01 um from it.
+     - Keep-outs in terms of TRANS (1.105 um from every edge), pSD and N+Activ; CMOS NWell inside
+       its own cell; a 0.48 um macro halo.
+     - signoff drc of acs_ndr_1_array (an npn13G2 against an NMOS in both orders, facing rings,
+       flipped rows); planned: routed block DRC
+   * - R8
+     - medium
+     - A full-swing flip-flop output weighs about 2.1 times a MOBILE input, so NMAJ3(1,0,0) = 0
+       and XOR2(1,1) = 1; the macro had no VSH pin.
+     - acs_mobile_entry_1 on every macro input; a VSH pin; inputs change only while the first
+       row's VS is low.
+     - planned: signoff logic on acs_adder4 with VDD-level inputs
+   * - R9
+     - medium
+     - With first-look sizing the fast-corner Ip is five times typ, over 1.5 mA per emitter; a
+       track sized for 1 mA droops 230 mV; XOR2 with A = B = 1 adds steady current.
+     - Ip at the fast corner at most 1.5 mA per emitter; driver, track and vias rated at the
+       fast-corner peak plus steady currents.
+     - planned: ndr_iv, npn_stress and acs_vs_driver4 benches at every corner
+   * - R10
+     - medium
+     - CI did not fit 60 minutes on two cores: the kit DRC run twice and 512 macro vectors at
+       6 ns take about 49 minutes a corner.
+     - ``signoff run`` once per CI, a stated macro vector set of at most 32, npn_stress on gate
+       cells only, step times printed.
+     - ``.ci/run`` prints each step's time against the 60-minute budget and fails past it
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. Each still holds for the plan as it stands, and each
+concerns a part that is not built yet, so its rule is written into that part's row of
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - high
+     - Device mismatch moves one element's peak current on its own, and a bias loop corrects
+       only what a row shares, so margin rows with matched devices pass while some adders fail.
+       A schematic Monte Carlo of the element (1000 runs at typ, VG 1.0 V, kit mismatch models)
+       gave Ip 11.37 uA with a sigma of 12.8 % (third review, B1).
+     - Mismatch rows for each threshold cell and the bias replica, with the kit's statistical
+       models, fixed seeds and a fixed run count, at a stated sigma for the whole adder.
+     - planned: mismatch spec rows of NMAJ3, XOR2 and the bias replica
+   * - 2
+     - high
+     - A macro output is a bare MOBILE node, so a routed wire of tens of femtofarads loads the
+       decision and can latch 0 where 1 is due.
+     - acs_out_buf_1 inside acs_adder4 beside the last-row gates, so every output pin is a
+       driven CMOS output; the macro simulated with a stated maximum pin load.
+     - planned: acs_adder4 output buffers and the output-load spec row
+   * - 3
+     - medium
+     - acs_adder4 has no Liberty, so the paths between kit flip-flops and the macro are
+       unconstrained and the routed block reports clean timing whatever they do.
+     - A Liberty view of the macro with input setup and hold and output valid and invalid
+       times, constrained in the block, failing on any unconstrained path.
+     - planned: acs_adder4 Liberty and the routed block
+
+Third review: the template and the second review's fixes
+--------------------------------------------------------
+
+A reviewer who had no part in the work was given the first issue and the architecture, and tried
+to break the template numbers, the abutment arrays, the planted faults and the fixes adopted for
+the second review. It worked with the kit's DRC deck on stand-in layouts of its own, and with
+schematic ngspice runs of the element.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - B1
+     - high
+     - The element's Ip spreads 12.8 % (1000 runs), 10.5 % from MOS and 4.8 % from the bipolar
+       term, which the kit models as a 10 % area spread for every instance, so no sizing removes
+       it. NMAJ3 has half an input current of margin each side, 1.45 sigma at r = 1, while an
+       adder of about 44 gates needs 4.0 sigma per gate for 3 sigma. A replica offset moves
+       every gate of its row together.
+     - State the per-gate sigma; let the mismatch row set r, the MN1 area and the replica's
+       averaging; extrapolate in ln(Ip); simulate a row's replica and gates in one netlist.
+     - planned: mismatch spec rows (``planned:spec:mismatch_*``)
+   * - B2
+     - high
+     - A first-look inverter that latched 1 is pulled to 0.024 V when its input rises 1.5 ns
+       after VS reached its high level, so a hold referred to the VS rising edge passes STA
+       while the data is lost. Outputs return to zero when the last VS falls.
+     - Constrain the CMOS phase pins: setup on the rising and hold on the falling edge for
+       inputs; valid on a rising-edge and invalid on a falling-edge arc for outputs; the Verilog
+       model drives X when an input moves while VS is high.
+     - planned: acs_adder4 Liberty, a macro transient with an input toggled while VS is high,
+       STA of the routed block
+   * - B3
+     - high
+     - A kit-style CoreSite buffer abutted to the element's TRANS side breaks npnG2.d.NWell
+       (0.865 um against 1.21), npnG2.d.N_Activ, pSD.b and NW.f; the slice's VDD rail lies where
+       a kit row pair carries VSS.
+     - The buffer sits only in the CoreSite half beside the slice row's VSS edge, strapped to
+       VDD, 0.48 um clear of slices on both sides.
+     - planned: buffer-beside-slice arrays in the DRC list
+   * - B4
+     - medium
+     - In ngspice 45, ``.options seed`` with ``mc_source`` draws the same sample every run
+       (sigma 0), and ``set rndseed`` in .spiceinit does not repeat between runs.
+     - ``setseed`` with base plus run number before every ``mc_source``, and disjoint seed ranges
+       for the workers.
+     - planned: every mismatch row fails on a zero or out-of-band sigma, or on a rerun that
+       differs
+   * - B5
+     - medium
+     - The template had no NWell keep-out, so a CMOS slice with NWell to its edge breaks
+       npnG2.d.NWell (1.105 um against 1.21) and NW.d beside elements.
+     - NWell at least 0.24 um inside every edge of a CMOS slice (``kNWellInside`` in the
+       template header).
+     - planned: CMOS-slice-against-element arrays in both orders and flipped rows
+   * - B6
+     - medium
+     - A slice pitch 5 nm short is not caught: rails and tracks overlap and merge, and the
+       element's far N+Activ keeps 0.905 um from its edge. A row pitch shift is not caught in
+       either direction.
+     - The planted pitch fault widens the pitch, and DRC fails on M1.b.
+     - fault ``slice_pitch_shifted`` (caught); fault ``slice_pitch_narrowed`` is run as a listed
+       miss in ``signoff/pending``
+   * - B7
+     - low
+     - A 0.48 um halo above or below a macro placed off the kit row grid leaves 0.04 um of Metal1
+       space and 0.195 um from kit NWell to slice N+Activ.
+     - A halo of 0.72 um above and below (``kMacroHaloEnd``), 0.48 um at the sides.
+     - planned: DRC of the routed block
+
+Cases the third review tried that held: the abutment arrays at exact pitch (N+Activ to TRANS
+1.21 um sideways, NFET gate to pSD 0.31 um, facing rings 0.41 um apart), the npn13G2 PCell
+geometry and GatPoly at 0.90 um from TRANS, kit rows beside the macro's sides with a 0.48 um halo,
+and the base-connection fault, which KLayout's LVS catches because the CDL is written from the
+circuit description and not from the layout.

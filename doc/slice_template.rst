@@ -1,0 +1,136 @@
+Slice template
+==============
+
+Every slice cell is drawn on one template, so that slices abut in any order and orientation and
+rows of slices stack with shared rails. The numbers below are the ones in
+``src/template/slice.hpp``. When one of them changes, change the header and this page together
+and give the reason here.
+
+Outline and supplies
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Item
+     - Value
+     - Reason
+   * - Manufacturing grid
+     - 0.005 um
+     - the kit's DRC deck checks every shape against it (its offgrid rules)
+   * - Width unit
+     - 0.48 um
+     - the CoreSite width, so that slices and kit rows share a grid
+   * - Height
+     - 7.56 um
+     - two CoreSite rows; the npn13G2 TRANS (5.31 um for Nx = 1) plus 1.125 um above and below
+   * - VSS rail
+     - Metal1, 0.44 um, centred on the bottom edge
+     - as the kit's cells
+   * - VDD rail
+     - Metal1, 0.44 um, centred on the top edge
+     - as the kit's cells; slices flip in Y by row, so neighbouring rows share a rail
+   * - VGGD track
+     - Metal3, 0.44 um, centred 1.01 um above the bottom edge, full width
+     - bias on its own metal, shared by abutment; it lies over the MN1 contacts, so the bias
+       stack is one Via1 and one Via2
+   * - VGGL track
+     - Metal3, 0.44 um, centred 6.55 um above the bottom edge, full width
+     - as VGGD
+   * - VS track
+     - Metal5, 1.2 um, centred on the slice, full width
+     - clock on its own metal, away from the bias tracks, wide for the VS current
+   * - Signals
+     - Metal1 and Metal2 inside a cell; Metal2 and Metal4 between cells
+     - Metal3 and Metal5 keep their tracks
+   * - NWell
+     - none in a MOBILE slice
+     - a CMOS slice keeps its NWell inside its own outline
+   * - Substrate tie
+     - contacts on the npn13G2 substrate ring, on its bottom, left and top sides, strapped to VSS
+     - a tap in every slice that LVS sees; three sides keep every part of the ring within 6 um of
+       a contact (LU.d1)
+
+Keep-outs
+---------
+
+A keep-out is the least distance from the cell outline. Two slices that abut then hold every
+spacing rule between them, whatever the order and orientation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Layer
+     - From a side edge
+     - Reason
+   * - TRANS
+     - 1.105 um
+     - npnG2.d (1.21 um from unrelated N+Activ) less the N+Activ keep-out
+   * - npn13G2 ring Activ
+     - 0.405 um
+     - follows from TRANS, since the PCell draws the ring 0.70 um outside it
+   * - npn13G2 pSD
+     - 0.205 um
+     - follows from TRANS, 0.90 um outside it; two facing rings are 0.41 um apart (pSD.b 0.31 um)
+   * - Activ
+     - 0.105 um
+     - half of Act.b
+   * - GatPoly
+     - 0.09 um
+     - half of Gat.b
+   * - Signal metal
+     - 0.105 um
+     - half of the Metal2 spacing, M2.b
+
+At the top and bottom edges TRANS keeps at least 1.105 um and N+Activ at least 0.105 um, for
+npnG2.d against the next row.
+
+A CMOS slice keeps its NWell at least 0.24 um inside every edge of its own outline. Where its NWell
+reached the edge, the next element's TRANS would be 1.105 um from it (npnG2.d.NWell needs 1.21 um)
+and an N+Activ at its keep-out 0.105 um from it (NW.d needs 0.31 um).
+
+A slice macro keeps a halo toward kit rows of at least 0.48 um at its sides and 0.72 um above and
+below. Kit cells draw NWell 0.39 um past their top edge, and a rail of each side reaches 0.22 um
+past its edge, so a 0.48 um gap above a macro placed off the kit row grid leaves 0.04 um of Metal1
+space (M1.b needs 0.18 um) and 0.195 um from the kit NWell to a slice N+Activ (NW.d needs 0.31 um).
+
+The npn13G2
+-----------
+
+The npn13G2 is the kit's own device layout. ``scripts/npn13g2.py`` has KLayout run the kit's PCell
+(library SG13_dev) and freezes the result into a device cell named ``npn13G2_nx1``, unchanged, with
+a list of the boxes that ``acslice`` places it by. ``acslice`` embeds that cell in its GDS record
+for record and places it by reference. Only connecting metal enters its TRANS region.
+
+How the numbers were confirmed
+------------------------------
+
+The kit's DRC decks (the main deck and the maximal deck, run by ``signoff run
+signoff/acslice.toml``, drc check) found no violation in acs_ndr_1 or in acs_ndr_1_array. The array
+holds three rows of five slices, rows alternately flipped, in the orders as drawn, as drawn,
+mirrored, mirrored, as drawn, and the reverse in the middle row, so that an npn13G2 faces an NMOS
+in both orders, two npn13G2 rings face each other, and rows share both rails.
+
+The drawn cells meet some keep-outs exactly and others with margin, so the DRC runs confirm the
+template at those limits only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keep-out
+     - As drawn in acs_ndr_1
+   * - TRANS from the left edge
+     - 1.105 um, at the limit
+   * - npn13G2 pSD from the left edge
+     - 0.205 um, at the limit; two rings face each other in the array
+   * - N+Activ from the right edge
+     - 0.905 um, so the 0.105 um limit is not exercised
+   * - GatPoly from the right edge
+     - 0.535 um, so the 0.09 um limit is not exercised
+   * - TRANS from the top and bottom edges
+     - 1.125 um
+
+The planted fault ``slice_pitch_shifted`` moves the slices of the array one grid step apart, and
+the drc check then fails on M1.b between the rails, which shows that the array is judged as abutted.
