@@ -118,7 +118,8 @@ concerns a part that is not built yet, so its rule is written into that part's r
        decision and can latch 0 where 1 is due.
      - acs_out_buf_1 inside acs_adder4 beside the last-row gates, so every output pin is a
        driven CMOS output; the macro simulated with a stated maximum pin load.
-     - planned: acs_adder4 output buffers and the output-load spec row
+     - planned: acs_adder4 output buffers and the output-load spec row; the first-look run below
+       did not show the failure below 320 fF
    * - 3
      - medium
      - acs_adder4 has no Liberty, so the paths between kit flip-flops and the macro are
@@ -207,3 +208,55 @@ Cases the third review tried that held: the abutment arrays at exact pitch (N+Ac
 geometry and GatPoly at 0.90 um from TRANS, kit rows beside the macro's sides with a 0.48 um halo,
 and the base-connection fault, which KLayout's LVS catches because the CDL is written from the
 circuit description and not from the layout.
+
+First-look studies of the second review's cases
+-----------------------------------------------
+
+Two schematic studies were run for the second review's first two cases, with the decks in
+``benches/study`` (``benches/study/run_study.sh`` runs both and prints every figure). They use the
+architecture's first-look sizes and bias, not a characterised operating point, and nothing in the
+sign-off depends on them.
+
+Case 1, element peak current under mismatch (``ndr_mismatch.sp``, typ, 27 C, 50 samples with
+seeds 1001 to 1050, each set by ``setseed`` before ``mc_source``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - VG 1.0 V
+     - VG 1.1 V
+   * - Ip without mismatch
+     - 11.24 uA
+     - 56.53 uA
+   * - Sigma / mean, all devices
+     - 14.6 %
+     - 12.6 %
+   * - Sigma / mean, MN1 alone, MN2 alone, Q1 alone
+     - 10.4 %, 1.1 %, 4.9 %
+     - 8.9 %, 0.5 %, 4.6 %
+   * - Ip with MN1 shifted by +10 mV and -10 mV
+     - -15.5 %, +18.1 %
+     - -13.4 %, +15.2 %
+
+The kit's threshold mismatch for MN1 (W 0.3 um, L 1.0 um) is 7.1 mV for one sigma, so a 10 mV
+offset is 1.4 sigma and moves Ip by 15 to 18 %. The case holds. With 50 samples each sigma carries
+about 10 % of its value as sampling error. The 1000-run figure of the third review (12.8 %) lies
+inside that band.
+
+Case 2, wire load on the first-look inverter (``inv_wire_load.sp``, typ, VS 0 to 0.9 V in 0.3 ns,
+VGGL 1.2 V, VGGD 1.0 V, input 0, Y read at the end of the VS high phase): Y was 0.895 V at 2 fF,
+0.894 V at 20 fF, 0.887 V at 40 fF and 0.663 V at 320 fF, and latched 0 (0.371 V) at 400 fF.
+With input 1 Y was 0.024 V at 2 fF and 20 fF. The case does not hold at this point, where the
+load element's Ip is about 200 uA. The design point has an Ip of tens of microamperes, so the
+rule for acs_adder4 stays and the study is to be run again at the operating point.
+
+These runs found a hazard in the kit's bipolar model. With the model as shipped (qco = 1e-18),
+npn13G2 transients in ngspice 45 change with the time step: the 2 fF case ends at 0.79 V with a
+1 ps step limit and at 0.22 V with 0.1 ps, and no tolerance or integration setting removed the
+difference. With qco set to 0 in the deck, results agree within 0.1 % between 1 ps and 0.1 ps,
+and those are the figures given above. A gate bench therefore has to show a result that does not
+move with the step before it states a figure; ``signoff/pending`` holds that as a planned row. The
+same runs gave Y = 0.59 V for an input at 0.9 V (a MOBILE level) instead of 1.2 V, so the
+first-look point reads an input at its MOBILE level as 0; this is left for the inverter's own
+sizing.

@@ -119,6 +119,11 @@ To draw one element by hand::
      - rule table and device-cell folder
      - tech/sg13g2.rules, build/devices
 
+MN1 may be from 0.36 um to 1.4 um long, and no wider than MN2; outside those limits the MOS
+column does not fit beside the npn13G2 and ``acslice`` stops with a message. Only the default
+sizes are signed off. Other sizes are drawn by the same code; a few were run once through the
+kit's DRC deck by hand while the generator was written, and that run is not repeated by the tests.
+
 ``acslice array ndr --rows "N MX/MX N" ...`` draws an abutment array of the element: rows are
 separated by ``/``, ``N`` places a slice as drawn and ``MX`` mirrors it left to right, and every
 other row is flipped upside down. A bad option, a size the template can't hold, an unknown kit or

@@ -46,6 +46,8 @@ void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
         fail("MN1 and MN2 must be at least " + microns(contact_width) + " wide to hold a contact");
     if (sizes.ln1 < rules["Gat.a"] || sizes.ln2 < rules["Gat.a"])
         fail("MN1 and MN2 must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
+    if (sizes.wn1 > sizes.wn2)
+        fail("MN1 must not be wider than MN2: the shared diffusion is drawn at the width of MN2");
     if (sizes.ln1 < contact_width)
         fail("MN1 must be at least " + microns(contact_width) + " long to hold its gate contact");
     if (sizes.wn1 > 4000 || sizes.wn2 > 4000 || sizes.ln1 > 3000 || sizes.ln2 > 1000)
@@ -131,16 +133,24 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     // Draw the gates, each with its contact pad beyond the right edge of its Activ
     const Coord poly_x0 = activ_x - end_cap;
     const Coord bias_pad_x0 = activ_x + std::max(sizes.wn1 + poly_contact_to_activ, sizes.wn1 + end_cap - poly_enclosure);
-    const Box bias_pad_contact{bias_pad_x0, (gate1_y0 + gate1_y1) / 2 - contact / 2, bias_pad_x0 + contact,
-                               (gate1_y0 + gate1_y1) / 2 + contact / 2};
+    // Centre the MN1 gate contact, or lower it to keep its metal clear of the base strap
+    const Coord bias_pad_y = std::min(geom::snap_nearest((gate1_y0 + gate1_y1) / 2),
+                                      base.y0 - metal1_space - metal1_end - contact / 2);
+    const Box bias_pad_contact{bias_pad_x0, bias_pad_y - contact / 2, bias_pad_x0 + contact, bias_pad_y + contact / 2};
+    if (bias_pad_contact.y0 < gate1_y0 + poly_enclosure)
+        throw std::invalid_argument("MN1 is too short to hold its gate contact below the base strap");
     draw.box(GatPoly, {poly_x0, gate1_y0, bias_pad_contact.x1 + poly_enclosure, gate1_y1});
     draw.box(GatPoly, around(bias_pad_contact, poly_enclosure));
     draw.box(Cont, bias_pad_contact);
 
-    const Coord anode_pad_x0 = activ_x + sizes.wn2 + poly_contact_to_activ;
+    // Keep a one-contact row long enough for M1.d and for the cathode via's end caps
+    const Coord row_height = contact + 2 * metal1_end;
+    const Coord shortest_row = std::max(geom::snap_up(Coord((rules["M1.d"] + row_height - 1) / row_height)), via + 2 * via_end);
+    const Coord first_row_x1 = activ_x + activ_enclosure - metal1_end + shortest_row;
+    const Coord anode_pad_x0 = std::max(activ_x + sizes.wn2 + poly_contact_to_activ, first_row_x1 + metal1_space + metal1_end);
     const Coord gate2_centre = geom::snap_nearest((gate2_y0 + gate2_y1) / 2);
     const Box anode_pad_contact{anode_pad_x0, gate2_centre - contact / 2, anode_pad_x0 + contact, gate2_centre + contact / 2};
-    draw.box(GatPoly, {poly_x0, gate2_y0, anode_pad_contact.x0, gate2_y1});
+    draw.box(GatPoly, {poly_x0, gate2_y0, std::max(anode_pad_contact.x0, activ_x + sizes.wn2 + end_cap), gate2_y1});
     draw.box(GatPoly, around(anode_pad_contact, poly_enclosure));
     draw.box(Cont, anode_pad_contact);
 
@@ -150,6 +160,8 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     std::vector<Coord> columns;
     for (Coord x = activ_x + activ_enclosure; x + contact <= std::min(activ_x + sizes.wn2 - activ_enclosure, last_contact_x1); x += pitch)
         columns.push_back(x);
+    if (columns.empty())
+        throw std::logic_error("no contact column fits beside the anode pad");
     const Box bias_contact{activ_x + activ_enclosure, bias_contact_y0, activ_x + activ_enclosure + contact, bias_contact_y1};
     draw.box(Cont, bias_contact);
     for (Coord x : columns) {
@@ -157,7 +169,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
         draw.box(Cont, {x, cathode_contact_y0, x + contact, cathode_contact_y1});
     }
     const Coord row_x0 = columns.front() - metal1_end;
-    const Coord row_x1 = columns.back() + contact + metal1_end;
+    const Coord row_x1 = std::max(columns.back() + contact + metal1_end, row_x0 + shortest_row);
 
     // Tie the substrate through the npn13G2 ring on three sides
     const Coord ring_width = hole.y0 - ring.y0;
@@ -183,8 +195,10 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     draw.box(Metal1, {base.x1 - 100, base.y0, row_x1, base.y1});
 
     // Connect the bias: MN1 drain and gate, then up to the VGGD track
-    const Box bias_metal{bias_contact.x0 - metal1_end, slice::kVggdY - via / 2 - 60,
+    const Box bias_metal{bias_contact.x0 - metal1_end, std::min(slice::kVggdY - via / 2 - 60, bias_contact.y0 - metal1_end),
                          bias_pad_contact.x1 + metal1_end + 20, bias_contact.y1 + metal1_end};
+    if (bias_metal.y0 < slice::kRailWidth / 2 + rules["M1.e"])
+        throw std::invalid_argument("MN1 is too long: its drain contact would crowd the VSS rail");
     draw.box(Metal1, bias_metal);
     draw.box(Metal1, {bias_pad_contact.x0 - metal1_end, bias_metal.y0, bias_metal.x1, bias_pad_contact.y1 + metal1_end});
     const Box bias_via = centred(bias_metal.x1 - via_end - via / 2, slice::kVggdY, via);
@@ -216,8 +230,9 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
 
     // Fit the width to whole units past the right keep-outs
     const Coord right = std::max({anode_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
+                                  bias_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
                                   activ_x + std::max(sizes.wn1, sizes.wn2) + slice::kActivSide,
-                                  anode_x1 + slice::kMetalSide});
+                                  anode_x1 + slice::kMetalSide, bias_via.x1 + 100 + slice::kMetalSide});
     cell.width_units = static_cast<int>((right + slice::kWidthUnit - 1) / slice::kWidthUnit);
     slice::draw_frame(draw, cell.width_units);
     return cell;
