@@ -50,8 +50,8 @@ void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
         fail("MN1 must not be wider than MN2: the shared diffusion is drawn at the width of MN2");
     if (sizes.ln1 < contact_width)
         fail("MN1 must be at least " + microns(contact_width) + " long to hold its gate contact");
-    if (sizes.wn1 > 4000 || sizes.wn2 > 4000 || sizes.ln1 > 3000 || sizes.ln2 > 1000)
-        fail("MN1 or MN2 is larger than one slice holds (W up to 4 um, L up to 3 um for MN1 and 1 um for MN2)");
+    if (sizes.wn1 > 4000 || sizes.wn2 > 4000 || sizes.ln2 > 1000)
+        fail("MN1 or MN2 is larger than one slice holds (W up to 4 um, and L up to 1 um for MN2)");
 }
 
 Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes)
@@ -88,6 +88,11 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord via = rules["V1.a"];
     const Coord via_end = rules["V1.c1"];
     const Coord pitch = contact + contact_space;
+
+    // Straps reach this far into the device cell's terminal metal; a via's Metal2 pad this far
+    // around it meets M2.d
+    const Coord terminal_overlap = 100;
+    const Coord via_pad_margin = 100;
 
     Cell cell{slice::Drawing(name), ndr_circuit(name, sizes), 0};
     slice::Drawing& draw = cell.drawing;
@@ -133,6 +138,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     // Draw the gates, each with its contact pad beyond the right edge of its Activ
     const Coord poly_x0 = activ_x - end_cap;
     const Coord bias_pad_x0 = activ_x + std::max(sizes.wn1 + poly_contact_to_activ, sizes.wn1 + end_cap - poly_enclosure);
+
     // Centre the MN1 gate contact, or lower it to keep its metal clear of the base strap
     const Coord bias_pad_y = std::min(geom::snap_nearest((gate1_y0 + gate1_y1) / 2),
                                       base.y0 - metal1_space - metal1_end - contact / 2);
@@ -192,7 +198,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     draw.box(Metal1, {strap_x0, top_y - strap / 2, strap_x1, top_y + strap / 2});
 
     // Connect the base: the one strap from the npn13G2 base to the shared diffusion
-    draw.box(Metal1, {base.x1 - 100, base.y0, row_x1, base.y1});
+    draw.box(Metal1, {base.x1 - terminal_overlap, base.y0, row_x1, base.y1});
 
     // Connect the bias: MN1 drain and gate, then up to the VGGD track
     const Box bias_metal{bias_contact.x0 - metal1_end, std::min(slice::kVggdY - via / 2 - 60, bias_contact.y0 - metal1_end),
@@ -203,7 +209,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     draw.box(Metal1, {bias_pad_contact.x0 - metal1_end, bias_metal.y0, bias_metal.x1, bias_pad_contact.y1 + metal1_end});
     const Box bias_via = centred(bias_metal.x1 - via_end - via / 2, slice::kVggdY, via);
     draw.box(Via1, bias_via);
-    draw.box(Metal2, around(bias_via, 100));
+    draw.box(Metal2, around(bias_via, via_pad_margin));
     draw.box(Via2, bias_via);
 
     // Connect the cathode: MN2 source to the npn13G2 emitter on Metal2
@@ -213,7 +219,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord cathode_y = (cathode_contact_y0 + cathode_contact_y1) / 2;
     const Box cathode_via = centred(cathode_via_x, cathode_y, via);
     draw.box(Via1, cathode_via);
-    const Box cathode_line{emitter.x1 - 100, cathode_via.y0 - 30, cathode_via.x1 + via_end, cathode_via.y1 + 30};
+    const Box cathode_line{emitter.x1 - terminal_overlap, cathode_via.y0 - 30, cathode_via.x1 + via_end, cathode_via.y1 + 30};
     if (cathode_line.y0 < emitter.y0)
         throw std::logic_error("the cathode line misses the emitter");
     draw.pin("K", 2, cathode_line);
@@ -222,7 +228,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord anode_x0 = anode_pad_metal.x0;
     const Coord anode_x1 = anode_pad_metal.x1;
     draw.box(Metal1, {anode_x0, anode_pad_metal.y0, anode_x1, collector.y1});
-    draw.box(Metal1, {collector.x1 - 100, collector.y0, anode_x1, collector.y1});
+    draw.box(Metal1, {collector.x1 - terminal_overlap, collector.y0, anode_x1, collector.y1});
     const Coord anode_via_y = geom::snap_nearest((cathode_line.y1 + collector.y0) / 2);
     const Box anode_via = centred((anode_x0 + anode_x1) / 2, anode_via_y, via);
     draw.box(Via1, anode_via);
@@ -232,7 +238,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord right = std::max({anode_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
                                   bias_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
                                   activ_x + std::max(sizes.wn1, sizes.wn2) + slice::kActivSide,
-                                  anode_x1 + slice::kMetalSide, bias_via.x1 + 100 + slice::kMetalSide});
+                                  anode_x1 + slice::kMetalSide, bias_via.x1 + via_pad_margin + slice::kMetalSide});
     cell.width_units = static_cast<int>((right + slice::kWidthUnit - 1) / slice::kWidthUnit);
     slice::draw_frame(draw, cell.width_units);
     return cell;
