@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the kit was reviewed three times by people who had no part in it. Each finding below
-names the test or run that covers it. A test that belongs to a cell not built yet is marked
+The plan of the kit has had three reviews, each by a reviewer with no part in the work under
+review. Each finding below names the test or run that covers it. A test that belongs to a cell not built yet is marked
 planned, and stands as a ``planned:`` row in ``signoff/pending`` until it exists.
 
 First review of the architecture

@@ -68,14 +68,16 @@ Cell draw_array(const std::string& name, const Cell& unit, const std::vector<std
             cell.circuit.instances.push_back({"E" + place.substr(1), unit.circuit.name, nodes});
             for (const auto& pin : unit.drawing.pins()) {
                 std::size_t index = 0;
-                while (unit.circuit.ports[index].name != pin.net)
+                while (index < unit.circuit.ports.size() && unit.circuit.ports[index].name != pin.net)
                     ++index;
+                if (index == unit.circuit.ports.size())
+                    throw std::logic_error(name + ": pin " + pin.net + " is no port of " + unit.circuit.name);
                 cell.drawing.pin(nodes[index], pin.metal_index, placed(pin.box, mirror_x, rotation, origin));
             }
         }
     }
 
-    // List the ports: shared supplies and tracks first, then each slice's signals
+    // List the ports in the order the slices first use them
     std::vector<std::string> seen;
     auto add_port = [&](const std::string& net, Direction direction) {
         for (const auto& known : seen)
