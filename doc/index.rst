@@ -119,7 +119,7 @@ To draw one element by hand::
      - rule table and device-cell folder
      - tech/sg13g2.rules, build/devices
 
-MN1 may be from 0.36 um to 1.4 um long, and no wider than MN2; outside those limits the MOS
+MN1 may be from 0.36 um to 1.435 um long, and no wider than MN2; outside those limits the MOS
 column does not fit beside the npn13G2 and ``acslice`` stops with a message. Only the default
 sizes are signed off. Other sizes are drawn by the same code; a few were run once through the
 kit's DRC deck by hand while the generator was written, and that run is not repeated by the tests.

@@ -124,3 +124,21 @@ def test_mn1_wider_than_mn2_is_refused(acslice, devices, tmp_path):
     assert result.returncode != 0
     assert "MN1 must not be wider than MN2" in result.stderr, result.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("words, refusal", [
+    (["--ln1", "0.36"], None),
+    (["--ln1", "0.355"], "MN1 is too short"),
+    (["--ln1", "1.435"], None),
+    (["--ln1", "1.44"], "MN1 is too long"),
+    (["--wn1", "0.3", "--wn2", "0.3"], None),
+    (["--wn1", "0.305", "--wn2", "0.3"], "MN1 must not be wider than MN2"),
+])
+def test_size_limits_one_grid_step_apart(acslice, devices, tmp_path, words, refusal):
+    result = run(acslice, devices, "ndr", *words, "-o", str(tmp_path / "ndr.gds"))
+    if refusal is None:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert result.returncode != 0
+        assert refusal in result.stderr, result.stderr
+        assert list(tmp_path.iterdir()) == []
