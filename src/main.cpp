@@ -1,9 +1,13 @@
 // acslice command line
 #include <algorithm>
+#include <cctype>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <iomanip>
 #include <iostream>
+#include <limits>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -65,21 +69,28 @@ std::string value(const Options& options, const std::string& key, const std::str
     return found == options.values.end() ? fallback : found->second;
 }
 
+// Sizes are plain decimals in um, read exactly; the element's own limits are checked later
 acs::geom::Coord microns(const Options& options, const std::string& key, acs::geom::Coord fallback)
 {
     auto found = options.values.find(key);
     if (found == options.values.end())
         return fallback;
-    std::size_t used = 0;
-    double number = 0;
-    try {
-        number = std::stod(found->second, &used);
-    } catch (const std::exception&) {
-        used = 0;
+    const std::string prefix = key + " " + found->second + ": ";
+    const acs::geom::Coord largest = acs::geom::snap_down(std::numeric_limits<acs::geom::Coord>::max());
+    std::int64_t nm = 0;
+    const auto read = acs::geom::parse_decimal(found->second, 3, nm);
+    if (read == acs::geom::Decimal::TooFine)
+        throw UsageError(prefix + "off the 0.005 um grid");
+    if (read == acs::geom::Decimal::TooLarge || (read == acs::geom::Decimal::Ok && nm > largest))
+    {
+        std::ostringstream text;
+        text << prefix << "too large for the coordinates, which end at " << std::fixed << std::setprecision(3)
+             << largest / 1000.0 << " um";
+        throw UsageError(text.str());
     }
-    if (used != found->second.size() || !(number > 0) || number > 100)
-        throw UsageError(key + " " + found->second + ": expected a positive width or length in micrometres");
-    return acs::geom::um(number);
+    if (read != acs::geom::Decimal::Ok || nm == 0)
+        throw UsageError(prefix + "expected a positive width or length in micrometres, such as 0.3");
+    return acs::geom::Coord(nm);
 }
 
 int count(const Options& options, const std::string& key, int fallback)
@@ -87,16 +98,23 @@ int count(const Options& options, const std::string& key, int fallback)
     auto found = options.values.find(key);
     if (found == options.values.end())
         return fallback;
-    std::size_t used = 0;
-    int number = 0;
-    try {
-        number = std::stoi(found->second, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != found->second.size() || number < 1)
+    std::int64_t number = 0;
+    if (acs::geom::parse_decimal(found->second, 0, number) != acs::geom::Decimal::Ok ||
+        found->second.find('.') != std::string::npos || number < 1)
         throw UsageError(key + " " + found->second + ": expected a whole number of at least 1");
-    return number;
+    return int(number);
+}
+
+// Cell names become SPICE, LEF, Verilog and GDS names, so only identifiers are taken
+std::string cell_name(const Options& options, const std::string& fallback)
+{
+    const std::string name = value(options, "--name", fallback);
+    bool valid = !name.empty() && !std::isdigit(static_cast<unsigned char>(name[0]));
+    for (char c : name)
+        valid = valid && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
+    if (!valid)
+        throw UsageError("--name " + name + ": a cell name must be an identifier (letters, digits and _, not starting with a digit)");
+    return name;
 }
 
 std::vector<std::vector<std::string>> parse_rows(const std::string& text)
@@ -152,6 +170,8 @@ int run(int argc, char** argv)
         throw UsageError("acslice array needs --rows");
     if (!array && options.values.count("--rows"))
         throw UsageError("--rows goes with acslice array");
+    const std::string unit_name = "acs_ndr_" + std::to_string(sizes.nx);
+    const std::string top_name = cell_name(options, array ? unit_name + "_array" : unit_name);
 
     const std::string root = ACS_SOURCE_DIR;
     const auto rules = acs::tech::RuleTable::load(value(options, "--rules", root + "/tech/sg13g2.rules"));
@@ -159,10 +179,8 @@ int run(int argc, char** argv)
     const auto npn = acs::cells::load_npn(value(options, "--devices", root + "/build/devices"), sizes.nx);
 
     // Draw the element, and the array around it where asked
-    const std::string unit_name = array ? "acs_ndr_" + std::to_string(sizes.nx) : value(options, "--name", "acs_ndr_" + std::to_string(sizes.nx));
-    acs::cells::Cell unit = acs::cells::draw_ndr(unit_name, sizes, npn, rules);
-    acs::cells::Cell top = array ? acs::cells::draw_array(value(options, "--name", unit_name + "_array"), unit, parse_rows(options.values["--rows"]))
-                                 : unit;
+    acs::cells::Cell unit = acs::cells::draw_ndr(array ? unit_name : top_name, sizes, npn, rules);
+    acs::cells::Cell top = array ? acs::cells::draw_array(top_name, unit, parse_rows(options.values["--rows"])) : unit;
 
     acs::gds::Library library(top.circuit.name);
     for (const auto& raw : npn.structures)
@@ -177,23 +195,13 @@ int run(int argc, char** argv)
         folder = ".";
     const std::string stem = (folder / top.circuit.name).string();
     const std::string generator = "acslice " + command;
-    std::vector<std::string> written;
-    try {
-        library.write(output);
-        written.push_back(output);
-        acs::views::write_cdl(top.circuit, stem + ".cdl", generator);
-        written.push_back(stem + ".cdl");
-        acs::views::write_lef(top, stem + ".lef", generator);
-        written.push_back(stem + ".lef");
-        acs::views::write_verilog(top.circuit, stem + ".v", generator);
-        written.push_back(stem + ".v");
-        acs::views::write_report(top, stem + ".layers");
-        written.push_back(stem + ".layers");
-    } catch (...) {
-        for (const auto& path : written)
-            std::remove(path.c_str());
-        throw;
-    }
+    acs::views::FileSet files;
+    files.stage(output, [&](const std::string& temporary) { library.write(temporary); });
+    files.stage_text(stem + ".cdl", acs::views::cdl_text(top.circuit, generator));
+    files.stage_text(stem + ".lef", acs::views::lef_text(top, generator));
+    files.stage_text(stem + ".v", acs::views::verilog_text(top.circuit, generator));
+    files.stage_text(stem + ".layers", acs::views::report_text(top, generator));
+    files.commit();
     std::cout << "acslice: " << top.circuit.name << " " << acs::slice::width_of(top.width_units) / 1000.0 << " x "
               << top.height_rows * acs::slice::kHeight / 1000.0 << " um, wrote " << output << " and " << stem
               << ".{cdl,lef,v,layers}\n";

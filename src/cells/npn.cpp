@@ -28,7 +28,7 @@ NpnCell load_npn(const std::string& folder, int nx)
         ++number;
         std::istringstream words(line);
         std::string key;
-        if (!(words >> key))
+        if (!(words >> key) || key[0] == '#')
             continue;
         auto garbled = [&] { return std::runtime_error(stem + ".txt:" + std::to_string(number) + ": garbled line: " + line); };
         if (key == "name") {

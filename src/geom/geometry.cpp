@@ -1,6 +1,7 @@
 // Geometry core
 #include "geom/geometry.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <stdexcept>
@@ -48,6 +49,46 @@ Coord snap_nearest(Coord value) {
 
 Box snap_out(const Box& box) {
     return {snap_down(box.x0), snap_down(box.y0), snap_up(box.x1), snap_up(box.y1)};
+}
+
+// Plain decimals
+
+namespace {
+
+bool all_digits(const std::string& text) {
+    for (char c : text)
+        if (c < '0' || c > '9')
+            return false;
+    return true;
+}
+
+}  // namespace
+
+Decimal parse_decimal(const std::string& text, int scale, std::int64_t& units) {
+    const bool negative = !text.empty() && text[0] == '-';
+    const std::string digits = negative ? text.substr(1) : text;
+    const std::size_t point = digits.find('.');
+    std::string whole = digits.substr(0, point);
+    std::string fraction = point == std::string::npos ? "" : digits.substr(point + 1);
+    if ((whole.empty() && fraction.empty()) || !all_digits(whole) || !all_digits(fraction))
+        return Decimal::NotANumber;
+    if (negative)
+        return Decimal::Negative;
+
+    // Drop zeros that carry no value
+    while (!fraction.empty() && fraction.back() == '0')
+        fraction.pop_back();
+    if (int(fraction.size()) > scale)
+        return Decimal::TooFine;
+    fraction.append(std::size_t(scale) - fraction.size(), '0');
+    whole.erase(0, std::min(whole.find_first_not_of('0'), whole.size()));
+    if (whole.size() > 9 || scale > 9)
+        return Decimal::TooLarge;
+
+    units = 0;
+    for (char c : whole + fraction)
+        units = 10 * units + (c - '0');
+    return Decimal::Ok;
 }
 
 // Region storage

@@ -56,6 +56,14 @@ Coord snap_down(Coord value);          // largest grid multiple <= value
 Coord snap_nearest(Coord value);
 Box snap_out(const Box& box);          // grows to the grid
 
+// Plain decimals
+enum class Decimal { Ok, NotANumber, Negative, TooFine, TooLarge };
+// Reads text such as 0.215 exactly as a count of 10^-scale units, without floating point. Only digits
+// and one point are a number: a sign, an exponent, a hex prefix or a space is not. A leading minus
+// before a number gives Negative, more than scale fraction digits TooFine (trailing zeros aside),
+// and more than nine whole digits TooLarge.
+Decimal parse_decimal(const std::string& text, int scale, std::int64_t& units);
+
 // A merged set of shapes on one layer, backed by Boost.Polygon
 class Region {
 public:

@@ -42,42 +42,18 @@ bool valid_section(const std::string& text) {
     }
 }
 
-// Convert a decimal to an exact count of 10^-scale units without floating point, so 0.215 stays 215
-long long parse_decimal(const std::string& text, int scale, const std::string& grid, const std::string& origin,
-                        int line) {
-    std::string digits = text;
-    bool negative = false;
-    if (!digits.empty() && (digits[0] == '-' || digits[0] == '+')) {
-        negative = digits[0] == '-';
-        digits.erase(0, 1);
+// Convert a decimal to an exact count of 10^-scale units, so 0.215 stays 215
+long long parse_value(const std::string& text, int scale, const std::string& grid, const std::string& origin,
+                      int line) {
+    std::int64_t units = 0;
+    switch (geom::parse_decimal(text, scale, units)) {
+    case geom::Decimal::Ok: return units;
+    case geom::Decimal::NotANumber: fail(origin, line, "value '" + text + "' is not a number");
+    case geom::Decimal::Negative: fail(origin, line, "value '" + text + "' is negative");
+    case geom::Decimal::TooFine: fail(origin, line, "value '" + text + "' is off the " + grid + " grid");
+    case geom::Decimal::TooLarge: break;
     }
-
-    std::size_t dot = digits.find('.');
-    std::string whole = digits.substr(0, dot);
-    std::string fraction = dot == std::string::npos ? "" : digits.substr(dot + 1);
-    if ((whole.empty() && fraction.empty()) || (!whole.empty() && !all_digits(whole)) ||
-        (!fraction.empty() && !all_digits(fraction)))
-        fail(origin, line, "value '" + text + "' is not a number");
-    if (negative)
-        fail(origin, line, "value '" + text + "' is negative");
-
-    // Keep only fraction digits that matter
-    while (!fraction.empty() && fraction.back() == '0')
-        fraction.pop_back();
-    if (int(fraction.size()) > scale)
-        fail(origin, line, "value '" + text + "' is off the " + grid + " grid");
-    fraction.append(std::size_t(scale) - fraction.size(), '0');
-
-    // Strip leading zeros and bound the size before converting
-    std::size_t first = whole.find_first_not_of('0');
-    whole = first == std::string::npos ? "" : whole.substr(first);
-    if (whole.size() > 9)
-        fail(origin, line, "value '" + text + "' is too large");
-
-    long long units = whole.empty() ? 0 : std::stoll(whole);
-    for (int i = 0; i < scale; ++i)
-        units *= 10;
-    return units + (fraction.empty() ? 0 : std::stoll(fraction));
+    fail(origin, line, "value '" + text + "' is too large");
 }
 
 }  // namespace
@@ -122,7 +98,7 @@ RuleTable RuleTable::parse(const std::string& text, const std::string& origin) {
 
         // Convert to nm or nm² and check the grid
         std::string grid = rule.area ? "0.005 x 0.005 um2" : "0.005 um";
-        long long amount = parse_decimal(value, rule.area ? 6 : 3, grid, origin, line);
+        long long amount = parse_value(value, rule.area ? 6 : 3, grid, origin, line);
         long long step = rule.area ? geom::Area(geom::kGrid) * geom::kGrid : geom::kGrid;
         if (amount % step != 0)
             fail(origin, line, "value '" + fields[1] + "' of " + rule.name + " is off the " + grid + " grid");

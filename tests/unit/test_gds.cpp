@@ -29,7 +29,6 @@ struct Scratch {
     }
     ~Scratch() {
         std::error_code ignored;
-        fs::permissions(folder, fs::perms::owner_all, fs::perm_options::add, ignored);
         fs::remove_all(folder, ignored);
     }
     std::string path(const std::string& name) const { return (folder / name).string(); }
@@ -276,13 +275,11 @@ TEST(unwritable_path_throws_and_leaves_nothing) {
     CHECK(!fs::exists(path));
     CHECK(scratch.entries() == 0);
 
-    // A read-only folder stops only users other than root
-    if (geteuid() != 0) {
-        fs::permissions(scratch.folder, fs::perms::owner_read | fs::perms::owner_exec);
-        CHECK_THROWS(sample_library().write(scratch.path("out.gds")));
-        fs::permissions(scratch.folder, fs::perms::owner_all);
-        CHECK(scratch.entries() == 0);
-    }
+    // Put a file where the folder should be, which stops root as well
+    std::ofstream(scratch.path("blocker")) << "";
+    CHECK_THROWS_WITH(sample_library().write(scratch.path("blocker/out.gds")), "blocker/out.gds");
+    CHECK(scratch.entries() == 1);
+    CHECK(fs::is_regular_file(scratch.path("blocker")));
 }
 
 TEST(undefined_reference_throws_and_leaves_nothing) {

@@ -153,25 +153,16 @@ TEST(sizing_grows_and_shrinks_edges) {
     CHECK(ring.sized(60).area() == 420 * 420);
 }
 
-TEST(snapping_one_step_past_a_rule) {
-    Coord space = um(0.21);
-    CHECK(space == 210);
-
-    // Check a value one grid step above the rule
-    Coord wide = um(0.215);
-    CHECK(wide == 215);
-    CHECK(on_grid(wide));
-    CHECK(snap_up(wide) == 215);
-    CHECK(snap_down(wide) == 215);
-    CHECK(wide >= space);
-
-    // Check a value one grid step below the rule
-    Coord narrow = um(0.205);
-    CHECK(narrow == 205);
-    CHECK(on_grid(narrow));
-    CHECK(snap_up(narrow) == 205);
-    CHECK(snap_down(narrow) == 205);
-    CHECK(!(narrow >= space));
+TEST(snapping_one_step_either_side_of_a_rule) {
+    // Keep values on the grid one step either side of 0.21 um
+    for (Coord value : {um(0.205), um(0.21), um(0.215)}) {
+        CHECK(on_grid(value));
+        CHECK(snap_up(value) == value);
+        CHECK(snap_down(value) == value);
+        CHECK(snap_nearest(value) == value);
+    }
+    CHECK(um(0.205) == 205);
+    CHECK(um(0.215) == 215);
 
     // Snap values between grid points
     CHECK(!on_grid(212));
@@ -179,7 +170,37 @@ TEST(snapping_one_step_past_a_rule) {
     CHECK(snap_down(212) == 210);
     CHECK(snap_nearest(212) == 210);
     CHECK(snap_nearest(213) == 215);
-    CHECK(snap_up(211) >= space);
+    CHECK(snap_up(211) == 215);
+    CHECK(snap_down(209) == 205);
+}
+
+TEST(plain_decimals) {
+    std::int64_t units = -1;
+    CHECK(parse_decimal("0.215", 3, units) == Decimal::Ok);
+    CHECK(units == 215);
+    CHECK(parse_decimal("12", 3, units) == Decimal::Ok);
+    CHECK(units == 12000);
+    CHECK(parse_decimal(".5", 3, units) == Decimal::Ok);
+    CHECK(units == 500);
+    CHECK(parse_decimal("3.", 0, units) == Decimal::Ok);
+    CHECK(units == 3);
+    CHECK(parse_decimal("0.14400um", 6, units) == Decimal::NotANumber);
+
+    // Ignore trailing zeros past the scale, and refuse a digit that carries value
+    CHECK(parse_decimal("0.2150000", 3, units) == Decimal::Ok);
+    CHECK(units == 215);
+    CHECK(parse_decimal("0.2151", 3, units) == Decimal::TooFine);
+
+    // Refuse what strtod would take
+    for (const char* text : {"0x1", "1e0", " 0.3", "0.3 ", "+1", "", ".", "1.2.3", "inf", "nan", "--1", "0,3"})
+        CHECK(parse_decimal(text, 3, units) == Decimal::NotANumber);
+    CHECK(parse_decimal("-0.3", 3, units) == Decimal::Negative);
+
+    // Accept nine whole digits and refuse ten, leading zeros aside
+    CHECK(parse_decimal("999999999", 3, units) == Decimal::Ok);
+    CHECK(units == 999999999000);
+    CHECK(parse_decimal("0000999999999", 3, units) == Decimal::Ok);
+    CHECK(parse_decimal("1000000000", 3, units) == Decimal::TooLarge);
 }
 
 TEST(rounding_to_nanometres) {

@@ -31,7 +31,7 @@ TEST(kit_table_has_every_rule) {
         {"V2.a", "5.20"},   {"V2.b", "5.20"},   {"V2.c", "5.20"},    {"V3.a", "5.20"},    {"V3.b", "5.20"},
         {"V3.c", "5.20"},   {"V4.a", "5.20"},   {"V4.b", "5.20"},    {"V4.c", "5.20"},    {"pSD.a", "5.10"},
         {"pSD.b", "5.10"},  {"pSD.c1", "5.10"}, {"pSD.d", "5.10"},   {"pSD.j", "5.10"},   {"NW.b", "5.1"},
-        {"LU.b", "7.2"},    {"npnG2.c", "6.1"}, {"npnG2.d", "6.1"},  {"npnG2.d1", "6.1"}, {"npnG2.e", "6.1"},
+        {"LU.b", "7.2"},    {"LU.d1", "7.2"},   {"npnG2.c", "6.1"}, {"npnG2.d", "6.1"},  {"npnG2.d1", "6.1"}, {"npnG2.e", "6.1"},
     };
     for (const auto& [name, section] : expected) {
         CHECK(rules.has(name));
@@ -46,6 +46,7 @@ TEST(kit_table_has_every_rule) {
     CHECK(rules["Cnt.a"] == 160);
     CHECK(rules["M2.c"] == 5);
     CHECK(rules["LU.b"] == 20000);
+    CHECK(rules["LU.d1"] == 6000);
     CHECK(rules["npnG2.c"] == 200);
     CHECK(rules["npnG2.d"] == 1210);
     CHECK(rules["npnG2.d1"] == 900);
@@ -109,8 +110,14 @@ TEST(garbled_tables_throw) {
 }
 
 TEST(grid_values_one_step_apart) {
-    tech::RuleTable rules = tech::RuleTable::parse("Low 0.205 5.5\nHigh 0.215 5.5\n", "steps.rules");
+    // Accept grid values either side of a rule value
+    tech::RuleTable rules = tech::RuleTable::parse("Low 0.205 5.5\nHigh 0.215 5.5\nArea 0.144025um2 5.17\n", "steps.rules");
     CHECK(rules["Low"] == 205);
     CHECK(rules["High"] == 215);
-    CHECK(geom::on_grid(rules["Low"]) && geom::on_grid(rules["High"]));
+    CHECK(rules["Area"] == 144025);
+
+    // Refuse a value one nanometre off the grid on either side, and an area off its grid
+    CHECK_THROWS_WITH(tech::RuleTable::parse("Low 0.204 5.5\n", "steps.rules"), "off the 0.005 um grid");
+    CHECK_THROWS_WITH(tech::RuleTable::parse("High 0.216 5.5\n", "steps.rules"), "off the 0.005 um grid");
+    CHECK_THROWS_WITH(tech::RuleTable::parse("Area 0.144024um2 5.17\n", "steps.rules"), "0.005 x 0.005 um2 grid");
 }
