@@ -11,7 +11,7 @@ SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tech/
 CELLS := acs_ndr_1 acs_ndr_1_array
 VIEWS := $(foreach cell,$(CELLS),$(addprefix $(BUILD)/cells/$(cell),.cdl .lef .v))
 
-.PHONY: all acslice devices cells views test unit pytest signoff drc lvs sim corners clean
+.PHONY: all acslice devices cells views test unit pytest signoff drc lvs sim corners size-limits clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -62,6 +62,10 @@ sim: cells
 
 corners: cells
 	signoff run signoff/acslice.toml --only spec
+
+# Draw the element at every size limit and run drc and lvs on each
+size-limits: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+	BUILD=$(BUILD) scripts/size_limits.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -13,9 +13,10 @@ struct Port {
     Direction direction;
 };
 
-// One device a line of the CDL: prefix, nodes, model and parameters as written
+// One device a line of the CDL: name, nodes, model and parameters as written. The kit's devices
+// are subcircuits, so each name carries the X prefix.
 struct Device {
-    std::string name;                      // with its SPICE prefix: MN1, QQ1
+    std::string name;                      // XMN1, XQ1
     std::vector<std::string> nodes;
     std::string model;
     std::vector<std::pair<std::string, std::string>> parameters;

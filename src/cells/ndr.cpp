@@ -30,6 +30,15 @@ Box around(const Box& box, Coord margin)
     return box.grown(margin);
 }
 
+// Side of the smallest square on the grid, at least floor wide, that holds the area
+Coord square_side(Coord area, Coord floor)
+{
+    Coord side = geom::snap_up(floor);
+    while (geom::Area(side) * side < area)
+        side += geom::kGrid;
+    return side;
+}
+
 }  // namespace
 
 void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
@@ -50,8 +59,8 @@ void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
         fail("MN1 must not be wider than MN2: the shared diffusion is drawn at the width of MN2");
     if (sizes.ln1 < contact_width)
         fail("MN1 must be at least " + microns(contact_width) + " long to hold its gate contact");
-    if (sizes.wn1 > 4000 || sizes.wn2 > 4000 || sizes.ln2 > 1000)
-        fail("MN1 or MN2 is larger than one slice holds (W up to 4 um, and L up to 1 um for MN2)");
+    if (sizes.wn1 > kWidestMos || sizes.wn2 > kWidestMos)
+        fail("MN1 and MN2 may be at most " + microns(kWidestMos) + " wide, the widest drawn and checked");
 }
 
 Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes)
@@ -89,10 +98,9 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord via_end = rules["V1.c1"];
     const Coord pitch = contact + contact_space;
 
-    // Straps reach this far into the device cell's terminal metal; a via's Metal2 pad this far
-    // around it meets M2.d
-    const Coord terminal_overlap = 100;
-    const Coord via_pad_margin = 100;
+    // Size a via's Metal2 pad to hold M2.d, and a via's Metal2 line to hold M2.a
+    const Coord via_pad_margin = std::max(rules["M2.c1"], geom::snap_up((square_side(rules["M2.d"], via) - via + 1) / 2));
+    const Coord via_line_margin = std::max(rules["M2.c"], geom::snap_up((rules["M2.a"] - via + 1) / 2));
 
     Cell cell{slice::Drawing(name), ndr_circuit(name, sizes), 0};
     slice::Drawing& draw = cell.drawing;
@@ -185,6 +193,8 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord strap = contact + 2 * metal1_end;
     if (ring_width < contact + 2 * activ_enclosure)
         throw std::invalid_argument("the npn13G2 ring is too narrow for a contact");
+    if (top_y - bottom_y > 2 * rules["LU.d1"])
+        throw std::invalid_argument("the npn13G2 ring's right side lies farther than LU.d1 from its contacts");
     for (Coord x = ring.x0 + activ_enclosure + pitch; x + contact <= ring.x1 - activ_enclosure - pitch; x += pitch) {
         draw.box(Cont, centred(x + contact / 2, bottom_y, contact));
         draw.box(Cont, centred(x + contact / 2, top_y, contact));
@@ -198,16 +208,16 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     draw.box(Metal1, {strap_x0, top_y - strap / 2, strap_x1, top_y + strap / 2});
 
     // Connect the base: the one strap from the npn13G2 base to the shared diffusion
-    draw.box(Metal1, {base.x1 - terminal_overlap, base.y0, row_x1, base.y1});
+    draw.box(Metal1, {base.x0, base.y0, row_x1, base.y1});
 
-    // Connect the bias: MN1 drain and gate, then up to the VGGD track
-    const Box bias_metal{bias_contact.x0 - metal1_end, std::min(slice::kVggdY - via / 2 - 60, bias_contact.y0 - metal1_end),
-                         bias_pad_contact.x1 + metal1_end + 20, bias_contact.y1 + metal1_end};
+    // Connect the bias: MN1 drain and gate, then up to the VGGD track through a via above the gate contact
+    const Box bias_via = centred((bias_pad_contact.x0 + bias_pad_contact.x1) / 2, slice::kVggdY, via);
+    const Box bias_metal{bias_contact.x0 - metal1_end, std::min(bias_via.y0 - via_end, bias_contact.y0 - metal1_end),
+                         bias_via.x1 + via_end, bias_contact.y1 + metal1_end};
     if (bias_metal.y0 < slice::kRailWidth / 2 + rules["M1.e"])
         throw std::invalid_argument("MN1 is too long: its drain contact would crowd the VSS rail");
     draw.box(Metal1, bias_metal);
     draw.box(Metal1, {bias_pad_contact.x0 - metal1_end, bias_metal.y0, bias_metal.x1, bias_pad_contact.y1 + metal1_end});
-    const Box bias_via = centred(bias_metal.x1 - via_end - via / 2, slice::kVggdY, via);
     draw.box(Via1, bias_via);
     draw.box(Metal2, around(bias_via, via_pad_margin));
     draw.box(Via2, bias_via);
@@ -219,20 +229,29 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord cathode_y = (cathode_contact_y0 + cathode_contact_y1) / 2;
     const Box cathode_via = centred(cathode_via_x, cathode_y, via);
     draw.box(Via1, cathode_via);
-    const Box cathode_line{emitter.x1 - terminal_overlap, cathode_via.y0 - 30, cathode_via.x1 + via_end, cathode_via.y1 + 30};
+    const Box cathode_line{emitter.x0, cathode_via.y0 - via_line_margin, cathode_via.x1 + via_end,
+                           cathode_via.y1 + via_line_margin};
     if (cathode_line.y0 < emitter.y0)
         throw std::logic_error("the cathode line misses the emitter");
+    if (cathode_metal.y1 + metal1_space > collector.y0)
+        throw std::invalid_argument("MN2 is too long: its source row would come within M1.b of the collector strap");
     draw.pin("K", 2, cathode_line);
 
     // Connect the anode: npn13G2 collector to the MN2 gate, with its pin on Metal2
     const Coord anode_x0 = anode_pad_metal.x0;
     const Coord anode_x1 = anode_pad_metal.x1;
     draw.box(Metal1, {anode_x0, anode_pad_metal.y0, anode_x1, collector.y1});
-    draw.box(Metal1, {collector.x1 - terminal_overlap, collector.y0, anode_x1, collector.y1});
+    draw.box(Metal1, {collector.x0, collector.y0, anode_x1, collector.y1});
     const Coord anode_via_y = geom::snap_nearest((cathode_line.y1 + collector.y0) / 2);
     const Box anode_via = centred((anode_x0 + anode_x1) / 2, anode_via_y, via);
     draw.box(Via1, anode_via);
-    draw.pin("A", 2, {anode_via.x0 - 50, anode_via.y0 - 200, anode_via.x1 + 50, anode_via.y1 + 200});
+
+    // Stretch the anode pin along the anode line until it holds M2.d
+    const Coord anode_pin_width = via + 2 * rules["M2.c1"];
+    const Coord anode_pin_height = geom::snap_up(Coord((rules["M2.d"] + anode_pin_width - 1) / anode_pin_width));
+    const Coord anode_pin_end = geom::snap_up((anode_pin_height - via + 1) / 2);
+    draw.pin("A", 2, {anode_via.x0 - rules["M2.c1"], anode_via.y0 - anode_pin_end, anode_via.x1 + rules["M2.c1"],
+                      anode_via.y1 + anode_pin_end});
 
     // Fit the width to whole units past the right keep-outs
     const Coord right = std::max({anode_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,

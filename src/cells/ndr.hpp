@@ -11,6 +11,9 @@
 
 namespace acs::cells {
 
+// Widest MN1 and MN2, in nm: the sizes the sign-off's drc and lvs have passed (make size-limits)
+constexpr geom::Coord kWidestMos = 40000;
+
 // Device sizes in nm
 struct NdrSizes {
     geom::Coord wn1 = 300;    // MN1, the weak long diode from the bias line
