@@ -101,11 +101,11 @@ To draw one element by hand::
      - width and length of MN2, in um
      - 1.0, 0.13
    * - ``--nx``
-     - npn13G2 emitter count; only 1 is drawn so far
+     - npn13G2 emitter count
      - 1
    * - ``--name``
-     - cell name
-     - acs_ndr_NX
+     - cell name, an identifier (letters, digits and ``_``, not starting with a digit)
+     - acs_ndr_NX, or acs_ndr_NX_array
    * - ``-o``
      - the GDS file to write
      - required
@@ -119,20 +119,64 @@ To draw one element by hand::
      - rule table and device-cell folder
      - tech/sg13g2.rules, build/devices
 
-MN1 may be from 0.36 um to 1.435 um long, and no wider than MN2; outside those limits the MOS
-column does not fit beside the npn13G2 and ``acslice`` stops with a message. Only the default
-sizes are signed off. Other sizes are drawn by the same code; a few were run once through the
-kit's DRC deck by hand while the generator was written, and that run is not repeated by the tests.
+Sizes are plain decimals in micrometres on the 0.005 um grid, such as ``0.3``. A unit, a sign,
+an exponent, a hex number or a space is refused. Each size must lie in its range below, and
+``acslice`` stops with a message naming the limit otherwise.
+
+.. list-table:: Size limits of the element
+   :header-rows: 1
+   :widths: 12 16 22 50
+
+   * - Size
+     - Least
+     - Greatest
+     - Set by
+   * - MN1 W
+     - 0.3 um
+     - 40 um, and no wider than MN2
+     - a contact and its Activ enclosure (Cnt.a, Cnt.c) at the least; the widest element run
+       through drc and lvs at the greatest; the shared diffusion is drawn at the width of MN2
+   * - MN1 L
+     - 0.36 um
+     - 1.435 um
+     - its gate contact below the base strap at the least; its drain contact's Metal1 kept M1.e
+       from the VSS rail at the greatest
+   * - MN2 W
+     - 0.3 um
+     - 40 um
+     - as MN1
+   * - MN2 L
+     - 0.13 um
+     - 1.46 um
+     - Gat.a at the least; its source row's Metal1 kept M1.b from the npn13G2 collector strap at
+       the greatest
+   * - Nx
+     - 1
+     - 1
+     - only Nx = 1 is drawn on the template so far
+
+A value past 2147483.645 um does not fit the generator's coordinates (32-bit nanometres) and is
+refused as too large. ``make size-limits`` draws an element at each end of these ranges (the
+least sizes, each greatest length, the greatest widths, and the greatest widths and lengths
+mixed) and runs the sign-off's drc and lvs checks on them. It is not part of ``make test``, so
+run it when you change the generator. ``make test`` signs off the default sizes only.
 
 ``acslice array ndr --rows "N MX/MX N" ...`` draws an abutment array of the element: rows are
 separated by ``/``, ``N`` places a slice as drawn and ``MX`` mirrors it left to right, and every
-other row is flipped upside down. A bad option, a size the template can't hold, an unknown kit or
-an unwritable file stops ``acslice`` with a message and exit code 1 or 2, and it then leaves no
-file behind.
+other row is flipped upside down.
+
+A bad option, a size the template can't hold or an unknown kit stops ``acslice`` with a message
+and exit code 2 (a usage error) or 1, before anything is written. ``acslice`` writes its files as
+one set: each goes first to a temporary beside it (``FILE.part``), and all are renamed into place
+only once every one is written. A file that can't be written therefore leaves the set of an
+earlier run as it was, and the temporaries are removed. A folder that stands where an output
+should go stops the run before anything is renamed.
 
 The CDL is written from the circuit description, never extracted from the layout. The layer report
 (``CELL.layers``) gives the polygon count and area of each layer of the top cell, which the tests
-compare with what gdstk reads back.
+compare with what gdstk reads back. Every generated file begins with a line naming its generator,
+and so does the npn13G2 box list that ``scripts/npn13g2.py`` writes beside the device cell. The
+readers skip those comment lines.
 
 Sign-off
 --------
@@ -154,6 +198,8 @@ bench rows, faults and blocks of the specification that are not built yet.
      - open: the ``ndr_iv`` bench stands in for logic and is not written yet
    * - faults
      - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail) and ``slice_pitch_shifted`` (drc of the
-       array must fail)
+       array must fail) are caught. ``slice_pitch_narrowed``, ``row_pitch_widened`` and
+       ``row_pitch_narrowed`` (drc of the array should fail) are not caught, and stand in
+       ``signoff/pending`` as listed misses with their reasons
 
 ``make drc`` and ``make lvs`` run one check while you work.

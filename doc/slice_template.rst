@@ -50,7 +50,7 @@ Outline and supplies
    * - Substrate tie
      - contacts on the npn13G2 substrate ring, on its bottom, left and top sides, strapped to VSS
      - a tap in every slice that LVS sees; three sides keep every part of the ring within 6 um of
-       a contact (LU.d1)
+       a contact (LU.d1, which ``acslice`` checks from its rule table)
 
 Keep-outs
 ---------

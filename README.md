@@ -47,4 +47,8 @@ not built yet.
 | signoff/ | acslice.toml, its limits file and the pending list |
 | benches/ | ngspice decks |
 | doc/ | the user guide |
-| tests/ | unit tests, tests/cases, tests/fixtures and tests/faults |
+| tests/ | unit tests (tests/unit), command-line and read-back tests, and the planted faults (tests/faults) |
+
+Committed test inputs go in tests/cases (the project's own) and tests/fixtures (files from
+elsewhere). The tests so far build their inputs as they run, so neither folder exists yet; the
+first comes with the first test that reads a committed input, such as an ngspice output.
