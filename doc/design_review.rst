@@ -107,8 +107,10 @@ concerns a part that is not built yet, so its rule is written into that part's r
      - high
      - Device mismatch moves one element's peak current on its own, and a bias loop corrects
        only what a row shares, so margin rows with matched devices pass while some adders fail.
-       A schematic Monte Carlo of the element (1000 runs at typ, VG 1.0 V, kit mismatch models)
-       gave Ip 11.37 uA with a sigma of 12.8 % (third review, B1).
+       A schematic Monte Carlo of the element (1000 samples at typ, VG 1.0 V, kit mismatch
+       models) gave a mean Ip of 11.28 uA with a sigma of 12.7 %. These figures come from the
+       1000-sample run of ``ndr_mismatch.sp`` in ``run_study.sh`` (see First-look studies of the
+       second review's cases).
      - Mismatch rows for each threshold cell and the bias replica, with the kit's statistical
        models, fixed seeds and a fixed run count, at a stated sigma for the whole adder.
      - planned: mismatch spec rows of NMAJ3, XOR2 and the bias replica
@@ -147,11 +149,12 @@ schematic ngspice runs of the element.
      - Test or run
    * - B1
      - high
-     - The element's Ip spreads 12.8 % (1000 runs), 10.5 % from MOS and 4.8 % from the bipolar
-       term, which the kit models as a 10 % area spread for every instance, so no sizing removes
-       it. NMAJ3 has half an input current of margin each side, 1.45 sigma at r = 1, while an
-       adder of about 44 gates needs 4.0 sigma per gate for 3 sigma. A replica offset moves
-       every gate of its row together.
+     - The element's Ip spreads 12.7 % over 1000 samples, and with one device varied at a time
+       11.8 % from MN1, 0.8 % from MN2 and 5.0 % from the bipolar term (the 1000-sample run of
+       ``ndr_mismatch.sp`` in ``run_study.sh``). The kit models the bipolar term as a 10 % area
+       spread for every instance, so no sizing removes it. NMAJ3 has half an input current of
+       margin each side, 1.46 sigma at r = 1, while an adder of about 44 gates needs 4.0 sigma
+       per gate for 3 sigma. A replica offset moves every gate of its row together.
      - State the per-gate sigma; let the mismatch row set r, the MN1 area and the replica's
        averaging; extrapolate in ln(Ip); simulate a row's replica and gates in one netlist.
      - planned: mismatch spec rows (``planned:spec:mismatch_*``)
@@ -194,8 +197,9 @@ schematic ngspice runs of the element.
        element's far N+Activ keeps 0.905 um from its edge. A row pitch shift is not caught in
        either direction.
      - The planted pitch fault widens the pitch, and DRC fails on M1.b.
-     - fault ``slice_pitch_shifted`` (caught); fault ``slice_pitch_narrowed`` is run as a listed
-       miss in ``signoff/pending``
+     - fault ``slice_pitch_shifted`` (caught); faults ``slice_pitch_narrowed``,
+       ``row_pitch_widened`` and ``row_pitch_narrowed`` are run as listed misses in
+       ``signoff/pending``
    * - B7
      - low
      - A 0.48 um halo above or below a macro placed off the kit row grid leaves 0.04 um of Metal1
@@ -213,7 +217,7 @@ First-look studies of the second review's cases
 -----------------------------------------------
 
 Two schematic studies were run for the second review's first two cases, with the decks in
-``benches/study`` (``benches/study/run_study.sh`` runs both and prints every figure). They use the
+``benches/study`` (``benches/study/run_study.sh`` runs them and prints every figure). They use the
 architecture's first-look sizes and bias, not a characterised operating point, and nothing in the
 sign-off depends on them.
 
@@ -240,9 +244,36 @@ seeds 1001 to 1050, each set by ``setseed`` before ``mc_source``):
      - -13.4 %, +15.2 %
 
 The kit's threshold mismatch for MN1 (W 0.3 um, L 1.0 um) is 7.1 mV for one sigma, so a 10 mV
-offset is 1.4 sigma and moves Ip by 15 to 18 %. The case holds. With 50 samples each sigma carries
-about 10 % of its value as sampling error. The 1000-run figure of the third review (12.8 %) lies
-inside that band.
+offset is 1.4 sigma and moves Ip by 15 to 18 %. The case holds.
+
+``run_study.sh`` also runs ``ndr_mismatch.sp`` with 1000 samples at VG 1.0 V and seeds 2001 to
+3000, and prints those figures with an ``mc1000`` tag. It runs one ngspice at a time with one
+thread. The 1000-sample run takes about 5 minutes and the whole script about 6 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at VG 1.0 V
+     - 50 samples, seeds 1001 to 1050
+     - 1000 samples, seeds 2001 to 3000
+   * - Mean Ip, all devices
+     - 11.25 uA
+     - 11.28 uA
+   * - Sigma / mean, all devices
+     - 14.6 %
+     - 12.7 %
+   * - Sigma / mean, MN1 alone, MN2 alone, Q1 alone
+     - 10.4 %, 1.1 %, 4.9 %
+     - 11.8 %, 0.8 %, 5.0 %
+   * - Standard error of a sigma, relative to its value
+     - 10.1 %
+     - 2.2 %
+
+The sigma of n samples has a relative standard error of about 1/sqrt(2(n - 1)), so the 50-sample
+figure is 14.6 % with a standard error of 1.5 %, and the 1000-sample figure is 12.7 % with a
+standard error of 0.3 %. The two runs draw disjoint seeds. Their figures lie 1.8 percentage
+points apart, which is about 1.2 standard errors of the difference, so sampling error alone can
+account for it.
 
 Case 2, wire load on the first-look inverter (``inv_wire_load.sp``, typ, VS 0 to 0.9 V in 0.3 ns,
 VGGL 1.2 V, VGGD 1.0 V, input 0, Y read at the end of the VS high phase): Y was 0.895 V at 2 fF,

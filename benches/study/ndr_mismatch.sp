@@ -36,6 +36,18 @@ Xq1 Aq1 0 G ndr mn1=0 mn2=0
 .control
 set num_threads=1
 
+* Default to 50 samples at both biases
+* run_study.sh sets sample_count, seed_base and sample_vg with ngspice -D for its other runs.
+if $?sample_count = 0
+  set sample_count = 50
+end
+if $?seed_base = 0
+  set seed_base = 1000
+end
+if $?sample_vg = 0
+  set sample_vg = ( "1.0" "1.1" )
+end
+
 * Shift MN1 threshold by 10 mV
 alter @n.xvt_plus.xmn1.nsg13_lv_nmos[delvto] = 0.01
 alter @n.xvt_minus.xmn1.nsg13_lv_nmos[delvto] = -0.01
@@ -57,13 +69,13 @@ end
 * Loop vectors live in the const plot, because every dc run opens a new plot.
 setplot const
 let sample = 1
-while sample <= 50
-  let seed = 1000 + sample
+while sample <= $sample_count
+  let seed = $seed_base + sample
   setseed $&seed
   mc_source
   setplot const
   let dvt_mn1 = @n.xmn1.xmn1.nsg13_lv_nmos[delvto]
-  foreach vg 1.0 1.1
+  foreach vg $sample_vg
     alter VG dc = $vg
     dc VA 0 1.2 1m
     meas dc ip_all max i(vall)
