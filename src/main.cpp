@@ -81,8 +81,7 @@ acs::geom::Coord microns(const Options& options, const std::string& key, acs::ge
     const auto read = acs::geom::parse_decimal(found->second, 3, nm);
     if (read == acs::geom::Decimal::TooFine)
         throw UsageError(prefix + "off the 0.005 um grid");
-    if (read == acs::geom::Decimal::TooLarge || (read == acs::geom::Decimal::Ok && nm > largest))
-    {
+    if (read == acs::geom::Decimal::TooLarge || (read == acs::geom::Decimal::Ok && nm > largest)) {
         std::ostringstream text;
         text << prefix << "too large for the coordinates, which end at " << std::fixed << std::setprecision(3)
              << largest / 1000.0 << " um";
