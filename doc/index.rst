@@ -104,7 +104,7 @@ To draw one element by hand::
      - npn13G2 emitter count
      - 1
    * - ``--name``
-     - cell name, an identifier (letters, digits and ``_``, not starting with a digit)
+     - cell name: ``acs_`` followed by lower-case letters, digits and ``_``
      - acs_ndr_NX, or acs_ndr_NX_array
    * - ``-o``
      - the GDS file to write
@@ -165,12 +165,19 @@ run it when you change the generator. ``make test`` signs off the default sizes 
 separated by ``/``, ``N`` places a slice as drawn and ``MX`` mirrors it left to right, and every
 other row is flipped upside down.
 
-A bad option, a size the template can't hold or an unknown kit stops ``acslice`` with a message
-and exit code 2 (a usage error) or 1, before anything is written. ``acslice`` writes its files as
-one set: each goes first to a temporary beside it (``FILE.part``), and all are renamed into place
-only once every one is written. A file that can't be written therefore leaves the set of an
-earlier run as it was, and the temporaries are removed. A folder that stands where an output
-should go stops the run before anything is renamed.
+The cell name becomes a SPICE, LEF, Verilog and GDS name. The ``acs_`` prefix keeps it clear of
+every keyword of those formats and of the kit's device names, and lower case keeps two names
+apart in SPICE, which ignores case.
+
+Anything wrong on the command line (an option, a size, a name, a row list or an unknown kit)
+stops ``acslice`` with a message and exit code 2 before anything is written. A file that can't be
+read or written gives exit code 1. ``acslice`` writes its files as one set. Each goes first to a
+temporary beside it (``FILE.part``), and only once every one is written does ``acslice`` put them
+in place, moving each earlier file aside (``FILE.old.part``) until the whole set is in place. A
+failure at any step therefore leaves the set of an earlier run as it was, and the temporaries are
+removed. A folder that stands where an output should go stops the run before anything moves. Files
+ending in ``.part`` are ``acslice``'s own, and a stale one is replaced, never followed. Two runs
+that write the same files at the same time are not guarded against.
 
 The CDL is written from the circuit description, never extracted from the layout. The layer report
 (``CELL.layers``) gives the polygon count and area of each layer of the top cell, which the tests

@@ -54,7 +54,7 @@ Options parse(int argc, char** argv, int first)
         if (!found)
             throw UsageError("unknown option " + word);
         const bool next_is_option = index + 1 < argc && std::find(known.begin(), known.end(), argv[index + 1]) != known.end();
-        if (index + 1 >= argc || next_is_option)
+        if (index + 1 >= argc || next_is_option || argv[index + 1][0] == '\0')
             throw UsageError(word + " needs a value");
         if (options.values.count(word))
             throw UsageError(word + " given twice");
@@ -98,21 +98,25 @@ int count(const Options& options, const std::string& key, int fallback)
     if (found == options.values.end())
         return fallback;
     std::int64_t number = 0;
-    if (acs::geom::parse_decimal(found->second, 0, number) != acs::geom::Decimal::Ok ||
-        found->second.find('.') != std::string::npos || number < 1)
+    const auto read = acs::geom::parse_decimal(found->second, 0, number);
+    if (read == acs::geom::Decimal::TooLarge)
+        throw UsageError(key + " " + found->second + ": too large");
+    if (read != acs::geom::Decimal::Ok || found->second.find('.') != std::string::npos || number < 1)
         throw UsageError(key + " " + found->second + ": expected a whole number of at least 1");
     return int(number);
 }
 
-// Cell names become SPICE, LEF, Verilog and GDS names, so only identifiers are taken
+// Cell names become SPICE, LEF, Verilog and GDS names. The kit's prefix keeps them clear of every
+// keyword and device model, and lower case keeps SPICE, which ignores case, from merging two.
 std::string cell_name(const Options& options, const std::string& fallback)
 {
+    const std::string prefix = "acs_";
     const std::string name = value(options, "--name", fallback);
-    bool valid = !name.empty() && !std::isdigit(static_cast<unsigned char>(name[0]));
+    bool valid = name.size() > prefix.size() && name.compare(0, prefix.size(), prefix) == 0;
     for (char c : name)
-        valid = valid && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
+        valid = valid && ((c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_');
     if (!valid)
-        throw UsageError("--name " + name + ": a cell name must be an identifier (letters, digits and _, not starting with a digit)");
+        throw UsageError("--name " + name + ": a cell name is acs_ followed by lower-case letters, digits and _");
     return name;
 }
 
@@ -128,6 +132,9 @@ std::vector<std::vector<std::string>> parse_rows(const std::string& text)
             row.push_back(word);
         rows.push_back(row);
     }
+    // Keep the empty row after a closing slash, which getline drops
+    if (!text.empty() && text.back() == '/')
+        rows.emplace_back();
     return rows;
 }
 
@@ -158,7 +165,7 @@ int run(int argc, char** argv)
     if (output.empty())
         throw UsageError("-o FILE.gds is required");
     if (std::filesystem::path(output).extension() != ".gds")
-        throw UsageError("-o " + output + ": the layout file must end in .gds");
+        throw UsageError("-o " + output + ": the layout file must be named FILE.gds");
     acs::cells::NdrSizes sizes;
     sizes.wn1 = microns(options, "--wn1", sizes.wn1);
     sizes.ln1 = microns(options, "--ln1", sizes.ln1);
@@ -171,11 +178,17 @@ int run(int argc, char** argv)
         throw UsageError("--rows goes with acslice array");
     const std::string unit_name = "acs_ndr_" + std::to_string(sizes.nx);
     const std::string top_name = cell_name(options, array ? unit_name + "_array" : unit_name);
+    if (array && top_name == unit_name)
+        throw UsageError("--name " + top_name + ": that is the name of the array's element");
 
     const std::string root = ACS_SOURCE_DIR;
     const auto rules = acs::tech::RuleTable::load(value(options, "--rules", root + "/tech/sg13g2.rules"));
     acs::cells::check_sizes(sizes, rules);
-    const auto npn = acs::cells::load_npn(value(options, "--devices", root + "/build/devices"), sizes.nx);
+    const std::string devices = value(options, "--devices", root + "/build/devices");
+    const auto npn = acs::cells::load_npn(devices, sizes.nx);
+    std::error_code unrelated;
+    if (std::filesystem::equivalent(output, devices + "/npn13G2_nx" + std::to_string(sizes.nx) + ".gds", unrelated))
+        throw UsageError("-o " + output + ": that is the device cell acslice reads");
 
     // Draw the element, and the array around it where asked
     acs::cells::Cell unit = acs::cells::draw_ndr(array ? unit_name : top_name, sizes, npn, rules);
@@ -214,6 +227,10 @@ int main(int argc, char** argv)
     try {
         return run(argc, argv);
     } catch (const UsageError& error) {
+        std::cerr << "acslice: " << error.what() << "\n" << kUsage;
+        return 2;
+    } catch (const std::invalid_argument& error) {
+        // A size or row list that the cell can't take is a usage error too
         std::cerr << "acslice: " << error.what() << "\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {

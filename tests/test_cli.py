@@ -28,30 +28,43 @@ BAD = {
     "count with a space": (["ndr", "--nx", " 1"], "expected a whole number"),
     "signed count": (["ndr", "--nx", "+1"], "expected a whole number"),
     "fractional count": (["ndr", "--nx", "1.0"], "expected a whole number"),
-    "name with a space": (["ndr", "--name", "my cell"], "must be an identifier"),
-    "name with a slash": (["ndr", "--name", "cells/ndr"], "must be an identifier"),
-    "name starting with a digit": (["ndr", "--name", "1ndr"], "must be an identifier"),
-    "empty name": (["ndr", "--name", ""], "must be an identifier"),
-    "array name with a dash": (["array", "ndr", "--rows", "N", "--name", "ndr-array"], "must be an identifier"),
-    "array named as its unit": (["array", "ndr", "--rows", "N", "--name", "acs_ndr_1"], "defined twice"),
+    "name with a space": (["ndr", "--name", "acs_my cell"], "a cell name is acs_"),
+    "name with a slash": (["ndr", "--name", "acs_cells/ndr"], "a cell name is acs_"),
+    "name without the prefix": (["ndr", "--name", "ndr1"], "a cell name is acs_"),
+    "empty name": (["ndr", "--name", ""], "--name needs a value"),
+    "array name with a dash": (["array", "ndr", "--rows", "N", "--name", "acs_ndr-array"], "a cell name is acs_"),
+    "array named as its unit": (["array", "ndr", "--rows", "N", "--name", "acs_ndr_1"], "the name of the array's element"),
     "negative width": (["ndr", "--wn2", "-1"], "expected a positive width"),
     "zero width": (["ndr", "--wn1", "0"], "expected a positive width"),
     "off-grid width": (["ndr", "--wn1", "0.302"], "off the 0.005 um grid"),
     "narrow width": (["ndr", "--wn2", "0.295"], "at least 0.3u wide"),
     "unknown kit": (["ndr", "--kit", "nokit"], "unknown kit nokit"),
+    "layout without a name": (["ndr", "-o", "{folder}/.gds"], "must be named FILE.gds"),
     "unknown command": (["inverter"], "unknown command"),
     "missing value": (["ndr", "--nx"], "--nx needs a value"),
-    "short MN1": (["ndr", "--ln1", "0.35"], "MN1 is too short"),
-    "long MN1": (["ndr", "--ln1", "1.5"], "MN1 is too long"),
+    "short MN1": (["ndr", "--ln1", "0.35"], "MN1 must be at least 0.36u long"),
+    "long MN1": (["ndr", "--ln1", "1.5"], "MN1 may be at most 1.435u long"),
+    "very long MN2": (["ndr", "--ln2", "2147483.645"], "MN2 may be at most 1.46u long"),
+    "count too large": (["ndr", "--nx", "1000000000"], "--nx 1000000000: too large"),
+    "empty views folder": (["ndr", "--views", ""], "--views needs a value"),
+    "upper-case name": (["ndr", "--name", "ACS_NDR_2"], "a cell name is acs_"),
+    "keyword name": (["ndr", "--name", "module"], "a cell name is acs_"),
+    "prefix alone": (["ndr", "--name", "acs_"], "a cell name is acs_"),
+    "rows with a closing slash": (["array", "ndr", "--rows", "N MX/MX N/"], "every row must hold the same number"),
+    "lone row with a closing slash": (["array", "ndr", "--rows", "N/"], "every row must hold the same number"),
+    "array too wide": (["array", "ndr", "--wn1", "40", "--wn2", "40", "--rows", " ".join(["N"] * 45000)],
+                       "larger than the coordinates hold"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(BAD))
 def test_bad_input_fails_cleanly(acslice, devices, tmp_path, case):
     words, message = BAD[case]
-    output = tmp_path / "ndr.gds"
-    result = run(acslice, devices, *words, "-o", str(output))
-    assert result.returncode != 0
+    words = [word.format(folder=tmp_path) for word in words]
+    if "-o" not in words:
+        words += ["-o", str(tmp_path / "ndr.gds")]
+    result = run(acslice, devices, *words)
+    assert result.returncode == 2
     assert message in result.stderr, result.stderr
     assert list(tmp_path.iterdir()) == [], "a failed run left files behind"
 
@@ -79,18 +92,59 @@ def test_unwritable_views_leave_no_layout(acslice, devices, tmp_path):
     assert list(tmp_path.iterdir()) == [], "the layout was left without its views"
 
 
-def test_failed_rerun_keeps_the_earlier_set(acslice, devices, tmp_path):
-    # Block the LEF's temporary with a folder, then redraw at another size
+@pytest.mark.parametrize("blocked, message", [
+    # The LEF's temporary can't be written, before anything moves
+    ("acs_ndr_1.lef.part", "cannot write"),
+    # The earlier LEF can't move aside, after the GDS and CDL are already in place
+    ("acs_ndr_1.lef.old.part", "cannot move"),
+])
+def test_failed_rerun_keeps_the_earlier_set(acslice, devices, tmp_path, blocked, message):
     first = run(acslice, devices, "ndr", "-o", str(tmp_path / "ndr.gds"))
     assert first.returncode == 0, first.stderr
     before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
-    (tmp_path / "acs_ndr_1.lef.part").mkdir()
+    (tmp_path / blocked).mkdir()
     result = run(acslice, devices, "ndr", "--wn2", "2", "-o", str(tmp_path / "ndr.gds"))
     assert result.returncode == 1
-    assert "cannot write" in result.stderr and "acs_ndr_1.lef.part" in result.stderr, result.stderr
+    assert message in result.stderr and blocked in result.stderr, result.stderr
     after = {path.name: path.read_bytes() for path in tmp_path.iterdir() if path.is_file()}
     assert after == before, "a failed rerun changed the earlier set of files"
-    assert (tmp_path / "acs_ndr_1.lef.part").is_dir()
+    assert sorted(path.name for path in tmp_path.iterdir() if path.is_dir()) == [blocked]
+
+
+def test_stale_link_in_a_temporary_place_is_not_followed(acslice, devices, tmp_path):
+    outside = tmp_path / "outside.txt"
+    outside.write_text("not acslice's\n")
+    folder = tmp_path / "views"
+    folder.mkdir()
+    (folder / "acs_ndr_1.cdl.part").symlink_to(outside)
+    result = run(acslice, devices, "ndr", "-o", str(folder / "ndr.gds"))
+    assert result.returncode == 0, result.stderr
+    assert outside.read_text() == "not acslice's\n"
+    assert not (folder / "acs_ndr_1.cdl").is_symlink()
+    assert (folder / "acs_ndr_1.cdl").read_text().startswith("* acs_ndr_1")
+    assert not [path for path in folder.iterdir() if path.name.endswith(".part")]
+
+
+def test_output_over_the_device_cell(acslice, devices, tmp_path):
+    copy = device_copy(devices, tmp_path / "devices", (devices / "npn13G2_nx1.txt").read_text())
+    before = (copy / "npn13G2_nx1.gds").read_bytes()
+    result = run(acslice, devices, "ndr", "--devices", str(copy), "-o", str(copy / "npn13G2_nx1.gds"))
+    assert result.returncode == 2
+    assert "the device cell acslice reads" in result.stderr, result.stderr
+    assert (copy / "npn13G2_nx1.gds").read_bytes() == before
+
+
+def test_rule_table_folder(acslice, devices, tmp_path):
+    result = run(acslice, devices, "ndr", "--rules", str(tmp_path), "-o", str(tmp_path / "ndr.gds"))
+    assert result.returncode == 1
+    assert "it is a folder" in result.stderr, result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_custom_name(acslice, devices, tmp_path):
+    result = run(acslice, devices, "ndr", "--name", "acs_ndr_1_custom", "-o", str(tmp_path / "ndr.gds"))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "acs_ndr_1_custom.cdl").read_text().splitlines()[0] == "* acs_ndr_1_custom"
 
 
 def test_folder_in_a_views_place(acslice, devices, tmp_path):
@@ -209,16 +263,16 @@ def test_mn1_wider_than_mn2_is_refused(acslice, devices, tmp_path):
 
 @pytest.mark.parametrize("words, refusal", [
     (["--ln1", "0.36"], None),
-    (["--ln1", "0.355"], "MN1 is too short"),
+    (["--ln1", "0.355"], "MN1 must be at least 0.36u long"),
     (["--ln1", "1.435"], None),
-    (["--ln1", "1.44"], "MN1 is too long"),
+    (["--ln1", "1.44"], "MN1 may be at most 1.435u long"),
     (["--wn1", "0.3", "--wn2", "0.3"], None),
     (["--wn1", "0.305", "--wn2", "0.3"], "MN1 must not be wider than MN2"),
     (["--wn1", "0.295", "--wn2", "0.3"], "at least 0.3u wide"),
     (["--ln2", "0.13"], None),
-    (["--ln2", "0.125"], "(Gat.a)"),
+    (["--ln2", "0.125"], "MN2 must be at least 0.13u long (Gat.a)"),
     (["--ln2", "1.46"], None),
-    (["--ln2", "1.465"], "MN2 is too long"),
+    (["--ln2", "1.465"], "MN2 may be at most 1.46u long"),
     (["--wn1", "40", "--wn2", "40"], None),
     (["--wn2", "40.005"], "at most 40u wide"),
     (["--wn1", "40.005", "--wn2", "40.005"], "at most 40u wide"),
@@ -226,6 +280,7 @@ def test_mn1_wider_than_mn2_is_refused(acslice, devices, tmp_path):
     (["--nx", "2"], "only Nx = 1"),
     (["--nx", "0"], "expected a whole number"),
     (["--wn2", "2147483.645"], "at most 40u wide"),
+    (["--wn1", "40.005", "--wn2", "40"], "at most 40u wide"),
     (["--wn2", "2147483.65"], "too large for the coordinates, which end at 2147483.645 um"),
 ])
 def test_size_limits_one_grid_step_apart(acslice, devices, tmp_path, words, refusal):
@@ -233,6 +288,6 @@ def test_size_limits_one_grid_step_apart(acslice, devices, tmp_path, words, refu
     if refusal is None:
         assert result.returncode == 0, result.stderr
     else:
-        assert result.returncode != 0
+        assert result.returncode == 2
         assert refusal in result.stderr, result.stderr
         assert list(tmp_path.iterdir()) == []

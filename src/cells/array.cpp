@@ -1,4 +1,5 @@
 // Abutment arrays
+#include <limits>
 #include <stdexcept>
 
 #include "cells/ndr.hpp"
@@ -31,6 +32,10 @@ Cell draw_array(const std::string& name, const Cell& unit, const std::vector<std
     for (const auto& row : rows)
         if (row.size() != columns)
             throw std::invalid_argument(name + ": every row must hold the same number of slices");
+
+    if (geom::Area(unit.width_units) * slice::kWidthUnit * columns > std::numeric_limits<Coord>::max() ||
+        geom::Area(slice::kHeight) * rows.size() > std::numeric_limits<Coord>::max())
+        throw std::invalid_argument(name + ": the array is larger than the coordinates hold");
 
     const Coord width = slice::width_of(unit.width_units);
     const Coord pitch = width;

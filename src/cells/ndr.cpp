@@ -51,16 +51,14 @@ void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
     for (Coord value : {sizes.wn1, sizes.wn2, sizes.ln1, sizes.ln2})
         if (!geom::on_grid(value))
             fail("device size " + microns(value) + " is off the 0.005 um grid");
-    if (sizes.wn1 < contact_width || sizes.wn2 < contact_width)
-        fail("MN1 and MN2 must be at least " + microns(contact_width) + " wide to hold a contact");
-    if (sizes.ln1 < rules["Gat.a"] || sizes.ln2 < rules["Gat.a"])
-        fail("MN1 and MN2 must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
-    if (sizes.wn1 > sizes.wn2)
-        fail("MN1 must not be wider than MN2: the shared diffusion is drawn at the width of MN2");
-    if (sizes.ln1 < contact_width)
-        fail("MN1 must be at least " + microns(contact_width) + " long to hold its gate contact");
     if (sizes.wn1 > kWidestMos || sizes.wn2 > kWidestMos)
         fail("MN1 and MN2 may be at most " + microns(kWidestMos) + " wide, the widest drawn and checked");
+    if (sizes.wn1 < contact_width || sizes.wn2 < contact_width)
+        fail("MN1 and MN2 must be at least " + microns(contact_width) + " wide to hold a contact");
+    if (sizes.wn1 > sizes.wn2)
+        fail("MN1 must not be wider than MN2: the shared diffusion is drawn at the width of MN2");
+    if (sizes.ln2 < rules["Gat.a"])
+        fail("MN2 must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
 }
 
 Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes)
@@ -110,7 +108,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord origin_x = slice::kTransSide - npn.trans.x0;
     const Coord origin_y = geom::snap_down((slice::kHeight - trans_height) / 2) - npn.trans.y0;
     if (origin_y + npn.trans.y0 < slice::kTransEnd)
-        throw std::invalid_argument("the npn13G2 is taller than the slice holds");
+        throw std::runtime_error("the npn13G2 is taller than the slice holds");
     draw.ref({npn.name, {origin_x, origin_y}, false, 0});
     for (const auto& [layer, box] : npn.metal)
         draw.device_metal(layer, box.moved(origin_x, origin_y));
@@ -121,23 +119,37 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Box ring = npn.ring.moved(origin_x, origin_y);
     const Box hole = npn.ring_hole.moved(origin_x, origin_y);
 
-    // Stack the MOS column from the bottom: MN1 contact, MN1 gate, shared contact, MN2 gate, MN2 contact
+    // Stack the MOS column around the shared contact, level with the npn13G2 base
     const Coord activ_x = trans.x1 + rules["npnG2.d"];
     const Coord base_y = (base.y0 + base.y1) / 2;
     const Coord shared_contact_y0 = base_y - contact / 2;
     const Coord wide_y0 = shared_contact_y0 - activ_enclosure;
     const Coord gate1_y1 = std::min(shared_contact_y0 - contact_to_gate, wide_y0 - poly_to_activ);
+    const Coord gate2_y0 = shared_contact_y0 + contact + contact_to_gate;
+
+    // Check the lengths against the shapes they push, before any coordinate depends on them
+    const Coord bias_pad_top = base.y0 - metal1_space - metal1_end;
+    const Coord shortest_mn1 = geom::snap_up(std::max(contact + 2 * poly_enclosure, gate1_y1 + poly_enclosure + contact - bias_pad_top));
+    const Coord longest_mn1 = geom::snap_down(gate1_y1 - contact_to_gate - contact - metal1_end - slice::kRailWidth / 2 - rules["M1.e"]);
+    const Coord longest_mn2 = geom::snap_down(collector.y0 - metal1_space - metal1_end - contact - contact_to_gate - gate2_y0);
+    if (sizes.ln1 < shortest_mn1)
+        throw std::invalid_argument("MN1 must be at least " + microns(shortest_mn1) + " long to hold its gate contact below the base strap");
+    if (sizes.ln1 > longest_mn1)
+        throw std::invalid_argument("MN1 may be at most " + microns(longest_mn1) + " long: its drain contact's Metal1 keeps M1.e from the VSS rail");
+    if (sizes.ln2 > longest_mn2)
+        throw std::invalid_argument("MN2 may be at most " + microns(longest_mn2) + " long: its source row's Metal1 keeps M1.b from the collector strap");
+
+    // Stack MN1 below the shared contact and MN2 above it
     const Coord gate1_y0 = gate1_y1 - sizes.ln1;
     const Coord bias_contact_y1 = gate1_y0 - contact_to_gate;
     const Coord bias_contact_y0 = bias_contact_y1 - contact;
-    const Coord gate2_y0 = shared_contact_y0 + contact + contact_to_gate;
     const Coord gate2_y1 = gate2_y0 + sizes.ln2;
     const Coord cathode_contact_y0 = gate2_y1 + contact_to_gate;
     const Coord cathode_contact_y1 = cathode_contact_y0 + contact;
     const Coord activ_y0 = bias_contact_y0 - activ_enclosure;
     const Coord activ_y1 = cathode_contact_y1 + activ_enclosure;
     if (activ_y0 < slice::kNActivEnd || activ_y1 > slice::kHeight - slice::kNActivEnd)
-        throw std::invalid_argument("the MOS column is taller than the slice holds");
+        throw std::logic_error("the MOS column is taller than the slice holds");
 
     // Draw the Activ of both transistors
     draw.box(Activ, {activ_x, activ_y0, activ_x + sizes.wn1, wide_y0});
@@ -148,11 +160,10 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord bias_pad_x0 = activ_x + std::max(sizes.wn1 + poly_contact_to_activ, sizes.wn1 + end_cap - poly_enclosure);
 
     // Centre the MN1 gate contact, or lower it to keep its metal clear of the base strap
-    const Coord bias_pad_y = std::min(geom::snap_nearest((gate1_y0 + gate1_y1) / 2),
-                                      base.y0 - metal1_space - metal1_end - contact / 2);
+    const Coord bias_pad_y = std::min(geom::snap_nearest((gate1_y0 + gate1_y1) / 2), bias_pad_top - contact / 2);
     const Box bias_pad_contact{bias_pad_x0, bias_pad_y - contact / 2, bias_pad_x0 + contact, bias_pad_y + contact / 2};
     if (bias_pad_contact.y0 < gate1_y0 + poly_enclosure)
-        throw std::invalid_argument("MN1 is too short to hold its gate contact below the base strap");
+        throw std::logic_error("the MN1 gate contact leaves its gate");
     draw.box(GatPoly, {poly_x0, gate1_y0, bias_pad_contact.x1 + poly_enclosure, gate1_y1});
     draw.box(GatPoly, around(bias_pad_contact, poly_enclosure));
     draw.box(Cont, bias_pad_contact);
@@ -192,9 +203,9 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord left_x = (ring.x0 + hole.x0) / 2;
     const Coord strap = contact + 2 * metal1_end;
     if (ring_width < contact + 2 * activ_enclosure)
-        throw std::invalid_argument("the npn13G2 ring is too narrow for a contact");
+        throw std::runtime_error("the npn13G2 ring is too narrow for a contact");
     if (top_y - bottom_y > 2 * rules["LU.d1"])
-        throw std::invalid_argument("the npn13G2 ring's right side lies farther than LU.d1 from its contacts");
+        throw std::runtime_error("the npn13G2 ring's right side lies farther than LU.d1 from its contacts");
     for (Coord x = ring.x0 + activ_enclosure + pitch; x + contact <= ring.x1 - activ_enclosure - pitch; x += pitch) {
         draw.box(Cont, centred(x + contact / 2, bottom_y, contact));
         draw.box(Cont, centred(x + contact / 2, top_y, contact));
@@ -215,7 +226,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Box bias_metal{bias_contact.x0 - metal1_end, std::min(bias_via.y0 - via_end, bias_contact.y0 - metal1_end),
                          bias_via.x1 + via_end, bias_contact.y1 + metal1_end};
     if (bias_metal.y0 < slice::kRailWidth / 2 + rules["M1.e"])
-        throw std::invalid_argument("MN1 is too long: its drain contact would crowd the VSS rail");
+        throw std::logic_error("the bias Metal1 crowds the VSS rail");
     draw.box(Metal1, bias_metal);
     draw.box(Metal1, {bias_pad_contact.x0 - metal1_end, bias_metal.y0, bias_metal.x1, bias_pad_contact.y1 + metal1_end});
     draw.box(Via1, bias_via);
@@ -234,7 +245,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     if (cathode_line.y0 < emitter.y0)
         throw std::logic_error("the cathode line misses the emitter");
     if (cathode_metal.y1 + metal1_space > collector.y0)
-        throw std::invalid_argument("MN2 is too long: its source row would come within M1.b of the collector strap");
+        throw std::logic_error("the MN2 source row crowds the collector strap");
     draw.pin("K", 2, cathode_line);
 
     // Connect the anode: npn13G2 collector to the MN2 gate, with its pin on Metal2

@@ -30,7 +30,8 @@ struct Cell {
     int height_rows = 1;
 };
 
-// Throws std::invalid_argument for sizes that the template can't hold
+// Throws std::invalid_argument for sizes that the template can't hold; draw_ndr checks the lengths
+// against the placed npn13G2 as well, naming each limit
 void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules);
 Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules);
 Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes);

@@ -5,6 +5,7 @@
 #include <cerrno>
 #include <climits>
 #include <cstring>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -120,6 +121,8 @@ RuleTable RuleTable::parse(const std::string& text, const std::string& origin) {
 }
 
 RuleTable RuleTable::load(const std::string& path) {
+    if (std::filesystem::is_directory(path))
+        throw std::runtime_error(path + ": cannot read rule table: it is a folder");
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error(path + ": cannot read rule table: " + std::strerror(errno));
@@ -127,7 +130,10 @@ RuleTable RuleTable::load(const std::string& path) {
     text << file.rdbuf();
     if (file.bad())
         throw std::runtime_error(path + ": cannot read rule table: " + std::strerror(errno));
-    return parse(text.str(), path);
+    RuleTable table = parse(text.str(), path);
+    if (table.size() == 0)
+        throw std::runtime_error(path + ": the rule table holds no rules");
+    return table;
 }
 
 // Rule lookup

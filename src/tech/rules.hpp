@@ -21,6 +21,7 @@ public:
     // the file and line on a garbled line, a duplicate name, or a value off the 0.005 um grid
     // (for an area rule, off the 0.005 x 0.005 um2 grid).
     static RuleTable parse(const std::string& text, const std::string& origin);
+    // As parse, and throws as well for a folder or a table with no rule
     static RuleTable load(const std::string& path);
 
     // Throws std::runtime_error naming the rule when it is not in the table

@@ -1,7 +1,9 @@
 // Cell views
 #include "views/views.hpp"
 
+#include <cerrno>
 #include <cstdio>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
@@ -42,14 +44,17 @@ const char* lef_direction(cells::Direction direction)
 
 void write_text(const std::string& path, const std::string& text)
 {
-    std::ofstream output(path, std::ios::binary);
-    if (!output)
-        throw std::runtime_error("cannot write " + path);
-    output << text;
-    output.close();
-    if (!output) {
+    // Create the file anew, so that a link left in its place is replaced and not followed
+    if (std::filesystem::is_symlink(path) || std::filesystem::is_regular_file(path))
         std::remove(path.c_str());
-        throw std::runtime_error("cannot write " + path);
+    std::FILE* file = std::fopen(path.c_str(), "wbx");
+    if (!file)
+        throw std::runtime_error("cannot write " + path + ": " + std::strerror(errno));
+    const bool written = std::fwrite(text.data(), 1, text.size(), file) == text.size();
+    const int error = errno;
+    if (std::fclose(file) != 0 || !written) {
+        std::remove(path.c_str());
+        throw std::runtime_error("cannot write " + path + ": " + std::strerror(written ? errno : error));
     }
 }
 
@@ -74,23 +79,44 @@ void FileSet::stage_text(const std::string& path, const std::string& text)
 
 void FileSet::commit()
 {
-    // Refuse a folder in a target's place before anything is replaced
+    namespace fs = std::filesystem;
     for (const auto& [target, temporary] : staged_)
-        if (std::filesystem::is_directory(target))
+        if (fs::is_directory(target))
             throw std::runtime_error("cannot write " + target + ": a folder of that name is in the way");
 
-    std::vector<std::string> replaced;
-    while (!staged_.empty()) {
-        const auto [target, temporary] = staged_.front();
-        if (std::rename(temporary.c_str(), target.c_str()) != 0) {
-            std::string message = "cannot rename " + temporary + " to " + target;
-            for (const auto& done : replaced)
-                message += "; " + done + " was already replaced";
-            throw std::runtime_error(message);
+    // Move each earlier file aside and put its successor in place
+    struct Placed {
+        std::string target, kept;
+    };
+    std::vector<Placed> placed;
+    std::string failure;
+    for (const auto& [target, temporary] : staged_) {
+        const std::string kept = fs::exists(fs::symlink_status(target)) ? target + ".old.part" : "";
+        if (!kept.empty() && std::rename(target.c_str(), kept.c_str()) != 0) {
+            failure = "cannot move " + target + " aside to " + kept + ": " + std::strerror(errno);
+            break;
         }
-        replaced.push_back(target);
-        staged_.erase(staged_.begin());
+        if (std::rename(temporary.c_str(), target.c_str()) != 0) {
+            failure = "cannot rename " + temporary + " to " + target + ": " + std::strerror(errno);
+            if (!kept.empty())
+                std::rename(kept.c_str(), target.c_str());
+            break;
+        }
+        placed.push_back({target, kept});
     }
+
+    // Restore the earlier set after a failure, or drop it after success
+    for (auto entry = placed.rbegin(); entry != placed.rend(); ++entry) {
+        if (failure.empty())
+            std::remove(entry->kept.c_str());
+        else if (entry->kept.empty())
+            std::remove(entry->target.c_str());
+        else if (std::rename(entry->kept.c_str(), entry->target.c_str()) != 0)
+            failure += "; " + entry->target + " could not be restored from " + entry->kept;
+    }
+    if (!failure.empty())
+        throw std::runtime_error(failure);
+    staged_.clear();
 }
 
 std::string cdl_text(const cells::Circuit& circuit, const std::string& generator)

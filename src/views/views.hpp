@@ -16,12 +16,13 @@ std::string verilog_text(const cells::Circuit& circuit, const std::string& gener
 // Per-layer polygon count and area of the top cell's own shapes, for the read-back test
 std::string report_text(const cells::Cell& cell, const std::string& generator);
 
-// Writes the file, or throws and removes what it began
+// Writes the file anew, or throws and removes what it began
 void write_text(const std::string& path, const std::string& text);
 
-// Files written as one set: each is written to PATH.part, and commit renames them into place only
-// once all are written. A failed write leaves the earlier set whole, and the temporaries are
-// removed when the set goes out of scope.
+// Files written as one set. Each is written to PATH.part, and commit puts them in place only once
+// all are written, moving each earlier file aside to PATH.old.part until the whole set is in place.
+// A failure at any step leaves the earlier set whole, and the temporaries are removed when the set
+// goes out of scope. Two runs that write the same files at once are not guarded against.
 class FileSet {
 public:
     FileSet() = default;
@@ -31,8 +32,7 @@ public:
 
     void stage(const std::string& path, const std::function<void(const std::string& temporary)>& write);
     void stage_text(const std::string& path, const std::string& text);
-    // Checks that no target is a folder, then renames. A rename can still fail after that check if
-    // the folder changes meanwhile; the message then names the files already replaced.
+    // Refuses a folder in a target's place before anything moves
     void commit();
 
 private:

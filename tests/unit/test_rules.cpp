@@ -3,8 +3,12 @@
 
 #include "tech/rules.hpp"
 
+#include <filesystem>
+#include <fstream>
 #include <utility>
 #include <vector>
+
+#include <unistd.h>
 
 using namespace acs;
 
@@ -69,6 +73,13 @@ TEST(missing_rule_throws_naming_it) {
 TEST(unreadable_table_throws) {
     std::string path = std::string(ACS_SOURCE_DIR) + "/tech/nokit.rules";
     CHECK_THROWS_WITH(tech::RuleTable::load(path), "nokit.rules");
+    CHECK_THROWS_WITH(tech::RuleTable::load(std::string(ACS_SOURCE_DIR) + "/tech"), "it is a folder");
+
+    // Refuse a table of comments alone
+    const std::string empty = (std::filesystem::temp_directory_path() / ("acs_unit_empty_" + std::to_string(getpid()) + ".rules")).string();
+    std::ofstream(empty) << "# no rules\n";
+    CHECK_THROWS_WITH(tech::RuleTable::load(empty), "holds no rules");
+    std::filesystem::remove(empty);
 }
 
 TEST(parse_comments_and_spacing) {
