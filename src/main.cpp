@@ -1,8 +1,6 @@
 // acslice command line
 #include <algorithm>
-#include <cctype>
 #include <cstdint>
-#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <iomanip>
@@ -184,10 +182,9 @@ int run(int argc, char** argv)
     const std::string root = ACS_SOURCE_DIR;
     const auto rules = acs::tech::RuleTable::load(value(options, "--rules", root + "/tech/sg13g2.rules"));
     acs::cells::check_sizes(sizes, rules);
-    const std::string devices = value(options, "--devices", root + "/build/devices");
-    const auto npn = acs::cells::load_npn(devices, sizes.nx);
+    const auto npn = acs::cells::load_npn(value(options, "--devices", root + "/build/devices"), sizes.nx);
     std::error_code unrelated;
-    if (std::filesystem::equivalent(output, devices + "/npn13G2_nx" + std::to_string(sizes.nx) + ".gds", unrelated))
+    if (std::filesystem::equivalent(output, npn.gds, unrelated))
         throw UsageError("-o " + output + ": that is the device cell acslice reads");
 
     // Draw the element, and the array around it where asked

@@ -61,7 +61,8 @@ NpnCell load_npn(const std::string& folder, int nx)
     if (npn.nx != nx || npn.name.empty())
         throw std::runtime_error(stem + ".txt: describes another device cell");
 
-    npn.structures = gds::closure(gds::read_structures(stem + ".gds"), npn.name);
+    npn.gds = stem + ".gds";
+    npn.structures = gds::closure(gds::read_structures(npn.gds), npn.name);
     return npn;
 }
 

@@ -13,6 +13,7 @@ namespace acs::cells {
 // The kit's PCell frozen into a device cell by scripts/npn13g2.py, with the boxes it is placed by
 struct NpnCell {
     std::string name;
+    std::string gds;   // the device cell's file, as read
     int nx = 0;
     geom::Box trans, ring, ring_hole, psd, collector, base, emitter;
     std::vector<std::pair<geom::Layer, geom::Box>> metal;

@@ -65,6 +65,8 @@ bool all_digits(const std::string& text) {
 }  // namespace
 
 Decimal parse_decimal(const std::string& text, int scale, std::int64_t& units) {
+    if (scale > 9)
+        return Decimal::TooLarge;
     const bool negative = !text.empty() && text[0] == '-';
     const std::string digits = negative ? text.substr(1) : text;
     const std::size_t point = digits.find('.');
@@ -82,7 +84,7 @@ Decimal parse_decimal(const std::string& text, int scale, std::int64_t& units) {
         return Decimal::TooFine;
     fraction.append(std::size_t(scale) - fraction.size(), '0');
     whole.erase(0, std::min(whole.find_first_not_of('0'), whole.size()));
-    if (whole.size() > 9 || scale > 9)
+    if (whole.size() > 9)
         return Decimal::TooLarge;
 
     units = 0;

@@ -61,7 +61,7 @@ enum class Decimal { Ok, NotANumber, Negative, TooFine, TooLarge };
 // Reads text such as 0.215 exactly as a count of 10^-scale units, without floating point. Only digits
 // and one point are a number: a sign, an exponent, a hex prefix or a space is not. A leading minus
 // before a number gives Negative, more than scale fraction digits TooFine (trailing zeros aside),
-// and more than nine whole digits TooLarge.
+// and more than nine whole digits, or a scale over nine, TooLarge.
 Decimal parse_decimal(const std::string& text, int scale, std::int64_t& units);
 
 // A merged set of shapes on one layer, backed by Boost.Polygon

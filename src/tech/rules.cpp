@@ -43,7 +43,7 @@ bool valid_section(const std::string& text) {
     }
 }
 
-// Convert a decimal to an exact count of 10^-scale units, so 0.215 stays 215
+// Read a value exactly, naming the file and line when it is no plain decimal
 long long parse_value(const std::string& text, int scale, const std::string& grid, const std::string& origin,
                       int line) {
     std::int64_t units = 0;
