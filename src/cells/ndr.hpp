@@ -17,8 +17,8 @@ constexpr geom::Coord kWidestMos = 40000;
 // Device sizes in nm
 struct NdrSizes {
     geom::Coord wn1 = 300;    // MN1, the weak long diode from the bias line
-    geom::Coord ln1 = 1000;
-    geom::Coord wn2 = 1000;   // MN2, which steals the base current
+    geom::Coord ln1 = 1400;
+    geom::Coord wn2 = 300;    // MN2, which steals the base current
     geom::Coord ln2 = 130;
     int nx = 1;
 };

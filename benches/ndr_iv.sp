@@ -1,0 +1,91 @@
+NDR element I-V at the operating point
+* ndr_iv: anode of acs_ndr_1 swept with its cathode on VSS, bias at the operating point
+
+* Operating point
+.param vs_high = 0.8
+.param vgg_ratio = 0.85
+.param vgg = {vgg_ratio * vdd}
+.csparam vs_high = {vs_high}
+.csparam nx = 1
+.csparam sweep_end = 1.3
+.csparam sweep_step = 0.002
+
+XDUT A 0 VGGD VGGL VS VDD 0 acs_ndr_1
+VA A 0 0
+VGGD VGGD 0 {vgg}
+VGGL VGGL 0 {vgg}
+VS VS 0 {vs_high}
+VDD VDD 0 {vdd}
+
+.control
+set num_threads=1
+
+* Comparisons are written gt and lt, because > and < redirect output in a control block
+
+* Sweep the anode at the operating bias
+dc VA 0 $&sweep_end $&sweep_step
+let anode = -i(VA)
+let bias = -i(VGGD)
+wrdata ndr_iv_curve.txt anode bias
+let sweep_first = vecmin(v(A))
+let sweep_last = vecmax(v(A))
+let sweep_pitch = v(A)[1] - v(A)[0]
+
+* Peak: the greatest current, with a fall after it
+meas dc found_ip max anode
+meas dc found_vp max_at anode
+let peak_inside = (found_vp gt sweep_first + sweep_pitch / 2) and (found_vp lt sweep_last - sweep_pitch / 2)
+
+* Valley: the least current past the peak, with a rise after it
+meas dc found_vv min_at anode from=$&found_vp to=$&sweep_end
+let valley_inside = found_vv lt sweep_last - sweep_pitch / 2
+
+* Bias-line current in the high state, with A-K at the VS high level
+meas dc found_bias_high find bias at=$&vs_high
+
+* Figures, printed only where they exist
+let vs_level = $&vs_high
+let vggd_level = v(VGGD)[0]
+echo "vs_high = $&vs_level"
+echo "vggd = $&vggd_level"
+if peak_inside
+  let ip = found_ip * 1e6
+  let vp = found_vp
+  let vs_below = vs_level - 2 * vp
+  echo "ip = $&ip"
+  echo "vp = $&vp"
+  echo "vs_below = $&vs_below"
+else
+  echo "no peak inside the sweep: Ip, Vp and the window are not printed"
+end
+if peak_inside and valley_inside
+  let vv = found_vv
+  let vs_above = 2 * vv - vs_level
+  echo "vv = $&vv"
+  echo "vs_above = $&vs_above"
+else
+  echo "no valley inside the sweep: Vv and the window's upper side are not printed"
+end
+let bias_high = found_bias_high * 1e6
+echo "bias_high = $&bias_high"
+
+* Peak with VGGD at VDD, the most a bias made from VDD can give
+let supply = v(VDD)[0]
+alter VGGD dc = $&supply
+alter VGGL dc = $&supply
+dc VA 0 $&sweep_end $&sweep_step
+let anode = -i(VA)
+let sweep_first = vecmin(v(A))
+let sweep_last = vecmax(v(A))
+let sweep_pitch = v(A)[1] - v(A)[0]
+meas dc found_ip_vdd max anode
+meas dc found_vp_vdd max_at anode
+if (found_vp_vdd gt sweep_first + sweep_pitch / 2) and (found_vp_vdd lt sweep_last - sweep_pitch / 2)
+  let ip_per_emitter_at_vdd = found_ip_vdd * 1e6 / $&nx
+  echo "ip_per_emitter_at_vdd = $&ip_per_emitter_at_vdd"
+else
+  echo "no peak inside the sweep with VGGD at VDD: its peak is not printed"
+end
+.endc
+
+.end
