@@ -31,14 +31,16 @@ let sweep_first = vecmin(v(A))
 let sweep_last = vecmax(v(A))
 let sweep_pitch = v(A)[1] - v(A)[0]
 
-* Peak: the greatest current, with a fall after it
+* Peak: the greatest current, inside the sweep and with a fall after it
 meas dc found_ip max anode
 meas dc found_vp max_at anode
-let peak_inside = (found_vp gt sweep_first + sweep_pitch / 2) and (found_vp lt sweep_last - sweep_pitch / 2)
+meas dc found_iv min anode from=$&found_vp
+meas dc found_vv min_at anode from=$&found_vp
+meas dc found_end find anode at=$&sweep_last
+let peak_inside = (found_vp gt sweep_first + sweep_pitch / 2) and (found_iv lt found_ip)
 
 * Valley: the least current past the peak, with a rise after it
-meas dc found_vv min_at anode from=$&found_vp to=$&sweep_end
-let valley_inside = found_vv lt sweep_last - sweep_pitch / 2
+let valley_inside = found_end gt found_iv
 
 * Bias-line current in the high state, with A-K at the VS high level
 meas dc found_bias_high find bias at=$&vs_high
@@ -46,8 +48,10 @@ meas dc found_bias_high find bias at=$&vs_high
 * Figures, printed only where they exist
 let vs_level = $&vs_high
 let vggd_level = v(VGGD)[0]
+let bias_headroom = v(VDD)[0] - vggd_level
 echo "vs_high = $&vs_level"
 echo "vggd = $&vggd_level"
+echo "bias_headroom = $&bias_headroom"
 if peak_inside
   let ip = found_ip * 1e6
   let vp = found_vp
@@ -76,11 +80,11 @@ alter VGGL dc = $&supply
 dc VA 0 $&sweep_end $&sweep_step
 let anode = -i(VA)
 let sweep_first = vecmin(v(A))
-let sweep_last = vecmax(v(A))
 let sweep_pitch = v(A)[1] - v(A)[0]
 meas dc found_ip_vdd max anode
 meas dc found_vp_vdd max_at anode
-if (found_vp_vdd gt sweep_first + sweep_pitch / 2) and (found_vp_vdd lt sweep_last - sweep_pitch / 2)
+meas dc found_iv_vdd min anode from=$&found_vp_vdd
+if (found_vp_vdd gt sweep_first + sweep_pitch / 2) and (found_iv_vdd lt found_ip_vdd)
   let ip_per_emitter_at_vdd = found_ip_vdd * 1e6 / $&nx
   echo "ip_per_emitter_at_vdd = $&ip_per_emitter_at_vdd"
 else
