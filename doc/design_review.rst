@@ -42,7 +42,10 @@ First review of the architecture
        source by 122 mV and Ip falls to a third. VGGL of 1.2 V can't come from VDD at 1.08 V.
      - VGG below the slow-corner VDD with headroom, a weak MN1, one bias cell a row with
        decoupling, droop judged by decisions.
-     - planned: row bench of acs_vgg_bias at every corner
+     - spec rows ``bias_headroom`` (VDD at least 0.15 V above VGGD), ``ndr_bias_current_high``
+       (at most 40 uA per switched element) and ``ndr_peak_current`` of the ``ndr_iv`` bench at
+       every corner (see :doc:`operating_point`); planned: row bench of acs_vgg_bias at every
+       corner
    * - R5
      - high
      - The ratio r of peak current to input-branch current moves with the corner, so an NMAJ3
@@ -78,7 +81,9 @@ First review of the architecture
        track sized for 1 mA droops 230 mV; XOR2 with A = B = 1 adds steady current.
      - Ip at the fast corner at most 1.5 mA per emitter; driver, track and vias rated at the
        fast-corner peak plus steady currents.
-     - planned: ndr_iv, npn_stress and acs_vs_driver4 benches at every corner
+     - spec row ``ndr_peak_per_emitter`` of the ``ndr_iv`` bench at every corner: Ip per
+       emitter with VGGD at VDD, at most 1.5 mA (1.013 mA at fast); planned: npn_stress and
+       acs_vs_driver4 benches at every corner
    * - R10
      - medium
      - CI did not fit 60 minutes on two cores: the kit DRC run twice and 512 macro vectors at

@@ -10,6 +10,7 @@ and signed off by ``signoff run signoff/acslice.toml``.
    :maxdepth: 1
 
    slice_template
+   operating_point
    design_review
 
 The NDR element
@@ -32,13 +33,13 @@ CMOS-NDR Circuit", section II, with SG13G2 devices:
      - VGGD
      - VGGD
      - B (internal base node)
-     - W 0.3 um, L 1.0 um
+     - W 0.3 um, L 1.4 um
    * - MN2
      - sg13_lv_nmos
      - B
      - A
      - K
-     - W 1.0 um, L 0.13 um
+     - W 0.3 um, L 0.13 um
    * - Q1
      - npn13G2
      - A
@@ -46,8 +47,8 @@ CMOS-NDR Circuit", section II, with SG13G2 devices:
      - K
      - Nx = 1
 
-Every bulk and the npn13G2 substrate node are VSS. The sizes are the first-look point of the
-architecture; the operating point, and the final sizes, come with the ``ndr_iv`` bench.
+Every bulk and the npn13G2 substrate node are VSS. The sizes and the bias that the element is
+characterised at are given in :doc:`operating_point`.
 
 .. list-table:: Ports of acs_ndr_1
    :header-rows: 1
@@ -74,7 +75,7 @@ architecture; the operating point, and the final sizes, come with the ``ndr_iv``
      - Metal1 rails
      - supplies; VSS also ties the substrate
 
-The cell is 9.12 um wide (19 width units) and 7.56 um high.
+The cell is 8.16 um wide (17 width units) and 7.56 um high.
 
 Building the cells
 ------------------
@@ -86,7 +87,7 @@ committed; the sign-off's rebuilt check fails while the two differ.
 
 To draw one element by hand::
 
-    build/cmake/acslice ndr --wn1 0.3 --wn2 1 --nx 1 -o build/ndr.gds
+    build/cmake/acslice ndr --wn1 0.3 --wn2 0.3 --nx 1 -o build/ndr.gds
 
 .. list-table:: Options of ``acslice ndr``
    :header-rows: 1
@@ -96,10 +97,10 @@ To draw one element by hand::
      - Default
    * - ``--wn1``, ``--ln1``
      - width and length of MN1, in um
-     - 0.3, 1.0
+     - 0.3, 1.4
    * - ``--wn2``, ``--ln2``
      - width and length of MN2, in um
-     - 1.0, 0.13
+     - 0.3, 0.13
    * - ``--nx``
      - npn13G2 emitter count
      - 1
@@ -202,11 +203,15 @@ bench rows, faults and blocks of the specification that are not built yet.
    * - drc, lvs, pex, lef, original, rebuilt
      - run on both cells
    * - logic
-     - open: the ``ndr_iv`` bench stands in for logic and is not written yet
+     - the ``ndr_iv`` bench stands in for acs_ndr_1 and ``ndr_array_iv`` for the array, since
+       neither has a logic function
+   * - spec
+     - the rows of :doc:`operating_point`, at typ, slow and fast, on the extracted netlists
    * - faults
-     - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail) and ``slice_pitch_shifted`` (drc of the
-       array must fail) are caught. ``slice_pitch_narrowed``, ``row_pitch_widened`` and
-       ``row_pitch_narrowed`` (drc of the array should fail) are not caught, and stand in
-       ``signoff/pending`` as listed misses with their reasons
+     - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail), ``slice_pitch_shifted`` (drc of the
+       array must fail) and ``mn2_widened`` (the ``ndr_vs_below_2vv`` row must fail) are caught.
+       ``slice_pitch_narrowed``, ``row_pitch_widened`` and ``row_pitch_narrowed`` (drc of the
+       array should fail) are not caught, and stand in ``signoff/pending`` as listed misses with
+       their reasons
 
 ``make drc`` and ``make lvs`` run one check while you work.

@@ -1,0 +1,205 @@
+Operating point
+===============
+
+Every MOBILE gate of the kit is sized against one operating point of the NDR element: the VS high
+level, the two bias levels VGGL and VGGD, and the peak current Ip that follows from them. The
+element is acs_ndr_1 with MN1 W 0.3 um, L 1.4 um, MN2 W 0.3 um, L 0.13 um and one npn13G2 emitter.
+This page states the point once, with the limits it must keep, and the figures that the ``ndr_iv``
+bench measures on the netlist that ``signoff extract`` writes.
+
+.. list-table:: The operating point
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Quantity
+     - Value
+     - Reason
+   * - VS high level
+     - 0.8 V
+     - inside 2 Vp < VS < 2 Vv at every corner with at least 0.4 V to spare on each side
+   * - VGGL, VGGD
+     - 0.85 VDD: 1.02 V at typ, 0.918 V at slow, 1.122 V at fast
+     - Ip of tens of microamperes at every corner, with VDD at least 0.15 V above the bias
+   * - Ip target
+     - 10 to 100 uA at every corner
+     - tens of microamperes at typ, so that input branches stay small and the bias-line current
+       of a switched element stays within its budget
+   * - Bias-line current of a switched element
+     - at most 40 uA at every corner
+     - the share of one element in a row's bias budget
+   * - Margin of the VS window
+     - at least 0.1 V on each side
+     - a 10 % tolerance on the VS high level, with 20 mV to spare
+
+The VS high level is a level of its own, taken from the VSH supply, and does not follow VDD. The
+bias levels do follow VDD in the benches. Until acs_vgg_bias exists, the benches take VGGL and
+VGGD as 0.85 VDD, which is what a plain divider from VDD gives.
+
+Limits
+------
+
+The operating point must keep these limits in every state and at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Limit
+     - Value
+     - How the operating point keeps it
+   * - npn13G2 collector-emitter voltage
+     - 1.4 V
+     - The BVCEO minimum of the SG13G2 Process Specification, section 3.1. An element spans at
+       most the VS high level of 0.8 V at DC. Transients are judged by the ``npn_stress``
+       bench, which is not written yet.
+   * - MOS gate voltage
+     - 1.32 V
+     - VGGD and VGGL reach 1.122 V at fast, and MN2's gate (the anode) at most the VS high level.
+       Rows ``mos_gate_vggd`` and ``mos_gate_vs`` check the levels that the bench applies.
+   * - Bias levels against the slow-corner VDD of 1.08 V
+     - at least 0.15 V of headroom
+     - 0.918 V at slow leaves 0.162 V for the bias cell (row ``bias_headroom``)
+   * - npn13G2 current per emitter
+     - 1.5 mA at the fast corner
+     - Even with VGGD at VDD, the most that any bias made from VDD can give, Ip at fast is
+       1.013 mA (row ``ndr_peak_per_emitter``).
+
+Measured I-V
+------------
+
+The ``ndr_iv`` bench (``benches/ndr_iv.sp``) sweeps the anode of the extracted acs_ndr_1 from 0 to
+1.3 V in 2 mV steps with the cathode on VSS, VS at its high level and both bias tracks at 0.85 VDD.
+Ip is the greatest anode current, and Vp is its voltage. A peak counts only if the current falls
+after it. Vv is the voltage of the least current past the peak, and counts only if the current
+rises again after it. The bias-line current of a switched element is the current into VGGD with
+the anode at the VS high level, where MN2 holds the base near the cathode and MN1 conducts with
+its full gate voltage. The bench then sweeps once more with VGGD and VGGL at VDD, for the peak per
+emitter.
+
+The figures below are those of ``signoff sim signoff/acslice.toml ndr_iv --corner NAME`` on this
+release's layout. ``signoff run signoff/acslice.toml`` judges the same figures in its spec table.
+
+.. list-table:: acs_ndr_1 at the operating point
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Row and limit
+   * - VGGD
+     - 1.02 V
+     - 0.918 V
+     - 1.122 V
+     - ``mos_gate_vggd``, at most 1.32 V
+   * - Vp
+     - 0.174 V
+     - 0.196 V
+     - 0.166 V
+     -
+   * - Vv
+     - 0.690 V
+     - 0.916 V
+     - 0.638 V
+     -
+   * - VS high level less 2 Vp
+     - 0.452 V
+     - 0.408 V
+     - 0.468 V
+     - ``ndr_vs_above_2vp``, at least 0.1 V
+   * - 2 Vv less the VS high level
+     - 0.580 V
+     - 1.032 V
+     - 0.476 V
+     - ``ndr_vs_below_2vv``, at least 0.1 V
+   * - Ip
+     - 15.45 uA
+     - 14.23 uA
+     - 65.71 uA
+     - ``ndr_peak_current``, 10 to 100 uA
+   * - Bias-line current, switched
+     - 14.02 uA
+     - 7.49 uA
+     - 22.91 uA
+     - ``ndr_bias_current_high``, at most 40 uA
+   * - Ip per emitter, VGGD at VDD
+     - 189.9 uA
+     - 71.5 uA
+     - 1013 uA
+     - ``ndr_peak_per_emitter``, at most 1500 uA
+   * - VDD less VGGD
+     - 0.180 V
+     - 0.162 V
+     - 0.198 V
+     - ``bias_headroom``, at least 0.15 V
+
+The ``ndr_array_iv`` bench sweeps all fifteen elements of acs_ndr_1_array in the same way and
+judges the least and greatest Ip and the smallest window margins over them. Its figures equal the
+single element's at each corner, since the extraction gives the array's elements only capacitance
+to each other and DC does not see it.
+
+To measure the curve yourself, build the cells with ``make`` and run, from the project's root::
+
+    build/cmake/acslice iv ndr --corner slow
+
+``acslice iv`` extracts acs_ndr_1 with ``signoff extract``, runs the ``ndr_iv`` deck with the
+corner's models in ``build/iv/ndr_slow``, and measures Vp, Vv, Ip and the bias-line current from
+the curve with its own code. It writes the curve to ``build/iv/ndr_slow.csv`` and a plot to
+``build/iv/ndr_slow.svg``. Its Ip at typ is checked against a second simulation, of the schematic
+netlist with ngspice's own measurements, in ``tests/test_iv.py``.
+
+How the point was chosen
+------------------------
+
+``benches/study/run_sizing.sh`` sweeps four element sizes side by side on the schematic netlist at
+each corner, at 0.85 VDD and at a fixed 1.02 V. It takes about a second. It loads only the MOS
+and HBT model sections, and DC does not see the extracted capacitance, so its figures for the
+chosen size agree with the bench's within one sweep step (Vv at slow is 0.914 V against the
+bench's 0.916 V) and within 0.1 % for the currents.
+
+.. list-table:: Sizing study at 0.85 VDD (run_sizing.sh)
+   :header-rows: 1
+
+   * - MN1 L, MN2 W
+     - Ip typ, slow, fast
+     - Vv typ, slow, fast
+     - Bias-line current at 0.8 V, typ, slow, fast
+   * - 1.0 um, 1.0 um (first look)
+     - 14.87, 13.96, 63.61 uA
+     - 0.584, 0.710, 0.548 V
+     - 24.21, 11.86, 42.72 uA
+   * - 1.4 um, 1.0 um
+     - 15.07, 13.52, 65.13 uA
+     - 0.564, 0.680, 0.530 V
+     - 18.84, 9.08, 33.77 uA
+   * - 1.4 um, 0.5 um
+     - 15.32, 13.99, 65.53 uA
+     - 0.634, 0.802, 0.592 V
+     - 16.63, 8.37, 28.60 uA
+   * - 1.4 um, 0.3 um (chosen)
+     - 15.45, 14.23, 65.71 uA
+     - 0.690, 0.914, 0.638 V
+     - 14.02, 7.49, 22.91 uA
+
+Three things follow from the study.
+
+- Ip hardly depends on MN1's size. A stronger MN1 raises the base-emitter voltage, which takes
+  back most of its extra gate drive, so the bias level sets Ip. The bias-line current of a
+  switched element, however, scales with MN1's W/L. The longest MN1 that the template holds
+  (1.435 um) is therefore nearly the best choice, and 1.4 um cuts that current by a fifth
+  against the first-look 1.0 um at no cost in area.
+- A narrower MN2 steals the base current later, which moves Vv up and widens the VS window. It
+  also cuts the bias-line current and narrows the cell. At 0.3 um, the least width, acs_ndr_1 is
+  8.16 um wide, one width unit less than at 0.5 um and two less than at 1.0 um.
+- At a fixed bias, Ip spreads from 7.17 uA at fast (-40 C) to 41.62 uA at slow (125 C), because
+  the base-emitter voltage falls with temperature. A fixed level low enough to leave 0.15 V below
+  the slow-corner VDD (0.93 V) gives the fast corner less than the 7.17 uA it has at 1.02 V,
+  which is under the 10 uA floor. The corners of the specification
+  pair the lowest VDD with the highest temperature, so a bias that follows VDD serves both ends,
+  and 0.85 VDD keeps every corner between 14 and 66 uA.
+
+A bias that follows VDD tracks temperature only because the corners pair them. A part with low
+VDD at -40 C, or high VDD at 125 C, is not a corner of the specification, and the regulated bias
+of acs_vgg_bias must serve it. That loop holds a replica element's peak at a fixed multiple of a
+replica input branch, and its bench is planned (``planned:spec:bias_levels`` in
+``signoff/pending``).
