@@ -3,9 +3,14 @@ NDR element I-V of every element of the abutment array
 * An ammeter runs from the swept node A to its anode, so its current is the anode current itself.
 
 * Operating point, as in ndr_iv
-.param vs_high = 0.8
+.param vs_high = 1.0
 .param vgg_ratio = 0.85
 .param vgg = {vgg_ratio * vdd}
+
+* The valley current is a few picoamperes, where gmin shunts every junction. Vv is taken at
+* ngspice's default of 1e-12 S, stated here. A smaller gmin moves Vv up, so this value gives the
+* lower, stricter Vv.
+.option gmin=1e-12
 .csparam vs_high = {vs_high}
 .csparam sweep_end = 1.3
 .csparam sweep_step = 0.002

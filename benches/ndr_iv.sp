@@ -2,9 +2,14 @@ NDR element I-V at the operating point
 * ndr_iv: anode of acs_ndr_1 swept with its cathode on VSS, bias at the operating point
 
 * Operating point
-.param vs_high = 0.8
+.param vs_high = 1.0
 .param vgg_ratio = 0.85
 .param vgg = {vgg_ratio * vdd}
+
+* The valley current is a few picoamperes, where gmin shunts every junction. Vv is taken at
+* ngspice's default of 1e-12 S, stated here. A smaller gmin moves Vv up, so this value gives the
+* lower, stricter Vv.
+.option gmin=1e-12
 .csparam vs_high = {vs_high}
 .csparam nx = 1
 .csparam sweep_end = 1.3

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kit has had three reviews, each by a reviewer with no part in the work under
+The plan of the kit has had four reviews, each by a reviewer with no part in the work under
 review. Each finding below names the test or run that covers it. A test that belongs to a cell not built yet is marked
 planned, and stands as a ``planned:`` row in ``signoff/pending`` until it exists.
 
@@ -81,9 +81,10 @@ First review of the architecture
        track sized for 1 mA droops 230 mV; XOR2 with A = B = 1 adds steady current.
      - Ip at the fast corner at most 1.5 mA per emitter; driver, track and vias rated at the
        fast-corner peak plus steady currents.
-     - spec row ``ndr_peak_per_emitter`` of the ``ndr_iv`` bench at every corner: Ip per
-       emitter with VGGD at VDD, at most 1.5 mA (1.013 mA at fast); planned: npn_stress and
-       acs_vs_driver4 benches at every corner
+     - spec row ``ndr_peak_per_emitter`` of the ``ndr_iv`` bench at every corner, at DC: Ip per
+       emitter with VGGD at VDD, at most 1.5 mA (1.013 mA at fast); planned: npn_stress on
+       transients, which the fast corner fails at the operating point (fourth review, O2), and
+       the acs_vs_driver4 bench at every corner
    * - R10
      - medium
      - CI did not fit 60 minutes on two cores: the kit DRC run twice and 512 macro vectors at
@@ -217,6 +218,90 @@ Cases the third review tried that held: the abutment arrays at exact pitch (N+Ac
 geometry and GatPoly at 0.90 um from TRANS, kit rows beside the macro's sides with a 0.48 um halo,
 and the base-connection fault, which KLayout's LVS catches because the CDL is written from the
 circuit description and not from the layout.
+
+Fourth review: the operating point
+----------------------------------
+
+A reviewer who had no part in the work was given the operating-point issue and the architecture,
+and tried to break the stated operating point (then with a VS high level of 0.8 V). It ran the
+``ndr_iv`` bench and its own ngspice decks on the extracted element, in stacks of two, with
+steps on the anode and off the corners. Those decks are not committed. Where a figure below comes
+from a committed run, the run is named, and the others are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - O1
+     - high
+     - The element's window does not say when a stack latches. At VS 0.8 V the stack with a
+       two-emitter load reached 90 % of VS only from about 0.76 V (typ), 0.78 V (slow) and
+       0.66 V (fast), which leaves 0.02 to 0.14 V.
+     - The VS high level is raised to 1.0 V, which the element window still holds with 0.276 V
+       at fast. The window rows stay, stated as necessary only.
+     - the stack study ``ndr_stack.sp`` in ``run_sizing.sh`` (both stacks latch from 0.8 V at
+       every corner); planned: each gate's latch range from its own transient
+   * - O2
+     - high
+     - DC Ip does not bound the emitter current on a nanosecond VS edge. The stack study gives
+       a collector peak of 1.822 mA per emitter at fast with VS 1.0 V and 0.3 ns edges, and
+       1.624 mA at VS 0.8 V, against 1.5 mA. The DC row ``ndr_peak_per_emitter`` passes.
+     - Stated in :doc:`operating_point` as a DC row only. The transient limit is left to
+       ``npn_stress``, and the fast corner fails it at this point.
+     - planned: ``npn_stress`` at every corner, with the stack study's figures in its pending row
+   * - O3
+     - high
+     - The 0.85 VDD bias rule holds Ip in its range only at the three corners. Typical devices
+       at 1.08 V and 25 C give 2.62 uA.
+     - Stated in :doc:`operating_point`; no gate is sized against the rule until acs_vgg_bias
+       exists.
+     - ``run_sizing.sh`` (point typ_low_vdd); planned: bench of acs_vgg_bias
+   * - O4
+     - medium
+     - With VGGL equal to VGGD and equal elements, the load always folds first, so an
+       unbalanced gate is needed for a high output, and a VGGL raised by 0.2 V would pass the
+       slow-corner VDD.
+     - The load and driver balance is set by each gate's sizing, and checked against the
+       bias headroom.
+     - planned: acs_mobile_inv_1 and its logic rows
+   * - O5
+     - medium
+     - The ratio r of Ip to an input NMOS of 1.0/0.13 um gated at 0.8 V moves from 0.26 (typ)
+       to 0.88 (fast), and an input falls by 47 % at 0.7 V.
+     - r is stated for each gate at each corner, with the input at the level a gate delivers.
+     - planned: margin rows of the threshold cells
+   * - O6
+     - low
+     - Vv lies on a picoampere leakage floor and moves with gmin, from 0.690 to 0.722 V at typ
+       when gmin falls from 1e-12 to 1e-14 S.
+     - The decks state gmin = 1e-12 S, which gives the lower Vv.
+     - ``ndr_iv`` rerun with its gmin line at 1e-14 S (0.722, 0.976 and 0.662 V at typ, slow
+       and fast)
+   * - O7
+     - low
+     - The load's inner base node reaches 1.28 V at fast and 1.37 V with the bias at VDD, and
+       the gate-voltage rows only check the levels that the bench applies.
+     - Those rows are described as checks of the operating point itself. Inner nodes go to
+       ``npn_stress``.
+     - planned: ``npn_stress``
+   * - O8
+     - low
+     - The sentence on the per-emitter row called fast the worst case at DC, but fast devices at
+       1.32 V give 1.185 mA at 25 C and 1.210 mA at 125 C against 1.013 mA at -40 C (all under
+       1.5 mA).
+     - The sentence now names the fast corner and says the row is DC only.
+     - row ``ndr_peak_per_emitter``
+
+Cases the fourth review tried that held: every figure of the ``ndr_iv`` bench, the window
+arithmetic, the bias headroom of 0.162 V at slow, stacks latching correctly from 1.0 to 1.38 V at
+every corner with the driver's VCE at most 1.36 V, VCE within VS in DC and in every transient it
+ran, the switched bias-line current under 40 uA, and DC per-emitter current under 1.5 mA in twelve
+points off the corners.
 
 First-look studies of the second review's cases
 -----------------------------------------------

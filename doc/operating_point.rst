@@ -15,8 +15,9 @@ bench measures on the netlist that ``signoff extract`` writes.
      - Value
      - Reason
    * - VS high level
-     - 0.8 V
-     - inside 2 Vp < VS < 2 Vv at every corner with at least 0.4 V to spare on each side
+     - 1.0 V
+     - inside 2 Vp < VS < 2 Vv at every corner with at least 0.27 V to spare, and at least
+       0.2 V above the least level at which a two-element stack latches (see below)
    * - VGGL, VGGD
      - 0.85 VDD: 1.02 V at typ, 0.918 V at slow, 1.122 V at fast
      - Ip of tens of microamperes at every corner, with VDD at least 0.15 V above the bias
@@ -29,7 +30,7 @@ bench measures on the netlist that ``signoff extract`` writes.
      - the share of one element in a row's bias budget
    * - Margin of the VS window
      - at least 0.1 V on each side
-     - a 10 % tolerance on the VS high level, with 20 mV to spare
+     - a 10 % tolerance on the VS high level
 
 The VS high level is a level of its own, taken from the VSH supply, and does not follow VDD. The
 bias levels do follow VDD in the benches. Until acs_vgg_bias exists, the benches take VGGL and
@@ -50,28 +51,34 @@ The operating point must keep these limits in every state and at every corner.
    * - npn13G2 collector-emitter voltage
      - 1.4 V
      - The BVCEO minimum of the SG13G2 Process Specification, section 3.1. An element spans at
-       most the VS high level of 0.8 V at DC. Transients are judged by the ``npn_stress``
+       most the VS high level of 1.0 V at DC. Transients are judged by the ``npn_stress``
        bench, which is not written yet.
    * - MOS gate voltage
      - 1.32 V
      - VGGD and VGGL reach 1.122 V at fast, and MN2's gate (the anode) at most the VS high level.
-       Rows ``mos_gate_vggd`` and ``mos_gate_vs`` check the levels that the bench applies.
+       Rows ``mos_gate_vggd`` and ``mos_gate_vs`` check the levels that the bench applies, so
+       they fail only when the operating point itself is moved past the limit. Inner nodes are
+       not judged yet (see below).
    * - Bias levels against the slow-corner VDD of 1.08 V
      - at least 0.15 V of headroom
      - 0.918 V at slow leaves 0.162 V for the bias cell (row ``bias_headroom``)
    * - npn13G2 current per emitter
      - 1.5 mA at the fast corner
-     - Even with VGGD at VDD, the most that any bias made from VDD can give, Ip at fast is
-       1.013 mA (row ``ndr_peak_per_emitter``).
+     - At DC only. With VGGD at VDD, the most that any bias made from VDD can give, Ip at fast
+       is 1.013 mA (row ``ndr_peak_per_emitter``). On a nanosecond VS edge the collector
+       current is far above the DC peak and breaks the limit at fast (see below).
 
 Measured I-V
 ------------
 
 The ``ndr_iv`` bench (``benches/ndr_iv.sp``) sweeps the anode of the extracted acs_ndr_1 from 0 to
-1.3 V in 2 mV steps with the cathode on VSS, VS at its high level and both bias tracks at 0.85 VDD.
+1.3 V in 2 mV steps with the cathode on VSS, VS at its high level and both bias tracks at 0.85 VDD,
+with ngspice's gmin stated as 1e-12 S.
 Ip is the greatest anode current, and Vp is its voltage. A peak counts only if the current falls
 after it. Vv is the voltage of the least current past the peak, and counts only if the current
-rises again after it. The bias-line current of a switched element is the current into VGGD with
+rises again after it. The valley current is a few picoamperes, so Vv moves with gmin. The same
+deck with its gmin line set to 1e-14 S gives Vv of 0.722, 0.976 and 0.662 V at typ, slow and
+fast, so the stated gmin gives the lower and stricter Vv. The bias-line current of a switched element is the current into VGGD with
 the anode at the VS high level, where MN2 holds the base near the cathode and MN1 conducts with
 its full gate voltage. The bench then sweeps once more with VGGD and VGGL at VDD, for the peak per
 emitter.
@@ -103,14 +110,14 @@ release's layout. ``signoff run signoff/acslice.toml`` judges the same figures i
      - 0.638 V
      -
    * - VS high level less 2 Vp
-     - 0.452 V
-     - 0.408 V
-     - 0.468 V
+     - 0.652 V
+     - 0.608 V
+     - 0.668 V
      - ``ndr_vs_above_2vp``, at least 0.1 V
    * - 2 Vv less the VS high level
-     - 0.580 V
-     - 1.032 V
-     - 0.476 V
+     - 0.380 V
+     - 0.832 V
+     - 0.276 V
      - ``ndr_vs_below_2vv``, at least 0.1 V
    * - Ip
      - 15.45 uA
@@ -118,9 +125,9 @@ release's layout. ``signoff run signoff/acslice.toml`` judges the same figures i
      - 65.71 uA
      - ``ndr_peak_current``, 10 to 100 uA
    * - Bias-line current, switched
-     - 14.02 uA
-     - 7.49 uA
-     - 22.91 uA
+     - 17.22 uA
+     - 8.48 uA
+     - 30.14 uA
      - ``ndr_bias_current_high``, at most 40 uA
    * - Ip per emitter, VGGD at VDD
      - 189.9 uA
@@ -152,7 +159,7 @@ How the point was chosen
 ------------------------
 
 ``benches/study/run_sizing.sh`` sweeps four element sizes side by side on the schematic netlist at
-each corner, at 0.85 VDD and at a fixed 1.02 V. It takes about a second. It loads only the MOS
+each corner (and at one point off them, see below), at 0.85 VDD and at a fixed 1.02 V. It takes about a second. It loads only the MOS
 and HBT model sections, and DC does not see the extracted capacitance, so its figures for the
 chosen size agree with the bench's within one sweep step (Vv at slow is 0.914 V against the
 bench's 0.916 V) and within 0.1 % for the currents.
@@ -163,31 +170,31 @@ bench's 0.916 V) and within 0.1 % for the currents.
    * - MN1 L, MN2 W
      - Ip typ, slow, fast
      - Vv typ, slow, fast
-     - Bias-line current at 0.8 V, typ, slow, fast
+     - Bias-line current at 1.0 V, typ, slow, fast
    * - 1.0 um, 1.0 um (first look)
      - 14.87, 13.96, 63.61 uA
      - 0.584, 0.710, 0.548 V
-     - 24.21, 11.86, 42.72 uA
+     - 25.71, 12.33, 46.10 uA
    * - 1.4 um, 1.0 um
      - 15.07, 13.52, 65.13 uA
      - 0.564, 0.680, 0.530 V
-     - 18.84, 9.08, 33.77 uA
+     - 19.69, 9.35, 35.66 uA
    * - 1.4 um, 0.5 um
      - 15.32, 13.99, 65.53 uA
      - 0.634, 0.802, 0.592 V
-     - 16.63, 8.37, 28.60 uA
+     - 18.54, 8.95, 33.04 uA
    * - 1.4 um, 0.3 um (chosen)
      - 15.45, 14.23, 65.71 uA
      - 0.690, 0.914, 0.638 V
-     - 14.02, 7.49, 22.91 uA
+     - 17.22, 8.48, 30.14 uA
 
 Three things follow from the study.
 
 - Ip hardly depends on MN1's size. A stronger MN1 raises the base-emitter voltage, which takes
   back most of its extra gate drive, so the bias level sets Ip. The bias-line current of a
   switched element, however, scales with MN1's W/L. The longest MN1 that the template holds
-  (1.435 um) is therefore nearly the best choice, and 1.4 um cuts that current by a fifth
-  against the first-look 1.0 um at no cost in area.
+  (1.435 um) is therefore nearly the best choice, and 1.4 um cuts that current by almost a
+  quarter against the first-look 1.0 um at no cost in area.
 - A narrower MN2 steals the base current later, which moves Vv up and widens the VS window. It
   also cuts the bias-line current and narrows the cell. At 0.3 um, the least width, acs_ndr_1 is
   8.16 um wide, one width unit less than at 0.5 um and two less than at 1.0 um.
@@ -203,3 +210,60 @@ VDD at -40 C, or high VDD at 125 C, is not a corner of the specification, and th
 of acs_vgg_bias must serve it. That loop holds a replica element's peak at a fixed multiple of a
 replica input branch, and its bench is planned (``planned:spec:bias_levels`` in
 ``signoff/pending``).
+
+Two elements in a stack
+-----------------------
+
+The window 2 Vp < VS < 2 Vv of one element is a necessary condition for a MOBILE gate, not a
+sufficient one, because the load's bias is referred to VSS while its cathode is the output. The
+stack study, ``benches/study/ndr_stack.sp``, which ``run_sizing.sh`` also runs, places two
+schematic elements in series with 2 fF on the output, ramps VS from 0 in 0.3 ns, and reads the
+output at 1.9 ns. In one stack the load has two emitters, so the output must latch high, and in
+the other the driver has two. Both elements share the bias at 0.85 VDD. The kit's qco of 1e-18
+is set to 0 in the study, as in the first-look studies, because npn13G2 transients change with
+the time step otherwise.
+
+.. list-table:: Stack study (run_sizing.sh): output at 1.9 ns
+   :header-rows: 1
+
+   * - VS high level
+     - high stack typ, slow, fast
+     - low stack typ, slow, fast
+   * - 0.7 V
+     - 0.559, 0.505, 0.694 V
+     - 0.042, 0.091, 0.016 V
+   * - 0.8 V
+     - 0.790, 0.772, 0.794 V
+     - 0.055, 0.051, 0.019 V
+   * - 1.0 V
+     - 0.995, 0.995, 0.994 V
+     - 0.059, 0.049, 0.022 V
+   * - 1.2 V
+     - 1.195, 1.195, 1.194 V
+     - 0.061, 0.049, 0.023 V
+
+Both stacks reach their state from 0.8 V at every corner, and fall short at 0.7 V at typ and
+slow. The VS high level of 1.0 V therefore leaves at least 0.2 V below it, and the element's
+window leaves 0.276 V above it at fast. Which stack latches which way depends on the balance of
+load and driver, which is a matter for each gate and is judged by its own bench.
+
+What the element rows do not cover
+----------------------------------
+
+These limits of the operating point are known and stand open in ``signoff/pending``:
+
+- Peak current on a VS edge. With the base node charged while VS is low, the collector current
+  on a 0.3 ns edge is far above the DC peak. In the stack study the peak collector current per
+  emitter at VS 1.0 V is 0.942 mA at typ, 0.526 mA at slow and 1.822 mA at fast, over the
+  1.5 mA limit at fast from a VS high level of 0.8 V (1.624 mA). The DC row
+  ``ndr_peak_per_emitter`` does not see this. The ``npn_stress`` bench, on the gates'
+  transients, is the judge, and the fast corner fails it at this operating point unless the
+  edge is slowed or the bias is lowered there.
+- The bias rule off the corners. 0.85 VDD holds Ip between 10 and 100 uA only at the three
+  corners of the specification. ``run_sizing.sh`` also runs one point off them, typical devices
+  at 1.08 V and 25 C, where the rule gives 0.918 V and Ip is 2.62 uA. No gate is to be sized against the rule until acs_vgg_bias and its loop exist.
+- Inner nodes. The fourth review found the load's inner base node above 1.32 V during a
+  transient with the bias at VDD, and no row judges the voltage on inner nodes yet. This goes
+  with ``npn_stress``.
+- The ratio r of element peak current to input-branch current, which the inverter and the
+  threshold cells state at each corner.

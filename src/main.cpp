@@ -146,13 +146,6 @@ std::vector<std::vector<std::string>> parse_rows(const std::string& text)
     return rows;
 }
 
-std::string figure(double value)
-{
-    std::ostringstream text;
-    text << std::setprecision(4) << value;
-    return text.str();
-}
-
 std::string read_text(const std::filesystem::path& path)
 {
     std::ifstream file(path, std::ios::binary);
@@ -167,9 +160,9 @@ std::string read_text(const std::filesystem::path& path)
 std::string window_line(const acs::analysis::Figures& figures)
 {
     const auto& window = figures.window;
-    return "VS window: 2 Vp = " + figure(2 * figures.peak.volts) + " V " + (window.below > 0 ? "<" : ">=") +
-           " VS high = " + figure(figures.vs_high) + " V " + (window.above > 0 ? "<" : ">=") + " 2 Vv = " +
-           figure(2 * figures.valley.volts) + " V, " + (window.inside() ? "inside" : "outside");
+    return "VS window: 2 Vp = " + acs::analysis::figure_text(2 * figures.peak.volts) + " V " + (window.below > 0 ? "<" : ">=") +
+           " VS high = " + acs::analysis::figure_text(figures.vs_high) + " V " + (window.above > 0 ? "<" : ">=") + " 2 Vv = " +
+           acs::analysis::figure_text(2 * figures.valley.volts) + " V, " + (window.inside() ? "inside" : "outside");
 }
 
 int run_iv(int argc, char** argv)
@@ -272,12 +265,12 @@ int run_iv(int argc, char** argv)
     files.stage_text(stem + ".svg", acs::analysis::curve_svg(curve, figures, cell + " " + title, generator));
     files.commit();
 
-    std::cout << "acslice: " << title << ": VGGD " << figure(vggd) << " V, VS high " << figure(vs_high) << " V\n";
-    std::cout << "Vp = " << figure(figures.peak.volts) << " V\n";
-    std::cout << "Vv = " << figure(figures.valley.volts) << " V\n";
-    std::cout << "Ip = " << figure(figures.peak.amps * 1e6) << " uA\n";
-    std::cout << "bias-line current in the high state (A-K at " << figure(vs_high)
-              << " V) = " << figure(figures.bias_high * 1e6) << " uA\n";
+    std::cout << "acslice: " << title << ": VGGD " << acs::analysis::figure_text(vggd) << " V, VS high " << acs::analysis::figure_text(vs_high) << " V\n";
+    std::cout << "Vp = " << acs::analysis::figure_text(figures.peak.volts) << " V\n";
+    std::cout << "Vv = " << acs::analysis::figure_text(figures.valley.volts) << " V\n";
+    std::cout << "Ip = " << acs::analysis::figure_text(figures.peak.amps * 1e6) << " uA\n";
+    std::cout << "bias-line current in the high state (A-K at " << acs::analysis::figure_text(vs_high)
+              << " V) = " << acs::analysis::figure_text(figures.bias_high * 1e6) << " uA\n";
     std::cout << window_line(figures) << "\n";
     std::cout << "acslice: wrote " << stem << ".csv and " << stem << ".svg\n";
     return 0;

@@ -88,8 +88,8 @@ def check_absent(figures, names):
 
 PRINTED = {
     "clean lambda": ("bench_clean", {
-        "ip": 50, "vp": 0.3, "vv": 0.6, "vs_below": 0.2, "vs_above": 0.4, "bias_high": 30,
-        "ip_per_emitter_at_vdd": 50 * 1.2 / 1.02, "vs_high": 0.8, "vggd": 1.02}),
+        "ip": 50, "vp": 0.3, "vv": 0.6, "vs_below": 0.4, "vs_above": 0.2, "bias_high": 35,
+        "ip_per_emitter_at_vdd": 50 * 1.2 / 1.02, "vs_high": 1.0, "vggd": 1.02}),
     "greater peak first": ("bench_greater_first", {"ip": 50, "vp": 0.2, "vv": 0.6}),
     "greater peak second": ("bench_greater_second", {"ip": 50, "vp": 0.35, "vv": 0.6}),
     "bias step at the VS high level": ("bench_bias_step", {"bias_high": 40}),
@@ -107,12 +107,12 @@ def test_ndr_iv_figures(tmp_path, case):
 def test_ndr_iv_without_peak(tmp_path, model):
     figures = simulate_cleanly(tmp_path, "ndr_iv", element(model))
     check_absent(figures, ["ip", "vp", "vv", "vs_below", "vs_above", "ip_per_emitter_at_vdd"])
-    check(figures, {"bias_high": 30})
+    check(figures, {"bias_high": 35})
 
 
 def test_ndr_iv_without_valley(tmp_path):
     figures = simulate_cleanly(tmp_path, "ndr_iv", element("bench_no_valley"))
-    check(figures, {"ip": 50, "vp": 0.3, "vs_below": 0.2})
+    check(figures, {"ip": 50, "vp": 0.3, "vs_below": 0.4})
     check_absent(figures, ["vv", "vs_above"])
 
 
@@ -144,7 +144,7 @@ ARRAY = {
 def test_ndr_array_iv_figures(tmp_path, case):
     figures = simulate_cleanly(tmp_path, "ndr_array_iv", array(ARRAY[case]))
     check(figures, {"elements": 15, "ip_least": 20, "ip_greatest": 80,
-                    "vs_below_least": 0.8 - 2 * 0.34, "vs_above_least": 2 * 0.56 - 0.8})
+                    "vs_below_least": 1.0 - 2 * 0.34, "vs_above_least": 2 * 0.56 - 1.0})
 
 
 ARRAY_FIGURES = ["ip_least", "ip_greatest", "vs_below_least", "vs_above_least"]

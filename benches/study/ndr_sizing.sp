@@ -43,7 +43,7 @@ foreach fixed_bias 0 1.02
     meas dc ip max anode
     meas dc vp max_at anode
     meas dc vv min_at anode from=$&vp to=1.3
-    meas dc bias_high find bias_line at=0.8
+    meas dc bias_high find bias_line at=1.0
     echo "sizing $fixed_bias $size $&vg $&ip $&vp $&vv $&bias_high"
   end
 end

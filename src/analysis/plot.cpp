@@ -21,13 +21,6 @@ const char* kAnodeColour = "#1f4e9c";
 const char* kBiasColour = "#c0392b";
 const char* kMarkColour = "#555555";
 
-std::string figure(double value)
-{
-    std::ostringstream text;
-    text << std::setprecision(4) << value;
-    return text.str();
-}
-
 std::string coordinate(double value)
 {
     std::ostringstream text;
@@ -86,6 +79,16 @@ std::string text_at(double x, double y, const std::string& anchor, const std::st
 
 }  // namespace
 
+std::string figure_text(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(4) << value;
+    std::string result = text.str();
+    if (result.find_first_of(".e") == std::string::npos && result.find_first_of("0123456789") != std::string::npos)
+        result += ".0";
+    return result;
+}
+
 std::string curve_csv(const Curve& curve, const std::string& generator)
 {
     std::ostringstream text;
@@ -122,13 +125,13 @@ std::string curve_svg(const Curve& curve, const Figures& figures, const std::str
         const std::string at = coordinate(x.place(tick));
         svg << "<line x1=\"" << at << "\" y1=\"" << coordinate(y.to) << "\" x2=\"" << at << "\" y2=\""
             << coordinate(y.from) << "\" stroke=\"#e4e4e4\"/>\n";
-        svg << text_at(x.place(tick), y.from + 18, "middle", figure(tick));
+        svg << text_at(x.place(tick), y.from + 18, "middle", figure_text(tick));
     }
     for (double tick : ticks(y.low, y.high)) {
         const std::string at = coordinate(y.place(tick));
         svg << "<line x1=\"" << coordinate(x.from) << "\" y1=\"" << at << "\" x2=\"" << coordinate(x.to) << "\" y2=\""
             << at << "\" stroke=\"" << (tick == 0 ? "#999999" : "#e4e4e4") << "\"/>\n";
-        svg << text_at(x.from - 8, y.place(tick) + 4, "end", figure(tick));
+        svg << text_at(x.from - 8, y.place(tick) + 4, "end", figure_text(tick));
     }
     svg << "<rect x=\"" << coordinate(x.from) << "\" y=\"" << coordinate(y.to) << "\" width=\""
         << coordinate(x.to - x.from) << "\" height=\"" << coordinate(y.from - y.to)
@@ -141,7 +144,7 @@ std::string curve_svg(const Curve& curve, const Figures& figures, const std::str
     const double vs_x = x.place(figures.vs_high);
     svg << "<line x1=\"" << coordinate(vs_x) << "\" y1=\"" << coordinate(y.to) << "\" x2=\"" << coordinate(vs_x)
         << "\" y2=\"" << coordinate(y.from) << "\" stroke=\"" << kMarkColour << "\" stroke-dasharray=\"6 4\"/>\n";
-    svg << text_at(vs_x + 4, y.to + 14, "start", "VS high " + figure(figures.vs_high) + " V", " fill=\"#555555\"");
+    svg << text_at(vs_x + 4, y.to + 14, "start", "VS high " + figure_text(figures.vs_high) + " V", " fill=\"#555555\"");
 
     // Draw both currents
     svg << polyline(curve.volts, anode, x, y, "stroke=\"" + std::string(kAnodeColour) + "\" stroke-width=\"2\"");
@@ -155,13 +158,13 @@ std::string curve_svg(const Curve& curve, const Figures& figures, const std::str
     svg << "<circle cx=\"" << coordinate(peak_x) << "\" cy=\"" << coordinate(peak_y) << "\" r=\"4\" fill=\""
         << kAnodeColour << "\"/>\n";
     svg << text_at(peak_x + 8, peak_y - 8, "start",
-                   "peak: Vp " + figure(figures.peak.volts) + " V, Ip " + figure(figures.peak.amps * 1e6) + " uA");
+                   "peak: Vp " + figure_text(figures.peak.volts) + " V, Ip " + figure_text(figures.peak.amps * 1e6) + " uA");
     svg << "<circle cx=\"" << coordinate(valley_x) << "\" cy=\"" << coordinate(valley_y) << "\" r=\"4\" fill=\""
         << kAnodeColour << "\"/>\n";
-    svg << text_at(valley_x, valley_y + 18, "middle", "valley: Vv " + figure(figures.valley.volts) + " V");
+    svg << text_at(valley_x, valley_y + 18, "middle", "valley: Vv " + figure_text(figures.valley.volts) + " V");
     svg << "<circle cx=\"" << coordinate(vs_x) << "\" cy=\"" << coordinate(high_y) << "\" r=\"4\" fill=\"" << kBiasColour
         << "\"/>\n";
-    svg << text_at(vs_x + 8, high_y + 16, "start", "bias " + figure(figures.bias_high * 1e6) + " uA",
+    svg << text_at(vs_x + 8, high_y + 16, "start", "bias " + figure_text(figures.bias_high * 1e6) + " uA",
                    " fill=\"" + std::string(kBiasColour) + "\"");
 
     // Add the legend above the plot, clear of both curves

@@ -16,7 +16,7 @@ NDR element I-V from the schematic
 XDUT A 0 VGGD VGGL VS VDD 0 acs_ndr_1
 VGGD VGGD 0 {vgg}
 VGGL VGGL 0 {vgg}
-VS VS 0 0.8
+VS VS 0 1.0
 VDD VDD 0 {vdd}
 
 * Anode sweep, with a meter whose current flows into the anode
