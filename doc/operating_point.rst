@@ -140,6 +140,11 @@ release's layout. ``signoff run signoff/acslice.toml`` judges the same figures i
      - 0.198 V
      - ``bias_headroom``, at least 0.15 V
 
+At A = K the anode current is negative: 2.05 uA at typ, 1.13 uA at slow and 11.73 uA at fast
+leave the anode (first rows of ``build/iv/ndr_CORNER.csv`` from ``acslice iv``). With the anode
+at the cathode, the bias holds Q1 in saturation and its base-collector junction conducts, as section II
+of "Logic Circuit Design Based on Series-Connected CMOS-NDR Circuit" notes for its element.
+
 The ``ndr_array_iv`` bench sweeps all fifteen elements of acs_ndr_1_array in the same way and
 judges the least and greatest Ip and the smallest window margins over them. Its figures equal the
 single element's at each corner, since the extraction gives the array's elements only capacitance
@@ -221,7 +226,9 @@ schematic elements in series with 2 fF on the output, ramps VS from 0 in 0.3 ns,
 output at 1.9 ns. In one stack the load has two emitters, so the output must latch high, and in
 the other the driver has two. Both elements share the bias at 0.85 VDD. The kit's qco of 1e-18
 is set to 0 in the study, as in the first-look studies, because npn13G2 transients change with
-the time step otherwise.
+the time step otherwise. The study's figures come from this one schematic run, with no second
+simulation to hold them against, and the ``npn_stress`` and gate benches must restate them on
+the extracted netlists.
 
 .. list-table:: Stack study (run_sizing.sh): output at 1.9 ns
    :header-rows: 1
