@@ -157,7 +157,8 @@ To measure the curve yourself, build the cells with ``make`` and run, from the p
 ``acslice iv`` extracts acs_ndr_1 with ``signoff extract``, runs the ``ndr_iv`` deck with the
 corner's models in ``build/iv/ndr_slow``, and measures Vp, Vv, Ip and the bias-line current from
 the curve with its own code. It writes the curve to ``build/iv/ndr_slow.csv`` and a plot to
-``build/iv/ndr_slow.svg``. Its Ip at typ is checked against a second simulation, of the schematic
+``build/iv/ndr_slow.svg``. Unlike ``acslice ndr``, it removes an earlier run's two files as it
+starts, so that a failed run leaves no curve of another run behind. Its Ip at typ is checked against a second simulation, of the schematic
 netlist with ngspice's own measurements, in ``tests/test_iv.py``.
 
 How the point was chosen

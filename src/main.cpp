@@ -3,7 +3,6 @@
 #include <cstdint>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iomanip>
 #include <iostream>
 #include <limits>
@@ -21,6 +20,7 @@
 #include "sim/corners.hpp"
 #include "sim/ngspice.hpp"
 #include "tech/rules.hpp"
+#include "text/text.hpp"
 #include "views/views.hpp"
 
 namespace {
@@ -146,16 +146,6 @@ std::vector<std::vector<std::string>> parse_rows(const std::string& text)
     return rows;
 }
 
-std::string read_text(const std::filesystem::path& path)
-{
-    std::ifstream file(path, std::ios::binary);
-    std::ostringstream text;
-    text << file.rdbuf();
-    if (!file)
-        throw std::runtime_error("cannot read " + path.string());
-    return text.str();
-}
-
 // VS high must sit above 2 Vp and below 2 Vv
 std::string window_line(const acs::analysis::Figures& figures)
 {
@@ -209,7 +199,7 @@ int run_iv(int argc, char** argv)
     const std::string spiceinit = acs::sim::spiceinit_text(kit, generator);
     if (!fs::is_regular_file(bench))
         throw std::runtime_error(bench + ": no such file");
-    const std::string bench_text = read_text(bench);
+    const std::string bench_text = acs::text::read_file(bench);
     const std::string body = bench_text.substr(std::min(bench_text.size(), bench_text.find('\n') + 1));
 
     // Empty the run folder, and drop the results of an earlier run so that a failed run leaves none
@@ -227,7 +217,7 @@ int run_iv(int argc, char** argv)
     auto done = acs::sim::run_program({programs["signoff"], "extract", project, cell}, ".", {}, extract_log);
     if (!done.ok)
         throw std::runtime_error("signoff extract " + project + " " + cell + " failed with " + done.how + ":\n" +
-                                 read_text(extract_log) + "see " + extract_log.string());
+                                 acs::text::read_file(extract_log.string()) + "see " + extract_log.string());
     const fs::path netlist = fs::absolute("build/extracted/" + cell + ".spice");
     if (!fs::is_regular_file(netlist))
         throw std::runtime_error("signoff extract wrote no " + netlist.string() + "; see " + extract_log.string());
@@ -245,7 +235,7 @@ int run_iv(int argc, char** argv)
     const fs::path log = folder / "ngspice.log";
     done = acs::sim::run_program({programs["stdbuf"], "-oL", programs["ngspice"], "-b", "deck.sp"}, folder.string(),
                                  {{"SPICE_USERINIT_DIR", fs::absolute(folder).string()}}, log.string());
-    const std::string log_text = read_text(log);
+    const std::string log_text = acs::text::read_file(log.string());
     const auto errors = acs::sim::log_errors(log_text);
     if (!errors.empty())
         throw std::runtime_error("ngspice failed at " + corner.name + ": " + errors.front() +

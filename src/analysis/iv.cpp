@@ -1,12 +1,9 @@
 // NDR element I-V figures
 #include "analysis/iv.hpp"
 
+#include "text/text.hpp"
+
 #include <algorithm>
-#include <cmath>
-#include <cstdlib>
-#include <filesystem>
-#include <fstream>
-#include <regex>
 #include <sstream>
 
 namespace acs::analysis {
@@ -37,16 +34,6 @@ std::string microamps_text(double amps)
     throw CurveError(origin + ":" + std::to_string(line) + ": " + message);
 }
 
-// Plain decimals only, so that strtod's hex, inf and nan never pass as a current
-bool read_number(const std::string& field, double& value)
-{
-    static const std::regex number(R"([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)");
-    if (!std::regex_match(field, number))
-        return false;
-    value = std::strtod(field.c_str(), nullptr);
-    return std::isfinite(value);
-}
-
 }  // namespace
 
 Curve parse_curve(const std::string& text, const std::string& origin)
@@ -69,7 +56,7 @@ Curve parse_curve(const std::string& text, const std::string& origin)
                                    std::to_string(fields.size()));
         double values[kColumns];
         for (std::size_t column = 0; column < kColumns; ++column)
-            if (!read_number(fields[column], values[column]))
+            if (!text::parse_number(fields[column], values[column]))
                 fail(origin, line, "column " + std::to_string(column + 1) + " '" + fields[column] + "' is not a number");
 
         // Hold both sweeps to one voltage, rising strictly
@@ -89,14 +76,13 @@ Curve parse_curve(const std::string& text, const std::string& origin)
 
 Curve read_curve(const std::string& path)
 {
-    if (!std::filesystem::is_regular_file(path))
-        throw CurveError(path + ": no such file; ngspice wrote no curve");
-    std::ifstream file(path, std::ios::binary);
-    std::ostringstream text;
-    text << file.rdbuf();
-    if (!file)
-        throw CurveError("cannot read " + path);
-    return parse_curve(text.str(), path);
+    std::string content;
+    try {
+        content = text::read_file(path);
+    } catch (const std::runtime_error& error) {
+        throw CurveError(std::string(error.what()) + "; ngspice wrote no curve");
+    }
+    return parse_curve(content, path);
 }
 
 Point find_peak(const Curve& curve)

@@ -1,10 +1,10 @@
 // Transistor-level corners
 #include "sim/corners.hpp"
 
+#include "text/text.hpp"
+
 #include <cmath>
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <map>
 #include <regex>
 #include <set>
@@ -153,14 +153,7 @@ std::vector<Corner> parse_corners(const std::string& text, const std::string& or
 
 std::vector<Corner> read_corners(const std::string& path)
 {
-    if (!std::filesystem::is_regular_file(path))
-        throw std::runtime_error(path + ": no such file");
-    std::ifstream file(path, std::ios::binary);
-    std::ostringstream text;
-    text << file.rdbuf();
-    if (!file)
-        throw std::runtime_error("cannot read " + path);
-    return parse_corners(text.str(), path);
+    return parse_corners(text::read_file(path), path);
 }
 
 }  // namespace acs::sim

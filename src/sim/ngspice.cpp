@@ -1,9 +1,10 @@
 // ngspice runs on the kit's models
 #include "sim/ngspice.hpp"
 
+#include "text/text.hpp"
+
 #include <algorithm>
 #include <cerrno>
-#include <cmath>
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
@@ -234,7 +235,6 @@ std::vector<std::string> log_errors(const std::string& text)
 
 double printed_value(const std::string& text, const std::string& name, const std::string& log)
 {
-    static const std::regex number(R"([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)");
     const std::regex printed("^\\s*" + name + "\\s*=\\s*(.*?)\\s*$");
     std::vector<std::string> values;
     std::smatch match;
@@ -246,8 +246,8 @@ double printed_value(const std::string& text, const std::string& name, const std
     if (values.size() > 1)
         throw std::runtime_error(log + ": the deck printed '" + name + " = ...' " + std::to_string(values.size()) +
                                  " times, where acslice expects one");
-    const double value = std::strtod(values.front().c_str(), nullptr);
-    if (!std::regex_match(values.front(), number) || !std::isfinite(value))
+    double value = 0;
+    if (!text::parse_number(values.front(), value))
         throw std::runtime_error(log + ": '" + name + " = " + values.front() + "' holds no number");
     return value;
 }
