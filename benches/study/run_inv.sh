@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Run the inverter time-step and sizing studies at each corner
+set -euo pipefail
+
+study_dir=$(cd "$(dirname "$0")" && pwd)
+runs_dir=/tmp/study-runs/inv
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+spiceinit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+export PDK=ihp-sg13g2
+export OMP_NUM_THREADS=1
+
+# Corners of the specification: name, MOS process, HBT corner, temperature, VDD
+corners=("typ tt typ 25 1.2" "slow ss wcs 125 1.08" "fast ff bcs -40 1.32")
+
+# Run each corner in its own folder, one ngspice thread
+rm -rf "$runs_dir"
+for corner in "${corners[@]}"; do
+    read -r name process hbt temp vdd <<< "$corner"
+    folder=$runs_dir/$name
+    mkdir -p "$folder"
+    cp "$spiceinit" "$study_dir/inv_time_step.sp" "$study_dir/inv_sizing.sp" "$folder/"
+    printf '.lib %s/cornerMOSlv.lib mos_%s\n.lib %s/cornerHBT.lib hbt_%s\n.temp %s\n.param vdd=%s\n' \
+        "$models" "$process" "$models" "$hbt" "$temp" "$vdd" > "$folder/corner.sp"
+    for deck in inv_time_step inv_sizing; do
+        echo "start $deck at $name in $folder" >&2
+        if ! (cd "$folder" && ngspice -b $deck.sp > $deck.log 2>&1); then
+            echo "error: $deck at $name exited non-zero, see $folder/$deck.log" >&2
+            exit 1
+        fi
+        if grep -qiE 'error|failed|too small' "$folder/$deck.log"; then
+            echo "error: $deck at $name reports errors, see $folder/$deck.log" >&2
+            exit 1
+        fi
+    done
+    step_rows=$(grep -c '^step ' "$folder/inv_time_step.log" || true)
+    sizing_rows=$(grep -c '^sizing ' "$folder/inv_sizing.log" || true)
+    if [[ $step_rows != 30 || $sizing_rows != 40 ]]; then
+        echo "error: at $name the decks printed $step_rows step and $sizing_rows sizing rows, expected 30 and 40" >&2
+        exit 1
+    fi
+
+    # Report Y in V and the collector peak in mA
+    awk -v corner="$name" '$1 == "step" {
+        if (NF != 6) { print "error: bad row: " $0 > "/dev/stderr"; exit 1 }
+        printf "%-5s edge %-5s A %-3s step %-4s  Y %.3f V  collector peak %.3f mA\n", corner, $2, $3, $4, $5, $6 * 1e3 }' \
+        "$folder/inv_time_step.log"
+    awk -v corner="$name" '$1 == "sizing" {
+        if (NF != 5) { print "error: bad row: " $0 > "/dev/stderr"; exit 1 }
+        printf "%-5s driver MN2 %-4s edge %-5s A %-3s  Y %.3f V\n", corner, $2, $3, $4, $5 }' "$folder/inv_sizing.log"
+done
+echo "inverter studies done" >&2
