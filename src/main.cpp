@@ -12,15 +12,12 @@
 #include <string>
 #include <vector>
 
-#include "analysis/iv.hpp"
-#include "analysis/plot.hpp"
 #include "cells/ndr.hpp"
+#include "cli/commands.hpp"
+#include "cli/options.hpp"
 #include "cells/npn.hpp"
 #include "gds/gds.hpp"
-#include "sim/corners.hpp"
-#include "sim/ngspice.hpp"
 #include "tech/rules.hpp"
-#include "text/text.hpp"
 #include "views/views.hpp"
 
 namespace {
@@ -36,46 +33,11 @@ const char* kUsage =
 
 const std::vector<std::string> kDrawOptions{"--wn1", "--ln1", "--wn2", "--ln2", "--nx", "--name", "-o", "--views",
                                             "--kit", "--rules", "--devices", "--rows"};
-const std::vector<std::string> kIvOptions{"--corner"};
 
-struct UsageError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-struct Options {
-    std::map<std::string, std::string> values;
-    std::vector<std::string> words;
-};
-
-Options parse(int argc, char** argv, int first, const std::vector<std::string>& known)
-{
-    Options options;
-    for (int index = first; index < argc; ++index) {
-        std::string word = argv[index];
-        if (word.rfind("-", 0) != 0) {
-            options.words.push_back(word);
-            continue;
-        }
-        bool found = false;
-        for (const auto& name : known)
-            found = found || name == word;
-        if (!found)
-            throw UsageError("unknown option " + word);
-        const bool next_is_option = index + 1 < argc && std::find(known.begin(), known.end(), argv[index + 1]) != known.end();
-        if (index + 1 >= argc || next_is_option || argv[index + 1][0] == '\0')
-            throw UsageError(word + " needs a value");
-        if (options.values.count(word))
-            throw UsageError(word + " given twice");
-        options.values[word] = argv[++index];
-    }
-    return options;
-}
-
-std::string value(const Options& options, const std::string& key, const std::string& fallback)
-{
-    auto found = options.values.find(key);
-    return found == options.values.end() ? fallback : found->second;
-}
+using acs::cli::Options;
+using acs::cli::UsageError;
+using acs::cli::parse;
+using acs::cli::value;
 
 // Sizes are plain decimals in um, read exactly; the element's own limits are checked later
 acs::geom::Coord microns(const Options& options, const std::string& key, acs::geom::Coord fallback)
@@ -146,133 +108,13 @@ std::vector<std::vector<std::string>> parse_rows(const std::string& text)
     return rows;
 }
 
-// VS high must sit above 2 Vp and below 2 Vv
-std::string window_line(const acs::analysis::Figures& figures)
-{
-    const auto& window = figures.window;
-    return "VS window: 2 Vp = " + acs::analysis::figure_text(2 * figures.peak.volts) + " V " + (window.below > 0 ? "<" : ">=") +
-           " VS high = " + acs::analysis::figure_text(figures.vs_high) + " V " + (window.above > 0 ? "<" : ">=") + " 2 Vv = " +
-           acs::analysis::figure_text(2 * figures.valley.volts) + " V, " + (window.inside() ? "inside" : "outside");
-}
-
-int run_iv(int argc, char** argv)
-{
-    namespace fs = std::filesystem;
-    const std::string project = "signoff/acslice.toml";
-    const std::string limits = "signoff/acslice.limits.toml";
-    const std::string bench = "benches/ndr_iv.sp";
-    const std::string cell = "acs_ndr_1";
-    if (argc < 3 || std::string(argv[2]) != "ndr")
-        throw UsageError("acslice iv takes the cell kind ndr");
-    Options options = parse(argc, argv, 3, kIvOptions);
-    if (!options.words.empty())
-        throw UsageError("unexpected argument " + options.words.front());
-
-    // Check the folder, the corner and the tools before anything is written
-    if (!fs::is_regular_file(project))
-        throw UsageError("acslice iv runs from the project's root, and " + project + " is not in this folder");
-    const std::string name = value(options, "--corner", "");
-    if (name.empty())
-        throw UsageError("acslice iv needs --corner NAME");
-    const auto corners = acs::sim::read_corners(limits);
-    const auto chosen = std::find_if(corners.begin(), corners.end(), [&](const auto& corner) { return corner.name == name; });
-    if (chosen == corners.end()) {
-        std::string known;
-        for (const auto& corner : corners)
-            known += (known.empty() ? "" : ", ") + corner.name;
-        throw UsageError("unknown corner " + name + "; the corners of " + limits + " are " + known);
-    }
-    const acs::sim::Corner corner = *chosen;
-    std::map<std::string, std::string> programs;
-    for (const std::string program : {"ngspice", "signoff", "stdbuf"}) {
-        programs[program] = acs::sim::find_program(program);
-        if (programs[program].empty())
-            throw std::runtime_error(program + " is not on PATH, and acslice iv needs it; nothing was written");
-    }
-    const char* pdk_root = std::getenv("PDK_ROOT");
-    if (!pdk_root || !*pdk_root)
-        throw std::runtime_error("PDK_ROOT is not set; acslice iv takes the kit's models from $PDK_ROOT/ihp-sg13g2");
-    const std::string kit = std::string(pdk_root) + "/ihp-sg13g2";
-    if (!fs::is_directory(kit))
-        throw std::runtime_error("the kit is not at " + kit);
-    const std::string generator = "acslice iv";
-    const std::string spiceinit = acs::sim::spiceinit_text(kit, generator);
-    if (!fs::is_regular_file(bench))
-        throw std::runtime_error(bench + ": no such file");
-    const std::string bench_text = acs::text::read_file(bench);
-    const std::string body = bench_text.substr(std::min(bench_text.size(), bench_text.find('\n') + 1));
-
-    // Empty the run folder, and drop the results of an earlier run so that a failed run leaves none
-    const fs::path folder = fs::path("build/iv") / ("ndr_" + corner.name);
-    const std::string stem = "build/iv/ndr_" + corner.name;
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    for (const auto& result : {stem + ".csv", stem + ".svg"})
-        if (fs::is_regular_file(fs::symlink_status(result)) || fs::is_symlink(fs::symlink_status(result)))
-            fs::remove(result);
-
-    // Extract the element
-    std::cout << "acslice: extracting " << cell << " with signoff" << std::endl;
-    const fs::path extract_log = folder / "extract.log";
-    auto done = acs::sim::run_program({programs["signoff"], "extract", project, cell}, ".", {}, extract_log);
-    if (!done.ok)
-        throw std::runtime_error("signoff extract " + project + " " + cell + " failed with " + done.how + ":\n" +
-                                 acs::text::read_file(extract_log.string()) + "see " + extract_log.string());
-    const fs::path netlist = fs::absolute("build/extracted/" + cell + ".spice");
-    if (!fs::is_regular_file(netlist))
-        throw std::runtime_error("signoff extract wrote no " + netlist.string() + "; see " + extract_log.string());
-
-    // Write the deck and the start-up file
-    const std::string title = "ndr_iv at " + corner.name + " (" + corner.summary() + ")";
-    acs::views::write_text((folder / ".spiceinit").string(), spiceinit);
-    acs::views::write_text((folder / "deck.sp").string(), "* Generated by " + generator + ": " + title + "; do not edit.\n" +
-                                                              acs::sim::deck_header(corner, kit) + ".include " +
-                                                              netlist.string() + "\n" + body);
-
-    // Run the bench. stdbuf keeps ngspice's output line-buffered, so that a message on stderr
-    // can't land in the middle of a printed number.
-    std::cout << "acslice: running ngspice on " << bench << " at " << corner.name << " in " << folder.string() << std::endl;
-    const fs::path log = folder / "ngspice.log";
-    done = acs::sim::run_program({programs["stdbuf"], "-oL", programs["ngspice"], "-b", "deck.sp"}, folder.string(),
-                                 {{"SPICE_USERINIT_DIR", fs::absolute(folder).string()}}, log.string());
-    const std::string log_text = acs::text::read_file(log.string());
-    const auto errors = acs::sim::log_errors(log_text);
-    if (!errors.empty())
-        throw std::runtime_error("ngspice failed at " + corner.name + ": " + errors.front() +
-                                 (errors.size() > 1 ? "; " + errors[1] : "") + "; see " + log.string());
-    if (!done.ok)
-        throw std::runtime_error("ngspice failed at " + corner.name + " with " + done.how + "; see " + log.string());
-
-    // Measure the curve at the deck's operating point
-    const auto curve = acs::analysis::read_curve((folder / "ndr_iv_curve.txt").string());
-    const double vs_high = acs::sim::printed_value(log_text, "vs_high", log.string());
-    const double vggd = acs::sim::printed_value(log_text, "vggd", log.string());
-    const auto figures = acs::analysis::measure(curve, vs_high);
-
-    // Write both views, or neither
-    acs::views::FileSet files;
-    files.stage_text(stem + ".csv", acs::analysis::curve_csv(curve, generator + ", ndr at " + corner.name));
-    files.stage_text(stem + ".svg", acs::analysis::curve_svg(curve, figures, cell + " " + title, generator));
-    files.commit();
-
-    std::cout << "acslice: " << title << ": VGGD " << acs::analysis::figure_text(vggd) << " V, VS high " << acs::analysis::figure_text(vs_high) << " V\n";
-    std::cout << "Vp = " << acs::analysis::figure_text(figures.peak.volts) << " V\n";
-    std::cout << "Vv = " << acs::analysis::figure_text(figures.valley.volts) << " V\n";
-    std::cout << "Ip = " << acs::analysis::figure_text(figures.peak.amps * 1e6) << " uA\n";
-    std::cout << "bias-line current in the high state (A-K at " << acs::analysis::figure_text(vs_high)
-              << " V) = " << acs::analysis::figure_text(figures.bias_high * 1e6) << " uA\n";
-    std::cout << window_line(figures) << "\n";
-    std::cout << "acslice: wrote " << stem << ".csv and " << stem << ".svg\n";
-    return 0;
-}
-
 int run(int argc, char** argv)
 {
     if (argc < 2)
         throw UsageError("no command");
     const std::string command = argv[1];
     if (command == "iv")
-        return run_iv(argc, argv);
+        return acs::cli::run_iv(argc, argv);
     bool array = false;
     int first = 2;
     if (command == "array") {

@@ -1,0 +1,132 @@
+// MOBILE gates for the load-line and cell commands
+#include "sim/gates.hpp"
+
+#include <sstream>
+#include <stdexcept>
+
+namespace acs::sim {
+
+namespace {
+
+int inverter(const std::vector<int>& levels)
+{
+    return levels.at(0) ? 0 : 1;
+}
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(10);
+    text << value;
+    return text.str();
+}
+
+// Instance and sources shared by both decks; VS and Y are left to the caller
+std::string fixture(const Gate& gate, const std::vector<int>& levels)
+{
+    std::string ports = gate.ports;
+    const auto last = ports.rfind(' ');
+    std::ostringstream deck;
+    deck << "XDUT " << ports.substr(0, last) << " 0 " << gate.cell << "\n";
+    for (std::size_t index = 0; index < gate.inputs.size(); ++index)
+        deck << "V" << gate.inputs[index] << " " << gate.inputs[index] << " 0 " << (levels[index] ? number(kVsHigh) : "0") << "\n";
+    deck << "VGGD VGGD 0 {" << number(kVggdRatio) << " * vdd}\n";
+    deck << "VGGL VGGL 0 {" << number(kVgglRatio) << " * vdd}\n";
+    deck << "VDD VDD 0 {vdd}\n";
+    deck << ".option gmin=1e-12\n";
+    return deck.str();
+}
+
+}  // namespace
+
+const std::vector<Gate>& gates()
+{
+    static const std::vector<Gate> known{
+        {"mobile_inv", "acs_mobile_inv_1", {"A"}, "A Y VGGD VGGL VS VDD VSS", inverter},
+    };
+    return known;
+}
+
+const Gate& find_gate(const std::string& kind)
+{
+    std::string names;
+    for (const auto& gate : gates()) {
+        if (gate.kind == kind)
+            return gate;
+        names += (names.empty() ? "" : ", ") + gate.kind;
+    }
+    throw std::invalid_argument("unknown gate " + kind + "; the gates are " + names);
+}
+
+std::vector<int> parse_pattern(const Gate& gate, const std::string& text)
+{
+    std::string inputs;
+    for (const auto& input : gate.inputs)
+        inputs += input;
+    const std::string expected = "--in takes one 0 or 1 for each input of " + gate.kind + " (" + inputs + "), such as " +
+                                 std::string(gate.inputs.size(), '1');
+    if (text.size() != gate.inputs.size())
+        throw std::invalid_argument("--in " + text + ": " + expected);
+    std::vector<int> levels;
+    for (char c : text) {
+        if (c != '0' && c != '1')
+            throw std::invalid_argument("--in " + text + ": " + expected);
+        levels.push_back(c - '0');
+    }
+    return levels;
+}
+
+std::string pattern_text(const Gate& gate, const std::vector<int>& levels)
+{
+    std::string text;
+    for (std::size_t index = 0; index < gate.inputs.size(); ++index)
+        text += (text.empty() ? "" : ", ") + gate.inputs[index] + " = " + std::to_string(levels.at(index));
+    return text;
+}
+
+std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double y_step, double vs_step)
+{
+    std::ostringstream deck;
+    deck << fixture(gate, levels);
+    deck << "VY Y 0 0\nVVS VS 0 0\n\n.control\nset num_threads=1\n\n";
+
+    // The load's current is the VS source's; the driver side takes that and what VY sinks
+    deck << "* Sweep the load family, Y inner and VS outer\n";
+    deck << "dc VY 0 " << number(kVsHigh) << " " << number(y_step) << " VVS 0 " << number(kVsHigh) << " " << number(vs_step) << "\n";
+    deck << "let load = -i(VVS)\nlet vs_level = v(VS)\nwrdata loadline_load.txt vs_level load\n\n";
+    deck << "* Sweep the driver side with VS at 0\n";
+    deck << "alter VVS dc = 0\n";
+    deck << "dc VY 0 " << number(kVsHigh) << " " << number(y_step) << "\n";
+    deck << "let driver = -i(VVS) - i(VY)\nwrdata loadline_driver.txt driver\n";
+    deck << ".endc\n\n.end\n";
+    return deck.str();
+}
+
+std::string transient_deck(const Gate& gate, const std::vector<int>& levels, double edge)
+{
+    const double start = 0.1e-9;
+    const double read = start + edge + 2e-9;
+    std::ostringstream deck;
+    deck << fixture(gate, levels);
+    deck << "VVS VS 0 PULSE(0 " << number(kVsHigh) << " " << number(start) << " " << number(edge) << " " << number(edge) << " "
+         << number(read + 0.5e-9 - start - edge) << " 20n)\n";
+    deck << "CY Y 0 2f\n\n.control\nset num_threads=1\n\n";
+    deck << "* Hold the maximum step at that of the npn13G2 time-step study\n";
+    deck << "tran 1p " << number(read + 0.5e-9) << " 0 " << number(kMaxStep) << "\n";
+    deck << "meas tran y_read find v(y) at=" << number(read) << "\n";
+    deck << "echo \"y_read = $&y_read\"\n";
+    deck << "wrdata cell_wave.txt v(VS) v(Y)\n";
+    deck << ".endc\n\n.end\n";
+    return deck.str();
+}
+
+int logic_level(double volts)
+{
+    if (volts >= kLowestHigh)
+        return 1;
+    if (volts <= kHighestLow)
+        return 0;
+    return -1;
+}
+
+}  // namespace acs::sim
