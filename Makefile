@@ -7,7 +7,7 @@ ACSLICE := $(BUILD)/cmake/acslice
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 ARRAY_ROWS := N N MX MX N/MX MX N N MX/N N MX MX N
 
-SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tech/sg13g2.rules
+SOURCES := $(shell find src tests/unit -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tech/sg13g2.rules
 CELLS := acs_ndr_1 acs_ndr_1_array
 VIEWS := $(foreach cell,$(CELLS),$(addprefix $(BUILD)/cells/$(cell),.cdl .lef .v))
 

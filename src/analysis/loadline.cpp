@@ -149,26 +149,19 @@ double settle(const std::vector<double>& grid, const std::vector<double>& differ
                          microamps_text(from_difference));
     }
 
-    // Fall while the driver side takes more, down to Y = 0
+    // Fall while the driver side takes more, down to the bottom of the sweep
     if (from_difference < 0) {
         std::size_t point = std::lower_bound(grid.begin(), grid.end(), start) - grid.begin();
-        while (point > 0 && grid[point - 1] > 0) {
+        while (point > 0) {
             --point;
             if (difference[point] >= 0)
                 return zero_between(from, from_difference, grid[point], difference[point]);
             from = grid[point];
             from_difference = difference[point];
         }
-        if (start > 0) {
-            const double bottom = value_at(grid, difference, 0);
-            if (bottom >= 0)
-                return zero_between(from, from_difference, 0, bottom);
-            from_difference = bottom;
-        }
-        const std::string excess = microamps_text(-from_difference);
-        throw NoCrossing(level + "the driver side takes more current than the load delivers " +
-                         (start > 0 ? "from Y = " + volts_text(start) + " down to 0 V, where it exceeds it by " + excess
-                                    : "at Y = 0 V, by " + excess));
+        throw NoCrossing(level + "the driver side takes more current than the load delivers from Y = " + volts_text(start) +
+                         " down to the bottom of the sweep, " + volts_text(grid.front()) + ", where it exceeds it by " +
+                         microamps_text(-from_difference));
     }
     return start;
 }

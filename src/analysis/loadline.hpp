@@ -19,7 +19,7 @@ struct SweepError : LoadLineError {
     using LoadLineError::LoadLineError;
 };
 
-// The path finds no stable point between Y = 0 and the top of the sweep at some VS level
+// The path finds no stable point between the bottom and the top of the sweep at some VS level
 struct NoCrossing : LoadLineError {
     using LoadLineError::LoadLineError;
 };
@@ -93,8 +93,9 @@ DriverPeak find_driver_peak(const DriverSweep& driver);
 LoadPeak find_load_peak(const LoadFamily& family, double y);
 
 // Follows the stable Y from Y = 0 through every VS level. A move of more than jump volts at one
-// level is a fold. Throws SweepError for sweeps that don't share one Y grid from 0 upward, and
-// NoCrossing for a level with no stable point between Y = 0 and the top of the sweep.
+// level is a fold. Y may settle below 0 where the sweep reaches there, since both elements carry a
+// reverse current at VS = 0. Throws SweepError for sweeps that don't share one Y grid holding 0,
+// and NoCrossing for a level with no stable point inside the sweep.
 Prediction solve(const DriverSweep& driver, const LoadFamily& family, double jump = kDefaultJump);
 
 // One figure a line, in V and uA

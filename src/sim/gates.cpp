@@ -84,7 +84,7 @@ std::string pattern_text(const Gate& gate, const std::vector<int>& levels)
     return text;
 }
 
-std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double y_step, double vs_step)
+std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double y_floor, double y_step, double vs_step)
 {
     std::ostringstream deck;
     deck << fixture(gate, levels);
@@ -92,11 +92,11 @@ std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double 
 
     // The load's current is the VS source's; the driver side takes that and what VY sinks
     deck << "* Sweep the load family, Y inner and VS outer\n";
-    deck << "dc VY 0 " << number(kVsHigh) << " " << number(y_step) << " VVS 0 " << number(kVsHigh) << " " << number(vs_step) << "\n";
+    deck << "dc VY " << number(y_floor) << " " << number(kVsHigh) << " " << number(y_step) << " VVS 0 " << number(kVsHigh) << " " << number(vs_step) << "\n";
     deck << "let load = -i(VVS)\nlet vs_level = v(VS)\nwrdata loadline_load.txt vs_level load\n\n";
     deck << "* Sweep the driver side with VS at 0\n";
     deck << "alter VVS dc = 0\n";
-    deck << "dc VY 0 " << number(kVsHigh) << " " << number(y_step) << "\n";
+    deck << "dc VY " << number(y_floor) << " " << number(kVsHigh) << " " << number(y_step) << "\n";
     deck << "let driver = -i(VVS) - i(VY)\nwrdata loadline_driver.txt driver\n";
     deck << ".endc\n\n.end\n";
     return deck.str();

@@ -31,8 +31,9 @@ std::vector<int> parse_pattern(const Gate& gate, const std::string& text);
 std::string pattern_text(const Gate& gate, const std::vector<int>& levels);
 
 // Deck bodies, after the models and the netlist. The sweep deck writes loadline_load.txt (the
-// load family, Y inner and VS outer) and loadline_driver.txt (the driver side at VS = 0).
-std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double y_step, double vs_step);
+// load family, Y inner from y_floor and VS outer from 0) and loadline_driver.txt (the driver side
+// at VS = 0), both up to the VS high level.
+std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double y_floor, double y_step, double vs_step);
 // One VS pulse with the inputs held; prints y_read, read 2 ns after VS reaches its high level
 std::string transient_deck(const Gate& gate, const std::vector<int>& levels, double edge);
 

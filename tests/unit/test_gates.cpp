@@ -38,15 +38,15 @@ TEST(levels_hold_at_their_limits) {
 
 TEST(sweep_deck_holds_the_pattern_and_bias) {
     const auto& gate = sim::find_gate("mobile_inv");
-    const std::string deck = sim::sweep_deck(gate, {1}, 0.005, 0.02);
+    const std::string deck = sim::sweep_deck(gate, {1}, -0.1, 0.005, 0.02);
     CHECK(deck.find("XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1\n") != std::string::npos);
     CHECK(deck.find("VA A 0 1\n") != std::string::npos);
     CHECK(deck.find("VGGD VGGD 0 {0.8 * vdd}") != std::string::npos);
     CHECK(deck.find("VGGL VGGL 0 {0.85 * vdd}") != std::string::npos);
-    CHECK(deck.find("dc VY 0 1 0.005 VVS 0 1 0.02\n") != std::string::npos);
+    CHECK(deck.find("dc VY -0.1 1 0.005 VVS 0 1 0.02\n") != std::string::npos);
     CHECK(deck.find("wrdata loadline_load.txt vs_level load") != std::string::npos);
     CHECK(deck.find("wrdata loadline_driver.txt driver") != std::string::npos);
-    CHECK(sim::sweep_deck(gate, {0}, 0.005, 0.02).find("VA A 0 0\n") != std::string::npos);
+    CHECK(sim::sweep_deck(gate, {0}, -0.1, 0.005, 0.02).find("VA A 0 0\n") != std::string::npos);
 }
 
 TEST(transient_deck_reads_two_ns_after_the_edge) {

@@ -219,7 +219,8 @@ TEST(no_crossing_at_y_zero) {
     const auto driver = driver_of({1, 10, 20}, 0.5);
     const auto family = family_of({0, 1.0}, {{0, -1, -2}, {5, 5, 5}}, 0.5);
     CHECK_THROWS_WITH(analysis::solve(driver, family),
-                      "no crossing at VS = 0.0 V: the driver side takes more current than the load delivers at Y = 0 V, by 1.0 uA");
+                      "no crossing at VS = 0.0 V: the driver side takes more current than the load delivers from Y = 0.0 V "
+                      "down to the bottom of the sweep, 0.0 V, where it exceeds it by 1.0 uA");
     CHECK(throws<analysis::NoCrossing>([&] { analysis::solve(driver, family); }));
 }
 
@@ -227,21 +228,32 @@ TEST(no_crossing_down_to_y_zero) {
     const auto driver = driver_of({0, 10, 20}, 0.5);
     const auto family = family_of({0, 0.5, 1.0}, {{0, -1, -2}, {4, 4, 4}, {-5, -5, -5}}, 0.5);
     CHECK_THROWS_WITH(analysis::solve(driver, family), "no crossing at VS = 1.0 V: the driver side takes more current than the "
-                                                       "load delivers from Y = 0.2 V down to 0 V, where it exceeds it by 5.0 uA");
+                                                       "load delivers from Y = 0.2 V down to the bottom of the sweep, 0.0 V, where "
+                                                       "it exceeds it by 5.0 uA");
 }
 
-// A zero below Y = 0 is outside the allowed range, even when the sweep reaches it
-TEST(no_crossing_below_y_zero_in_the_sweep) {
+// A zero below Y = 0 is taken where the sweep reaches it: at VS = 1 V the path falls from 0.2 V
+// through -5 uA at Y = 0 to +15 uA at Y = -0.5 V, so Y = -0.125 V
+TEST(zero_below_y_zero_in_the_sweep_is_taken) {
     const auto driver = driver_of({-10, 0, 10, 20}, 0.5, -0.5);
-    const auto family = family_of({0, 0.5, 1.0}, {{10, 0, -1, -2}, {4, 4, 4, 4}, {-5, -5, -5, -5}}, 0.5, -0.5);
-    CHECK_THROWS_WITH(analysis::solve(driver, family), "no crossing at VS = 1.0 V");
+    const auto family = family_of({0, 0.5, 1.0}, {{10, 0, -1, -2}, {4, 4, 4, 4}, {5, -5, -5, -5}}, 0.5, -0.5);
+    const auto below = analysis::solve(driver, family);
+    CHECK(near(below.y_final, -0.125));
+    CHECK(below.state == 0);
+    CHECK(below.fold.has_value());
+}
+
+TEST(no_crossing_down_to_the_bottom_of_the_sweep) {
+    const auto driver = driver_of({-10, 0, 10, 20}, 0.5, -0.5);
+    const auto family = family_of({0, 0.5, 1.0}, {{10, 0, -1, -2}, {4, 4, 4, 4}, {-15, -5, -5, -5}}, 0.5, -0.5);
+    CHECK_THROWS_WITH(analysis::solve(driver, family), "no crossing at VS = 1.0 V: the driver side takes more current than the "
+                                                       "load delivers from Y = 0.2 V down to the bottom of the sweep, -0.5 V");
 }
 
 TEST(sweep_starting_below_zero_starts_the_path_at_zero) {
     const auto driver = driver_of({-10, 0, 10, 20}, 0.5, -0.5);
     const auto family = family_of({0, 1.0}, {{10, 0, -1, -2}, {-2, -2, -2, -2}}, 0.5, -0.5);
-    CHECK_THROWS_WITH(analysis::solve(driver, family), "no crossing at VS = 1.0 V: the driver side takes more current than "
-                                                       "the load delivers at Y = 0 V, by 2.0 uA");
+    CHECK(near(analysis::solve(driver, family).y_final, -0.1));
     const auto rising = family_of({0, 1.0}, {{10, 0, -1, -2}, {4, 4, 4, 4}}, 0.5, -0.5);
     CHECK(near(analysis::solve(driver, rising).y_final, 0.2));
 }
