@@ -6,21 +6,22 @@ MOBILE inverter time-step study
 .include corner.sp
 
 * Element with a collector ammeter
-.subckt ndr a k g wn2=0.3u
+.subckt ndr a k g
 Vcollector a c 0
 XMN1 g g b 0 sg13_lv_nmos w=0.3u l=1.4u ng=1 m=1
-XMN2 b a k 0 sg13_lv_nmos w={wn2} l=0.13u ng=1 m=1
+XMN2 b a k 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XQ1 c b k 0 npn13G2 Nx=1
 .ends
 
 .param edge = 0.3n
 .param a_level = 0
-VG G 0 {0.85 * vdd}
+VGGL GL 0 {0.85 * vdd}
+VGGD GD 0 {0.8 * vdd}
 VS VS 0 PULSE(0 1.0 0.1n {edge} {edge} 6n 40n)
 VA A 0 {a_level}
-Xload VS Y G ndr
-Xdriver Y 0 G ndr wn2=1u
-XMA Y A 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xload VS Y GL ndr
+Xdriver Y 0 GD ndr
+XMA Y A 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Cy Y 0 2f
 
 .option gmin=1e-12

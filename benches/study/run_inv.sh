@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Run the inverter time-step and sizing studies at each corner
+# Run the inverter time-step, bias and input studies at each corner
 set -euo pipefail
 
 study_dir=$(cd "$(dirname "$0")" && pwd)
@@ -34,8 +34,10 @@ for corner in "${corners[@]}"; do
     done
     step_rows=$(grep -c '^step ' "$folder/inv_time_step.log" || true)
     sizing_rows=$(grep -c '^sizing ' "$folder/inv_sizing.log" || true)
-    if [[ $step_rows != 30 || $sizing_rows != 40 ]]; then
-        echo "error: at $name the decks printed $step_rows step and $sizing_rows sizing rows, expected 30 and 40" >&2
+    swapped_rows=$(grep -c '^swapped ' "$folder/inv_sizing.log" || true)
+    if [[ $step_rows != 30 || $sizing_rows != 108 || $swapped_rows != 8 ]]; then
+        echo "error: at $name the decks printed $step_rows step, $sizing_rows sizing and $swapped_rows swapped rows," \
+            "expected 30, 108 and 8" >&2
         exit 1
     fi
 
@@ -45,7 +47,11 @@ for corner in "${corners[@]}"; do
         printf "%-5s edge %-5s A %-3s step %-4s  Y %.3f V  collector peak %.3f mA\n", corner, $2, $3, $4, $5, $6 * 1e3 }' \
         "$folder/inv_time_step.log"
     awk -v corner="$name" '$1 == "sizing" {
-        if (NF != 5) { print "error: bad row: " $0 > "/dev/stderr"; exit 1 }
-        printf "%-5s driver MN2 %-4s edge %-5s A %-3s  Y %.3f V\n", corner, $2, $3, $4, $5 }' "$folder/inv_sizing.log"
+        if (NF != 7) { print "error: bad row: " $0 > "/dev/stderr"; exit 1 }
+        printf "%-5s input %-4s VGGD %.2f VDD edge %-5s A %-3s  Y %.3f V  collector peak %.3f mA\n",
+            corner, $2, $3, $4, $5, $6, $7 * 1e3 }' "$folder/inv_sizing.log"
+    awk -v corner="$name" '$1 == "swapped" {
+        if (NF != 4) { print "error: bad row: " $0 > "/dev/stderr"; exit 1 }
+        printf "%-5s VGGL and VGGD swapped, edge %-5s A %-3s  Y %.3f V\n", corner, $2, $3, $4 }' "$folder/inv_sizing.log"
 done
 echo "inverter studies done" >&2
