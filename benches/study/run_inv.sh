@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Run the inverter time-step, bias and input studies at each corner
+# Run the inverter time-step, bias, input and slow-edge studies at each corner
 set -euo pipefail
 
 study_dir=$(cd "$(dirname "$0")" && pwd)
@@ -18,10 +18,10 @@ for corner in "${corners[@]}"; do
     read -r name process hbt temp vdd <<< "$corner"
     folder=$runs_dir/$name
     mkdir -p "$folder"
-    cp "$spiceinit" "$study_dir/inv_time_step.sp" "$study_dir/inv_sizing.sp" "$folder/"
+    cp "$spiceinit" "$study_dir/inv_time_step.sp" "$study_dir/inv_sizing.sp" "$study_dir/inv_slow_edge.sp" "$folder/"
     printf '.lib %s/cornerMOSlv.lib mos_%s\n.lib %s/cornerHBT.lib hbt_%s\n.temp %s\n.param vdd=%s\n' \
         "$models" "$process" "$models" "$hbt" "$temp" "$vdd" > "$folder/corner.sp"
-    for deck in inv_time_step inv_sizing; do
+    for deck in inv_time_step inv_sizing inv_slow_edge; do
         echo "start $deck at $name in $folder" >&2
         if ! (cd "$folder" && ngspice -b $deck.sp > $deck.log 2>&1); then
             echo "error: $deck at $name exited non-zero, see $folder/$deck.log" >&2
@@ -35,9 +35,10 @@ for corner in "${corners[@]}"; do
     step_rows=$(grep -c '^step ' "$folder/inv_time_step.log" || true)
     sizing_rows=$(grep -c '^sizing ' "$folder/inv_sizing.log" || true)
     swapped_rows=$(grep -c '^swapped ' "$folder/inv_sizing.log" || true)
-    if [[ $step_rows != 30 || $sizing_rows != 108 || $swapped_rows != 8 ]]; then
-        echo "error: at $name the decks printed $step_rows step, $sizing_rows sizing and $swapped_rows swapped rows," \
-            "expected 30, 108 and 8" >&2
+    edge_rows=$(grep -c '^slow_edge ' "$folder/inv_slow_edge.log" || true)
+    if [[ $step_rows != 30 || $sizing_rows != 108 || $swapped_rows != 8 || $edge_rows != 5 ]]; then
+        echo "error: at $name the decks printed $step_rows step, $sizing_rows sizing, $swapped_rows swapped and" \
+            "$edge_rows slow-edge rows, expected 30, 108, 8 and 5" >&2
         exit 1
     fi
 
@@ -53,5 +54,8 @@ for corner in "${corners[@]}"; do
     awk -v corner="$name" '$1 == "swapped" {
         if (NF != 4) { print "error: bad row: " $0 > "/dev/stderr"; exit 1 }
         printf "%-5s VGGL and VGGD swapped, edge %-5s A %-3s  Y %.3f V\n", corner, $2, $3, $4 }' "$folder/inv_sizing.log"
+    awk -v corner="$name" '$1 == "slow_edge" {
+        if (NF != 3) { print "error: bad row: " $0 > "/dev/stderr"; exit 1 }
+        printf "%-5s A 0, VS edge %g ns  Y %.3f V\n", corner, $2 * 1e9, $3 }' "$folder/inv_slow_edge.log"
 done
 echo "inverter studies done" >&2
