@@ -6,9 +6,10 @@ NX ?= 1
 ACSLICE := $(BUILD)/cmake/acslice
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 ARRAY_ROWS := N N MX MX N/MX MX N N MX/N N MX MX N
+INV_ARRAY_ROWS := inv ndr inv inv:MX ndr/ndr inv:MX inv ndr:MX inv:MX/inv:MX ndr:MX inv inv ndr
 
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tech/sg13g2.rules
-CELLS := acs_ndr_1 acs_ndr_1_array
+CELLS := acs_ndr_1 acs_ndr_1_array acs_mobile_inv_1 acs_mobile_inv_1_array
 VIEWS := $(foreach cell,$(CELLS),$(addprefix $(BUILD)/cells/$(cell),.cdl .lef .v))
 
 .PHONY: all acslice devices cells views test unit pytest signoff drc lvs sim corners size-limits clean
@@ -29,7 +30,7 @@ $(BUILD)/devices/npn13G2_nx%.gds: scripts/npn13g2.py
 	mkdir -p $(BUILD)/devices
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/npn13g2.py -rd nx=$* -rd out=$(BUILD)/devices/npn13G2_nx$*
 
-cells: $(BUILD)/gds/acs_ndr_1.gds $(BUILD)/gds/acs_ndr_1_array.gds
+cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
 $(BUILD)/gds/acs_ndr_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
 	mkdir -p $(BUILD)/gds $(BUILD)/cells
@@ -38,6 +39,14 @@ $(BUILD)/gds/acs_ndr_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
 $(BUILD)/gds/acs_ndr_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
 	mkdir -p $(BUILD)/gds $(BUILD)/cells
 	$(ACSLICE) array ndr --nx 1 --rows "$(ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
+$(BUILD)/gds/acs_mobile_inv_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) mobile_inv --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
+$(BUILD)/gds/acs_mobile_inv_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) array mobile_inv --rows "$(INV_ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
 
 # Refresh the committed views from the build
 views: cells

@@ -14,6 +14,7 @@
 
 #include "analysis/iv.hpp"
 #include "analysis/plot.hpp"
+#include "cells/mobile.hpp"
 #include "cells/ndr.hpp"
 #include "cells/npn.hpp"
 #include "gds/gds.hpp"
@@ -27,10 +28,15 @@ namespace {
 
 const char* kUsage =
     "usage: acslice ndr [--wn1 UM] [--ln1 UM] [--wn2 UM] [--ln2 UM] [--nx N] [--name CELL] -o FILE.gds\n"
+    "       acslice mobile_inv [--name CELL] -o FILE.gds\n"
     "       acslice array ndr --rows \"N MX/MX N\" [sizes as for ndr] [--name CELL] -o FILE.gds\n"
+    "       acslice array mobile_inv --rows \"inv ndr:MX/ndr inv:MX\" [--name CELL] -o FILE.gds\n"
     "       acslice iv ndr --corner NAME\n"
     "common: [--views DIR] [--kit ihp-sg13g2] [--rules FILE] [--devices DIR]\n"
-    "ndr writes FILE.gds and, in DIR (default: FILE's folder), CELL.cdl, CELL.lef, CELL.v and CELL.layers\n"
+    "ndr, mobile_inv and array write FILE.gds and, in DIR (default: FILE's folder), CELL.cdl, CELL.lef,\n"
+    "CELL.v and CELL.layers\n"
+    "a row of an array lists its slices: N or MX (the array's own kind, as drawn or mirrored left to right),\n"
+    "or a kind by name: ndr, ndr:MX, inv, inv:MX\n"
     "iv runs from the project's root: it extracts acs_ndr_1 with signoff, simulates benches/ndr_iv.sp on it\n"
     "with ngspice at a corner of signoff/acslice.limits.toml, and writes build/iv/ndr_NAME.csv and .svg\n";
 
@@ -266,6 +272,25 @@ int run_iv(int argc, char** argv)
     return 0;
 }
 
+// Slices of an array row: the array's own kind by N or MX, or a kind by name
+struct SlotToken {
+    std::string kind;
+    bool mirrored = false;
+};
+
+SlotToken slot_token(const std::string& word, const std::string& own_kind)
+{
+    if (word == "N" || word == "MX")
+        return {own_kind, word == "MX"};
+    for (const std::string kind : {"ndr", "inv"}) {
+        if (word == kind)
+            return {kind, false};
+        if (word == kind + ":MX")
+            return {kind, true};
+    }
+    throw UsageError("unknown slice " + word + " in --rows (N, MX, ndr, ndr:MX, inv or inv:MX)");
+}
+
 int run(int argc, char** argv)
 {
     if (argc < 2)
@@ -275,13 +300,15 @@ int run(int argc, char** argv)
         return run_iv(argc, argv);
     bool array = false;
     int first = 2;
+    std::string kind = command;
     if (command == "array") {
-        if (argc < 3 || std::string(argv[2]) != "ndr")
-            throw UsageError("acslice array takes the cell kind ndr");
+        kind = argc < 3 ? "" : argv[2];
+        if (kind != "ndr" && kind != "mobile_inv")
+            throw UsageError("acslice array takes the cell kind ndr or mobile_inv");
         array = true;
         first = 3;
-    } else if (command != "ndr") {
-        throw UsageError("unknown command " + command);
+    } else if (command != "ndr" && command != "mobile_inv") {
+        throw UsageError("unknown command " + command + " (ndr, mobile_inv, array or iv)");
     }
     Options options = parse(argc, argv, first, kDrawOptions);
     if (!options.words.empty())
@@ -296,6 +323,10 @@ int run(int argc, char** argv)
         throw UsageError("-o FILE.gds is required");
     if (std::filesystem::path(output).extension() != ".gds")
         throw UsageError("-o " + output + ": the layout file must be named FILE.gds");
+    if (kind == "mobile_inv")
+        for (const std::string size : {"--wn1", "--ln1", "--wn2", "--ln2", "--nx"})
+            if (options.values.count(size))
+                throw UsageError(size + " goes with acslice ndr and acslice array ndr; the inverter's sizes are fixed in src/cells/mobile.hpp");
     acs::cells::NdrSizes sizes;
     sizes.wn1 = microns(options, "--wn1", sizes.wn1);
     sizes.ln1 = microns(options, "--ln1", sizes.ln1);
@@ -306,41 +337,90 @@ int run(int argc, char** argv)
         throw UsageError("acslice array needs --rows");
     if (!array && options.values.count("--rows"))
         throw UsageError("--rows goes with acslice array");
-    const std::string unit_name = "acs_ndr_" + std::to_string(sizes.nx);
+    const acs::cells::MobileInvSizes inverter_sizes;
+    const std::string ndr_name = "acs_ndr_" + std::to_string(sizes.nx);
+    const std::string inverter_name = "acs_mobile_inv_1";
+    const std::string unit_name = kind == "ndr" ? ndr_name : inverter_name;
     const std::string top_name = cell_name(options, array ? unit_name + "_array" : unit_name);
-    if (array && top_name == unit_name)
+    if (array && top_name == ndr_name)
         throw UsageError("--name " + top_name + ": that is the name of the array's element");
+    if (array && top_name == inverter_name)
+        throw UsageError("--name " + top_name + ": that is the name of the array's inverter");
+
+    // Read the array's rows before drawing anything
+    std::vector<std::vector<SlotToken>> tokens;
+    bool uses_ndr = !array && kind == "ndr", uses_inverter = !array && kind == "mobile_inv";
+    if (array) {
+        for (const auto& words : parse_rows(options.values["--rows"])) {
+            tokens.emplace_back();
+            for (const auto& word : words) {
+                tokens.back().push_back(slot_token(word, kind == "ndr" ? "ndr" : "inv"));
+                uses_ndr = uses_ndr || tokens.back().back().kind == "ndr";
+                uses_inverter = uses_inverter || tokens.back().back().kind == "inv";
+            }
+        }
+    }
 
     const std::string root = ACS_SOURCE_DIR;
     const auto rules = acs::tech::RuleTable::load(value(options, "--rules", root + "/tech/sg13g2.rules"));
-    acs::cells::check_sizes(sizes, rules);
+    if (uses_ndr)
+        acs::cells::check_sizes(sizes, rules);
     const auto npn = acs::cells::load_npn(value(options, "--devices", root + "/build/devices"), sizes.nx);
     std::error_code unrelated;
     if (std::filesystem::equivalent(output, npn.gds, unrelated))
         throw UsageError("-o " + output + ": that is the device cell acslice reads");
 
-    // Draw the element, and the array around it where asked
-    acs::cells::Cell unit = acs::cells::draw_ndr(array ? unit_name : top_name, sizes, npn, rules);
-    acs::cells::Cell top = array ? acs::cells::draw_array(top_name, unit, parse_rows(options.values["--rows"])) : unit;
+    // Draw the cells, and the array of them where asked
+    std::vector<acs::cells::Cell> units;
+    units.reserve(2);
+    const acs::cells::Cell* ndr = nullptr;
+    const acs::cells::Cell* inverter = nullptr;
+    if (uses_ndr) {
+        units.push_back(acs::cells::draw_ndr(array ? ndr_name : top_name, sizes, npn, rules));
+        ndr = &units.back();
+    }
+    if (uses_inverter) {
+        units.push_back(acs::cells::draw_mobile_inv(array ? inverter_name : top_name, inverter_sizes, npn, rules));
+        inverter = &units.back();
+    }
+    std::vector<std::vector<acs::cells::Slot>> rows;
+    for (const auto& row : tokens) {
+        rows.emplace_back();
+        for (const auto& token : row)
+            rows.back().push_back(token.kind == "ndr" ? acs::cells::Slot{ndr, token.mirrored, "E"}
+                                                      : acs::cells::Slot{inverter, token.mirrored, "G"});
+    }
+    acs::cells::Cell top = array ? acs::cells::draw_array(top_name, rows) : units.front();
 
     acs::gds::Library library(top.circuit.name);
     for (const auto& raw : npn.structures)
         library.embed(raw);
     if (array)
-        library.add(unit.drawing.structure());
+        for (const auto& unit : units)
+            library.add(unit.drawing.structure());
     library.add(top.drawing.structure());
+
+    // Model the inverter by clock phase; give the others their ports only
+    const std::string generator = "acslice " + command;
+    std::string model;
+    if (!array && kind == "mobile_inv")
+        model = acs::views::mobile_verilog_text(top.circuit, generator, "!A", acs::cells::kRetentionNs);
+    else if (uses_inverter)
+        model = acs::views::verilog_text(top.circuit, generator,
+                                         "The array is an abutment structure for drc and lvs, so the module only declares its ports.");
+    else
+        model = acs::views::verilog_text(top.circuit, generator);
 
     // Write every file, or none
     std::filesystem::path folder = value(options, "--views", std::filesystem::path(output).parent_path().string());
     if (folder.empty())
         folder = ".";
     const std::string stem = (folder / top.circuit.name).string();
-    const std::string generator = "acslice " + command;
     acs::views::FileSet files;
     files.stage(output, [&](const std::string& temporary) { library.write(temporary); });
     files.stage_text(stem + ".cdl", acs::views::cdl_text(top.circuit, generator));
     files.stage_text(stem + ".lef", acs::views::lef_text(top, generator));
-    files.stage_text(stem + ".v", acs::views::verilog_text(top.circuit, generator));
+    files.stage_text(stem + ".v", model);
     files.stage_text(stem + ".layers", acs::views::report_text(top, generator));
     files.commit();
     std::cout << "acslice: " << top.circuit.name << " " << acs::slice::width_of(top.width_units) / 1000.0 << " x "

@@ -1,5 +1,6 @@
 // Abutment arrays
 #include <limits>
+#include <set>
 #include <stdexcept>
 
 #include "cells/ndr.hpp"
@@ -22,9 +23,19 @@ Box placed(const Box& box, bool mirror_x, int rotation, geom::Point origin)
     return result.moved(origin.x, origin.y);
 }
 
+// Net of a unit's port in the array: supplies are shared, bias and clock go by row, the rest by slot
+std::string array_net(const std::string& port, const std::string& row, const std::string& place)
+{
+    if (port == "VDD" || port == "VSS")
+        return port;
+    if (port == "VGGD" || port == "VGGL" || port == "VS")
+        return port + row;
+    return port + place;
+}
+
 }  // namespace
 
-Cell draw_array(const std::string& name, const Cell& unit, const std::vector<std::vector<std::string>>& rows)
+Cell draw_array(const std::string& name, const std::vector<std::vector<Slot>>& rows)
 {
     if (rows.empty() || rows.front().empty())
         throw std::invalid_argument(name + ": an array needs at least one slice");
@@ -33,44 +44,52 @@ Cell draw_array(const std::string& name, const Cell& unit, const std::vector<std
         if (row.size() != columns)
             throw std::invalid_argument(name + ": every row must hold the same number of slices");
 
-    if (geom::Area(unit.width_units) * slice::kWidthUnit * columns > std::numeric_limits<Coord>::max() ||
+    // Add up each row's width, and check that the rows are alike and the coordinates hold them
+    geom::Area units = 0;
+    for (std::size_t row = 0; row < rows.size(); ++row) {
+        geom::Area row_units = 0;
+        for (const auto& slot : rows[row])
+            row_units += slot.unit->width_units;
+        if (row == 0)
+            units = row_units;
+        else if (row_units != units)
+            throw std::invalid_argument(name + ": every row must be as wide as the first, " +
+                                        std::to_string(units) + " width units; row " + std::to_string(row) +
+                                        " is " + std::to_string(row_units));
+    }
+    if (units * slice::kWidthUnit > std::numeric_limits<Coord>::max() ||
         geom::Area(slice::kHeight) * rows.size() > std::numeric_limits<Coord>::max())
         throw std::invalid_argument(name + ": the array is larger than the coordinates hold");
 
-    const Coord width = slice::width_of(unit.width_units);
-    const Coord pitch = width;
-    Cell cell{slice::Drawing(name), Circuit{name, {}, {}, {}}, unit.width_units * int(columns), int(rows.size())};
+    Cell cell{slice::Drawing(name), Circuit{name, {}, {}, {}}, int(units), int(rows.size())};
+    std::vector<const Circuit*> kinds;
 
     for (std::size_t row = 0; row < rows.size(); ++row) {
         const bool flipped = row % 2 == 1;
         const std::string suffix = "_" + std::to_string(row);
+        Coord left = 0;
         for (std::size_t column = 0; column < columns; ++column) {
-            const std::string& turn = rows[row][column];
-            if (turn != "N" && turn != "MX")
-                throw std::invalid_argument(name + ": unknown orientation " + turn + " (N or MX)");
-            const bool mirrored = turn == "MX";
+            const Slot& slot = rows[row][column];
+            const Cell& unit = *slot.unit;
+            const Coord width = slice::width_of(unit.width_units);
 
             // Compose the left-right mirror and the row flip into one GDS transform
-            bool mirror_x = flipped != mirrored;
-            int rotation = mirrored ? 180 : 0;
-            geom::Point origin{Coord(column) * pitch + (mirrored ? width : 0), Coord(row) * slice::kHeight + (flipped ? slice::kHeight : 0)};
+            bool mirror_x = flipped != slot.mirrored;
+            int rotation = slot.mirrored ? 180 : 0;
+            geom::Point origin{left + (slot.mirrored ? width : 0), Coord(row) * slice::kHeight + (flipped ? slice::kHeight : 0)};
             cell.drawing.ref({unit.drawing.name(), origin, mirror_x, rotation});
+            left += width;
 
             // Carry the unit's pins, renaming those that are not shared
             const std::string place = "_" + std::to_string(row) + "_" + std::to_string(column);
             std::vector<std::string> nodes;
-            for (const auto& port : unit.circuit.ports) {
-                std::string net = port.name;
-                if (port.name == "A" || port.name == "K")
-                    net += place;
-                else if (port.name != "VDD" && port.name != "VSS")
-                    net += suffix;
-                nodes.push_back(net);
-            }
+            for (const auto& port : unit.circuit.ports)
+                nodes.push_back(array_net(port.name, suffix, place));
             for (int index = 1; index <= 5; ++index)
                 for (const auto& box : unit.drawing.metal_with_devices(index).boxes())
                     cell.drawing.device_metal(slice::metal(index).drawing, placed(box, mirror_x, rotation, origin));
-            cell.circuit.instances.push_back({"E" + place.substr(1), unit.circuit.name, nodes});
+            cell.circuit.instances.push_back({slot.prefix + place.substr(1), unit.circuit.name, nodes});
+            kinds.push_back(&unit.circuit);
             for (const auto& pin : unit.drawing.pins()) {
                 std::size_t index = 0;
                 while (index < unit.circuit.ports.size() && unit.circuit.ports[index].name != pin.net)
@@ -83,20 +102,16 @@ Cell draw_array(const std::string& name, const Cell& unit, const std::vector<std
     }
 
     // List the ports in the order the slices first use them
-    std::vector<std::string> seen;
-    auto add_port = [&](const std::string& net, Direction direction) {
-        for (const auto& known : seen)
-            if (known == net)
-                return;
-        seen.push_back(net);
-        cell.circuit.ports.push_back({net, direction});
-    };
-    for (const auto& instance : cell.circuit.instances)
+    std::set<std::string> seen;
+    for (std::size_t slot = 0; slot < cell.circuit.instances.size(); ++slot) {
+        const auto& instance = cell.circuit.instances[slot];
         for (std::size_t index = 0; index < instance.nodes.size(); ++index)
-            add_port(instance.nodes[index], unit.circuit.ports[index].direction);
+            if (seen.insert(instance.nodes[index]).second)
+                cell.circuit.ports.push_back({instance.nodes[index], kinds[slot]->ports[index].direction});
+    }
 
     // Mark the outline
-    cell.drawing.box(slice::layer::Boundary, {0, 0, Coord(columns) * pitch, Coord(rows.size()) * slice::kHeight});
+    cell.drawing.box(slice::layer::Boundary, {0, 0, slice::width_of(int(units)), Coord(rows.size()) * slice::kHeight});
     return cell;
 }
 

@@ -11,14 +11,14 @@ using geom::Box;
 using geom::Coord;
 using namespace slice::layer;
 
-namespace {
-
 std::string microns(Coord nm)
 {
     std::ostringstream text;
     text << nm / 1000.0 << "u";
     return text.str();
 }
+
+namespace {
 
 Box centred(Coord x, Coord y, Coord size)
 {
@@ -61,6 +61,18 @@ void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
         fail("MN2 must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
 }
 
+std::vector<Device> ndr_devices(const std::string& suffix, const std::string& anode, const std::string& cathode,
+                                const std::string& bias, const std::string& base, const NdrSizes& sizes)
+{
+    return {
+        {"XMN1" + suffix, {bias, bias, base, "VSS"}, "sg13_lv_nmos",
+         {{"w", microns(sizes.wn1)}, {"l", microns(sizes.ln1)}, {"ng", "1"}, {"m", "1"}}},
+        {"XMN2" + suffix, {base, anode, cathode, "VSS"}, "sg13_lv_nmos",
+         {{"w", microns(sizes.wn2)}, {"l", microns(sizes.ln2)}, {"ng", "1"}, {"m", "1"}}},
+        {"XQ1" + suffix, {anode, base, cathode, "VSS"}, "npn13G2", {{"Nx", std::to_string(sizes.nx)}}},
+    };
+}
+
 Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes)
 {
     Circuit circuit;
@@ -68,17 +80,11 @@ Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes)
     circuit.ports = {{"A", Direction::InOut}, {"K", Direction::InOut},  {"VGGD", Direction::Input},
                      {"VGGL", Direction::Input}, {"VS", Direction::Input}, {"VDD", Direction::Power},
                      {"VSS", Direction::Ground}};
-    circuit.devices = {
-        {"XMN1", {"VGGD", "VGGD", "B", "VSS"}, "sg13_lv_nmos",
-         {{"w", microns(sizes.wn1)}, {"l", microns(sizes.ln1)}, {"ng", "1"}, {"m", "1"}}},
-        {"XMN2", {"B", "A", "K", "VSS"}, "sg13_lv_nmos",
-         {{"w", microns(sizes.wn2)}, {"l", microns(sizes.ln2)}, {"ng", "1"}, {"m", "1"}}},
-        {"XQ1", {"A", "B", "K", "VSS"}, "npn13G2", {{"Nx", std::to_string(sizes.nx)}}},
-    };
+    circuit.devices = ndr_devices("", "A", "K", "VGGD", "B", sizes);
     return circuit;
 }
 
-Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules)
+NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules)
 {
     check_sizes(sizes, rules);
 
@@ -100,8 +106,9 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord via_pad_margin = std::max(rules["M2.c1"], geom::snap_up((square_side(rules["M2.d"], via) - via + 1) / 2));
     const Coord via_line_margin = std::max(rules["M2.c"], geom::snap_up((rules["M2.a"] - via + 1) / 2));
 
-    Cell cell{slice::Drawing(name), ndr_circuit(name, sizes), 0};
-    slice::Drawing& draw = cell.drawing;
+    NdrBody body;
+    auto draw = [&](geom::Layer layer, const Box& box) { body.shapes.push_back({layer, box}); };
+    auto tie = [&](geom::Layer layer, const Box& box) { body.ties.push_back({layer, box}); };
 
     // Place the npn13G2 with TRANS at the side keep-out, centred in height
     const Coord trans_height = npn.trans.height();
@@ -109,9 +116,7 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord origin_y = geom::snap_down((slice::kHeight - trans_height) / 2) - npn.trans.y0;
     if (origin_y + npn.trans.y0 < slice::kTransEnd)
         throw std::runtime_error("the npn13G2 is taller than the slice holds");
-    draw.ref({npn.name, {origin_x, origin_y}, false, 0});
-    for (const auto& [layer, box] : npn.metal)
-        draw.device_metal(layer, box.moved(origin_x, origin_y));
+    body.npn_origin = {origin_x, origin_y};
     const Box trans = npn.trans.moved(origin_x, origin_y);
     const Box base = npn.base.moved(origin_x, origin_y);
     const Box collector = npn.collector.moved(origin_x, origin_y);
@@ -152,8 +157,8 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
         throw std::logic_error("the MOS column is taller than the slice holds");
 
     // Draw the Activ of both transistors
-    draw.box(Activ, {activ_x, activ_y0, activ_x + sizes.wn1, wide_y0});
-    draw.box(Activ, {activ_x, wide_y0, activ_x + sizes.wn2, activ_y1});
+    draw(Activ, {activ_x, activ_y0, activ_x + sizes.wn1, wide_y0});
+    draw(Activ, {activ_x, wide_y0, activ_x + sizes.wn2, activ_y1});
 
     // Draw the gates, each with its contact pad beyond the right edge of its Activ
     const Coord poly_x0 = activ_x - end_cap;
@@ -164,9 +169,9 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Box bias_pad_contact{bias_pad_x0, bias_pad_y - contact / 2, bias_pad_x0 + contact, bias_pad_y + contact / 2};
     if (bias_pad_contact.y0 < gate1_y0 + poly_enclosure)
         throw std::logic_error("the MN1 gate contact leaves its gate");
-    draw.box(GatPoly, {poly_x0, gate1_y0, bias_pad_contact.x1 + poly_enclosure, gate1_y1});
-    draw.box(GatPoly, around(bias_pad_contact, poly_enclosure));
-    draw.box(Cont, bias_pad_contact);
+    draw(GatPoly, {poly_x0, gate1_y0, bias_pad_contact.x1 + poly_enclosure, gate1_y1});
+    draw(GatPoly, around(bias_pad_contact, poly_enclosure));
+    draw(Cont, bias_pad_contact);
 
     // Keep a one-contact row long enough for M1.d and for the cathode via's end caps
     const Coord row_height = contact + 2 * metal1_end;
@@ -175,9 +180,9 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     const Coord anode_pad_x0 = std::max(activ_x + sizes.wn2 + poly_contact_to_activ, first_row_x1 + metal1_space + metal1_end);
     const Coord gate2_centre = geom::snap_nearest((gate2_y0 + gate2_y1) / 2);
     const Box anode_pad_contact{anode_pad_x0, gate2_centre - contact / 2, anode_pad_x0 + contact, gate2_centre + contact / 2};
-    draw.box(GatPoly, {poly_x0, gate2_y0, std::max(anode_pad_contact.x0, activ_x + sizes.wn2 + end_cap), gate2_y1});
-    draw.box(GatPoly, around(anode_pad_contact, poly_enclosure));
-    draw.box(Cont, anode_pad_contact);
+    draw(GatPoly, {poly_x0, gate2_y0, std::max(anode_pad_contact.x0, activ_x + sizes.wn2 + end_cap), gate2_y1});
+    draw(GatPoly, around(anode_pad_contact, poly_enclosure));
+    draw(Cont, anode_pad_contact);
 
     // Contact the diffusions, keeping the metal clear of the anode line on the right
     const Box anode_pad_metal = around(anode_pad_contact, metal1_end);
@@ -188,10 +193,10 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     if (columns.empty())
         throw std::logic_error("no contact column fits beside the anode pad");
     const Box bias_contact{activ_x + activ_enclosure, bias_contact_y0, activ_x + activ_enclosure + contact, bias_contact_y1};
-    draw.box(Cont, bias_contact);
+    draw(Cont, bias_contact);
     for (Coord x : columns) {
-        draw.box(Cont, {x, shared_contact_y0, x + contact, shared_contact_y0 + contact});
-        draw.box(Cont, {x, cathode_contact_y0, x + contact, cathode_contact_y1});
+        draw(Cont, {x, shared_contact_y0, x + contact, shared_contact_y0 + contact});
+        draw(Cont, {x, cathode_contact_y0, x + contact, cathode_contact_y1});
     }
     const Coord row_x0 = columns.front() - metal1_end;
     const Coord row_x1 = std::max(columns.back() + contact + metal1_end, row_x0 + shortest_row);
@@ -207,19 +212,20 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
     if (top_y - bottom_y > 2 * rules["LU.d1"])
         throw std::runtime_error("the npn13G2 ring's right side lies farther than LU.d1 from its contacts");
     for (Coord x = ring.x0 + activ_enclosure + pitch; x + contact <= ring.x1 - activ_enclosure - pitch; x += pitch) {
-        draw.box(Cont, centred(x + contact / 2, bottom_y, contact));
-        draw.box(Cont, centred(x + contact / 2, top_y, contact));
+        tie(Cont, centred(x + contact / 2, bottom_y, contact));
+        tie(Cont, centred(x + contact / 2, top_y, contact));
     }
     for (Coord y = hole.y0 + pitch; y + contact <= hole.y1 - pitch; y += pitch)
-        draw.box(Cont, centred(left_x, y + contact / 2, contact));
+        tie(Cont, centred(left_x, y + contact / 2, contact));
     const Coord strap_x0 = left_x - strap / 2;
     const Coord strap_x1 = ring.x1 - activ_enclosure - pitch + metal1_end;
-    draw.box(Metal1, {strap_x0, 0, strap_x1, bottom_y + strap / 2});
-    draw.box(Metal1, {strap_x0, 0, strap_x0 + strap, top_y + strap / 2});
-    draw.box(Metal1, {strap_x0, top_y - strap / 2, strap_x1, top_y + strap / 2});
+    const Box tie_strap{strap_x0, 0, strap_x0 + strap, top_y + strap / 2};
+    tie(Metal1, {strap_x0, 0, strap_x1, bottom_y + strap / 2});
+    tie(Metal1, tie_strap);
+    tie(Metal1, {strap_x0, top_y - strap / 2, strap_x1, top_y + strap / 2});
 
     // Connect the base: the one strap from the npn13G2 base to the shared diffusion
-    draw.box(Metal1, {base.x0, base.y0, row_x1, base.y1});
+    draw(Metal1, {base.x0, base.y0, row_x1, base.y1});
 
     // Connect the bias: MN1 drain and gate, then up to the VGGD track through a via above the gate contact
     const Box bias_via = centred((bias_pad_contact.x0 + bias_pad_contact.x1) / 2, slice::kVggdY, via);
@@ -227,50 +233,126 @@ Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn
                          bias_via.x1 + via_end, bias_contact.y1 + metal1_end};
     if (bias_metal.y0 < slice::kRailWidth / 2 + rules["M1.e"])
         throw std::logic_error("the bias Metal1 crowds the VSS rail");
-    draw.box(Metal1, bias_metal);
-    draw.box(Metal1, {bias_pad_contact.x0 - metal1_end, bias_metal.y0, bias_metal.x1, bias_pad_contact.y1 + metal1_end});
-    draw.box(Via1, bias_via);
-    draw.box(Metal2, around(bias_via, via_pad_margin));
-    draw.box(Via2, bias_via);
+    draw(Metal1, bias_metal);
+    draw(Metal1, {bias_pad_contact.x0 - metal1_end, bias_metal.y0, bias_metal.x1, bias_pad_contact.y1 + metal1_end});
+    draw(Via1, bias_via);
+    draw(Metal2, around(bias_via, via_pad_margin));
+    draw(Via2, bias_via);
 
     // Connect the cathode: MN2 source to the npn13G2 emitter on Metal2
     const Box cathode_metal{row_x0, cathode_contact_y0 - metal1_end, row_x1, cathode_contact_y1 + metal1_end};
-    draw.box(Metal1, cathode_metal);
+    draw(Metal1, cathode_metal);
     const Coord cathode_via_x = (row_x0 + row_x1) / 2;
     const Coord cathode_y = (cathode_contact_y0 + cathode_contact_y1) / 2;
     const Box cathode_via = centred(cathode_via_x, cathode_y, via);
-    draw.box(Via1, cathode_via);
+    draw(Via1, cathode_via);
     const Box cathode_line{emitter.x0, cathode_via.y0 - via_line_margin, cathode_via.x1 + via_end,
                            cathode_via.y1 + via_line_margin};
     if (cathode_line.y0 < emitter.y0)
         throw std::logic_error("the cathode line misses the emitter");
     if (cathode_metal.y1 + metal1_space > collector.y0)
         throw std::logic_error("the MN2 source row crowds the collector strap");
-    draw.pin("K", 2, cathode_line);
+    draw(Metal2, cathode_line);
 
     // Connect the anode: npn13G2 collector to the MN2 gate, with its pin on Metal2
     const Coord anode_x0 = anode_pad_metal.x0;
     const Coord anode_x1 = anode_pad_metal.x1;
-    draw.box(Metal1, {anode_x0, anode_pad_metal.y0, anode_x1, collector.y1});
-    draw.box(Metal1, {collector.x0, collector.y0, anode_x1, collector.y1});
+    draw(Metal1, {anode_x0, anode_pad_metal.y0, anode_x1, collector.y1});
+    draw(Metal1, {collector.x0, collector.y0, anode_x1, collector.y1});
     const Coord anode_via_y = geom::snap_nearest((cathode_line.y1 + collector.y0) / 2);
     const Box anode_via = centred((anode_x0 + anode_x1) / 2, anode_via_y, via);
-    draw.box(Via1, anode_via);
+    draw(Via1, anode_via);
 
     // Stretch the anode pin along the anode line until it holds M2.d
     const Coord anode_pin_width = via + 2 * rules["M2.c1"];
     const Coord anode_pin_height = geom::snap_up(Coord((rules["M2.d"] + anode_pin_width - 1) / anode_pin_width));
     const Coord anode_pin_end = geom::snap_up((anode_pin_height - via + 1) / 2);
-    draw.pin("A", 2, {anode_via.x0 - rules["M2.c1"], anode_via.y0 - anode_pin_end, anode_via.x1 + rules["M2.c1"],
-                      anode_via.y1 + anode_pin_end});
+    const Box anode_pin{anode_via.x0 - rules["M2.c1"], anode_via.y0 - anode_pin_end, anode_via.x1 + rules["M2.c1"],
+                        anode_via.y1 + anode_pin_end};
+    draw(Metal2, anode_pin);
+
+    // Measure the footprint to the right keep-outs
+    const Coord anode_line_y0 = anode_pad_metal.y0;
+    body.width = std::max({anode_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
+                           bias_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
+                           activ_x + std::max(sizes.wn1, sizes.wn2) + slice::kActivSide,
+                           anode_x1 + slice::kMetalSide, anode_pin.x1 + slice::kMetalSide,
+                           bias_via.x1 + via_pad_margin + slice::kMetalSide});
+
+    NdrTerminals& terminals = body.terminals;
+    terminals.footprint = {0, 0, body.width, slice::kHeight};
+    terminals.trans = trans;
+    terminals.ring = ring;
+    terminals.ring_hole = hole;
+    terminals.emitter = emitter;
+    terminals.collector = collector;
+    terminals.anode_line = {anode_x0, anode_line_y0, anode_x1, collector.y1};
+    terminals.anode_via = anode_via;
+    terminals.anode_pin = anode_pin;
+    terminals.cathode_line = cathode_line;
+    terminals.cathode_via = cathode_via;
+    terminals.bias_via = bias_via;
+    terminals.tie_strap = tie_strap;
+    return body;
+}
+
+NdrTerminals draw_ndr_body(slice::Drawing& drawing, const NdrBody& body, const NpnCell& npn, const NdrPlacement& placement)
+{
+    const Coord height = slice::kHeight;
+    const NdrTerminals& own = body.terminals;
+    if (placement.mirror_y && own.ring.y0 + own.ring.y1 != height)
+        throw std::logic_error("the npn13G2 ring is off the middle of the slice, so a flipped element can't keep its ties");
+
+    // Map the body's frame onto the cell; the ties keep their height either way
+    auto put_x = [&](const Box& box) {
+        return placement.mirror_x ? Box{placement.x + body.width - box.x1, box.y0, placement.x + body.width - box.x0, box.y1}
+                                  : box.moved(placement.x, 0);
+    };
+    auto put = [&](const Box& box) {
+        const Box moved = put_x(box);
+        return placement.mirror_y ? Box{moved.x0, height - moved.y1, moved.x1, height - moved.y0} : moved;
+    };
+
+    // Place the npn13G2, composing both mirrors into one GDS transform
+    const Coord origin_x = placement.mirror_x ? placement.x + body.width - body.npn_origin.x : placement.x + body.npn_origin.x;
+    const Coord origin_y = placement.mirror_y ? height - body.npn_origin.y : body.npn_origin.y;
+    drawing.ref({npn.name, {origin_x, origin_y}, placement.mirror_x != placement.mirror_y, placement.mirror_x ? 180 : 0});
+    for (const auto& [layer, box] : npn.metal)
+        drawing.device_metal(layer, put(box.moved(body.npn_origin.x, body.npn_origin.y)));
+
+    for (const auto& [layer, box] : body.shapes)
+        drawing.box(layer, put(box));
+    for (const auto& [layer, box] : body.ties)
+        drawing.box(layer, put_x(box));
+
+    NdrTerminals placed;
+    placed.footprint = put(own.footprint);
+    placed.trans = put(own.trans);
+    placed.ring = put(own.ring);
+    placed.ring_hole = put(own.ring_hole);
+    placed.emitter = put(own.emitter);
+    placed.collector = put(own.collector);
+    placed.anode_line = put(own.anode_line);
+    placed.anode_via = put(own.anode_via);
+    placed.anode_pin = put(own.anode_pin);
+    placed.cathode_line = put(own.cathode_line);
+    placed.cathode_via = put(own.cathode_via);
+    placed.bias_via = put(own.bias_via);
+    placed.tie_strap = put_x(own.tie_strap);
+    return placed;
+}
+
+Cell draw_ndr(const std::string& name, const NdrSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules)
+{
+    const NdrBody body = plan_ndr_body(sizes, npn, rules);
+    Cell cell{slice::Drawing(name), ndr_circuit(name, sizes), 0};
+    const NdrTerminals terminals = draw_ndr_body(cell.drawing, body, npn, {});
+    cell.drawing.pin("K", 2, terminals.cathode_line);
+    cell.drawing.pin("A", 2, terminals.anode_pin);
 
     // Fit the width to whole units past the right keep-outs
-    const Coord right = std::max({anode_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
-                                  bias_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
-                                  activ_x + std::max(sizes.wn1, sizes.wn2) + slice::kActivSide,
-                                  anode_x1 + slice::kMetalSide, bias_via.x1 + via_pad_margin + slice::kMetalSide});
-    cell.width_units = static_cast<int>((right + slice::kWidthUnit - 1) / slice::kWidthUnit);
-    slice::draw_frame(draw, cell.width_units);
+    cell.width_units = slice::units_to_hold(body.width);
+    slice::draw_frame(cell.drawing, cell.width_units);
     return cell;
 }
 

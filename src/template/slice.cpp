@@ -23,6 +23,11 @@ Coord width_of(int width_units)
     return width_units * kWidthUnit;
 }
 
+int units_to_hold(Coord right)
+{
+    return static_cast<int>((right + kWidthUnit - 1) / kWidthUnit);
+}
+
 void Drawing::box(Layer layer, const Box& box)
 {
     if (box.empty())

@@ -109,5 +109,7 @@ private:
 // Rails, tracks and the outline of a slice of the given width in width units
 void draw_frame(Drawing& drawing, int width_units);
 Coord width_of(int width_units);
+// Fewest width units that reach the given right edge
+int units_to_hold(Coord right);
 
 }  // namespace acs::slice

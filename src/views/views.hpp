@@ -12,7 +12,14 @@ namespace acs::views {
 
 std::string cdl_text(const cells::Circuit& circuit, const std::string& generator);
 std::string lef_text(const cells::Cell& cell, const std::string& generator);
-std::string verilog_text(const cells::Circuit& circuit, const std::string& generator);
+// Ports only, after a comment line that says why the module holds no logic
+std::string verilog_text(const cells::Circuit& circuit, const std::string& generator,
+                         const std::string& note = "The cell has no logic function: it is an analogue element, so the module only declares its ports.");
+// Clock-phase model of a MOBILE gate: the output takes the function of the inputs as VS rises,
+// returns to 0 as VS falls, and goes to X when an input moves while VS is high or when VS stays
+// high past the retention time
+std::string mobile_verilog_text(const cells::Circuit& circuit, const std::string& generator, const std::string& function,
+                                double retention_ns);
 // Per-layer polygon count and area of the top cell's own shapes, for the read-back test
 std::string report_text(const cells::Cell& cell, const std::string& generator);
 
