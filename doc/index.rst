@@ -166,6 +166,23 @@ run it when you change the generator. ``make test`` signs off the default sizes 
 separated by ``/``, ``N`` places a slice as drawn and ``MX`` mirrors it left to right, and every
 other row is flipped upside down.
 
+To draw the MOBILE inverter, acs_mobile_inv_1, run::
+
+    build/cmake/acslice mobile_inv -o build/inv.gds
+
+It takes ``--name``, ``-o`` and the common options above, and writes the same set of files as
+``acslice ndr``. Its sizes are fixed in ``src/cells/mobile.hpp`` and are not options, so a size
+option is refused. Its Verilog view is a clock-phase model: Y is 0 while VS is low, takes !A as VS
+rises, and goes to X when A moves while VS is high or when VS stays high longer than the retention
+time (the ``RETENTION_NS`` parameter, 200 ns until the retention bench sets it).
+
+An array can mix the two cells. Besides ``N`` and ``MX``, which place the array's own kind, a row
+can name a slice as ``ndr``, ``ndr:MX``, ``inv`` or ``inv:MX``. Every row must hold as many slices
+as the first and be as wide. In ``acslice array mobile_inv --rows "inv ndr:MX/ndr inv:MX" ...``
+the pins of an inverter slot are ``A_ROW_COLUMN`` and ``Y_ROW_COLUMN``, those of an element slot
+``A_ROW_COLUMN`` and ``K_ROW_COLUMN``, and ``VGGD_ROW``, ``VGGL_ROW`` and ``VS_ROW`` are shared
+along a row.
+
 The cell name becomes a SPICE, LEF, Verilog and GDS name. The ``acs_`` prefix keeps it clear of
 every keyword of those formats and of the kit's device names, and lower case keeps two names
 apart in SPICE, which ignores case.
@@ -195,16 +212,17 @@ items of the specification are still open, the run ends in ``SIGNOFF OPEN`` and 
 stands in ``signoff/pending`` with its reason. Rows with the prefix ``planned:`` name the cells,
 bench rows, faults and blocks of the specification that are not built yet.
 
-.. list-table:: What the sign-off judges for acs_ndr_1 and its array
+.. list-table:: What the sign-off judges for acs_ndr_1, acs_mobile_inv_1 and their arrays
    :header-rows: 1
 
    * - Check
      - Status
    * - drc, lvs, pex, lef, original, rebuilt
-     - run on both cells
+     - run on all four cells
    * - logic
      - the ``ndr_iv`` bench stands in for acs_ndr_1 and ``ndr_array_iv`` for the array, since
-       neither has a logic function
+       neither has a logic function. acs_mobile_inv_1 and its array name the same benches only
+       until the inverter's logic keys and the mixed array's bench are written
    * - spec
      - the rows of :doc:`operating_point`, at typ, slow and fast, on the extracted netlists
    * - faults

@@ -104,6 +104,64 @@ The npn13G2 is the kit's own device layout. ``scripts/npn13g2.py`` has KLayout r
 a list of the boxes that ``acslice`` places it by. ``acslice`` embeds that cell in its GDS record
 for record and places it by reference. Only connecting metal enters its TRANS region.
 
+The MOBILE inverter
+-------------------
+
+acs_mobile_inv_1 holds two elements and the input NMOS on one slice, 15.84 um wide (33 width
+units). The driver element is placed at the left edge mirrored left to right, so that its MOS
+column lies on the left and its npn13G2 on the right. The load element is placed upside down
+beside it, with its npn13G2 on the left, so that the two substrate rings overlap on the side where
+they face each other. Their Activ and pSD coincide there, one column of ties and one Metal1 strap
+serve both rings, and the two TRANS regions are 0.9 um apart. Upside down, the load's bias via
+lands on the VGGL track, because the VGGL track is the VGGD track mirrored about the middle of the
+slice. The ring ties of an upside-down element are drawn the right way up, so that their strap still
+meets the VSS rail. This needs the ring centred in the slice, which ``acslice`` checks.
+
+The input NMOS (MA) stands under the load's MOS column, in the half of the slice that the
+upside-down load leaves free. Its N+Activ is 1.21 um from the load's TRANS (npnG2.d).
+
+.. list-table:: Wiring of acs_mobile_inv_1
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Net
+     - Wiring
+   * - Y
+     - the load's cathode line on Metal2, carried on from the load's emitter to a via on the
+       driver's collector, with the MA drain joining it from below; the Y pin is this line
+   * - VS
+     - the load's anode via, stacked through Via2, Via3 and Via4 onto the Metal5 track
+   * - VSS
+     - the driver's cathode line, carried on Metal2 to a via on the shared ring strap; the MA
+       source row, which overlaps the rail
+   * - A
+     - a Metal2 pin over the via on the MA gate contact, right of the MA
+   * - VGGD, VGGL
+     - each element's own Via1 and Via2 onto its track
+
+The width is set as follows. The mirrored driver, with MN2 1.0 um wide, needs 8.685 um to its
+anode pin's keep-out. The shared ring side puts the load's footprint 7.375 um from the left edge,
+and the Metal3 and Metal4 pads of the VS via stack end 8.19 um past that, with their keep-out. The
+right edge is therefore 15.565 um, which rounds up to 33 units. Two separate elements would take
+36 units (17 for acs_ndr_1 and 19 for the driver).
+
+The inverter meets these keep-outs exactly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keep-out
+     - As drawn in acs_mobile_inv_1
+   * - N+Activ from the bottom edge
+     - 0.105 um (MA), at the limit
+   * - Signal metal from the left edge
+     - 0.105 um (the driver's anode pin), at the limit; two inverters mirrored toward each other
+       put two such pins 0.21 um apart (M2.b)
+   * - GatPoly from the left edge
+     - 0.10 um
+   * - TRANS from the sides
+     - 2.68 um (left) and 2.46 um (right)
+
 How the numbers were confirmed
 ------------------------------
 
@@ -112,6 +170,24 @@ signoff/acslice.toml``, drc check) found no violation in acs_ndr_1 or in acs_ndr
 holds three rows of five slices, rows alternately flipped, in the orders as drawn, as drawn,
 mirrored, mirrored, as drawn, and the reverse in the middle row, so that an npn13G2 faces an NMOS
 in both orders, two npn13G2 rings face each other, and rows share both rails.
+
+acs_mobile_inv_1_array holds three rows of five slices in which the inverter abuts acs_ndr_1 in
+both orders, with either cell as drawn or mirrored, and abuts itself as drawn beside as drawn,
+as drawn beside mirrored and mirrored beside as drawn. Its middle row is flipped, so that an
+inverter lies across the VDD rail from an acs_ndr_1 and from another inverter, and across the VSS
+rail likewise. The kit's decks found no violation in it either.
+
+.. list-table:: Rows of acs_mobile_inv_1_array (``inv`` the inverter, ``ndr`` acs_ndr_1, ``:MX`` mirrored)
+   :header-rows: 1
+
+   * - Row
+     - Slices
+   * - 0
+     - inv, ndr, inv, inv:MX, ndr
+   * - 1, flipped
+     - ndr, inv:MX, inv, ndr:MX, inv:MX
+   * - 2
+     - inv:MX, ndr:MX, inv, inv, ndr
 
 The drawn cells meet some keep-outs exactly and others with margin, so the DRC runs confirm the
 template at those limits only:
@@ -126,9 +202,9 @@ template at those limits only:
    * - npn13G2 pSD from the left edge
      - 0.205 um, at the limit; two rings face each other in the array
    * - N+Activ from the right edge
-     - 0.905 um, so the 0.105 um limit is not exercised
+     - 0.645 um, so the 0.105 um limit is not exercised
    * - GatPoly from the right edge
-     - 0.535 um, so the 0.09 um limit is not exercised
+     - 0.115 um, 0.025 um above the 0.09 um limit
    * - TRANS from the top and bottom edges
      - 1.125 um
 

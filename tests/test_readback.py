@@ -6,7 +6,7 @@ import pytest
 
 from conftest import BUILD
 
-CELLS = ["acs_ndr_1", "acs_ndr_1_array"]
+CELLS = ["acs_ndr_1", "acs_ndr_1_array", "acs_mobile_inv_1", "acs_mobile_inv_1_array"]
 
 
 def reported(cell):
@@ -45,19 +45,23 @@ def test_layers_match_report(cell):
     assert sorted(ref.cell.name for ref in top.references) == sorted(refs)
 
 
-def test_npn_stays_a_reference():
-    library = gdstk.read_gds(str(BUILD / "gds" / "acs_ndr_1.gds"))
+@pytest.mark.parametrize("cell, count", [("acs_ndr_1", 1), ("acs_mobile_inv_1", 2)])
+def test_npn_stays_a_reference(cell, count):
+    print(f"reading {cell}.gds back with gdstk")
+    library = gdstk.read_gds(str(BUILD / "gds" / f"{cell}.gds"))
     top = library.top_level()[0]
     npn = [ref.cell for ref in top.references if ref.cell.name.startswith("npn13G2")]
-    assert len(npn) == 1, "the npn13G2 must be placed by reference, once"
+    assert len(npn) == count, f"the npn13G2 must be placed by reference, {count} times"
+    assert len(top.references) == count, "the cell holds references to other cells"
     assert not [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (26, 0)], "TRANS drawn outside the device cell"
     layers = {(polygon.layer, polygon.datatype) for polygon in npn[0].polygons}
     assert (26, 0) in layers and (33, 0) in layers
 
 
-def test_npn_is_the_pcell_output():
+@pytest.mark.parametrize("cell", ["acs_ndr_1", "acs_mobile_inv_1"])
+def test_npn_is_the_pcell_output(cell):
     frozen = gdstk.read_gds(str(BUILD / "devices" / "npn13G2_nx1.gds")).cells[0]
-    placed = gdstk.read_gds(str(BUILD / "gds" / "acs_ndr_1.gds"))
+    placed = gdstk.read_gds(str(BUILD / "gds" / f"{cell}.gds"))
     embedded = next(cell for cell in placed.cells if cell.name == frozen.name)
 
     def shapes(cell):

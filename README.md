@@ -5,7 +5,8 @@ generator that draws it. Every gate is two MOS-BJT-NDR elements in series on a c
 The cells are slices on one template, so that they abut into a nanopipelined adder macro.
 
 The first cell is acs_ndr_1, the NDR element on its own, with an abutment array that proves the
-template. The user guide is in doc/ (start at doc/index.rst), and the element's operating point is
+template. The second is acs_mobile_inv_1, the MOBILE inverter, with an array that abuts it to
+itself and to acs_ndr_1. The user guide is in doc/ (start at doc/index.rst), and the element's operating point is
 in doc/operating_point.rst.
 
 ## The element's I-V curve
