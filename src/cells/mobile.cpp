@@ -185,6 +185,9 @@ Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const
     const Coord vs_y1 = slice::kVsY + slice::kVsTrackWidth / 2;
     if (load.anode_via.y0 - rules["M5.c1"] < vs_y0 || load.anode_via.y1 + rules["M5.c1"] > vs_y1)
         throw std::logic_error("the load's anode via is off the VS track");
+    if (stack_metal.y0 - rules["M3.b"] < slice::kVggdY + slice::kBiasTrackWidth / 2 ||
+        stack_metal.y1 + rules["M3.b"] > slice::kVgglY - slice::kBiasTrackWidth / 2)
+        throw std::logic_error("the VS via stack crowds a bias track");
     draw.box(Via2, load.anode_via);
     draw.box(Metal3, stack_metal);
     draw.box(Via3, load.anode_via);
