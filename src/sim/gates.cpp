@@ -113,8 +113,8 @@ std::string transient_deck(const Gate& gate, const std::vector<int>& levels, dou
     deck << "CY Y 0 2f\n\n.control\nset num_threads=1\n\n";
     deck << "* Hold the maximum step at that of the npn13G2 time-step study\n";
     deck << "tran 1p " << number(read + 0.5e-9) << " 0 " << number(kMaxStep) << "\n";
-    deck << "meas tran y_read find v(y) at=" << number(read) << "\n";
-    deck << "echo \"y_read = $&y_read\"\n";
+    deck << "meas tran found_y find v(y) at=" << number(read) << "\n";
+    deck << "echo \"y_read = $&found_y\"\n";
     deck << "wrdata cell_wave.txt v(VS) v(Y)\n";
     deck << ".endc\n\n.end\n";
     return deck.str();

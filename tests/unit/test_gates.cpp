@@ -41,7 +41,7 @@ TEST(sweep_deck_holds_the_pattern_and_bias) {
     const std::string deck = sim::sweep_deck(gate, {1}, -0.1, 0.005, 0.02);
     CHECK(deck.find("XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1\n") != std::string::npos);
     CHECK(deck.find("VA A 0 1\n") != std::string::npos);
-    CHECK(deck.find("VGGD VGGD 0 {0.8 * vdd}") != std::string::npos);
+    CHECK(deck.find("VGGD VGGD 0 {0.75 * vdd}") != std::string::npos);
     CHECK(deck.find("VGGL VGGL 0 {0.85 * vdd}") != std::string::npos);
     CHECK(deck.find("dc VY -0.1 1 0.005 VVS 0 1 0.02\n") != std::string::npos);
     CHECK(deck.find("wrdata loadline_load.txt vs_level load") != std::string::npos);
@@ -53,7 +53,7 @@ TEST(transient_deck_reads_two_ns_after_the_edge) {
     const auto& gate = sim::find_gate("mobile_inv");
     const std::string deck = sim::transient_deck(gate, {0}, 0.3e-9);
     CHECK(deck.find("VVS VS 0 PULSE(0 1 1e-10 3e-10 3e-10 2.5e-09 20n)") != std::string::npos);
-    CHECK(deck.find("meas tran y_read find v(y) at=2.4e-09") != std::string::npos);
+    CHECK(deck.find("meas tran found_y find v(y) at=2.4e-09") != std::string::npos);
     CHECK(deck.find("tran 1p 2.9e-09 0 1e-11") != std::string::npos);
-    CHECK(deck.find("echo \"y_read = $&y_read\"") != std::string::npos);
+    CHECK(deck.find("echo \"y_read = $&found_y\"") != std::string::npos);
 }

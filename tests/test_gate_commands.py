@@ -1,0 +1,154 @@
+# acslice loadline and acslice cell on the MOBILE inverter
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import BUILD, ROOT
+from test_iv import fake_program, kit, path_without, project_copy, run, spiceinit
+
+CORNERS = ["typ", "slow", "fast"]
+EDGES = ["0.1", "0.3", "1"]
+PATTERNS = ["0", "1"]
+MISS = re.compile(r"^test:loadline:mobile_inv/(\w+)/in([01])/edge([0-9.]+)\s+listed miss: ")
+
+
+def listed_misses():
+    """The agreement cases that signoff/pending lists as misses."""
+    misses = set()
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.startswith("test:loadline:"):
+            match = MISS.match(line)
+            assert match, f"signoff/pending: unreadable load-line row: {line}"
+            misses.add(match.groups())
+    return misses
+
+
+def needs_tools():
+    if not (BUILD / "cmake" / "acslice").exists():
+        pytest.fail(f"{BUILD}/cmake/acslice is missing; run make first")
+    for program in ("ngspice", "signoff"):
+        if not shutil.which(program):
+            pytest.fail(f"{program} is not on PATH")
+
+
+def predicted_state(text):
+    match = re.search(r"(?m)^predicted Y = ([01]), mobile_inv gives ([01])$", text)
+    assert match, f"acslice loadline printed no prediction:\n{text}"
+    return match[1]
+
+
+def table_states(text):
+    """{A: Y state} from the truth table of acslice cell."""
+    rows = re.findall(r"(?m)^([01])  (-?\d+\.\d{3}) +([01X]) +([01])$", text)
+    assert len(rows) == 2, f"acslice cell printed no two-row table:\n{text}"
+    return {a: state for a, _, state, _ in rows}
+
+
+@pytest.fixture(scope="module")
+def predictions():
+    needs_tools()
+    found = {}
+    for corner in CORNERS:
+        for pattern in PATTERNS:
+            result = run(["loadline", "mobile_inv", "--in", pattern, "--corner", corner])
+            assert result.returncode == 0, result.stderr
+            found[corner, pattern] = predicted_state(result.stdout)
+    return found
+
+
+@pytest.fixture(scope="module")
+def transients():
+    needs_tools()
+    found = {}
+    for corner in CORNERS:
+        for edge in EDGES:
+            result = run(["cell", "mobile_inv", "--corner", corner, "--edge", edge])
+            assert result.returncode in (0, 1), result.stderr
+            for pattern, state in table_states(result.stdout).items():
+                found[corner, pattern, edge] = state
+    return found
+
+
+def test_listed_misses_are_cases_of_the_set():
+    for corner, pattern, edge in listed_misses():
+        assert corner in CORNERS and pattern in PATTERNS and edge in EDGES, (corner, pattern, edge)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pattern", PATTERNS)
+@pytest.mark.parametrize("edge", EDGES)
+def test_load_line_agrees_with_the_transient(predictions, transients, corner, pattern, edge):
+    predicted, latched = predictions[corner, pattern], transients[corner, pattern, edge]
+    listed = (corner, pattern, edge) in listed_misses()
+    print(f"{corner}, A = {pattern}, VS edge {edge} ns: load line {predicted}, transient {latched}"
+          f"{' (listed miss)' if listed else ''}", flush=True)
+    if listed:
+        assert predicted != latched, "a listed miss now agrees: remove its row from signoff/pending"
+    else:
+        assert predicted == latched
+
+
+def test_driver_peak_against_a_second_simulation(tmp_path):
+    needs_tools()
+    result = run(["loadline", "mobile_inv", "--in", "0", "--corner", "typ"])
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"(?m)^driver peak = (\S+) uA at Y = (\S+) V$", result.stdout)
+    assert match, result.stdout
+    peak, at = float(match[1]), float(match[2])
+
+    # Sweep the schematic driver alone, with ngspice's own meas
+    folder = tmp_path / "driver"
+    folder.mkdir()
+    models = f"{kit()}/libs.tech/ngspice/models"
+    (folder / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
+    (folder / ".spiceinit").write_text(spiceinit())
+    shutil.copy(ROOT / "cells/acs_mobile_inv_1.cdl", folder)
+    shutil.copy(ROOT / "tests/cases/inv_schematic_driver.sp", folder / "deck.sp")
+    print("running ngspice on tests/cases/inv_schematic_driver.sp in", folder, flush=True)
+    done = subprocess.run([shutil.which("ngspice"), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    found = dict(re.findall(r"(?m)^schematic_(peak|peak_at)\s+=\s+(\S+)", log))
+    assert set(found) == {"peak", "peak_at"}, log
+    print(f"schematic driver peak {float(found['peak']) * 1e6:.4g} uA at {float(found['peak_at']):.3f} V", flush=True)
+    assert peak == pytest.approx(float(found["peak"]) * 1e6, rel=0.02)
+    assert abs(at - float(found["peak_at"])) <= 0.0101
+
+
+@pytest.mark.parametrize("words, message", [
+    (["loadline", "mobile_nand", "--in", "1"], "unknown gate mobile_nand; the gates are mobile_inv"),
+    (["loadline", "mobile_inv", "--in", "2"], "--in 2: --in takes one 0 or 1 for each input of mobile_inv (A), such as 1"),
+    (["loadline", "mobile_inv", "--in", "10"], "--in 10: --in takes one 0 or 1"),
+    (["loadline", "mobile_inv"], "acslice loadline needs --in"),
+    (["loadline", "mobile_inv", "--in", "1", "--corner", "nokit"], "unknown corner nokit"),
+    (["loadline", "--in", "1"], "acslice loadline takes a gate, such as mobile_inv"),
+    (["cell", "mobile_nand", "--corner", "slow"], "unknown gate mobile_nand"),
+    (["cell", "mobile_inv", "--corner", "nokit"], "unknown corner nokit"),
+    (["cell", "mobile_inv"], "acslice cell needs --corner NAME"),
+    (["cell", "mobile_inv", "--corner", "slow", "--edge", "0.3ns"], "--edge 0.3ns: the VS edge is a time in ns"),
+    (["cell", "mobile_inv", "--corner", "slow", "--edge", "0"], "--edge 0: the VS edge is a time in ns"),
+    (["cell", "mobile_inv", "--corner", "slow", "--in", "1"], "unknown option --in"),
+])
+def test_refused_commands_write_nothing(tmp_path, words, message):
+    before = project_copy(tmp_path)
+    result = run(words, cwd=tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before, "a refused run wrote files"
+
+
+@pytest.mark.parametrize("words", [["loadline", "mobile_inv", "--in", "1"], ["cell", "mobile_inv", "--corner", "slow"]])
+def test_without_ngspice(tmp_path, words):
+    before = project_copy(tmp_path)
+    bin_folder = tmp_path.parent / (tmp_path.name + "_bin")
+    fake_program(bin_folder, "signoff", "exit 0\n")
+    path = path_without("ngspice", bin_folder)
+    assert shutil.which("ngspice", path=path) is None
+    result = run(words, cwd=tmp_path, env={**os.environ, "PATH": path})
+    assert result.returncode == 1
+    assert "ngspice is not on PATH" in result.stderr
+    assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before
