@@ -56,7 +56,7 @@ BAD = {
                        "larger than the coordinates hold"),
     "array of an unknown kind": (["array", "inverter", "--rows", "N"], "acslice array takes the cell kind ndr or mobile_inv"),
     "array without a kind": (["array"], "acslice array takes the cell kind ndr or mobile_inv"),
-    "inverter misspelt": (["mobile_inverter"], "unknown command mobile_inverter (ndr, mobile_inv, array or iv)"),
+    "inverter misspelt": (["mobile_inverter"], "unknown command mobile_inverter (ndr, mobile_inv, array, iv, loadline or cell)"),
     "inverter with a bad name": (["mobile_inv", "--name", "acs_Mobile_inv"], "a cell name is acs_"),
     "inverter without the prefix": (["mobile_inv", "--name", "mobile_inv_1"], "a cell name is acs_"),
     "inverter with sizes": (["mobile_inv", "--wn2", "1"], "--wn2 goes with acslice ndr"),
@@ -220,7 +220,7 @@ def test_failed_inverter_rerun_keeps_the_earlier_set(acslice, devices, tmp_path)
 def test_mixed_array_pins(acslice, devices, tmp_path):
     result = run(acslice, devices, "array", "mobile_inv", "--rows", "inv ndr:MX/ndr inv:MX", "-o", str(tmp_path / "array.gds"))
     assert result.returncode == 0, result.stderr
-    assert "acs_mobile_inv_1_array 24 x 15.12 um" in result.stdout
+    assert "acs_mobile_inv_1_array 25.92 x 15.12 um" in result.stdout
     cdl = (tmp_path / "acs_mobile_inv_1_array.cdl").read_text().splitlines()
     assert cdl[3] == (".SUBCKT acs_mobile_inv_1_array A_0_0 Y_0_0 VGGD_0 VGGL_0 VS_0 VDD VSS A_0_1 K_0_1 "
                       "A_1_0 K_1_0 VGGD_1 VGGL_1 VS_1 A_1_1 Y_1_1")
@@ -343,8 +343,8 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
     side = rule["npnG2.d"] - rule["Act.b"] // 2
     activ_x = side + trans_width(devices) + rule["npnG2.d"]
 
-    # Mirror the driver (MN2 1.0 um) so that its ring's left side lies under the load's ring's left side
-    driver_right, _ = element_edges(rule, activ_x, 300, 1000)
+    # Mirror the driver so that its ring's left side lies under the load's ring's left side
+    driver_right, _ = element_edges(rule, activ_x, 300, 300)
     ring_x0 = side + npn["ring"][0] - npn["trans"][0]
     hole_x0 = side + npn["ring_hole"][0] - npn["trans"][0]
     load_x = driver_right - ring_x0 - hole_x0
@@ -355,11 +355,13 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
 
     # Put the input's gate contact right of its drain row, whose via takes V1.c1 either side
     drain_x1 = activ_x + rule["Cnt.c"] + rule["Cnt.a"] // 2 + rule["V1.a"] // 2 + rule["V1.c1"]
-    input_pad = max(activ_x + 300 + rule["Cnt.e"], drain_x1 + rule["M1.b"] + rule["V1.c1"] + (rule["V1.a"] - rule["Cnt.a"]) // 2)
+    input_width = 3000
+    input_pad = max(activ_x + input_width + rule["Cnt.e"], drain_x1 + rule["M1.b"] + rule["V1.c1"] + (rule["V1.a"] - rule["Cnt.a"]) // 2)
+    input_activ = activ_x + input_width + rule["Act.b"] // 2
     input_gate = input_pad + rule["Cnt.a"] + rule["Cnt.d"] + rule["Gat.b"] // 2
     input_pin = input_pad + rule["Cnt.a"] // 2 + rule["V1.a"] // 2 + rule["M2.c1"] + rule["M2.b"] // 2
 
-    right = load_x + max(load_right, stack, input_gate, input_pin)
+    right = load_x + max(load_right, stack, input_gate, input_pin, input_activ)
     units = -(-right // 480)
     print(f"driver {driver_right} nm, load at {load_x} nm, right edge {right} nm, {units} width units")
 

@@ -12,7 +12,7 @@ XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1
 VA A 0 0
 VY Y 0 0
 VVS VS 0 0
-VGGD VGGD 0 {0.75 * vdd}
+VGGD VGGD 0 {0.7 * vdd}
 VGGL VGGL 0 {0.85 * vdd}
 VDD VDD 0 {vdd}
 

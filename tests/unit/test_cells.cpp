@@ -99,7 +99,7 @@ TEST(flipped_body_needs_a_centred_ring) {
 TEST(inverter_shares_the_ring_side) {
     const auto rules = tech::RuleTable::load(kTable);
     const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(), rules);
-    CHECK(cell.width_units == 33);
+    CHECK(cell.width_units == 37);
     CHECK(cell.drawing.refs().size() == 2);
     CHECK(cell.circuit.devices.size() == 7);
 
