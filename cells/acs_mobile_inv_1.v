@@ -31,9 +31,9 @@ module acs_mobile_inv_1 (A, Y, VGGD, VGGL, VS, VDD, VSS);
   always @(negedge VS)
     held = 1'b0;
 
-  // Lose the value when an input moves during evaluation
+  // Lose the value when an input rises during evaluation
   always @(A)
-    if (VS === 1'b1)
+    if (VS === 1'b1 && A !== 1'b0)
       held = 1'bx;
 
   // Lose it past the retention time, unless VS has risen again since

@@ -51,10 +51,18 @@ module bench;
     #1 check("fall after A = z gives 0", 1'b0);
 
     // Move A while VS is high, and while it is low
+    A = 1'b1;
+    #10 VS = 1'b1;
+    #5 A = 1'b0;
+    #1 check("A falling while VS is high keeps 0", 1'b0);
+    #5 A = 1'bx;
+    #1 check("A going to x while VS is high gives x", 1'bx);
+    #5 VS = 1'b0;
+    #1 check("fall after an unknown A gives 0", 1'b0);
     A = 1'b0;
     #10 VS = 1'b1;
     #5 A = 1'b1;
-    #1 check("A moving while VS is high gives x", 1'bx);
+    #1 check("A rising while VS is high gives x", 1'bx);
     #5 VS = 1'b0;
     #1 check("fall after a moving A gives 0", 1'b0);
     #5 A = 1'b0;
@@ -87,7 +95,7 @@ module bench;
 endmodule
 """
 
-CHECKS = 19
+CHECKS = 22
 
 
 def tool(name):
