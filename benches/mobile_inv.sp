@@ -1,0 +1,167 @@
+MOBILE inverter swing and VS window
+* mobile_inv: Y of acs_mobile_inv_1 at both inputs over the stated VS edges, and the VS window
+* from the gate's own load and driver curves
+
+* Operating point
+.param vs_high = 1.0
+.param vgg_ratio = 0.85
+.param vgg = {vgg_ratio * vdd}
+
+* Clock: one VS high phase of the gate, and its fanout's phase a quarter period later
+.param period = 10n
+.param vs_delay = 0.5n
+.param vs_flat = 3n
+.param read_delay = 2n
+
+* The valley current is a few picoamperes, where gmin shunts every junction, so gmin is stated
+.option gmin=1e-12
+.csparam vs_high = {vs_high}
+.csparam period = {period}
+.csparam vs_delay = {vs_delay}
+.csparam vs_flat = {vs_flat}
+.csparam read_delay = {read_delay}
+.csparam sweep_end = 1.3
+.csparam sweep_step = 0.002
+
+* Gate, its input and its fanout of three inverters, each with 2 fF on its output
+XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1
+XFAN1 Y FAN1 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN2 Y FAN2 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN3 Y FAN3 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+CFAN1 FAN1 0 2f
+CFAN2 FAN2 0 2f
+CFAN3 FAN3 0 2f
+VA A 0 0
+
+* Load and driver curves from one swept source, each through its own ammeter. The load's VS is
+* swept with Y and A at 0; the driver's Y is swept with VS tied to it, so the load carries nothing
+* but its bias, and A at 0.
+XLOAD_IV 0 0 VGGD VGGL LOAD_PORT VDD 0 acs_mobile_inv_1
+XDRIVER_IV 0 DRIVER_PORT VGGD VGGL SWEEP VDD 0 acs_mobile_inv_1
+VSWEEP SWEEP 0 0
+VLOAD_IN SWEEP LOAD_PORT 0
+VDRIVER_IN SWEEP DRIVER_PORT 0
+
+* Clock phases, bias and supply
+VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.3n 0.3n {vs_flat} {period})
+VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.3n 0.3n {vs_flat} {period})
+VGGD VGGD 0 {vgg}
+VGGL VGGL 0 {vgg}
+VDD VDD 0 {vdd}
+
+.control
+set num_threads=1
+
+* Comparisons are written gt and lt, because > and < redirect output in a control block
+
+let vs_level = $&vs_high
+
+* Sweep the load's VS and the driver's Y together. The sweep runs ahead of the transients, because
+* a DC sweep after a transient in the same session gave a linear curve of about 0.7 mS.
+dc VSWEEP 0 $&sweep_end $&sweep_step
+let load = i(VLOAD_IN)
+let driver = i(VDRIVER_IN)
+let sweep_first = vecmin(v(SWEEP))
+let sweep_last = vecmax(v(SWEEP))
+let sweep_pitch = v(SWEEP)[1] - v(SWEEP)[0]
+
+* Each curve's peak and valley, as ndr_iv finds them
+meas dc load_ip max load
+meas dc load_vp max_at load
+meas dc load_iv min load from=$&load_vp
+meas dc load_vv min_at load from=$&load_vp
+meas dc load_end find load at=$&sweep_last
+let load_peak = (load_vp gt sweep_first + sweep_pitch / 2) and (load_iv lt load_ip)
+let load_valley = load_peak and (load_end gt load_iv)
+meas dc driver_ip max driver
+meas dc driver_vp max_at driver
+meas dc driver_iv min driver from=$&driver_vp
+meas dc driver_vv min_at driver from=$&driver_vp
+meas dc driver_end find driver at=$&sweep_last
+let driver_peak = (driver_vp gt sweep_first + sweep_pitch / 2) and (driver_iv lt driver_ip)
+let driver_valley = driver_peak and (driver_end gt driver_iv)
+
+* Window figures, printed only where both peaks, or both valleys, lie inside the sweep
+if load_peak and driver_peak
+  let vp_greatest = load_vp
+  if driver_vp gt load_vp
+    let vp_greatest = driver_vp
+  end
+  let vs_above_2vp = vs_level - 2 * vp_greatest
+  echo "vp_greatest = $&vp_greatest"
+  echo "vs_above_2vp = $&vs_above_2vp"
+else
+  echo "a curve has no peak inside the sweep: vp_greatest and vs_above_2vp are not printed"
+end
+if load_valley and driver_valley
+  let vv_least = load_vv
+  if driver_vv lt load_vv
+    let vv_least = driver_vv
+  end
+  let vs_below_2vv = 2 * vv_least - vs_level
+  echo "vv_least = $&vv_least"
+  echo "vs_below_2vv = $&vs_below_2vv"
+else
+  echo "a curve has no valley inside the sweep: vv_least and vs_below_2vv are not printed"
+end
+
+* Keep the running figures in the constant plot, which every transient's plot can see
+setplot const
+let next_delay = vs_delay + period / 4
+let high_runs = 0
+let low_runs = 0
+let y_high_least = 1e30
+let y_low_greatest = -1e30
+
+* Run each stated VS edge with A at 0 and at the VS high level
+foreach edge_ns 0.1 0.3 1.0
+  foreach input 0 1
+    let edge = $edge_ns * 1e-9
+    let level = $input * vs_level
+    let read_time = vs_delay + edge + read_delay
+    alter VA dc = $&level
+    alter @VS[pulse] = [ 0 $&vs_level $&vs_delay $&edge $&edge $&vs_flat $&period ]
+    alter @VS_NEXT[pulse] = [ 0 $&vs_level $&next_delay $&edge $&edge $&vs_flat $&period ]
+
+    * Every transient keeps the kit's npn13G2 model as shipped (qco 1e-18) and a 10 ps maximum step.
+    * At typ the least Y high moves 0.6 % from 10 to 30 ps and 0.9 % from 10 to 3 ps.
+    tran 1p $&period 0 10p
+
+    * Read Y a fixed time after VS reaches its high level. A failed measure leaves its sentinel, and
+    * an aborted transient ends early.
+    let run_y = -1e30
+    meas tran run_y find v(Y) at=$&read_time
+    let run_last = time[length(time) - 1]
+    echo "run with $edge_ns ns edges and A at $&level V: Y $&run_y V"
+    if (run_y gt -1e29) and (run_last gt period * 0.999)
+      if $input eq 0
+        let high_runs = high_runs + 1
+        if run_y lt y_high_least
+          let y_high_least = run_y
+        end
+      else
+        let low_runs = low_runs + 1
+        if run_y gt y_low_greatest
+          let y_low_greatest = run_y
+        end
+      end
+    else
+      echo "the run with $edge_ns ns edges and A at $&level V ended early or Y was not read"
+    end
+  end
+end
+
+* Swing figures, printed only when all three runs of the input are read
+if high_runs eq 3
+  echo "y_high_least = $&y_high_least"
+else
+  echo "a run with A at 0 was not read: y_high_least is not printed"
+end
+if low_runs eq 3
+  echo "y_low_greatest = $&y_low_greatest"
+else
+  echo "a run with A at the VS high level was not read: y_low_greatest is not printed"
+end
+.endc
+
+.end

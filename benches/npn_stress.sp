@@ -1,0 +1,147 @@
+MOBILE inverter npn13G2 stress
+* npn_stress: collector-emitter voltage and collector current of both npn13G2 of acs_mobile_inv_1
+
+* Operating point
+.param vs_high = 1.0
+.param vgg_ratio = 0.85
+.param vgg = {vgg_ratio * vdd}
+
+* Clock: one VS high phase of the gate, and its fanout's phase a quarter period later
+.param period = 10n
+.param vs_delay = 0.5n
+.param vs_flat = 3n
+
+.option gmin=1e-12
+.csparam vs_high = {vs_high}
+.csparam period = {period}
+.csparam vs_delay = {vs_delay}
+.csparam vs_flat = {vs_flat}
+.csparam nx = 1
+
+* Gate, its input and its fanout of three inverters, each with 2 fF on its output
+XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1
+XFAN1 Y FAN1 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN2 Y FAN2 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN3 Y FAN3 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+CFAN1 FAN1 0 2f
+CFAN2 FAN2 0 2f
+CFAN3 FAN3 0 2f
+VA A 0 0
+
+* Clock phases, bias and supply
+VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.3n 0.3n {vs_flat} {period})
+VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.3n 0.3n {vs_flat} {period})
+VGGD VGGD 0 {vgg}
+VGGL VGGL 0 {vgg}
+VDD VDD 0 {vdd}
+
+.control
+set num_threads=1
+
+* Comparisons are written gt and lt, because > and < redirect output in a control block
+
+* Collector currents of the load (XQL) and the driver (XQD)
+set load_collector = @q.xdut.xql.qnpn13g2[ic]
+set driver_collector = @q.xdut.xqd.qnpn13g2[ic]
+save all $load_collector $driver_collector
+
+let vs_level = $&vs_high
+let next_delay = vs_delay + period / 4
+let runs = 0
+let vce_greatest = -1e30
+let vce_device = 0
+let vce_edge = 0
+let vce_input = 0
+let ic_greatest = -1e30
+let ic_device = 0
+let ic_edge = 0
+let ic_input = 0
+
+* Run each stated VS edge with A at 0 and at the VS high level
+foreach edge_ns 0.1 0.3 1.0
+  foreach input 0 1
+    let edge = $edge_ns * 1e-9
+    let level = $input * vs_level
+    alter VA dc = $&level
+    alter @VS[pulse] = [ 0 $&vs_level $&vs_delay $&edge $&edge $&vs_flat $&period ]
+    alter @VS_NEXT[pulse] = [ 0 $&vs_level $&next_delay $&edge $&edge $&vs_flat $&period ]
+
+    * Every transient keeps the kit's npn13G2 model as shipped (qco 1e-18) and a 10 ps maximum step.
+    * The peak current still follows the step: 1.17, 1.64, 1.72 mA at 1, 10, 30 ps (fast, 0.1 ns).
+    tran 1p $&period 0 10p
+
+    * Load VCE is VS less Y, driver VCE is Y
+    let vce_load = v(VS) - v(Y)
+    let vce_driver = v(Y)
+    let ic_load = $load_collector * 1e6 / $&nx
+    let ic_driver = $driver_collector * 1e6 / $&nx
+
+    * Measure over the run. A failed measure leaves its sentinel, and an aborted transient ends early.
+    let run_vce_load = -1e30
+    let run_vce_driver = -1e30
+    let run_ic_load = -1e30
+    let run_ic_driver = -1e30
+    meas tran run_vce_load max vce_load
+    meas tran run_vce_driver max vce_driver
+    meas tran run_ic_load max ic_load
+    meas tran run_ic_driver max ic_driver
+    let measured = (run_vce_load gt -1e29) and (run_vce_driver gt -1e29)
+    let measured = measured and (run_ic_load gt -1e29) and (run_ic_driver gt -1e29)
+    let run_last = time[length(time) - 1]
+    let measured = measured and (run_last gt period * 0.999)
+    echo "run with $edge_ns ns edges and A at $&level V: VCE $&run_vce_load V (load), $&run_vce_driver V (driver), collector $&run_ic_load uA (load), $&run_ic_driver uA (driver)"
+    if measured
+      let runs = runs + 1
+    else
+      echo "the run with $edge_ns ns edges and A at $&level V ended early or was not measured"
+    end
+
+    * Keep the greatest of each, with its device and run
+    if run_vce_load gt vce_greatest
+      let vce_greatest = run_vce_load
+      let vce_device = 0
+      let vce_edge = $edge_ns
+      let vce_input = level
+    end
+    if run_vce_driver gt vce_greatest
+      let vce_greatest = run_vce_driver
+      let vce_device = 1
+      let vce_edge = $edge_ns
+      let vce_input = level
+    end
+    if run_ic_load gt ic_greatest
+      let ic_greatest = run_ic_load
+      let ic_device = 0
+      let ic_edge = $edge_ns
+      let ic_input = level
+    end
+    if run_ic_driver gt ic_greatest
+      let ic_greatest = run_ic_driver
+      let ic_device = 1
+      let ic_edge = $edge_ns
+      let ic_input = level
+    end
+  end
+end
+
+* Figures, printed only when all six runs are measured
+echo "runs = $&runs"
+if runs eq 6
+  echo "vce_greatest = $&vce_greatest"
+  if vce_device eq 0
+    echo "greatest VCE on the load npn13G2 (XQL), with $&vce_edge ns edges and A at $&vce_input V"
+  else
+    echo "greatest VCE on the driver npn13G2 (XQD), with $&vce_edge ns edges and A at $&vce_input V"
+  end
+  echo "ic_per_emitter_greatest = $&ic_greatest"
+  if ic_device eq 0
+    echo "greatest collector current on the load npn13G2 (XQL), with $&ic_edge ns edges and A at $&ic_input V"
+  else
+    echo "greatest collector current on the driver npn13G2 (XQD), with $&ic_edge ns edges and A at $&ic_input V"
+  end
+else
+  echo "a run was not measured: the greatest VCE and collector current are not printed"
+end
+.endc
+
+.end

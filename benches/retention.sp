@@ -1,0 +1,90 @@
+MOBILE inverter retention
+* retention: how long a stored 1 of acs_mobile_inv_1 stays above its stated level while VS is held high
+
+* Operating point
+.param vs_high = 1.0
+.param vgg_ratio = 0.85
+.param vgg = {vgg_ratio * vdd}
+.param y_stated = 0.8
+
+* Clock: VS rises once and stays high, and the fanout's VS follows a quarter period later
+.param period = 10n
+.param vs_delay = 0.5n
+.param edge = 0.3n
+.param edge_end = 200n
+.param run_end = 100u
+
+.option gmin=1e-12
+.csparam vs_delay = {vs_delay}
+.csparam edge = {edge}
+.csparam edge_end = {edge_end}
+.csparam run_end = {run_end}
+.csparam y_stated = {y_stated}
+
+* Gate with A at 0, so that it stores a 1, and its fanout of three inverters with 2 fF each
+XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1
+XFAN1 Y FAN1 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN2 Y FAN2 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN3 Y FAN3 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+CFAN1 FAN1 0 2f
+CFAN2 FAN2 0 2f
+CFAN3 FAN3 0 2f
+VA A 0 0
+
+* Clock phases, bias and supply
+VS VS 0 PWL(0 0 {vs_delay} 0 {vs_delay + edge} {vs_high})
+VS_NEXT VS_NEXT 0 PWL(0 0 {vs_delay + period / 4} 0 {vs_delay + period / 4 + edge} {vs_high})
+VGGD VGGD 0 {vgg}
+VGGL VGGL 0 {vgg}
+VDD VDD 0 {vdd}
+
+.control
+set num_threads=1
+
+* Comparisons are written gt and lt, because > and < redirect output in a control block
+
+* Run the first 200 ns at a 10 ps maximum step, then the rest at run_end / 50. With no tmax given,
+* ngspice takes tstep as the maximum step, and run_end / 50 once nostepsizelimit is set; the resume
+* sets the step anew. The fine part covers both edges and twice the 100 ns limit, so a coarse step
+* can move the figure only where it is above 200 ns. The kit's npn13G2 model is kept as shipped.
+* At slow the figure is 27496 ns, and 27623 ns with the whole run at a 10 ps maximum step (0.5 %).
+stop when time > $&edge_end
+tran 10p $&run_end
+set nostepsizelimit
+delete all
+resume
+
+* Times at which Y first rises above and then falls below its stated level
+let vs_high_time = vs_delay + edge
+let y_rise = -1
+let y_fall = -1
+meas tran y_rise when v(Y)=$&y_stated rise=1
+if y_rise gt 0
+  meas tran y_fall when v(Y)=$&y_stated fall=1 td=$&y_rise
+end
+let y_end = v(Y)[length(v(Y)) - 1]
+let last_time = time[length(time) - 1]
+echo "Y at the end of the run, $&last_time s: $&y_end V"
+
+* Figure, or a lower bound where Y holds to the end of the run. An aborted transient gives neither.
+let completed = last_time gt run_end * 0.999
+let fell = completed and (y_rise gt 0) and (y_fall gt y_rise)
+let held = completed and (y_rise gt 0) and (y_fall lt y_rise)
+if fell
+  let retention_ns = (y_fall - vs_high_time) * 1e9
+  echo "retention_ns = $&retention_ns"
+end
+if held
+  let retention_lower_bound_ns = (last_time - vs_high_time) * 1e9
+  echo "Y stays above its stated level to the end of the run: retention_ns is not printed"
+  echo "retention_lower_bound_ns = $&retention_lower_bound_ns"
+end
+if completed and (y_rise lt 0)
+  echo "Y never rises above its stated level: retention_ns is not printed"
+end
+if not completed
+  echo "the transient ended early, at $&last_time s: no retention figure is printed"
+end
+.endc
+
+.end

@@ -1,0 +1,62 @@
+* Behavioural MOBILE gates
+
+* Each gate drives its two stand-in npn13G2 through LOAD and DRIVE, 1 mA of collector current for
+* each volt. Y follows its target through 1 S only in a transient, so that a DC sweep sees nothing
+* but the load and driver curves. A DC sweep hands B sources the previous swept value as time, so
+* the drive is gated on 0 < time < 1 ms, which no transient here outlasts and no swept value of
+* 2 mV or more falls inside. B-source pwl extrapolates past its end points, so every pwl below ends
+* in a flat piece.
+
+* Stand-in npn13G2: a diode-connected transistor with a beta of 1e6 takes the whole fed current
+.subckt bench_collector CONTROL VSS
+BFEED VSS C I = V(CONTROL, VSS) * 1m
+Qnpn13G2 C C VSS bench_npn
+.model bench_npn npn bf=1e6
+.ends
+
+* Gate with Y a fraction of VS, set for each input and for each stated edge's read time
+* (2.6, 2.8 and 3.5 ns), and collector currents in mA per volt of VS for each input.
+* Load and driver curves are lambdas with their peak, valley and end current set per instance.
+.subckt bench_gate A Y VGGD VGGL VS VDD VSS LOAD DRIVE
++ high_first=0.95 high_second=0.95 high_third=0.95 low_first=0.05 low_second=0.05 low_third=0.05
++ load_high=0.5 load_low=0.5 drive_high=0.5 drive_low=0.5
++ load_ip=50u load_vp=0.3 load_vv=0.6 load_end=40u drive_ip=50u drive_vp=0.25 drive_vv=0.55 drive_end=40u
+BHIGH HIGH VSS V = pwl(time, 0, {high_first}, 2.7n, {high_first}, 2.71n, {high_second},
++ 3.15n, {high_second}, 3.16n, {high_third}, 1, {high_third})
+BLOW LOW VSS V = pwl(time, 0, {low_first}, 2.7n, {low_first}, 2.71n, {low_second},
++ 3.15n, {low_second}, 3.16n, {low_third}, 1, {low_third})
+BY VSS Y I = (time > 0) * (time < 1m) * (V(VS, VSS) * (V(A, VSS) > 0.5 ? V(LOW, VSS) : V(HIGH, VSS)) - V(Y, VSS))
+BLOAD_CONTROL LOAD VSS V = V(VS, VSS) * (V(A, VSS) > 0.5 ? {load_low} : {load_high})
+BDRIVE_CONTROL DRIVE VSS V = V(VS, VSS) * (V(A, VSS) > 0.5 ? {drive_low} : {drive_high})
+BLOAD VS Y I = pwl(V(VS, Y), -10, 0, 0, 0, {load_vp}, {load_ip}, {load_vv}, {load_ip / 10},
++ 1.3, {load_end}, 10, {load_end})
+BDRIVER Y VSS I = pwl(V(Y, VSS), -10, 0, 0, 0, {drive_vp}, {drive_ip}, {drive_vv}, {drive_ip / 10},
++ 1.3, {drive_end}, 10, {drive_end})
+.ends
+
+* Gate that stores a 1 of a set level, holds it and then lets it fall linearly to a lower level
+.subckt bench_hold A Y VGGD VGGL VS VDD VSS LOAD DRIVE level=0.95 fall_start=10u fall_end=30u low_level=0.6
+BY VSS Y I = (time > 0) * (time < 1m) * (V(VS, VSS) * pwl(time, 0, {level}, {fall_start}, {level},
++ {fall_end}, {low_level}, 1, {low_level}) - V(Y, VSS))
+BLOAD_CONTROL LOAD VSS V = 0
+BDRIVE_CONTROL DRIVE VSS V = 0
+RLEAK Y VSS 1G
+.ends
+
+* Gate that stores a 1 and whose Y runs away 5 ns into a transient, after Y is read, so that the
+* transient aborts
+.subckt bench_runaway A Y VGGD VGGL VS VDD VSS LOAD DRIVE
+BY VSS Y I = (time > 0) * (time < 1m) * (0.9 * V(VS, VSS) - V(Y, VSS))
++ + (time > 5n) * exp(100 * (V(Y, VSS) - 0.9))
+CY Y VSS 1f
+BLOAD_CONTROL LOAD VSS V = V(VS, VSS) * 0.5
+BDRIVE_CONTROL DRIVE VSS V = V(VS, VSS) * 0.5
+RLEAK Y VSS 1G
+.ends
+
+* Gate with an unbalanced expression, which ngspice refuses
+.subckt bench_garbled A Y VGGD VGGL VS VDD VSS LOAD DRIVE
+BY VSS Y I = (V(VS, VSS) * (0.9 - V(Y, VSS))
+BLOAD_CONTROL LOAD VSS V = V(VS, VSS) * 0.5
+BDRIVE_CONTROL DRIVE VSS V = V(VS, VSS) * 0.5
+.ends

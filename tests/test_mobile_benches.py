@@ -1,0 +1,248 @@
+# MOBILE inverter bench decks
+import re
+
+import pytest
+
+from conftest import ROOT
+from test_benches import check_absent, simulate, simulate_cleanly
+
+CASES = ROOT / "tests" / "cases"
+GATE_PORTS = "A Y VGGD VGGL VS VDD VSS"
+VOLTS = 0.002
+MICROAMPERES = 2
+NANOSECONDS = 0.1
+VS_HIGH_NS = 0.8
+RUN_END_NS = 100000
+STRESS = ["vce_greatest", "ic_per_emitter_greatest"]
+SWING = ["y_high_least", "y_low_greatest"]
+WINDOW = ["vp_greatest", "vs_above_2vp", "vv_least", "vs_below_2vv"]
+RETENTION = ["retention_ns", "retention_lower_bound_ns"]
+
+
+def gate(model, load="XQL", driver="XQD"):
+    # Name the two stand-in npn13G2 as the deck's probes expect, unless a case renames them
+    return (CASES / "bench_mobile_gates.sp").read_text() + (
+        f".subckt acs_mobile_inv_1 {GATE_PORTS}\n"
+        f"XCASE {GATE_PORTS} LOAD DRIVE {model}\n"
+        f"{load} LOAD VSS bench_collector\n"
+        f"{driver} DRIVE VSS bench_collector\n"
+        ".ends\n")
+
+
+def levels(kind, first, second=None, third=None):
+    second = first if second is None else second
+    third = first if third is None else third
+    return f"{kind}_first={first} {kind}_second={second} {kind}_third={third}"
+
+
+def check_near(figures, name, value, tolerance):
+    print(f"checking {name} = {value}")
+    assert name in figures, f"{name} is not printed"
+    assert figures[name] == pytest.approx(value, abs=tolerance), name
+
+
+def worst(result, quantity):
+    # Read the device and input of the worst run from the deck's text line
+    match = re.search(rf"^greatest {quantity} on the (load|driver) npn13G2 \(\w+\), "
+                      rf"with (\S+) ns edges and A at (\S+) V$", result.stdout, re.M)
+    assert match, f"no line names the worst run for {quantity}"
+    print(f"worst {quantity}: {match.group(1)}, A at {match.group(3)} V")
+    return match.group(1), float(match.group(3))
+
+
+def errors(result):
+    return [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+
+
+# npn_stress
+
+@pytest.mark.parametrize("high, over", [(1.41, True), (1.39, False)])
+def test_npn_stress_vce_at_limit(tmp_path, high, over):
+    figures = simulate_cleanly(tmp_path, "npn_stress", gate(f"bench_gate {levels('high', high)}"))
+    check_near(figures, "vce_greatest", high, VOLTS)
+    assert (figures["vce_greatest"] > 1.4) == over
+
+
+@pytest.mark.parametrize("load_high, over", [(1.51, True), (1.49, False)])
+def test_npn_stress_current_at_limit(tmp_path, load_high, over):
+    figures = simulate_cleanly(tmp_path, "npn_stress", gate(f"bench_gate load_high={load_high}"))
+    check_near(figures, "ic_per_emitter_greatest", load_high * 1000, MICROAMPERES)
+    assert (figures["ic_per_emitter_greatest"] > 1500) == over
+
+
+# Y is a fraction of VS for each input, so a negative fraction stresses the load and one above
+# 1 the driver. The worst lies in the earlier runs (A at 0) or the later ones (A at 1).
+VCE_ORDERS = {
+    "load, later runs": (f"{levels('high', 1.2)} {levels('low', -0.3)}", 1.3, "load", 1.0),
+    "driver, later runs": (f"{levels('high', -0.2)} {levels('low', 1.3)}", 1.3, "driver", 1.0),
+    "load, earlier runs": (f"{levels('high', -0.3)} {levels('low', 1.2)}", 1.3, "load", 0.0),
+    "driver, earlier runs": (f"{levels('high', 1.3)} {levels('low', -0.2)}", 1.3, "driver", 0.0),
+}
+
+
+@pytest.mark.parametrize("case", sorted(VCE_ORDERS))
+def test_npn_stress_vce_worst(tmp_path, case):
+    model, value, device, input_level = VCE_ORDERS[case]
+    result, figures = simulate(tmp_path, "npn_stress", gate(f"bench_gate {model}"))
+    assert result.returncode == 0 and errors(result) == [], result.stdout + result.stderr
+    check_near(figures, "vce_greatest", value, VOLTS)
+    assert worst(result, "VCE") == (device, input_level)
+
+
+CURRENT_ORDERS = {
+    "load, earlier runs": ("load_high=0.9 drive_low=0.7 load_low=0.2 drive_high=0.2", 900, "load", 0.0),
+    "driver, earlier runs": ("drive_high=0.9 load_low=0.7 load_high=0.2 drive_low=0.2", 900, "driver", 0.0),
+    "load, later runs": ("load_low=0.9 drive_high=0.7 load_high=0.2 drive_low=0.2", 900, "load", 1.0),
+    "driver, later runs": ("drive_low=0.9 load_high=0.7 load_low=0.2 drive_high=0.2", 900, "driver", 1.0),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CURRENT_ORDERS))
+def test_npn_stress_current_worst(tmp_path, case):
+    model, value, device, input_level = CURRENT_ORDERS[case]
+    result, figures = simulate(tmp_path, "npn_stress", gate(f"bench_gate {model}"))
+    assert result.returncode == 0 and errors(result) == [], result.stdout + result.stderr
+    check_near(figures, "ic_per_emitter_greatest", value, MICROAMPERES)
+    assert worst(result, "collector current") == (device, input_level)
+
+
+def test_npn_stress_renamed_devices(tmp_path):
+    result, figures = simulate(tmp_path, "npn_stress", gate("bench_gate", load="XQ1", driver="XQ2"))
+    assert errors(result), "a probe of a missing device gave no error"
+    check_absent(figures, STRESS)
+
+
+# mobile_inv
+
+@pytest.mark.parametrize("high", [0.79, 0.81])
+def test_mobile_inv_y_high_at_limit(tmp_path, high):
+    figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {levels('high', high)}"))
+    check_near(figures, "y_high_least", high, VOLTS / 2)
+    assert (figures["y_high_least"] < 0.8) == (high < 0.8)
+
+
+@pytest.mark.parametrize("low", [0.19, 0.21])
+def test_mobile_inv_y_low_at_limit(tmp_path, low):
+    figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {levels('low', low)}"))
+    check_near(figures, "y_low_greatest", low, VOLTS / 2)
+    assert (figures["y_low_greatest"] > 0.2) == (low > 0.2)
+
+
+# Levels of the runs with 0.1, 0.3 and 1.0 ns edges, in that order
+SWING_ORDERS = {
+    "worst first": (levels("high", 0.85, 0.9, 0.95), levels("low", 0.15, 0.1, 0.05)),
+    "worst last": (levels("high", 0.95, 0.9, 0.85), levels("low", 0.05, 0.1, 0.15)),
+    "worst between": (levels("high", 0.9, 0.85, 0.95), levels("low", 0.1, 0.15, 0.05)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SWING_ORDERS))
+def test_mobile_inv_swing_worst(tmp_path, case):
+    high, low = SWING_ORDERS[case]
+    figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {high} {low}"))
+    check_near(figures, "y_high_least", 0.85, VOLTS / 2)
+    check_near(figures, "y_low_greatest", 0.15, VOLTS / 2)
+
+
+WINDOW_ORDERS = {
+    "load peak, driver valley": ("load_vp=0.3 drive_vp=0.25 load_vv=0.6 drive_vv=0.55", 0.3, 0.55),
+    "driver peak, load valley": ("load_vp=0.25 drive_vp=0.35 load_vv=0.5 drive_vv=0.65", 0.35, 0.5),
+}
+
+
+@pytest.mark.parametrize("case", sorted(WINDOW_ORDERS))
+def test_mobile_inv_window(tmp_path, case):
+    model, vp, vv = WINDOW_ORDERS[case]
+    figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {model}"))
+    check_near(figures, "vp_greatest", vp, VOLTS / 2)
+    check_near(figures, "vv_least", vv, VOLTS / 2)
+    check_near(figures, "vs_above_2vp", 1.0 - 2 * vp, VOLTS)
+    check_near(figures, "vs_below_2vv", 2 * vv - 1.0, VOLTS)
+
+
+# A peak or valley one sweep step either side of the 0.1 V margins
+WINDOW_EDGES = {
+    "peak inside": ("drive_vp=0.448", "vs_above_2vp", 0.104),
+    "peak outside": ("drive_vp=0.452", "vs_above_2vp", 0.096),
+    "valley inside": ("load_vv=0.552 drive_vv=0.65", "vs_below_2vv", 0.104),
+    "valley outside": ("load_vv=0.548 drive_vv=0.65", "vs_below_2vv", 0.096),
+}
+
+
+@pytest.mark.parametrize("case", sorted(WINDOW_EDGES))
+def test_mobile_inv_window_at_limit(tmp_path, case):
+    model, name, margin = WINDOW_EDGES[case]
+    figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {model}"))
+    check_near(figures, name, margin, VOLTS / 2)
+    assert (figures[name] > 0.1) == (margin > 0.1)
+
+
+@pytest.mark.parametrize("model", ["load_vv=1.2 load_end=2u", "drive_vv=1.2 drive_end=2u"])
+def test_mobile_inv_without_valley(tmp_path, model):
+    figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {model}"))
+    check_near(figures, "vp_greatest", 0.3, VOLTS / 2)
+    check_absent(figures, ["vv_least", "vs_below_2vv"])
+
+
+# retention
+
+# Y falls linearly from level to low_level between fall_start and fall_end
+FALLS = {
+    "just under the limit": ("level=0.9 low_level=0.7 fall_start=89.8n fall_end=109.8n", 99.0),
+    "just over the limit": ("level=0.9 low_level=0.7 fall_start=91.8n fall_end=111.8n", 101.0),
+    "past the fine step": ("fall_start=10u fall_end=30u", 10000 + 20000 * 0.15 / 0.35 - VS_HIGH_NS),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FALLS))
+def test_retention_fall(tmp_path, case):
+    model, retention = FALLS[case]
+    figures = simulate_cleanly(tmp_path, "retention", gate(f"bench_hold {model}"))
+    check_near(figures, "retention_ns", retention, NANOSECONDS)
+    assert (figures["retention_ns"] < 100) == (retention < 100)
+    check_absent(figures, ["retention_lower_bound_ns"])
+
+
+def test_retention_never_high(tmp_path):
+    result, figures = simulate(tmp_path, "retention", gate("bench_hold level=0.75"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert all("y_rise" in line for line in errors(result)), "\n".join(errors(result))
+    assert "Y never rises above its stated level" in result.stdout
+    check_absent(figures, RETENTION)
+
+
+def test_retention_held(tmp_path):
+    result, figures = simulate(tmp_path, "retention", gate("bench_hold fall_start=200u fall_end=300u"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert all("y_fall" in line for line in errors(result)), "\n".join(errors(result))
+    check_absent(figures, ["retention_ns"])
+    check_near(figures, "retention_lower_bound_ns", RUN_END_NS - VS_HIGH_NS, NANOSECONDS)
+
+
+# Failures
+
+@pytest.mark.parametrize("bench, names", [
+    ("npn_stress", STRESS), ("mobile_inv", SWING), ("retention", RETENTION)])
+def test_aborted_transient(tmp_path, bench, names):
+    result, figures = simulate(tmp_path, bench, gate("bench_runaway"))
+    assert "Timestep too small" in result.stdout + result.stderr, "the transient did not abort"
+    check_absent(figures, names)
+
+
+ALL_FIGURES = {"npn_stress": STRESS, "mobile_inv": SWING + WINDOW, "retention": RETENTION}
+
+
+@pytest.mark.parametrize("bench", sorted(ALL_FIGURES))
+def test_missing_cell(tmp_path, bench):
+    result, figures = simulate(tmp_path, bench, "")
+    print("ngspice exit status", result.returncode)
+    assert result.returncode != 0 or errors(result), "a deck without its cell ran cleanly"
+    check_absent(figures, ALL_FIGURES[bench])
+
+
+@pytest.mark.parametrize("bench", sorted(ALL_FIGURES))
+def test_garbled_cell(tmp_path, bench):
+    result, figures = simulate(tmp_path, bench, gate("bench_garbled"))
+    print("ngspice exit status", result.returncode)
+    assert result.returncode != 0 or errors(result), "a garbled cell ran cleanly"
+    check_absent(figures, ALL_FIGURES[bench])
