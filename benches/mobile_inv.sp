@@ -4,8 +4,8 @@ MOBILE inverter swing and VS window
 
 * Operating point
 .param vs_high = 1.0
-.param vgg_ratio = 0.85
-.param vgg = {vgg_ratio * vdd}
+.param vggl_ratio = 0.85
+.param vggd_ratio = 0.7
 
 * Clock: one VS high phase of the gate, and its fanout's phase a quarter period later
 .param period = 10n
@@ -33,20 +33,23 @@ CFAN2 FAN2 0 2f
 CFAN3 FAN3 0 2f
 VA A 0 0
 
-* Load and driver curves from one swept source, each through its own ammeter. The load's VS is
-* swept with Y and A at 0; the driver's Y is swept with VS tied to it, so the load carries nothing
-* but its bias, and A at 0.
+* Load and driver curves from one swept source, each through its own ammeters. The load's VS is
+* swept with Y and A at 0. The driver's Y is swept with VS tied to it and A at 0. The load's base
+* current then enters by VGGL and leaves by both VS and Y, so the driver's anode current is what
+* Y and VS take less what VGGL gives, each through an ammeter of that instance.
 XLOAD_IV 0 0 VGGD VGGL LOAD_PORT VDD 0 acs_mobile_inv_1
-XDRIVER_IV 0 DRIVER_PORT VGGD VGGL SWEEP VDD 0 acs_mobile_inv_1
+XDRIVER_IV 0 DRIVER_PORT VGGD DRIVER_VGGL DRIVER_VS VDD 0 acs_mobile_inv_1
 VSWEEP SWEEP 0 0
 VLOAD_IN SWEEP LOAD_PORT 0
 VDRIVER_IN SWEEP DRIVER_PORT 0
+VDRIVER_VS SWEEP DRIVER_VS 0
+VDRIVER_VGGL VGGL DRIVER_VGGL 0
 
 * Clock phases, bias and supply
-VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.3n 0.3n {vs_flat} {period})
-VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.3n 0.3n {vs_flat} {period})
-VGGD VGGD 0 {vgg}
-VGGL VGGL 0 {vgg}
+VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.5n 0.5n {vs_flat} {period})
+VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.5n 0.5n {vs_flat} {period})
+VGGD VGGD 0 {vggd_ratio * vdd}
+VGGL VGGL 0 {vggl_ratio * vdd}
 VDD VDD 0 {vdd}
 
 .control
@@ -60,7 +63,7 @@ let vs_level = $&vs_high
 * a DC sweep after a transient in the same session gave a linear curve of about 0.7 mS.
 dc VSWEEP 0 $&sweep_end $&sweep_step
 let load = i(VLOAD_IN)
-let driver = i(VDRIVER_IN)
+let driver = i(VDRIVER_IN) + i(VDRIVER_VS) - i(VDRIVER_VGGL)
 let sweep_first = vecmin(v(SWEEP))
 let sweep_last = vecmax(v(SWEEP))
 let sweep_pitch = v(SWEEP)[1] - v(SWEEP)[0]
@@ -81,28 +84,24 @@ meas dc driver_end find driver at=$&sweep_last
 let driver_peak = (driver_vp gt sweep_first + sweep_pitch / 2) and (driver_iv lt driver_ip)
 let driver_valley = driver_peak and (driver_end gt driver_iv)
 
-* Window figures, printed only where both peaks, or both valleys, lie inside the sweep
+* Window figures, printed only where both peaks, or both valleys, lie inside the sweep. For two
+* unequal elements the window is Vp(load) + Vp(driver) < VS < Vv(load) + Vv(driver), which is
+* 2 Vp < VS < 2 Vv for equal ones.
 if load_peak and driver_peak
-  let vp_greatest = load_vp
-  if driver_vp gt load_vp
-    let vp_greatest = driver_vp
-  end
-  let vs_above_2vp = vs_level - 2 * vp_greatest
-  echo "vp_greatest = $&vp_greatest"
-  echo "vs_above_2vp = $&vs_above_2vp"
+  let vp_sum = load_vp + driver_vp
+  let vs_above_vp_sum = vs_level - vp_sum
+  echo "vp_sum = $&vp_sum"
+  echo "vs_above_vp_sum = $&vs_above_vp_sum"
 else
-  echo "a curve has no peak inside the sweep: vp_greatest and vs_above_2vp are not printed"
+  echo "a curve has no peak inside the sweep: vp_sum and vs_above_vp_sum are not printed"
 end
 if load_valley and driver_valley
-  let vv_least = load_vv
-  if driver_vv lt load_vv
-    let vv_least = driver_vv
-  end
-  let vs_below_2vv = 2 * vv_least - vs_level
-  echo "vv_least = $&vv_least"
-  echo "vs_below_2vv = $&vs_below_2vv"
+  let vv_sum = load_vv + driver_vv
+  let vs_below_vv_sum = vv_sum - vs_level
+  echo "vv_sum = $&vv_sum"
+  echo "vs_below_vv_sum = $&vs_below_vv_sum"
 else
-  echo "a curve has no valley inside the sweep: vv_least and vs_below_2vv are not printed"
+  echo "a curve has no valley inside the sweep: vv_sum and vs_below_vv_sum are not printed"
 end
 
 * Keep the running figures in the constant plot, which every transient's plot can see
@@ -114,7 +113,7 @@ let y_high_least = 1e30
 let y_low_greatest = -1e30
 
 * Run each stated VS edge with A at 0 and at the VS high level
-foreach edge_ns 0.1 0.3 1.0
+foreach edge_ns 0.5 0.7 1.0
   foreach input 0 1
     let edge = $edge_ns * 1e-9
     let level = $input * vs_level

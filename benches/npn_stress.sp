@@ -3,8 +3,8 @@ MOBILE inverter npn13G2 stress
 
 * Operating point
 .param vs_high = 1.0
-.param vgg_ratio = 0.85
-.param vgg = {vgg_ratio * vdd}
+.param vggl_ratio = 0.85
+.param vggd_ratio = 0.7
 
 * Clock: one VS high phase of the gate, and its fanout's phase a quarter period later
 .param period = 10n
@@ -29,10 +29,10 @@ CFAN3 FAN3 0 2f
 VA A 0 0
 
 * Clock phases, bias and supply
-VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.3n 0.3n {vs_flat} {period})
-VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.3n 0.3n {vs_flat} {period})
-VGGD VGGD 0 {vgg}
-VGGL VGGL 0 {vgg}
+VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.5n 0.5n {vs_flat} {period})
+VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.5n 0.5n {vs_flat} {period})
+VGGD VGGD 0 {vggd_ratio * vdd}
+VGGL VGGL 0 {vggl_ratio * vdd}
 VDD VDD 0 {vdd}
 
 .control
@@ -40,9 +40,9 @@ set num_threads=1
 
 * Comparisons are written gt and lt, because > and < redirect output in a control block
 
-* Collector currents of the load (XQL) and the driver (XQD)
-set load_collector = @q.xdut.xql.qnpn13g2[ic]
-set driver_collector = @q.xdut.xqd.qnpn13g2[ic]
+* Collector currents of the load (XQ1L) and the driver (XQ1D)
+set load_collector = @q.xdut.xq1l.qnpn13g2[ic]
+set driver_collector = @q.xdut.xq1d.qnpn13g2[ic]
 save all $load_collector $driver_collector
 
 let vs_level = $&vs_high
@@ -58,7 +58,7 @@ let ic_edge = 0
 let ic_input = 0
 
 * Run each stated VS edge with A at 0 and at the VS high level
-foreach edge_ns 0.1 0.3 1.0
+foreach edge_ns 0.5 0.7 1.0
   foreach input 0 1
     let edge = $edge_ns * 1e-9
     let level = $input * vs_level
@@ -129,15 +129,15 @@ echo "runs = $&runs"
 if runs eq 6
   echo "vce_greatest = $&vce_greatest"
   if vce_device eq 0
-    echo "greatest VCE on the load npn13G2 (XQL), with $&vce_edge ns edges and A at $&vce_input V"
+    echo "greatest VCE on the load npn13G2 (XQ1L), with $&vce_edge ns edges and A at $&vce_input V"
   else
-    echo "greatest VCE on the driver npn13G2 (XQD), with $&vce_edge ns edges and A at $&vce_input V"
+    echo "greatest VCE on the driver npn13G2 (XQ1D), with $&vce_edge ns edges and A at $&vce_input V"
   end
   echo "ic_per_emitter_greatest = $&ic_greatest"
   if ic_device eq 0
-    echo "greatest collector current on the load npn13G2 (XQL), with $&ic_edge ns edges and A at $&ic_input V"
+    echo "greatest collector current on the load npn13G2 (XQ1L), with $&ic_edge ns edges and A at $&ic_input V"
   else
-    echo "greatest collector current on the driver npn13G2 (XQD), with $&ic_edge ns edges and A at $&ic_input V"
+    echo "greatest collector current on the driver npn13G2 (XQ1D), with $&ic_edge ns edges and A at $&ic_input V"
   end
 else
   echo "a run was not measured: the greatest VCE and collector current are not printed"

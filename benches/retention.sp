@@ -3,14 +3,14 @@ MOBILE inverter retention
 
 * Operating point
 .param vs_high = 1.0
-.param vgg_ratio = 0.85
-.param vgg = {vgg_ratio * vdd}
+.param vggl_ratio = 0.85
+.param vggd_ratio = 0.7
 .param y_stated = 0.8
 
 * Clock: VS rises once and stays high, and the fanout's VS follows a quarter period later
 .param period = 10n
 .param vs_delay = 0.5n
-.param edge = 0.3n
+.param edge = 0.5n
 .param edge_end = 200n
 .param run_end = 100u
 
@@ -34,8 +34,8 @@ VA A 0 0
 * Clock phases, bias and supply
 VS VS 0 PWL(0 0 {vs_delay} 0 {vs_delay + edge} {vs_high})
 VS_NEXT VS_NEXT 0 PWL(0 0 {vs_delay + period / 4} 0 {vs_delay + period / 4 + edge} {vs_high})
-VGGD VGGD 0 {vgg}
-VGGL VGGL 0 {vgg}
+VGGD VGGD 0 {vggd_ratio * vdd}
+VGGL VGGL 0 {vggl_ratio * vdd}
 VDD VDD 0 {vdd}
 
 .control
@@ -45,9 +45,10 @@ set num_threads=1
 
 * Run the first 200 ns at a 10 ps maximum step, then the rest at run_end / 50. With no tmax given,
 * ngspice takes tstep as the maximum step, and run_end / 50 once nostepsizelimit is set; the resume
-* sets the step anew. The fine part covers both edges and twice the 100 ns limit, so a coarse step
-* can move the figure only where it is above 200 ns. The kit's npn13G2 model is kept as shipped.
-* At slow the figure is 27496 ns, and 27623 ns with the whole run at a 10 ps maximum step (0.5 %).
+* sets the step anew. The fine part covers both edges, and past 200 ns the coarse step can move the
+* figure. The kit's npn13G2 model is kept as shipped. At an earlier design point (VGGD at 0.85 VDD,
+* the driver's MN2 1.0 um wide) the figure at slow was 27496 ns, and 27623 ns with the whole run at
+* a 10 ps maximum step (0.5 %); that comparison was not repeated at the present point.
 stop when time > $&edge_end
 tran 10p $&run_end
 set nostepsizelimit
@@ -70,14 +71,18 @@ echo "Y at the end of the run, $&last_time s: $&y_end V"
 let completed = last_time gt run_end * 0.999
 let fell = completed and (y_rise gt 0) and (y_fall gt y_rise)
 let held = completed and (y_rise gt 0) and (y_fall lt y_rise)
+* retention_least_ns is the figure judged: the retention time where Y falls, the run's length where
+* it holds, so that the stored 1 holds at least that long in either case
 if fell
   let retention_ns = (y_fall - vs_high_time) * 1e9
   echo "retention_ns = $&retention_ns"
+  echo "retention_least_ns = $&retention_ns"
 end
 if held
   let retention_lower_bound_ns = (last_time - vs_high_time) * 1e9
   echo "Y stays above its stated level to the end of the run: retention_ns is not printed"
   echo "retention_lower_bound_ns = $&retention_lower_bound_ns"
+  echo "retention_least_ns = $&retention_lower_bound_ns"
 end
 if completed and (y_rise lt 0)
   echo "Y never rises above its stated level: retention_ns is not printed"

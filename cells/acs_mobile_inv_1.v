@@ -12,7 +12,7 @@ module acs_mobile_inv_1 (A, Y, VGGD, VGGL, VS, VDD, VSS);
   inout VDD;
   inout VSS;
 
-  parameter RETENTION_NS = 200;
+  parameter RETENTION_NS = 10000;
 
   reg held = 1'b0;
   integer rises = 0;

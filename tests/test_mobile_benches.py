@@ -11,15 +11,15 @@ GATE_PORTS = "A Y VGGD VGGL VS VDD VSS"
 VOLTS = 0.002
 MICROAMPERES = 2
 NANOSECONDS = 0.1
-VS_HIGH_NS = 0.8
+VS_HIGH_NS = 1.0
 RUN_END_NS = 100000
 STRESS = ["vce_greatest", "ic_per_emitter_greatest"]
 SWING = ["y_high_least", "y_low_greatest"]
-WINDOW = ["vp_greatest", "vs_above_2vp", "vv_least", "vs_below_2vv"]
-RETENTION = ["retention_ns", "retention_lower_bound_ns"]
+WINDOW = ["vp_sum", "vs_above_vp_sum", "vv_sum", "vs_below_vv_sum"]
+RETENTION = ["retention_ns", "retention_lower_bound_ns", "retention_least_ns"]
 
 
-def gate(model, load="XQL", driver="XQD"):
+def gate(model, load="XQ1L", driver="XQ1D"):
     # Name the two stand-in npn13G2 as the deck's probes expect, unless a case renames them
     return (CASES / "bench_mobile_gates.sp").read_text() + (
         f".subckt acs_mobile_inv_1 {GATE_PORTS}\n"
@@ -128,7 +128,7 @@ def test_mobile_inv_y_low_at_limit(tmp_path, low):
     assert (figures["y_low_greatest"] > 0.2) == (low > 0.2)
 
 
-# Levels of the runs with 0.1, 0.3 and 1.0 ns edges, in that order
+# Levels of the runs with 0.5, 0.7 and 1.0 ns edges, in that order
 SWING_ORDERS = {
     "worst first": (levels("high", 0.85, 0.9, 0.95), levels("low", 0.15, 0.1, 0.05)),
     "worst last": (levels("high", 0.95, 0.9, 0.85), levels("low", 0.05, 0.1, 0.15)),
@@ -144,28 +144,30 @@ def test_mobile_inv_swing_worst(tmp_path, case):
     check_near(figures, "y_low_greatest", 0.15, VOLTS / 2)
 
 
+# Unequal load and driver, each way round: the sums must not depend on which is which
 WINDOW_ORDERS = {
-    "load peak, driver valley": ("load_vp=0.3 drive_vp=0.25 load_vv=0.6 drive_vv=0.55", 0.3, 0.55),
-    "driver peak, load valley": ("load_vp=0.25 drive_vp=0.35 load_vv=0.5 drive_vv=0.65", 0.35, 0.5),
+    "load's peak and valley higher": ("load_vp=0.3 drive_vp=0.25 load_vv=0.6 drive_vv=0.55", 0.55, 1.15),
+    "driver's peak and valley higher": ("load_vp=0.25 drive_vp=0.35 load_vv=0.5 drive_vv=0.65", 0.6, 1.15),
 }
 
 
 @pytest.mark.parametrize("case", sorted(WINDOW_ORDERS))
-def test_mobile_inv_window(tmp_path, case):
+def test_mobile_inv_window_sums(tmp_path, case):
     model, vp, vv = WINDOW_ORDERS[case]
     figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {model}"))
-    check_near(figures, "vp_greatest", vp, VOLTS / 2)
-    check_near(figures, "vv_least", vv, VOLTS / 2)
-    check_near(figures, "vs_above_2vp", 1.0 - 2 * vp, VOLTS)
-    check_near(figures, "vs_below_2vv", 2 * vv - 1.0, VOLTS)
+    check_near(figures, "vp_sum", vp, VOLTS)
+    check_near(figures, "vv_sum", vv, VOLTS)
+    check_near(figures, "vs_above_vp_sum", 1.0 - vp, VOLTS)
+    check_near(figures, "vs_below_vv_sum", vv - 1.0, VOLTS)
 
 
-# A peak or valley one sweep step either side of the 0.1 V margins
+# A peak or valley one sweep step either side of the 0.1 V margins (the load's Vp is 0.3 V by
+# default)
 WINDOW_EDGES = {
-    "peak inside": ("drive_vp=0.448", "vs_above_2vp", 0.104),
-    "peak outside": ("drive_vp=0.452", "vs_above_2vp", 0.096),
-    "valley inside": ("load_vv=0.552 drive_vv=0.65", "vs_below_2vv", 0.104),
-    "valley outside": ("load_vv=0.548 drive_vv=0.65", "vs_below_2vv", 0.096),
+    "peak inside": ("drive_vp=0.598 drive_vv=0.8", "vs_above_vp_sum", 0.102),
+    "peak outside": ("drive_vp=0.602 drive_vv=0.8", "vs_above_vp_sum", 0.098),
+    "valley inside": ("load_vv=0.452 drive_vv=0.65", "vs_below_vv_sum", 0.102),
+    "valley outside": ("load_vv=0.448 drive_vv=0.65", "vs_below_vv_sum", 0.098),
 }
 
 
@@ -173,23 +175,23 @@ WINDOW_EDGES = {
 def test_mobile_inv_window_at_limit(tmp_path, case):
     model, name, margin = WINDOW_EDGES[case]
     figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {model}"))
-    check_near(figures, name, margin, VOLTS / 2)
+    check_near(figures, name, margin, VOLTS)
     assert (figures[name] > 0.1) == (margin > 0.1)
 
 
 @pytest.mark.parametrize("model", ["load_vv=1.2 load_end=2u", "drive_vv=1.2 drive_end=2u"])
 def test_mobile_inv_without_valley(tmp_path, model):
     figures = simulate_cleanly(tmp_path, "mobile_inv", gate(f"bench_gate {model}"))
-    check_near(figures, "vp_greatest", 0.3, VOLTS / 2)
-    check_absent(figures, ["vv_least", "vs_below_2vv"])
+    check_near(figures, "vp_sum", 0.55, VOLTS)
+    check_absent(figures, ["vv_sum", "vs_below_vv_sum"])
 
 
 # retention
 
 # Y falls linearly from level to low_level between fall_start and fall_end
 FALLS = {
-    "just under the limit": ("level=0.9 low_level=0.7 fall_start=89.8n fall_end=109.8n", 99.0),
-    "just over the limit": ("level=0.9 low_level=0.7 fall_start=91.8n fall_end=111.8n", 101.0),
+    "just under the limit": ("level=0.9 low_level=0.7 fall_start=90n fall_end=110n", 99.0),
+    "just over the limit": ("level=0.9 low_level=0.7 fall_start=92n fall_end=112n", 101.0),
     "past the fine step": ("fall_start=10u fall_end=30u", 10000 + 20000 * 0.15 / 0.35 - VS_HIGH_NS),
 }
 
@@ -199,7 +201,8 @@ def test_retention_fall(tmp_path, case):
     model, retention = FALLS[case]
     figures = simulate_cleanly(tmp_path, "retention", gate(f"bench_hold {model}"))
     check_near(figures, "retention_ns", retention, NANOSECONDS)
-    assert (figures["retention_ns"] < 100) == (retention < 100)
+    check_near(figures, "retention_least_ns", retention, NANOSECONDS)
+    assert (figures["retention_least_ns"] < 100) == (retention < 100)
     check_absent(figures, ["retention_lower_bound_ns"])
 
 
@@ -217,6 +220,7 @@ def test_retention_held(tmp_path):
     assert all("y_fall" in line for line in errors(result)), "\n".join(errors(result))
     check_absent(figures, ["retention_ns"])
     check_near(figures, "retention_lower_bound_ns", RUN_END_NS - VS_HIGH_NS, NANOSECONDS)
+    check_near(figures, "retention_least_ns", RUN_END_NS - VS_HIGH_NS, NANOSECONDS)
 
 
 # Failures

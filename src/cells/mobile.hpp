@@ -8,7 +8,7 @@
 namespace acs::cells {
 
 // Longest time a high output holds while VS stays high, in ns. The Verilog models drive X past it.
-constexpr double kRetentionNs = 200;
+constexpr double kRetentionNs = 10000;
 
 // Inverter sizes in nm. Both elements are acs_ndr_1; the bias lines make the load the stronger.
 struct MobileInvSizes {

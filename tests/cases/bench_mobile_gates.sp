@@ -15,16 +15,16 @@ Qnpn13G2 C C VSS bench_npn
 .ends
 
 * Gate with Y a fraction of VS, set for each input and for each stated edge's read time
-* (2.6, 2.8 and 3.5 ns), and collector currents in mA per volt of VS for each input.
+* (3.0, 3.2 and 3.5 ns), and collector currents in mA per volt of VS for each input.
 * Load and driver curves are lambdas with their peak, valley and end current set per instance.
 .subckt bench_gate A Y VGGD VGGL VS VDD VSS LOAD DRIVE
 + high_first=0.95 high_second=0.95 high_third=0.95 low_first=0.05 low_second=0.05 low_third=0.05
 + load_high=0.5 load_low=0.5 drive_high=0.5 drive_low=0.5
 + load_ip=50u load_vp=0.3 load_vv=0.6 load_end=40u drive_ip=50u drive_vp=0.25 drive_vv=0.55 drive_end=40u
-BHIGH HIGH VSS V = pwl(time, 0, {high_first}, 2.7n, {high_first}, 2.71n, {high_second},
-+ 3.15n, {high_second}, 3.16n, {high_third}, 1, {high_third})
-BLOW LOW VSS V = pwl(time, 0, {low_first}, 2.7n, {low_first}, 2.71n, {low_second},
-+ 3.15n, {low_second}, 3.16n, {low_third}, 1, {low_third})
+BHIGH HIGH VSS V = pwl(time, 0, {high_first}, 3.1n, {high_first}, 3.11n, {high_second},
++ 3.35n, {high_second}, 3.36n, {high_third}, 1, {high_third})
+BLOW LOW VSS V = pwl(time, 0, {low_first}, 3.1n, {low_first}, 3.11n, {low_second},
++ 3.35n, {low_second}, 3.36n, {low_third}, 1, {low_third})
 BY VSS Y I = (time > 0) * (time < 1m) * (V(VS, VSS) * (V(A, VSS) > 0.5 ? V(LOW, VSS) : V(HIGH, VSS)) - V(Y, VSS))
 BLOAD_CONTROL LOAD VSS V = V(VS, VSS) * (V(A, VSS) > 0.5 ? {load_low} : {load_high})
 BDRIVE_CONTROL DRIVE VSS V = V(VS, VSS) * (V(A, VSS) > 0.5 ? {drive_low} : {drive_high})
