@@ -54,6 +54,9 @@ def predictions():
     for corner in CORNERS:
         for pattern in PATTERNS:
             result = run(["loadline", "mobile_inv", "--in", pattern, "--corner", corner])
+            if result.returncode == 1 and "acslice: no crossing at VS" in result.stderr:
+                found[corner, pattern] = "no prediction"
+                continue
             assert result.returncode == 0, result.stderr
             found[corner, pattern] = predicted_state(result.stdout)
     return found
