@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kit has had four reviews, each by a reviewer with no part in the work under
+The plan of the kit has had five reviews, each by a reviewer with no part in the work under
 review. Each finding below names the test or run that covers it. A test that belongs to a cell not built yet is marked
 planned, and stands as a ``planned:`` row in ``signoff/pending`` until it exists.
 
@@ -35,7 +35,11 @@ First review of the architecture
        predicts the wrong state for both inputs of the first-look inverter.
      - The load is swept as a family I_L(VS, Y) with its real bias pins, and the solver follows
        the stable branch from Y = 0 as VS rises.
-     - planned: load-line agreement at every input combination, corner and VS edge
+     - ``test_load_line_agrees_with_the_transient`` in ``tests/test_gate_commands.py``:
+       ``acslice loadline`` against ``acslice cell`` for both inputs of acs_mobile_inv_1 at
+       typ, slow and fast with VS edges of 0.1, 0.3 and 1.0 ns. A = 1 agrees in all nine cases.
+       A = 0 disagrees in all nine, which stand as listed misses in ``signoff/pending`` (fifth
+       review, I5)
    * - R4
      - high
      - A switched element draws 18 to 61 uA from its bias line; a row of eight sags a 250 ohm
@@ -59,7 +63,9 @@ First review of the architecture
        and a Verilog model that holds it forever hides a slow or stopped clock.
      - A stated retention time and minimum clock rate; the Verilog model goes to X past
        retention; clocks stop with VS low.
-     - planned: retention bench at slow and fast with real fanout
+     - spec row ``retention`` of the ``retention`` bench at slow and fast, with three inverters as
+       fanout (14.35 us at slow, over 100 us at fast, against a stated 10 us); the Verilog model
+       goes to X past ``RETENTION_NS`` (``tests/test_mobile_model.py``)
    * - R7
      - high
      - A template that ignores npnG2.d puts a neighbour's N+Activ 0.91 um from TRANS (1.21 um
@@ -82,9 +88,10 @@ First review of the architecture
      - Ip at the fast corner at most 1.5 mA per emitter; driver, track and vias rated at the
        fast-corner peak plus steady currents.
      - spec row ``ndr_peak_per_emitter`` of the ``ndr_iv`` bench at every corner, at DC: Ip per
-       emitter with VGGD at VDD, at most 1.5 mA (1.013 mA at fast); planned: npn_stress on
-       transients, which the fast corner fails at the operating point (fourth review, O2), and
-       the acs_vs_driver4 bench at every corner
+       emitter with VGGD at VDD, at most 1.5 mA (1.013 mA at fast); spec rows ``npn_vce`` and
+       ``npn_current_per_emitter`` of the ``npn_stress`` bench over the inverter's transients at
+       every corner (933 uA at fast with 0.5 ns edges); planned: the acs_vs_driver4 bench at
+       every corner
    * - R10
      - medium
      - CI did not fit 60 minutes on two cores: the kit DRC run twice and 512 macro vectors at
@@ -302,6 +309,107 @@ arithmetic, the bias headroom of 0.162 V at slow, stacks latching correctly from
 every corner with the driver's VCE at most 1.36 V, VCE within VS in DC and in every transient it
 ran, the switched bias-line current under 40 uA, and DC per-emitter current under 1.5 mA in twelve
 points off the corners.
+
+Fifth review: the MOBILE inverter
+---------------------------------
+
+A reviewer who had no part in the work was given the inverter issue, the architecture and the
+proposed design point (VGGD at 0.80 VDD, a 1.0 um input, VS edges from 0.3 ns), and tried to
+break it by schematic simulation, about 5,200 ngspice runs with fixed seeds. Those decks are not
+committed, and the figures below are the review's. The present point (VGGD at 0.70 VDD, a 3.0 um
+input, VS edges from 0.5 ns) is the review's own proposal for I2 and I4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - I1
+     - high
+     - Back-to-back evaluations fail when VS is low for only 3 to 10 ns, because the base nodes
+       recover through the weak MN1 only.
+     - A stated least VS low time; clocked sequences with both histories.
+     - planned: ``planned:spec:recovery``; ``signoff`` logic runs the inverter with 60 ns steps,
+       so VS is low for 60 ns between evaluations
+   * - I2
+     - high
+     - Under the kit's mismatch models 20 to 35 of 100 samples latch wrong.
+     - VGGD at 0.70 VDD and a 3.0 um input, which gave 0 of 60 in the review's own runs.
+     - the present point; planned: ``planned:spec:mismatch_inv``
+   * - I3
+     - high
+     - The shipped npn13G2 model does not converge as the step shrinks, and at fast the decision
+       for A = 0 turns over at 1 to 2 ps.
+     - State the step and its effect; a qco = 0 model converges but is not the kit's.
+     - the time-step study in :doc:`mobile_inv`, where the present point decides alike at 1 to
+       30 ps and the peak current still moves by up to 6 %; ``planned:study:npn13g2_time_step``
+       stays open
+   * - I4
+     - high
+     - At fast the collector current per emitter passes 1.5 mA with 0.3 ns VS edges.
+     - VS edges of at least 0.5 ns.
+     - spec row ``npn_current_per_emitter`` of the ``npn_stress`` bench, run at 0.5, 0.7 and
+       1.0 ns; planned: ``planned:spec:vs_edge_range`` for acs_vs_driver4
+   * - I5
+     - high
+     - The decision is dynamic: the DC load line folds the load first for A = 0, and VS edges of
+       100 ns latch 0.
+     - A stated VS edge of at most 1.0 ns; the DC misses listed.
+     - the slow-edge study in :doc:`mobile_inv`, where the present point latches 1 with edges up
+       to 100 ns; the nine listed misses of ``test_load_line_agrees_with_the_transient``
+   * - I6
+     - medium
+     - An input at 0.8 V is not read as 1 at fast.
+     - A wider input.
+     - ``inv_sizing.sp`` in ``benches/study/run_inv.sh`` (A at 0.8 V)
+   * - I7
+     - medium
+     - The bias window is about +-25 mV, and a gate's bias-line current depends on its data.
+     - Give the bias cell's budget in millivolts from this window.
+     - planned: ``planned:spec:bias_levels``
+   * - I8
+     - medium
+     - The point fails at ff hot and ss cold.
+     - Check off the corners with the bias the loop makes.
+     - planned: ``planned:spec:off_corner``
+   * - I9
+     - medium
+     - In four-phase clocking an input falls while the gate holds, so a model that goes to X on
+       any input move makes the adder all X.
+     - X only on a rising input; a falling one keeps the stored level.
+     - ``tests/test_mobile_model.py`` (A falling while VS is high keeps 0)
+   * - I10
+     - medium
+     - The input width at which A = 1 turns the output over spreads more than four times over
+       the corners, which NMAJ3 can't absorb.
+     - Check the spread before the threshold cells are sized.
+     - planned: ``planned:spec:margin_nmaj3``
+   * - I11
+     - low
+     - The stated swing was read from a settled start with 2 fF.
+     - State the levels with real fanout.
+     - spec rows ``inv_y_high`` and ``inv_y_low`` of the ``mobile_inv`` bench, with three
+       inverters as fanout
+   * - I12
+     - low
+     - Retention is tens of microseconds, so recovery (I1), not retention, limits the clock.
+     - Keep the retention bench and add a recovery bench.
+     - spec row ``retention``; planned: ``planned:spec:recovery``
+   * - I13
+     - low
+     - The load's base reaches 1.4 to 1.7 V while VS is 1.0 V, and no row judges MOS terminal
+       voltages or the VS vias.
+     - A terminal-voltage row, and VS via counts.
+     - planned: ``planned:spec:inner_node_voltage`` and ``planned:spec:vs_current``
+
+Cases the fifth review tried that held: single evaluations at the three corners with edges from
+0.1 to 3 ns, Y at most 0.024 V for A = 1, VCE at most 0.99 V, the fault ``vggl_vggd_swapped``,
+the DC window, an exponential VS edge, Y loads from 5 to 20 fF and VS high levels of 1.1 and
+1.2 V.
 
 First-look studies of the second review's cases
 -----------------------------------------------

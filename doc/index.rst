@@ -11,6 +11,7 @@ and signed off by ``signoff run signoff/acslice.toml``.
 
    slice_template
    operating_point
+   mobile_inv
    design_review
 
 The NDR element
@@ -173,8 +174,10 @@ To draw the MOBILE inverter, acs_mobile_inv_1, run::
 It takes ``--name``, ``-o`` and the common options above, and writes the same set of files as
 ``acslice ndr``. Its sizes are fixed in ``src/cells/mobile.hpp`` and are not options, so a size
 option is refused. Its Verilog view is a clock-phase model: Y is 0 while VS is low, takes !A as VS
-rises, and goes to X when A moves while VS is high or when VS stays high longer than the retention
-time (the ``RETENTION_NS`` parameter, 200 ns until the retention bench sets it).
+rises, and goes to X when A rises while VS is high or when VS stays high longer than the retention
+time (the ``RETENTION_NS`` parameter, 10 us). A falling input keeps the stored level, since in
+four-phase clocking the previous phase returns to zero while this one holds. The circuit, its
+operating point and its figures are in :doc:`mobile_inv`.
 
 An array can mix the two cells. Besides ``N`` and ``MX``, which place the array's own kind, a row
 can name a slice as ``ndr``, ``ndr:MX``, ``inv`` or ``inv:MX``. Every row must hold as many slices
@@ -220,11 +223,13 @@ bench rows, faults and blocks of the specification that are not built yet.
    * - drc, lvs, pex, lef, original, rebuilt
      - run on all four cells
    * - logic
-     - the ``ndr_iv`` bench stands in for acs_ndr_1 and ``ndr_array_iv`` for the array, since
-       neither has a logic function. acs_mobile_inv_1 and its array name the same benches only
-       until the inverter's logic keys and the mixed array's bench are written
+     - acs_mobile_inv_1 against its Verilog model at typ, slow and fast, with the bias, levels
+       and vectors of :doc:`mobile_inv`. The ``ndr_iv`` bench stands in for acs_ndr_1,
+       ``ndr_array_iv`` for its array and ``inv_array`` for the mixed array, since none of them
+       has a logic function
    * - spec
-     - the rows of :doc:`operating_point`, at typ, slow and fast, on the extracted netlists
+     - the rows of :doc:`operating_point` and :doc:`mobile_inv`, at typ, slow and fast (retention
+       at slow and fast), on the extracted netlists
    * - faults
      - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail), ``slice_pitch_shifted`` (drc of the
        array must fail) and ``mn2_widened`` (the ``ndr_vs_below_2vv`` row must fail) are caught.

@@ -33,8 +33,9 @@ bench measures on the netlist that ``signoff extract`` writes.
      - a 10 % tolerance on the VS high level
 
 The VS high level is a level of its own, taken from the VSH supply, and does not follow VDD. The
-bias levels do follow VDD in the benches. Until acs_vgg_bias exists, the benches take VGGL and
-VGGD as 0.85 VDD, which is what a plain divider from VDD gives.
+bias levels do follow VDD in the benches. Until acs_vgg_bias exists, the element's benches take
+VGGL and VGGD as 0.85 VDD, which is what a plain divider from VDD gives. The gates lower VGGD to
+0.70 VDD, so that the load is the stronger element (see :doc:`mobile_inv`).
 
 Limits
 ------
@@ -52,7 +53,7 @@ The operating point must keep these limits in every state and at every corner.
      - 1.4 V
      - The BVCEO minimum of the SG13G2 Process Specification, section 3.1. An element spans at
        most the VS high level of 1.0 V at DC. Transients are judged by the ``npn_stress``
-       bench, which is not written yet.
+       bench over the inverter's transients (see :doc:`mobile_inv`).
    * - MOS gate voltage
      - 1.32 V
      - VGGD and VGGL reach 1.122 V at fast, and MN2's gate (the anode) at most the VS high level.
@@ -265,13 +266,13 @@ These limits of the operating point are known and stand open in ``signoff/pendin
   emitter at VS 1.0 V is 0.942 mA at typ, 0.526 mA at slow and 1.822 mA at fast, over the
   1.5 mA limit at fast from a VS high level of 0.8 V (1.624 mA). The DC row
   ``ndr_peak_per_emitter`` does not see this. The ``npn_stress`` bench, on the gates'
-  transients, is the judge, and the fast corner fails it at this operating point unless the
-  edge is slowed or the bias is lowered there.
+  transients, is the judge. The inverter meets it with VGGD at 0.70 VDD and VS edges of at
+  least 0.5 ns (933 uA at fast), as :doc:`mobile_inv` describes.
 - The bias rule off the corners. 0.85 VDD holds Ip between 10 and 100 uA only at the three
   corners of the specification. ``run_sizing.sh`` also runs one point off them, typical devices
   at 1.08 V and 25 C, where the rule gives 0.918 V and Ip is 2.62 uA. No gate is to be sized against the rule until acs_vgg_bias and its loop exist.
 - Inner nodes. The fourth review found the load's inner base node above 1.32 V during a
-  transient with the bias at VDD, and no row judges the voltage on inner nodes yet. This goes
-  with ``npn_stress``.
+  transient with the bias at VDD, and the fifth found it at 1.4 to 1.7 V in the inverter. No row
+  judges the voltage on inner nodes yet (``planned:spec:inner_node_voltage``).
 - The ratio r of element peak current to input-branch current, which the inverter and the
   threshold cells state at each corner.

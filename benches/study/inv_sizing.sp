@@ -1,7 +1,7 @@
 MOBILE inverter bias and input study
-* Run inv_sizing: the schematic inverter with VGGL at 0.85 VDD, VGGD at 0.75, 0.8 and 0.85 VDD,
-* the input NMOS at three widths, four VS edges, and A at 0, at 0.8 V (a degraded MOBILE high) and
-* at 1.0 V; then the chosen point with VGGL and VGGD swapped. run_inv.sh writes corner.sp.
+* Run inv_sizing: the schematic inverter with VGGL at 0.85 VDD, VGGD at 0.7, 0.75 and 0.8 VDD, the
+* input NMOS at three widths, four VS edges, and A at 0, at 0.8 V (a degraded MOBILE high) and at
+* 1.0 V; then the chosen point with VGGL and VGGD swapped. run_inv.sh writes corner.sp.
 
 .include corner.sp
 
@@ -16,8 +16,8 @@ XQ1 c b k 0 npn13G2 Nx=1
 .param edge = 0.3n
 .param a_level = 0
 .param load_ratio = 0.85
-.param driver_ratio = 0.8
-.param input_width = 1u
+.param driver_ratio = 0.7
+.param input_width = 3u
 VGGL GL 0 {load_ratio * vdd}
 VGGD GD 0 {driver_ratio * vdd}
 VS VS 0 PULSE(0 1.0 0.1n {edge} {edge} 6n 40n)
@@ -32,8 +32,8 @@ Cy Y 0 2f
 set num_threads=1
 
 * Read Y 2 ns after VS reaches its high level, and the greater collector peak, at 10 ps
-foreach width 0.6u 1u 1.5u
-  foreach ratio 0.75 0.8 0.85
+foreach width 1u 2u 3u
+  foreach ratio 0.7 0.75 0.8
     foreach edge 0.1n 0.3n 1n 3n
       foreach level 0 0.8 1.0
         alterparam input_width = $width
@@ -55,8 +55,8 @@ end
 * Swap the bias lines at the chosen point
 foreach edge 0.1n 0.3n 1n 3n
   foreach level 0 1.0
-    alterparam input_width = 1u
-    alterparam load_ratio = 0.8
+    alterparam input_width = 3u
+    alterparam load_ratio = 0.7
     alterparam driver_ratio = 0.85
     alterparam edge = $edge
     alterparam a_level = $level

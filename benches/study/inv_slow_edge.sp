@@ -12,12 +12,12 @@ XQ1 a b k 0 npn13G2 Nx=1
 
 .param edge = 1n
 VGGL GL 0 {0.85 * vdd}
-VGGD GD 0 {0.8 * vdd}
+VGGD GD 0 {0.7 * vdd}
 VS VS 0 PULSE(0 1.0 0.1n {edge} {edge} 200n 400n)
 VA A 0 0
 Xload VS Y GL ndr
 Xdriver Y 0 GD ndr
-XMA Y A 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMA Y A 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 Cy Y 0 2f
 .option gmin=1e-12
 

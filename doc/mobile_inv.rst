@@ -1,0 +1,373 @@
+MOBILE inverter
+===============
+
+acs_mobile_inv_1 is the kit's first MOBILE gate. Two acs_ndr_1 elements are stacked on the
+clocked supply VS, the load from VS to Y on the VGGL track and the driver from Y to VSS on the
+VGGD track, and one input NMOS from Y to VSS takes A. While VS is low, Y is low. As VS rises, the
+series current grows until one element folds into its high-voltage state. For A = 0 the driver
+folds and Y rises close to the VS high level. For A = 1 the input branch carries the driver side
+past the load, the load folds and Y stays low.
+
+.. list-table:: Devices of acs_mobile_inv_1
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - Anode or drain
+     - Bias or gate
+     - Cathode or source
+     - Size
+   * - load (XMN1L, XMN2L, XQ1L)
+     - the acs_ndr_1 element
+     - VS
+     - VGGL
+     - Y
+     - MN1 W 0.3 um, L 1.4 um; MN2 W 0.3 um, L 0.13 um; Nx = 1
+   * - driver (XMN1D, XMN2D, XQ1D)
+     - the acs_ndr_1 element
+     - Y
+     - VGGD
+     - VSS
+     - as the load
+   * - input (XMA)
+     - sg13_lv_nmos
+     - Y
+     - A
+     - VSS
+     - W 3.0 um, L 0.13 um
+
+.. list-table:: Ports of acs_mobile_inv_1
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - A
+     - Metal2
+     - input, at MOBILE levels
+   * - Y
+     - Metal2
+     - output, return to zero
+   * - VGGD, VGGL
+     - Metal3 tracks
+     - bias of the driver and of the load
+   * - VS
+     - Metal5 track
+     - the row's clocked supply
+   * - VDD, VSS
+     - Metal1 rails
+     - supplies; VSS also ties the substrate
+
+The cell is 17.76 um wide (37 width units) and 7.56 um high, 134.3 um². The kit's sg13g2_inv_1 is
+1.44 um by 3.78 um, 5.4 um², so the MOBILE inverter takes about 25 times its area. Its delay and
+energy have not been compared with the kit's cells yet. How the two elements and the input are
+placed on the template is described in :doc:`slice_template`.
+
+Operating point
+---------------
+
+The gate keeps the element's operating point (:doc:`operating_point`) with one change: the
+driver's bias is lower than the load's.
+
+.. list-table:: Operating point of the gate
+   :header-rows: 1
+   :widths: 22 32 46
+
+   * - Quantity
+     - Value
+     - Reason
+   * - VS high level
+     - 1.0 V
+     - the element's operating point
+   * - VGGL
+     - 0.85 VDD
+     - the element's operating point
+   * - VGGD
+     - 0.70 VDD: 0.84 V at typ, 0.756 V at slow, 0.924 V at fast
+     - makes the load the stronger element, so that the driver folds first for A = 0
+   * - Input levels
+     - 0 and 1.0 V, the MOBILE levels
+     - a gate's input is another gate's output
+   * - VS edges
+     - 0.5 to 1.0 ns
+     - faster edges drive the collector current per emitter toward 1.5 mA at fast (1.54 mA with
+       0.1 ns edges in the sizing study), and the first point of the design lost the decision for
+       A = 0 with edges of 10 ns and more (see below)
+   * - VS low time
+     - at least 60 ns, as signoff logic runs it
+     - the base nodes recover only through the weak MN1 (fifth review, I1); the least time is
+       not characterised yet
+   * - Output levels
+     - 0 at or below 0.2 V, 1 at or above 0.8 V
+     - the levels that signoff logic, ``acslice cell`` and the swing rows judge
+   * - Retention
+     - 10 us
+     - a stored 1 stays above 0.8 V for 14.35 us at slow (``retention`` bench)
+
+The bias and input study (``inv_sizing.sp`` in ``benches/study/run_inv.sh``, schematic, 2 fF on
+Y, Y read at 6 ns) sweeps VGGD from 0.70 to 0.80 VDD and the input from 1.0 to 3.0 um, with A at
+0, at 0.8 V (a degraded high) and at 1.0 V, and VS edges from 0.1 to 3 ns. At the chosen point:
+
+.. list-table:: Chosen point in the bias and input study (run_inv.sh)
+   :header-rows: 1
+
+   * - Corner
+     - Y for A = 0
+     - Y for A = 0.8 V
+     - Y for A = 1.0 V
+     - Greatest collector peak
+     - Y for A = 0, bias lines swapped
+   * - typ
+     - 0.989 to 0.995 V
+     - 0.008 V
+     - 0.005 V
+     - 0.894 mA (0.1 ns)
+     - 0.053 to 0.057 V
+   * - slow
+     - 0.983 to 0.996 V
+     - 0.005 V
+     - 0.003 V
+     - 0.635 mA (0.1 ns)
+     - 0.035 to 0.039 V
+   * - fast
+     - 0.993 to 0.994 V
+     - 0.012 V
+     - 0.007 to 0.008 V
+     - 1.542 mA (0.1 ns), 1.373 mA (0.3 ns)
+     - 0.033 to 0.034 V
+
+The schematic alone does not show how narrow the window is, since on the schematic VGGD at 0.80
+VDD still gives 0.872 V or more for A = 0. The extraction does, as the next paragraph says.
+
+Equal elements on equal bias always fold the load first, because the load's bias is referred to
+VSS while its cathode is Y (fourth review, O4). The imbalance is made by the bias lines, which
+every gate of a row shares, and not by sizing. With VGGL and VGGD swapped, A = 0 latches 0, which
+the fault ``vggl_vggd_swapped`` relies on. The bias window is narrow. The first point of this
+design (VGGD at 0.80 VDD and a 1.0 um input) latched for A = 0 on the schematic but not on the
+extracted layout, where 0.3 fF from the load's base to VSS alone turned the decision over, and
+the fifth review found it held only about 25 mV of bias offset. VGGD at 0.70 VDD with the 3.0 um
+input is the review's proposal, and the one the benches sign off.
+
+The decision is dynamic
+-----------------------
+
+The element's DC peak current is a few microamperes at the driver's bias, but the collector
+current through the stack while VS rises is hundreds of microamperes. The collector-base
+capacitance of each npn13G2 couples the moving collector into a base node that only the weak MN1
+feeds, and the npn13G2 multiplies that current by its beta. The load's collector is VS itself, so
+the load's base is pumped hardest, and that is what makes the driver fold first for A = 0.
+
+In DC the gate behaves otherwise. The load's MN1 has its source at the load's base, about one VBE
+above Y, so its current falls by about a decade for each 90 mV that Y rises. The quasi-static load
+line therefore folds the load first for A = 0 at typ and slow, and at fast it finds no stable point
+at all once the driver has folded. The gate latches 1 for A = 0 only while VS rises fast enough
+for the coupling to win, which at the present point holds up to edges of at least 100 ns (see
+below).
+
+Time step
+---------
+
+The kit's npn13G2 model as shipped (qco of 1e-18) makes transients depend on the time step. The
+inverter time-step study (``benches/study/run_inv.sh``, deck ``inv_time_step.sp``) runs the
+schematic gate at each corner, at VS edges of 0.1, 0.3 and 1.0 ns, with A at 0 and 1.0 V, at
+maximum time steps of 30, 10, 3 and 1 ps, and once more at 1 ps with qco set to 0. It reads Y at
+6 ns, 3.9 to 5.8 ns after VS reaches its high level.
+
+.. list-table:: Time-step study, A = 0 (run_inv.sh): Y and the greater collector peak
+   :header-rows: 1
+
+   * - Corner, VS edge
+     - 30 ps
+     - 10 ps
+     - 3 ps
+     - 1 ps
+     - 1 ps, qco = 0
+   * - typ, 0.1 ns
+     - 0.995 V, 0.489 mA
+     - 0.995 V, 0.494 mA
+     - 0.995 V, 0.488 mA
+     - 0.994 V, 0.468 mA
+     - 0.995 V, 0.505 mA
+   * - slow, 1.0 ns
+     - 0.995 V, 0.129 mA
+     - 0.995 V, 0.128 mA
+     - 0.994 V, 0.127 mA
+     - 0.990 V, 0.123 mA
+     - 0.995 V, 0.130 mA
+   * - fast, 0.1 ns
+     - 0.994 V, 0.995 mA
+     - 0.994 V, 1.024 mA
+     - 0.994 V, 1.002 mA
+     - 0.994 V, 0.945 mA
+     - 0.994 V, 1.066 mA
+
+At this point every decision of the study is the same at all four steps and with qco = 0. Y
+moves by at most 0.005 V between 10 ps and 1 ps, and by at most 0.001 V between 10 ps and 30 ps.
+The collector peak moves more: by up to 5.9 % between 10 ps and 30 ps, and the 10 ps peak lies
+up to 7.6 % below the qco = 0 run. At the first point of the design (VGGD at 0.80 VDD) the same
+study turned the decision for A = 0 over at fast with a 1 ps step, so the hazard is real where the
+margin is small.
+
+The benches therefore run the shipped model at a 10 ps maximum step, where the levels no longer
+change. The peak current does not settle with the step, so its figures carry several percent of
+step error, and ``planned:study:npn13g2_time_step`` stays open in ``signoff/pending``. ``signoff``
+logic runs the shipped model at its own, coarser step.
+
+The slow-edge study (``inv_slow_edge.sp`` in ``run_inv.sh``, schematic, A = 0) reads Y 2 ns after
+VS reaches its high level:
+
+.. list-table:: Y for A = 0 against the VS edge (run_inv.sh)
+   :header-rows: 1
+
+   * - VS edge
+     - typ
+     - slow
+     - fast
+   * - 1 ns
+     - 0.987 V
+     - 0.980 V
+     - 0.993 V
+   * - 10 ns
+     - 0.965 V
+     - 0.948 V
+     - 0.968 V
+   * - 100 ns
+     - 0.923 V
+     - 0.878 V
+     - 0.927 V
+
+Even a 100 ns edge moves the collectors fast enough here, since the driver's DC peak at 0.70 VDD
+is under 2 uA. ``acslice cell`` with 10 ns edges on the extracted gate gives 0.908, 0.896 and
+0.906 V at typ, slow and fast. At the first point of the design (VGGD at 0.80 VDD, 1.0 um input)
+a 10 ns edge at slow and a 30 ns edge at typ and fast latched 0. The library states edges of at
+most 1.0 ns, which these studies cover with margin.
+
+Benches
+-------
+
+Every bench runs on the netlist that ``signoff extract`` writes, with VGGL at 0.85 VDD, VGGD at
+0.70 VDD, the kit's models as shipped, a 10 ps maximum step and gmin of 1e-12 S. Y is loaded by
+three inverters of the next phase, whose VS rises a quarter period later, each with 2 fF on its
+own output.
+
+.. list-table:: Benches of acs_mobile_inv_1
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - What it does
+   * - ``mobile_inv``
+     - Latches the gate with A at 0 and at 1.0 V, with VS edges of 0.5, 0.7 and 1.0 ns, and
+       reads Y 2 ns after VS reaches its high level. It then sweeps the load's anode with Y at
+       0, and the driver's anode with VS tied to Y, on two more instances. The driver's current
+       is what Y and VS take less what VGGL gives, since the load's base current enters by VGGL
+       and leaves by both. For two unequal elements the VS window is
+       Vp(load) + Vp(driver) < VS < Vv(load) + Vv(driver), which is 2 Vp < VS < 2 Vv for equal
+       ones.
+   * - ``npn_stress``
+     - The same six transients. It reads the collector current of each npn13G2 from its own
+       device (``@q.xdut.xq1l.qnpn13g2[ic]``) and the collector-emitter voltages from the ports,
+       and names the device and run of each worst.
+   * - ``retention``
+     - Latches a 1 with a 0.5 ns edge and holds VS high for 100 us, 10 ps steps for the first
+       200 ns and coarser ones after. It prints the time at which Y falls below 0.8 V, or the run
+       length where Y holds, as ``retention_least_ns``.
+   * - ``inv_array``
+     - Latches the nine inverters of acs_mobile_inv_1_array with A at 0 and at 1.0 V, and sweeps
+       its six elements on the gates' bias. With a capacitance-only extraction the elements' DC
+       curves can't differ, so ``ip_spread`` catches only an element whose peak is lost.
+
+.. list-table:: Bench figures (``signoff sim signoff/acslice.toml BENCH --corner NAME``)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - ``inv_y_high``
+     - at least 0.8 V
+     - 0.893 V
+     - 0.885 V
+     - 0.907 V
+   * - ``inv_y_low``
+     - at most 0.2 V
+     - 0.006 V
+     - 0.005 V
+     - 0.008 V
+   * - ``inv_vs_above_vp_sum``
+     - at least 0.1 V
+     - 0.688 V
+     - 0.638 V
+     - 0.712 V
+   * - ``inv_vs_below_vv_sum``
+     - at least 0.1 V
+     - 0.208 V
+     - 0.490 V
+     - 0.108 V
+   * - ``npn_vce``
+     - at most 1.4 V
+     - 0.995 V
+     - 0.997 V
+     - 0.993 V
+   * - ``npn_current_per_emitter``
+     - at most 1500 uA
+     - 540 uA
+     - 342 uA
+     - 933 uA
+   * - ``retention``
+     - at least 10000 ns
+     - not judged (88767 ns)
+     - 14352 ns
+     - over 99999 ns (Y holds)
+   * - ``inv_array_y_high``
+     - at least 0.8 V
+     - 0.928 V
+     - 0.928 V
+     - 0.946 V
+   * - ``inv_array_y_low``
+     - at most 0.2 V
+     - 0.005 V
+     - 0.003 V
+     - 0.007 V
+
+The window's upper side at fast, 0.108 V, is the row with least margin. The driver's Vv at 0.70
+VDD is 0.518, 0.574 and 0.47 V at typ, slow and fast, and its Ip 0.61, 1.85 and 0.73 uA, well
+under the element's 10 uA target at 0.85 VDD.
+
+Checking a gate by hand
+-----------------------
+
+``acslice cell`` draws the gate, extracts it with ``signoff extract`` and runs one transient for
+each input pattern, with 2 fF on Y, a 10 ps maximum step and Y read 2 ns after VS reaches its high
+level. It prints the truth table and writes it to ``build/cell/GATE_CORNER_EDGEns.txt``::
+
+    $ build/cmake/acslice cell mobile_inv --corner slow --edge 0.5
+    acs_mobile_inv_1 at slow (ss, 1.08 V, 125 C), VS edge 0.5 ns
+    A  Y (V)   Y  expected
+    0  0.938   1  1
+    1  0.003   0  0
+    every row is as mobile_inv says
+
+The command exits with 1 when a row differs. ``signoff extract`` matches the layout against the
+committed CDL, so run ``make views`` after you change the generator.
+
+``acslice loadline mobile_inv --in 1 [--corner typ]`` sweeps the extracted gate twice with the
+input pattern applied. The load family is a DC sweep of Y from -0.1 to 1.0 V inside a sweep of VS
+from 0 to 1.0 V, and the driver side a sweep of Y with VS at 0. The load's current into Y is what
+VS and VGGL give, and the driver side's what Y and VS take less what VGGL gives. The solver then
+steps VS up from 0, follows the stable Y from Y = 0, and counts a move of more than 0.1 V at one
+step as a fold. It prints the final Y, the state, the fold, the driver's peak up to its first fall
+and the load's greatest current at the Y before the fold, and writes them to
+``build/loadline/GATE_inBITS_CORNER.txt``. A level with no stable point inside the sweep stops
+it with a message.
+
+Both commands check the gate name, ``--in``, ``--edge``, the corner and the tools before they
+write anything, and a failed run leaves no table or prediction behind.
+
+Because the decision is dynamic, the load line agrees with the transient only for A = 1. For
+A = 0 it predicts 0 at typ and slow and finds no stable point at fast, where every transient
+latches 1. ``tests/test_gate_commands.py`` runs the comparison for both inputs at typ, slow and
+fast with VS edges of 0.1, 0.3 and 1.0 ns, and the nine A = 0 cases stand as listed misses in
+``signoff/pending``. The driver peak of ``acslice loadline`` at typ is held against the same
+sweep of the schematic netlist, measured with ngspice's own meas, within 2 %.

@@ -6,8 +6,8 @@ The cells are slices on one template, so that they abut into a nanopipelined add
 
 The first cell is acs_ndr_1, the NDR element on its own, with an abutment array that proves the
 template. The second is acs_mobile_inv_1, the MOBILE inverter, with an array that abuts it to
-itself and to acs_ndr_1. The user guide is in doc/ (start at doc/index.rst), and the element's operating point is
-in doc/operating_point.rst.
+itself and to acs_ndr_1. The user guide is in doc/ (start at doc/index.rst). The element's
+operating point is in doc/operating_point.rst, and the inverter's in doc/mobile_inv.rst.
 
 ## The element's I-V curve
 
@@ -16,6 +16,15 @@ netlist that `signoff extract` writes, and prints Vp, Vv, Ip and the bias-line c
 switched element. It writes the curve and a plot under build/iv/:
 
     build/cmake/acslice iv ndr --corner slow
+
+## The inverter's state
+
+The first command predicts the inverter's state for one input pattern from its DC load line. The
+second latches the inverter in a transient at one corner and prints its truth table. Both work on
+the extracted netlist:
+
+    build/cmake/acslice loadline mobile_inv --in 1 --corner typ
+    build/cmake/acslice cell mobile_inv --corner slow
 
 ## Set-up
 
