@@ -1,0 +1,64 @@
+# Second simulations of the inverter's bench figures
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from test_iv import kit, spiceinit
+
+
+def bench_figures(bench):
+    """The figures that signoff sim prints for one bench at typ, on the extracted netlist."""
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH")
+    print(f"running signoff sim signoff/acslice.toml {bench} --corner typ", flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/acslice.toml", bench, "--corner", "typ"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=900)
+    text = done.stdout + done.stderr
+    match = re.search(rf"(?m)^{bench} typ: (.*)$", text)
+    assert done.returncode == 0 and match, text
+    return {name: value for name, value in re.findall(r"(\w+)=([-0-9.e+]+)(?:,|$)", match[1])}
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """Y and the VS source's peak current of each run of the schematic case at typ."""
+    folder = tmp_path_factory.mktemp("swing")
+    models = f"{kit()}/libs.tech/ngspice/models"
+    (folder / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
+    (folder / ".spiceinit").write_text(spiceinit())
+    shutil.copy(ROOT / "cells/acs_mobile_inv_1.cdl", folder)
+    shutil.copy(ROOT / "tests/cases/inv_schematic_swing.sp", folder / "deck.sp")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        pytest.fail("ngspice is not on PATH")
+    print("running ngspice on tests/cases/inv_schematic_swing.sp in", folder, flush=True)
+    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=600)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    runs = [(float(level), float(y), float(amps)) for _, level, y, amps in
+            re.findall(r"(?m)^schematic (\S+) (\S+) (\S+) (\S+)$", log)]
+    assert len(runs) == 6, log
+    return runs
+
+
+def test_swing_against_the_schematic(schematic):
+    figures = bench_figures("mobile_inv")
+    high = min(y for level, y, _ in schematic if level == 0)
+    low = max(y for level, y, _ in schematic if level > 0.5)
+    print(f"Y high: bench {figures['y_high_least']}, schematic {high:.4f}; "
+          f"Y low: bench {figures['y_low_greatest']}, schematic {low:.4f}", flush=True)
+    assert abs(float(figures["y_high_least"]) - high) <= 0.1
+    assert abs(float(figures["y_low_greatest"]) - low) <= 0.05
+
+
+def test_peak_current_against_the_vs_source(schematic):
+    figures = bench_figures("npn_stress")
+    supply = max(amps for _, _, amps in schematic) * 1e6
+    print(f"collector peak per emitter: bench {figures['ic_per_emitter_greatest']} uA, "
+          f"VS source of the schematic {supply:.1f} uA", flush=True)
+    assert float(figures["ic_per_emitter_greatest"]) == pytest.approx(supply, rel=0.3)
