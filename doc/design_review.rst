@@ -333,13 +333,15 @@ input, VS edges from 0.5 ns) is the review's own proposal for I2 and I4.
      - Back-to-back evaluations fail when VS is low for only 3 to 10 ns, because the base nodes
        recover through the weak MN1 only.
      - A stated least VS low time; clocked sequences with both histories.
-     - planned: ``planned:spec:recovery``; ``signoff`` logic runs the inverter with 60 ns steps,
-       so VS is low for 60 ns between evaluations
+     - spec rows ``recovery_y_high`` and ``recovery_y_low`` of the ``recovery`` bench at every
+       corner, with VS low for the stated 10 ns
    * - I2
      - high
      - Under the kit's mismatch models 20 to 35 of 100 samples latch wrong.
      - VGGD at 0.70 VDD and a 3.0 um input, which gave 0 of 60 in the review's own runs.
-     - the present point; planned: ``planned:spec:mismatch_inv``
+     - the present point; spec rows ``inv_y_high_mismatch`` and ``inv_y_low_mismatch`` over 30
+       samples at typ, of which the first stands open (two samples hold Y at 0.64 and 0.72 V);
+       planned: ``planned:spec:mismatch_inv`` at slow and fast
    * - I3
      - high
      - The shipped npn13G2 model does not converge as the step shrinks, and at fast the decision
@@ -398,7 +400,7 @@ input, VS edges from 0.5 ns) is the review's own proposal for I2 and I4.
      - low
      - Retention is tens of microseconds, so recovery (I1), not retention, limits the clock.
      - Keep the retention bench and add a recovery bench.
-     - spec row ``retention``; planned: ``planned:spec:recovery``
+     - spec rows ``retention`` and ``recovery_y_high``
    * - I13
      - low
      - The load's base reaches 1.4 to 1.7 V while VS is 1.0 V, and no row judges MOS terminal

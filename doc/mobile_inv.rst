@@ -94,9 +94,10 @@ driver's bias is lower than the load's.
        0.1 ns edges in the sizing study), and the first point of the design lost the decision for
        A = 0 with edges of 10 ns and more (see below)
    * - VS low time
-     - at least 60 ns, as signoff logic runs it
-     - the base nodes recover only through the weak MN1 (fifth review, I1); the least time is
-       not characterised yet
+     - at least 10 ns
+     - the base nodes recover only through the weak MN1 (fifth review, I1); the ``recovery``
+       bench holds both histories at 10 ns, and a run at 5 ns, not committed, held at every
+       corner too
    * - Output levels
      - 0 at or below 0.2 V, 1 at or above 0.8 V
      - the levels that signoff logic, ``acslice cell`` and the swing rows judge
@@ -272,6 +273,9 @@ own output.
      - Latches a 1 with a 0.5 ns edge and holds VS high for 100 us, 10 ps steps for the first
        200 ns and coarser ones after. It prints the time at which Y falls below 0.8 V, or the run
        length where Y holds, as ``retention_least_ns``.
+   * - ``recovery``
+     - Clocks the gate through six phases with VS low for 10 ns, A taking 1, 0, 1, 1, 0, 0, so
+       that each output level follows each, and reads Y in every phase.
    * - ``inv_array``
      - Latches the nine inverters of acs_mobile_inv_1_array with A at 0 and at 1.0 V, and sweeps
        its six elements on the gates' bias. With a capacitance-only extraction the elements' DC
@@ -315,6 +319,21 @@ own output.
      - 540 uA
      - 342 uA
      - 933 uA
+   * - ``recovery_y_high``
+     - at least 0.8 V
+     - 0.861 V
+     - 0.866 V
+     - 0.882 V
+   * - ``recovery_y_low``
+     - at most 0.2 V
+     - 0.005 V
+     - 0.003 V
+     - 0.008 V
+   * - ``inv_y_high_mismatch`` (30 samples)
+     - at least 0.8 V
+     - 0.638 V, not met
+     -
+     -
    * - ``retention``
      - at least 10000 ns
      - not judged (88767 ns)
@@ -331,7 +350,10 @@ own output.
      - 0.003 V
      - 0.007 V
 
-The window's upper side at fast, 0.108 V, is the row with least margin. The driver's Vv at 0.70
+The window's upper side at fast, 0.108 V, is the row with least margin. Under the kit's mismatch
+models two of 30 samples at typ hold Y for A = 0 at 0.638 and 0.721 V, below the stated 0.8 V
+though above half the VS high level, so ``inv_y_high_mismatch`` stands open in
+``signoff/pending``. Y for A = 1 stays at most 0.0064 V in every sample. The driver's Vv at 0.70
 VDD is 0.518, 0.574 and 0.47 V at typ, slow and fast, and its Ip 0.61, 1.85 and 0.73 uA, well
 under the element's 10 uA target at 0.85 VDD.
 

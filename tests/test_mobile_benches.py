@@ -223,17 +223,41 @@ def test_retention_held(tmp_path):
     check_near(figures, "retention_least_ns", RUN_END_NS - VS_HIGH_NS, NANOSECONDS)
 
 
+# recovery
+
+# Phases 1, 4 and 5 latch 1 and phases 0, 2 and 3 latch 0; the worst of each first and last
+PHASES = {
+    "levels as stated": ("", 0.95, 0.05),
+    "worst high first": ("f1=0.81 f4=0.9 f5=0.9", 0.81, 0.05),
+    "worst high last": ("f1=0.9 f4=0.9 f5=0.81", 0.81, 0.05),
+    "worst low first": ("f0=0.19 f2=0.1 f3=0.1", 0.95, 0.19),
+    "worst low last": ("f0=0.1 f2=0.1 f3=0.19", 0.95, 0.19),
+    "high just under the limit": ("f4=0.79", 0.79, 0.05),
+    "low just over the limit": ("f2=0.21", 0.95, 0.21),
+}
+
+
+@pytest.mark.parametrize("case", sorted(PHASES))
+def test_recovery_phases(tmp_path, case):
+    model, high, low = PHASES[case]
+    figures = simulate_cleanly(tmp_path, "recovery", gate(f"bench_phases {model}"))
+    check_near(figures, "y_high_least", high, VOLTS / 2)
+    check_near(figures, "y_low_greatest", low, VOLTS / 2)
+    assert (figures["y_high_least"] >= 0.8) == (high >= 0.8)
+    assert (figures["y_low_greatest"] <= 0.2) == (low <= 0.2)
+
+
 # Failures
 
 @pytest.mark.parametrize("bench, names", [
-    ("npn_stress", STRESS), ("mobile_inv", SWING), ("retention", RETENTION)])
+    ("npn_stress", STRESS), ("mobile_inv", SWING), ("retention", RETENTION), ("recovery", SWING)])
 def test_aborted_transient(tmp_path, bench, names):
     result, figures = simulate(tmp_path, bench, gate("bench_runaway"))
     assert "Timestep too small" in result.stdout + result.stderr, "the transient did not abort"
     check_absent(figures, names)
 
 
-ALL_FIGURES = {"npn_stress": STRESS, "mobile_inv": SWING + WINDOW, "retention": RETENTION}
+ALL_FIGURES = {"npn_stress": STRESS, "mobile_inv": SWING + WINDOW, "retention": RETENTION, "recovery": SWING}
 
 
 @pytest.mark.parametrize("bench", sorted(ALL_FIGURES))

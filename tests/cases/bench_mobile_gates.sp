@@ -60,3 +60,12 @@ BY VSS Y I = (V(VS, VSS) * (0.9 - V(Y, VSS))
 BLOAD_CONTROL LOAD VSS V = V(VS, VSS) * 0.5
 BDRIVE_CONTROL DRIVE VSS V = V(VS, VSS) * 0.5
 .ends
+
+* Gate whose Y is a set fraction of VS in each 14 ns phase of the recovery bench
+.subckt bench_phases A Y VGGD VGGL VS VDD VSS LOAD DRIVE f0=0.05 f1=0.95 f2=0.05 f3=0.05 f4=0.95 f5=0.95
+BY VSS Y I = (time > 0) * (time < 1m) * (V(VS, VSS) * pwl(time, 0, {f0}, 13.9n, {f0}, 14n, {f1},
++ 27.9n, {f1}, 28n, {f2}, 41.9n, {f2}, 42n, {f3}, 55.9n, {f3}, 56n, {f4}, 69.9n, {f4}, 70n, {f5},
++ 1, {f5}) - V(Y, VSS))
+BLOAD_CONTROL LOAD VSS V = 0
+BDRIVE_CONTROL DRIVE VSS V = 0
+.ends
