@@ -350,6 +350,13 @@ own output.
      - 0.003 V
      - 0.007 V
 
+``tests/test_mobile_second.py`` holds three of these figures against runs of the schematic netlist
+measured with ngspice's own meas: the swing at typ (0.950 and 0.007 V against the bench's 0.893
+and 0.006 V, within 0.1 and 0.05 V), the collector peak at typ against the peak current of the VS
+source, which feeds only the load's collector (618 uA against 540 uA, within 30 %), and the
+retention at slow from one plain transient at a 0.1 ns step (13.9 us against 14.35 us, within
+20 %).
+
 The window's upper side at fast, 0.108 V, is the row with least margin. Under the kit's mismatch
 models two of 30 samples at typ hold Y for A = 0 at 0.638 and 0.721 V, below the stated 0.8 V
 though above half the VS high level, so ``inv_y_high_mismatch`` stands open in
