@@ -1,8 +1,12 @@
 // Unit test harness
 #include "harness.hpp"
 
+#include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <vector>
+
+#include <unistd.h>
 
 namespace test {
 
@@ -45,6 +49,13 @@ void check_throws(const char* thrown, const std::string& message, const char* fr
         std::cout << "    FAILED " << file << ":" << line << ": " << expression << " threw \"" << message
                   << "\", expected a message with \"" << fragment << "\"\n";
     }
+}
+
+std::string scratch(const std::string& name, const std::string& text)
+{
+    const auto path = std::filesystem::temp_directory_path() / ("acs_unit_" + std::to_string(getpid()) + "_" + name);
+    std::ofstream(path, std::ios::binary) << text;
+    return path.string();
 }
 
 }  // namespace test

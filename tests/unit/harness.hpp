@@ -2,6 +2,7 @@
 #pragma once
 
 #include <exception>
+#include <functional>
 #include <string>
 
 namespace test {
@@ -15,6 +16,23 @@ struct Registrar {
 void check(bool passed, const char* expression, const char* file, int line);
 void check_throws(const char* thrown, const std::string& message, const char* fragment, const char* expression,
                   const char* file, int line);
+
+// Whether the body throws exactly an Error, or a kind derived from it
+template <typename Error>
+bool throws(const std::function<void()>& body)
+{
+    try {
+        body();
+    } catch (const Error&) {
+        return true;
+    } catch (...) {
+        return false;
+    }
+    return false;
+}
+
+// Writes text to a file of this name in the temporary folder, and returns its path
+std::string scratch(const std::string& name, const std::string& text);
 
 }  // namespace test
 

@@ -4,8 +4,6 @@
 #include "analysis/iv.hpp"
 
 #include <filesystem>
-#include <fstream>
-#include <functional>
 #include <vector>
 
 #include <unistd.h>
@@ -37,25 +35,6 @@ analysis::Curve window_curve()
     return curve_of(microamps);
 }
 
-template <typename Error>
-bool throws(const std::function<void()>& body)
-{
-    try {
-        body();
-    } catch (const Error&) {
-        return true;
-    } catch (...) {
-        return false;
-    }
-    return false;
-}
-
-std::string scratch(const std::string& name, const std::string& text)
-{
-    const auto path = std::filesystem::temp_directory_path() / ("acs_unit_" + std::to_string(getpid()) + "_" + name);
-    std::ofstream(path, std::ios::binary) << text;
-    return path.string();
-}
 
 }  // namespace
 
@@ -84,9 +63,9 @@ TEST(monotonic_curves_have_no_peak) {
     const auto falling = curve_of({5, 4, 3, 2, 1, 0});
     CHECK_THROWS_WITH(analysis::find_peak(rising), "no peak: the greatest anode current, 5 uA at 0.625 V, is at the last point");
     CHECK_THROWS_WITH(analysis::find_peak(falling), "no peak: the greatest anode current, 5 uA at 0 V, is at the first point");
-    CHECK(throws<analysis::NoPeak>([&] { analysis::find_peak(rising); }));
-    CHECK(throws<analysis::NoPeak>([&] { analysis::measure(falling, 0.25); }));
-    CHECK(throws<analysis::NoPeak>([] { analysis::find_peak(analysis::Curve{}); }));
+    CHECK(test::throws<analysis::NoPeak>([&] { analysis::find_peak(rising); }));
+    CHECK(test::throws<analysis::NoPeak>([&] { analysis::measure(falling, 0.25); }));
+    CHECK(test::throws<analysis::NoPeak>([] { analysis::find_peak(analysis::Curve{}); }));
 }
 
 TEST(curve_still_falling_at_the_end_has_no_valley) {
@@ -95,7 +74,7 @@ TEST(curve_still_falling_at_the_end_has_no_valley) {
     CHECK(peak.index == 1);
     CHECK_THROWS_WITH(analysis::find_valley(curve, peak), "no valley: the least anode current past the peak, 2 uA at 0.625 V, "
                                                           "is at the last point");
-    CHECK(throws<analysis::NoValley>([&] { analysis::measure(curve, 0.5); }));
+    CHECK(test::throws<analysis::NoValley>([&] { analysis::measure(curve, 0.5); }));
 }
 
 TEST(flat_end_has_no_valley) {
@@ -149,7 +128,7 @@ TEST(vs_high_outside_the_sweep) {
     const auto curve = window_curve();
     CHECK_THROWS_WITH(analysis::bias_at(curve, 2.5), "no bias current at 2.5 V: outside the sweep, 0 V to 2.25 V");
     CHECK_THROWS_WITH(analysis::bias_at(curve, -0.125), "outside the sweep");
-    CHECK(throws<analysis::OutsideSweep>([&] { analysis::measure(curve, 2.5); }));
+    CHECK(test::throws<analysis::OutsideSweep>([&] { analysis::measure(curve, 2.5); }));
 }
 
 TEST(reads_a_wrdata_curve) {
@@ -165,18 +144,18 @@ TEST(reads_a_wrdata_curve) {
 TEST(missing_curve_file) {
     const std::string path = (std::filesystem::temp_directory_path() / ("acs_unit_missing_" + std::to_string(getpid()))).string();
     CHECK_THROWS_WITH(analysis::read_curve(path), (path + ": no such file").c_str());
-    CHECK(throws<analysis::CurveError>([&] { analysis::read_curve(path); }));
+    CHECK(test::throws<analysis::CurveError>([&] { analysis::read_curve(path); }));
 }
 
 TEST(empty_curve_file) {
-    const std::string path = scratch("empty.txt", "");
+    const std::string path = test::scratch("empty.txt", "");
     CHECK_THROWS_WITH(analysis::read_curve(path), (path + ": empty").c_str());
-    CHECK(throws<analysis::CurveError>([&] { analysis::read_curve(path); }));
+    CHECK(test::throws<analysis::CurveError>([&] { analysis::read_curve(path); }));
     std::filesystem::remove(path);
 }
 
 TEST(garbled_number_in_curve) {
-    const std::string path = scratch("garbled.txt", "0 1e-6 0 2e-6\n0.1 1.2x-6 0.1 2e-6\n");
+    const std::string path = test::scratch("garbled.txt", "0 1e-6 0 2e-6\n0.1 1.2x-6 0.1 2e-6\n");
     CHECK_THROWS_WITH(analysis::read_curve(path), (path + ":2: column 2 '1.2x-6' is not a number").c_str());
     CHECK_THROWS_WITH(analysis::parse_curve("0 nan 0 1\n", "curve.txt"), "curve.txt:1: column 2 'nan' is not a number");
     CHECK_THROWS_WITH(analysis::parse_curve("0 0x1 0 1\n", "curve.txt"), "curve.txt:1: column 2 '0x1' is not a number");
@@ -185,7 +164,7 @@ TEST(garbled_number_in_curve) {
 }
 
 TEST(truncated_curve_line) {
-    const std::string path = scratch("truncated.txt", "0 1e-6 0 2e-6\n0.1 1e-6 0.1");
+    const std::string path = test::scratch("truncated.txt", "0 1e-6 0 2e-6\n0.1 1e-6 0.1");
     CHECK_THROWS_WITH(analysis::read_curve(path), (path + ":2: expected 4 columns (volts, anode amps, volts, bias amps), found 3").c_str());
     CHECK_THROWS_WITH(analysis::parse_curve("0 1 0 1\n\n0.1 1 0.1 1\n", "curve.txt"), "curve.txt:2: expected 4 columns");
     std::filesystem::remove(path);
@@ -196,7 +175,7 @@ TEST(voltage_that_does_not_rise) {
                       "curve.txt:3: the voltage 0.1 does not rise from 0.1");
     CHECK_THROWS_WITH(analysis::parse_curve("0 1 0 1\n0.1 1 0.1 1\n0.05 1 0.05 1\n", "curve.txt"),
                       "curve.txt:3: the voltage 0.05 does not rise");
-    CHECK(throws<analysis::CurveError>([] { analysis::parse_curve("0 1 0 1\n0 1 0 1\n", "curve.txt"); }));
+    CHECK(test::throws<analysis::CurveError>([] { analysis::parse_curve("0 1 0 1\n0 1 0 1\n", "curve.txt"); }));
 }
 
 TEST(mismatched_voltage_columns) {

@@ -5,8 +5,6 @@
 
 #include <cmath>
 #include <filesystem>
-#include <fstream>
-#include <functional>
 #include <string>
 #include <vector>
 
@@ -78,25 +76,6 @@ analysis::Prediction flat_load(double load_microamps, double jump = analysis::kD
                            family_of({0, 1.0}, {{0, -1, -2}, {load_microamps, load_microamps, load_microamps}}, 0.5), jump);
 }
 
-template <typename Error>
-bool throws(const std::function<void()>& body)
-{
-    try {
-        body();
-    } catch (const Error&) {
-        return true;
-    } catch (...) {
-        return false;
-    }
-    return false;
-}
-
-std::string scratch(const std::string& name, const std::string& text)
-{
-    const auto path = std::filesystem::temp_directory_path() / ("acs_unit_" + std::to_string(getpid()) + "_" + name);
-    std::ofstream(path, std::ios::binary) << text;
-    return path.string();
-}
 
 const std::string kFamily = "0 0 0 0\n0.5 0 0.5 -1e-6\n1 0 1 -2e-6\n"
                             "0 1 0 3e-6\n0.5 1 0.5 2e-6\n1 1 1 1e-6\n";
@@ -212,7 +191,7 @@ TEST(state_either_side_of_half_vs_high) {
 TEST(no_crossing_up_to_the_top) {
     CHECK_THROWS_WITH(flat_load(25), "no crossing at VS = 1.0 V: the load delivers more current than the driver side takes "
                                      "from Y = 0.0 V up to the top of the sweep, 1.0 V, where it exceeds it by 5.0 uA");
-    CHECK(throws<analysis::NoCrossing>([] { flat_load(25); }));
+    CHECK(test::throws<analysis::NoCrossing>([] { flat_load(25); }));
 }
 
 TEST(no_crossing_at_y_zero) {
@@ -221,7 +200,7 @@ TEST(no_crossing_at_y_zero) {
     CHECK_THROWS_WITH(analysis::solve(driver, family),
                       "no crossing at VS = 0.0 V: the driver side takes more current than the load delivers from Y = 0.0 V "
                       "down to the bottom of the sweep, 0.0 V, where it exceeds it by 1.0 uA");
-    CHECK(throws<analysis::NoCrossing>([&] { analysis::solve(driver, family); }));
+    CHECK(test::throws<analysis::NoCrossing>([&] { analysis::solve(driver, family); }));
 }
 
 TEST(no_crossing_down_to_y_zero) {
@@ -262,7 +241,7 @@ TEST(sweep_must_reach_down_to_zero) {
     const auto driver = driver_of({0, 10, 20}, 0.5, 0.5);
     const auto family = family_of({0, 1.0}, {{0, -1, -2}, {5, 5, 5}}, 0.5, 0.5);
     CHECK_THROWS_WITH(analysis::solve(driver, family), "the Y sweep runs from 0.5 V to 1.5 V, and the path needs Y = 0 and above");
-    CHECK(throws<analysis::SweepError>([&] { analysis::solve(driver, family); }));
+    CHECK(test::throws<analysis::SweepError>([&] { analysis::solve(driver, family); }));
 }
 
 TEST(driver_peak_is_the_first_when_greater) {
@@ -358,18 +337,18 @@ TEST(missing_sweep_files) {
     const std::string path = (std::filesystem::temp_directory_path() / ("acs_unit_missing_" + std::to_string(getpid()))).string();
     CHECK_THROWS_WITH(analysis::read_driver(path), (path + ": no such file; ngspice wrote no driver sweep").c_str());
     CHECK_THROWS_WITH(analysis::read_family(path), (path + ": no such file; ngspice wrote no load family").c_str());
-    CHECK(throws<analysis::SweepError>([&] { analysis::read_family(path); }));
+    CHECK(test::throws<analysis::SweepError>([&] { analysis::read_family(path); }));
 }
 
 TEST(empty_sweep_files) {
-    const std::string path = scratch("empty_family.txt", "\n\n");
+    const std::string path = test::scratch("empty_family.txt", "\n\n");
     CHECK_THROWS_WITH(analysis::read_family(path), (path + ": empty; ngspice wrote no load family").c_str());
     CHECK_THROWS_WITH(analysis::parse_driver("", "driver.txt"), "driver.txt: empty; ngspice wrote no driver sweep");
     std::filesystem::remove(path);
 }
 
 TEST(garbled_numbers_in_sweeps) {
-    const std::string path = scratch("garbled_family.txt", "0 0 0 0\n0.5 0 0.5 -1e-6\n1 0 1 -2e-6\n0 1 0 3e-6\n0.5 1 0.5 2x-6\n");
+    const std::string path = test::scratch("garbled_family.txt", "0 0 0 0\n0.5 0 0.5 -1e-6\n1 0 1 -2e-6\n0 1 0 3e-6\n0.5 1 0.5 2x-6\n");
     CHECK_THROWS_WITH(analysis::read_family(path), (path + ":5: column 4 '2x-6' is not a number").c_str());
     CHECK_THROWS_WITH(analysis::parse_driver("0 0\n0.1 1e-6\n0.2 1.2e-6a\n", "driver.txt"),
                       "driver.txt:3: column 2 '1.2e-6a' is not a number");
@@ -387,10 +366,10 @@ TEST(wrong_column_counts) {
 }
 
 TEST(truncated_last_level) {
-    const std::string path = scratch("truncated_family.txt", "0 0 0 0\n0.5 0 0.5 -1e-6\n1 0 1 -2e-6\n\n0 1 0 3e-6\n0.5 1 0.5 2e-6\n");
+    const std::string path = test::scratch("truncated_family.txt", "0 0 0 0\n0.5 0 0.5 -1e-6\n1 0 1 -2e-6\n\n0 1 0 3e-6\n0.5 1 0.5 2e-6\n");
     CHECK_THROWS_WITH(analysis::read_family(path),
                       (path + ":6: truncated: the last level, at VS = 1.0 V, ends after 2 of the 3 Y points").c_str());
-    CHECK(throws<analysis::SweepError>([&] { analysis::read_family(path); }));
+    CHECK(test::throws<analysis::SweepError>([&] { analysis::read_family(path); }));
     std::filesystem::remove(path);
 }
 
@@ -438,15 +417,15 @@ TEST(y_grid_that_moves_between_levels) {
 }
 
 TEST(driver_and_family_on_different_grids) {
-    const std::string driver_path = scratch("grid_driver.txt", "0 0\n0.25 1e-6\n1 2e-6\n");
-    const std::string family_path = scratch("grid_family.txt", kFamily);
+    const std::string driver_path = test::scratch("grid_driver.txt", "0 0\n0.25 1e-6\n1 2e-6\n");
+    const std::string family_path = test::scratch("grid_family.txt", kFamily);
     const auto driver = analysis::read_driver(driver_path);
     const auto family = analysis::read_family(family_path);
     CHECK_THROWS_WITH(analysis::solve(driver, family),
                       (family_path + " and " + driver_path + " hold different Y grids: point 2 is 0.5 V in the family and " +
                        "0.25 V in the driver sweep")
                           .c_str());
-    CHECK(throws<analysis::SweepError>([&] { analysis::solve(driver, family); }));
+    CHECK(test::throws<analysis::SweepError>([&] { analysis::solve(driver, family); }));
     CHECK_THROWS_WITH(analysis::solve(analysis::parse_driver("0 0\n0.5 1e-6\n", "driver.txt"), family),
                       "hold different Y grids: 3 Y points a VS level against 2 in the driver sweep");
     std::filesystem::remove(driver_path);
