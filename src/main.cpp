@@ -41,7 +41,7 @@ const char* kUsage =
     "with ngspice at a corner of signoff/acslice.limits.toml, and writes build/iv/ndr_NAME.csv and .svg\n"
     "loadline sweeps the extracted gate's load family and driver side at one input pattern (corner typ\n"
     "unless given) and predicts its state; cell draws the gate, extracts it and prints its truth table\n"
-    "from one transient for each input pattern, with VS edges of NS ns (default 0.3)\n";
+    "from one transient for each input pattern, with VS edges of NS ns (default 0.5)\n";
 
 const std::vector<std::string> kDrawOptions{"--wn1", "--ln1", "--wn2", "--ln2", "--nx", "--name", "-o", "--views",
                                             "--kit", "--rules", "--devices", "--rows"};

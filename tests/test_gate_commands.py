@@ -134,6 +134,9 @@ def test_driver_peak_against_a_second_simulation(tmp_path):
     (["cell", "mobile_inv"], "acslice cell needs --corner NAME"),
     (["cell", "mobile_inv", "--corner", "slow", "--edge", "0.3ns"], "--edge 0.3ns: the VS edge is a time in ns"),
     (["cell", "mobile_inv", "--corner", "slow", "--edge", "0"], "--edge 0: the VS edge is a time in ns"),
+    (["cell", "mobile_inv", "--corner", "slow", "--edge", " 0.5"], "--edge  0.5: the VS edge is a time in ns"),
+    (["cell", "mobile_inv", "--corner", "slow", "--edge", "0x1p-1"], "--edge 0x1p-1: the VS edge is a time in ns"),
+    (["cell", "mobile_inv", "--corner", "slow", "--edge", "10.01"], "--edge 10.01: the VS edge is a time in ns"),
     (["cell", "mobile_inv", "--corner", "slow", "--in", "1"], "unknown option --in"),
 ])
 def test_refused_commands_write_nothing(tmp_path, words, message):

@@ -11,6 +11,7 @@
 #include "cli/session.hpp"
 #include "sim/gates.hpp"
 #include "sim/ngspice.hpp"
+#include "text/text.hpp"
 #include "views/views.hpp"
 
 namespace acs::cli {
@@ -47,19 +48,13 @@ std::string state_text(int state)
     return state < 0 ? "X" : std::to_string(state);
 }
 
-// Edges are plain decimals in ns
+// Edges are plain decimals in ns; the default is the fastest edge the library states
 double edge_of(const Options& options)
 {
-    const std::string text = value(options, "--edge", "0.3");
+    const std::string text = value(options, "--edge", "0.5");
     double edge = 0;
-    std::size_t used = 0;
-    try {
-        edge = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || !(edge >= 0.01 && edge <= 10))
-        throw UsageError("--edge " + text + ": the VS edge is a time in ns from 0.01 to 10, such as 0.3");
+    if (!text::parse_number(text, edge) || !(edge >= 0.01 && edge <= 10))
+        throw UsageError("--edge " + text + ": the VS edge is a time in ns from 0.01 to 10, such as 0.5");
     return edge * 1e-9;
 }
 
