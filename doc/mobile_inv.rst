@@ -369,7 +369,8 @@ Checking a gate by hand
 
 ``acslice cell`` draws the gate, extracts it with ``signoff extract`` and runs one transient for
 each input pattern, with 2 fF on Y, a 10 ps maximum step, VS edges of ``--edge`` ns (0.01 to 10,
-by default 0.5, the fastest stated edge) and Y read 2 ns after VS reaches its high level. It prints the truth table and writes it to ``build/cell/GATE_CORNER_EDGEns.txt``::
+by default 0.5, the fastest stated edge) and Y read 2 ns after VS reaches its high level. It
+prints the truth table and writes it to ``build/cell/GATE_CORNER_EDGEns.txt``::
 
     $ build/cmake/acslice cell mobile_inv --corner slow --edge 0.5
     acs_mobile_inv_1 at slow (ss, 1.08 V, 125 C), VS edge 0.5 ns
