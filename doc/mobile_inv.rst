@@ -58,8 +58,8 @@ past the load, the load folds and Y stays low.
      - Metal1 rails
      - supplies; VSS also ties the substrate
 
-The cell is 17.76 um wide (37 width units) and 7.56 um high, 134.3 um². The kit's sg13g2_inv_1 is
-1.44 um by 3.78 um, 5.4 um², so the MOBILE inverter takes about 25 times its area. Its delay and
+The cell is 15.36 um wide (32 width units) and 7.56 um high, 116.1 um². The kit's sg13g2_inv_1 is
+1.44 um by 3.78 um, 5.4 um², so the MOBILE inverter takes about 21 times its area. Its delay and
 energy have not been compared with the kit's cells yet. How the two elements and the input are
 placed on the template is described in :doc:`slice_template`.
 

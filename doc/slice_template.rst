@@ -107,7 +107,7 @@ for record and places it by reference. Only connecting metal enters its TRANS re
 The MOBILE inverter
 -------------------
 
-acs_mobile_inv_1 holds two elements and the input NMOS on one slice, 15.84 um wide (33 width
+acs_mobile_inv_1 holds two elements and the input NMOS on one slice, 15.36 um wide (32 width
 units). The driver element is placed at the left edge mirrored left to right, so that its MOS
 column lies on the left and its npn13G2 on the right. The load element is placed upside down
 beside it, with its npn13G2 on the left, so that the two substrate rings overlap on the side where
@@ -118,7 +118,12 @@ slice. The ring ties of an upside-down element are drawn the right way up, so th
 meets the VSS rail. This needs the ring centred in the slice, which ``acslice`` checks.
 
 The input NMOS (MA) stands under the load's MOS column, in the half of the slice that the
-upside-down load leaves free. Its N+Activ is 1.21 um from the load's TRANS (npnG2.d).
+upside-down load leaves free. It is drawn as three fingers of 1.0 um, stacked upwards from the VSS
+rail with source and drain rows in turn, so that the lowest source row overlaps the rail. A Metal1
+strap left of the drain rows joins the upper source row to it. A poly spine on the left joins the
+gates, and the gate contact sits above the top row. Its N+Activ is 1.21 um from the load's TRANS
+(npnG2.d) and its poly 0.9 um (npnG2.d1). The CDL keeps MA as one 3.0 um device, since the
+sign-off's LVS merges parallel fingers before it compares sizes.
 
 .. list-table:: Wiring of acs_mobile_inv_1
    :header-rows: 1
@@ -128,22 +133,26 @@ upside-down load leaves free. Its N+Activ is 1.21 um from the load's TRANS (npnG
      - Wiring
    * - Y
      - the load's cathode line on Metal2, carried on from the load's emitter to a via on the
-       driver's collector, with the MA drain joining it from below; the Y pin is this line
+       driver's collector, with a Metal2 line from vias on the two MA drain rows joining it from
+       below; the Y pin is this line
    * - VS
      - the load's anode via, stacked through Via2, Via3 and Via4 onto the Metal5 track
    * - VSS
      - the driver's cathode line, carried on Metal2 to a via on the shared ring strap; the MA
-       source row, which overlaps the rail
+       source rows, the lowest of which overlaps the rail
    * - A
-     - a Metal2 pin over the via on the MA gate contact, right of the MA
+     - a Metal2 pin over a via on the MA gate contact's Metal1, left of the Y line from the drains
    * - VGGD, VGGL
      - each element's own Via1 and Via2 onto its track
 
-The width is set as follows. The mirrored driver, with MN2 1.0 um wide, needs 8.685 um to its
-anode pin's keep-out. The shared ring side puts the load's footprint 7.375 um from the left edge,
-and the Metal3 and Metal4 pads of the VS via stack end 8.19 um past that, with their keep-out. The
-right edge is therefore 15.565 um, which rounds up to 33 units. Two separate elements would take
-36 units (17 for acs_ndr_1 and 19 for the driver).
+The width is set as follows. The mirrored driver needs 8.145 um to its anode pin's keep-out. The
+shared ring side puts the load's footprint 6.835 um from the left edge, and the Metal3 and Metal4
+pads of the VS via stack end 8.19 um past that, with their keep-out, at 15.025 um. The MA gates
+end Gat.c (0.18 um) past the 1.0 um fingers, which puts the right edge at 15.32 um with the
+GatPoly keep-out, and that rounds up to 32 units. One 3.0 um finger would need 37 units and two
+fingers 33. A fourth finger does not fit, because the gate contact's Metal1 would then end 2.865 um
+above the bottom edge and the load's collector strap begins at 2.755 um (M1.b needs 0.18 um).
+Two separate elements would take 34 units (17 each).
 
 The inverter meets these keep-outs exactly:
 
@@ -160,7 +169,7 @@ The inverter meets these keep-outs exactly:
    * - GatPoly from the left edge
      - 0.10 um
    * - TRANS from the sides
-     - 2.68 um (left) and 2.46 um (right)
+     - 2.14 um (left) and 2.52 um (right)
 
 How the numbers were confirmed
 ------------------------------

@@ -220,7 +220,7 @@ def test_failed_inverter_rerun_keeps_the_earlier_set(acslice, devices, tmp_path)
 def test_mixed_array_pins(acslice, devices, tmp_path):
     result = run(acslice, devices, "array", "mobile_inv", "--rows", "inv ndr:MX/ndr inv:MX", "-o", str(tmp_path / "array.gds"))
     assert result.returncode == 0, result.stderr
-    assert "acs_mobile_inv_1_array 25.92 x 15.12 um" in result.stdout
+    assert "acs_mobile_inv_1_array 23.52 x 15.12 um" in result.stdout
     cdl = (tmp_path / "acs_mobile_inv_1_array.cdl").read_text().splitlines()
     assert cdl[3] == (".SUBCKT acs_mobile_inv_1_array A_0_0 Y_0_0 VGGD_0 VGGL_0 VS_0 VDD VSS A_0_1 K_0_1 "
                       "A_1_0 K_1_0 VGGD_1 VGGL_1 VS_1 A_1_1 Y_1_1")
@@ -289,9 +289,9 @@ def npn_boxes(devices):
     boxes = {}
     for line in (devices / "npn13G2_nx1.txt").read_text().splitlines():
         words = line.split()
-        if words and words[0] in ("trans", "ring", "ring_hole"):
+        if words and words[0] in ("trans", "ring", "ring_hole", "collector"):
             boxes[words[0]] = [int(word) for word in words[1:5]]
-    missing = {"trans", "ring", "ring_hole"} - set(boxes)
+    missing = {"trans", "ring", "ring_hole", "collector"} - set(boxes)
     if missing:
         pytest.fail(f"the device list has no {', '.join(sorted(missing))} record")
     return boxes
@@ -353,17 +353,38 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
     # The VS via stack's Metal3 pad over the load's anode via reaches past the anode pin
     stack = load_pad + rule["Cnt.a"] // 2 + rule["V1.a"] // 2 + pad_margin(rule, "M3.d") + rule["M2.b"] // 2
 
-    # Put the input's gate contact right of its drain row, whose via takes V1.c1 either side
-    drain_x1 = activ_x + rule["Cnt.c"] + rule["Cnt.a"] // 2 + rule["V1.a"] // 2 + rule["V1.c1"]
-    input_width = 3000
-    input_pad = max(activ_x + input_width + rule["Cnt.e"], drain_x1 + rule["M1.b"] + rule["V1.c1"] + (rule["V1.a"] - rule["Cnt.a"]) // 2)
-    input_activ = activ_x + input_width + rule["Act.b"] // 2
-    input_gate = input_pad + rule["Cnt.a"] + rule["Cnt.d"] + rule["Gat.b"] // 2
-    input_pin = input_pad + rule["Cnt.a"] // 2 + rule["V1.a"] // 2 + rule["M2.c1"] + rule["M2.b"] // 2
+    # Centre TRANS in the slice; the upside-down load's collector strap then starts this far up
+    height = 7560
+    trans_height = npn["trans"][3] - npn["trans"][1]
+    origin_y = 5 * ((height - trans_height) // 2 // 5) - npn["trans"][1]
+    strap_y0 = height - (origin_y + npn["collector"][3])
 
-    right = load_x + max(load_right, stack, input_gate, input_pin, input_activ)
-    units = -(-right // 480)
-    print(f"driver {driver_right} nm, load at {load_x} nm, right edge {right} nm, {units} width units")
+    # Stack the input's equal fingers from the VSS rail, source and drain rows in turn, with the gate
+    # contact above the top row, M1.b clear of its Metal1, and its Metal1 M1.b below the strap
+    input_x = load_x + activ_x
+    input_width, input_length = 3000, 130
+    pitch = rule["Cnt.a"] + 2 * rule["Cnt.f"] + input_length
+    candidates = []
+    for fingers in range(1, input_width // 300 + 1):
+        finger = input_width // fingers
+        if finger * fingers != input_width or finger % 5:
+            continue
+        top_row = rule["Act.b"] // 2 + rule["Cnt.c"] + fingers * pitch
+        contact_y0 = max(top_row + rule["Cnt.a"] + rule["Cnt.c"] + rule["Cnt.e"],
+                         top_row + rule["Cnt.a"] + rule["M1.c1"] + rule["M1.b"] + rule["M1.c1"])
+        fits = contact_y0 + rule["Cnt.a"] + rule["M1.c1"] + rule["M1.b"] <= strap_y0
+        print(f"{fingers} fingers of {finger} nm: gate Metal1 ends {contact_y0 + rule['Cnt.a'] + rule['M1.c1']} nm up, "
+              f"strap at {strap_y0} nm, {'fits' if fits else 'does not fit'}")
+        if not fits:
+            break
+
+        # Take the gate ends Gat.c past the Activ, which reach farther than the Activ's keep-out
+        gate_end = input_x + finger + rule["Gat.c"] + rule["Gat.b"] // 2
+        activ_end = input_x + finger + rule["Act.b"] // 2
+        candidates.append((-(-max(load_x + load_right, load_x + stack, gate_end, activ_end) // 480), fingers))
+
+    units, fingers = min(candidates)
+    print(f"driver {driver_right} nm, load at {load_x} nm, {fingers} fingers, {units} width units")
 
     result = run(acslice, devices, "mobile_inv", "-o", str(tmp_path / "inv.gds"))
     assert result.returncode == 0, result.stderr

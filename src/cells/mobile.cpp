@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <stdexcept>
+#include <utility>
 #include <vector>
 
 namespace acs::cells {
@@ -27,6 +28,135 @@ Coord square_side(geom::Area area, Coord floor)
     return side;
 }
 
+Coord ceiling(Coord value, Coord divisor)
+{
+    return (value + divisor - 1) / divisor;
+}
+
+// Shapes of the input NMOS at one finger count
+struct InputLayout {
+    int fingers = 0;
+    std::vector<std::pair<geom::Layer, Box>> shapes;
+    Box gate_metal;
+    Box pin;
+    Coord right = 0;         // with the side keep-outs
+};
+
+// Stack the fingers upwards from the VSS rail, with rows of source and drain in turn, the gates
+// joined by a poly spine on the left and contacted above the top row. Each drain row takes a via
+// onto one Metal2 line, which carries Y up to the load's cathode line.
+InputLayout plan_input(const MobileInvSizes& sizes, int fingers, const NdrTerminals& load, const tech::RuleTable& rules)
+{
+    const Coord contact = rules["Cnt.a"];
+    const Coord contact_space = rules["Cnt.b"];
+    const Coord activ_enclosure = rules["Cnt.c"];
+    const Coord poly_enclosure = rules["Cnt.d"];
+    const Coord contact_to_gate = rules["Cnt.f"];
+    const Coord end_cap = rules["Gat.c"];
+    const Coord metal1_space = rules["M1.b"];
+    const Coord metal1_end = rules["M1.c1"];
+    const Coord metal2_space = rules["M2.b"];
+    const Coord metal2_end = rules["M2.c1"];
+    const Coord via = rules["V1.a"];
+    const Coord via_side = rules["V1.c"];
+    const Coord via_end = rules["V1.c1"];
+    const Coord pitch = contact + contact_space;
+    const Coord row_height = contact + 2 * metal1_end;
+
+    InputLayout layout;
+    layout.fingers = fingers;
+    auto draw = [&](geom::Layer layer, const Box& box) { layout.shapes.push_back({layer, box}); };
+
+    // Keep the Activ npnG2.d and the poly npnG2.d1 from the load's TRANS
+    const Coord finger = sizes.input_w / fingers;
+    const Coord activ_x0 = load.trans.x1 + rules["npnG2.d"];
+    const Coord activ_x1 = activ_x0 + finger;
+    const Coord poly_x0 = load.trans.x1 + rules["npnG2.d1"];
+    if (poly_x0 > activ_x0 - end_cap || poly_x0 + rules["Gat.a"] > activ_x0 - rules["Gat.d"])
+        throw std::logic_error("the input's gate spine does not fit between the load's TRANS and the input");
+
+    // Place the rows and gates
+    const Coord row_pitch = contact + 2 * contact_to_gate + sizes.input_l;
+    auto row_y0 = [&](int row) { return slice::kNActivEnd + activ_enclosure + row * row_pitch; };
+    const Coord activ_y1 = row_y0(fingers) + contact + activ_enclosure;
+    draw(Activ, {activ_x0, slice::kNActivEnd, activ_x1, activ_y1});
+    std::vector<Coord> columns;
+    for (Coord x = activ_x0 + activ_enclosure; x + contact <= activ_x1 - activ_enclosure; x += pitch)
+        columns.push_back(x);
+    for (int row = 0; row <= fingers; ++row)
+        for (Coord x : columns)
+            draw(Cont, {x, row_y0(row), x + contact, row_y0(row) + contact});
+    for (int gate = 0; gate < fingers; ++gate) {
+        const Coord gate_y0 = row_y0(gate) + contact + contact_to_gate;
+        draw(GatPoly, {poly_x0, gate_y0, activ_x1 + end_cap, gate_y0 + sizes.input_l});
+    }
+
+    // Cover the drain rows, each stretched left over its via and right for M1.d
+    const Coord via_x = columns.front() + contact / 2;
+    const Coord row_x0 = std::min(columns.front() - metal1_end, via_x - via / 2 - via_end);
+    const Coord row_x1 = std::max(columns.back() + contact + metal1_end, row_x0 + geom::snap_up(ceiling(rules["M1.d"], row_height)));
+    std::vector<Box> drain_vias;
+    for (int row = 1; row <= fingers; row += 2) {
+        const Coord y0 = row_y0(row);
+        draw(Metal1, {row_x0, y0 - metal1_end, row_x1, y0 + contact + metal1_end});
+        drain_vias.push_back(centred(via_x, y0 + contact / 2, via));
+        draw(Via1, drain_vias.back());
+    }
+
+    // Cover the source rows: the first on the rail, the others joined to it by a strap left of the drain rows
+    const Coord strap_x1 = row_x0 - metal1_space;
+    const Coord strap_x0 = strap_x1 - row_height;
+    draw(Metal1, {columns.front() - metal1_end, 0, columns.back() + contact + metal1_end, row_y0(0) + contact + metal1_end});
+    Coord strap_y1 = 0;
+    for (int row = 2; row <= fingers; row += 2) {
+        strap_y1 = row_y0(row) + contact + metal1_end;
+        draw(Metal1, {strap_x0, row_y0(row) - metal1_end, row_x1, strap_y1});
+    }
+    if (strap_y1 > 0)
+        draw(Metal1, {strap_x0, 0, strap_x1, strap_y1});
+
+    // Contact the gates above the top row, clear of its Metal1
+    const Coord top_metal = row_y0(fingers) + contact + metal1_end;
+    const Coord gate_contact_y0 = std::max(activ_y1 + rules["Cnt.e"], top_metal + metal1_space + metal1_end);
+    const Box gate_contact{poly_x0 + poly_enclosure, gate_contact_y0, poly_x0 + poly_enclosure + contact, gate_contact_y0 + contact};
+    const Box gate_pad = gate_contact.grown(poly_enclosure);
+    draw(GatPoly, gate_pad);
+    draw(GatPoly, {poly_x0, row_y0(0) + contact + contact_to_gate, poly_x0 + rules["Gat.a"], gate_pad.y1});
+    draw(Cont, gate_contact);
+
+    // Take Y up on Metal2 from the drain vias
+    const Coord metal2_margin = std::max(rules["M2.c"], geom::snap_up((rules["M2.a"] - via + 1) / 2));
+    const Box drain_line{via_x - via / 2 - metal2_margin, drain_vias.front().y0 - metal2_end, via_x + via / 2 + metal2_margin,
+                         load.cathode_line.y1};
+    if (drain_line.x1 > load.cathode_line.x1)
+        throw std::logic_error("the input drain line misses the load's cathode line");
+    draw(Metal2, drain_line);
+
+    // Put the A via left of the contact, M2.b clear of the drain line, and stretch the gate Metal1 over both
+    const Coord gate_y = gate_contact.y0 + contact / 2;
+    const Coord input_via_x1 = drain_line.x0 - metal2_space - metal2_end;
+    const Box input_via{input_via_x1 - via, gate_y - via / 2, input_via_x1, gate_y + via / 2};
+    if (via + 2 * via_side > row_height)
+        throw std::logic_error("the gate contact's Metal1 is too narrow for the A via");
+    const Coord gate_metal_x1 = gate_contact.x1 + metal1_end;
+    const Coord gate_metal_x0 = std::min(input_via.x0 - via_end, gate_metal_x1 - geom::snap_up(ceiling(rules["M1.d"], row_height)));
+    layout.gate_metal = {gate_metal_x0, gate_contact.y0 - metal1_end, gate_metal_x1, gate_contact.y1 + metal1_end};
+    draw(Metal1, layout.gate_metal);
+    draw(Via1, input_via);
+
+    // Stretch the A pin along its via until it holds M2.d
+    const Coord pin_width = via + 2 * metal2_end;
+    const Coord pin_height = geom::snap_up(ceiling(rules["M2.d"], pin_width));
+    const Coord pin_end = geom::snap_up((pin_height - via + 1) / 2);
+    layout.pin = {input_via.x0 - metal2_end, input_via.y0 - pin_end, input_via.x1 + metal2_end, input_via.y1 + pin_end};
+    if (std::min(layout.pin.x0, layout.gate_metal.x0) < load.trans.x1)
+        throw std::logic_error("the A pin reaches into the load's TRANS region");
+
+    layout.right = std::max({activ_x1 + end_cap + slice::kGatPolySide, activ_x1 + slice::kActivSide, row_x1 + slice::kMetalSide,
+                             layout.pin.x1 + slice::kMetalSide});
+    return layout;
+}
+
 }  // namespace
 
 Circuit mobile_inv_circuit(const std::string& name, const MobileInvSizes& sizes)
@@ -46,25 +176,15 @@ Circuit mobile_inv_circuit(const std::string& name, const MobileInvSizes& sizes)
 
 Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules)
 {
-    const Coord contact = rules["Cnt.a"];
-    const Coord contact_space = rules["Cnt.b"];
-    const Coord activ_enclosure = rules["Cnt.c"];
-    const Coord poly_enclosure = rules["Cnt.d"];
-    const Coord contact_to_gate = rules["Cnt.f"];
-    const Coord poly_contact_to_activ = rules["Cnt.e"];
-    const Coord end_cap = rules["Gat.c"];
-    const Coord metal1_space = rules["M1.b"];
-    const Coord metal1_end = rules["M1.c1"];
+    const Coord contact_width = rules["Cnt.a"] + 2 * rules["Cnt.c"];
     const Coord metal2_space = rules["M2.b"];
     const Coord metal2_end = rules["M2.c1"];
     const Coord via = rules["V1.a"];
     const Coord via_side = rules["V1.c"];
     const Coord via_end = rules["V1.c1"];
-    const Coord pitch = contact + contact_space;
 
-    if (sizes.input_w < contact + 2 * activ_enclosure || sizes.input_w > kWidestMos)
-        throw std::invalid_argument("the input NMOS must be " + microns(contact + 2 * activ_enclosure) + " to " +
-                                    microns(kWidestMos) + " wide");
+    if (sizes.input_w < contact_width || sizes.input_w > kWidestMos)
+        throw std::invalid_argument("the input NMOS must be " + microns(contact_width) + " to " + microns(kWidestMos) + " wide");
     if (sizes.input_l < rules["Gat.a"])
         throw std::invalid_argument("the input NMOS must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
     if (!geom::on_grid(sizes.input_w) || !geom::on_grid(sizes.input_l))
@@ -83,76 +203,7 @@ Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const
     if (load.ring.x0 != driver.ring_hole.x1 || load.ring_hole.x0 != driver.ring.x1)
         throw std::logic_error("the two npn13G2 rings do not share their facing side");
 
-    // Stack the input NMOS under the load's MOS column: source row on the VSS rail, gate, drain row
-    const Coord input_x = load.trans.x1 + rules["npnG2.d"];
-    const Coord rail_top = slice::kRailWidth / 2;
-    const Coord gate_pad_low = rail_top + metal1_space + via_side + via / 2 - contact - contact_to_gate - sizes.input_l / 2;
-    const Coord source_y0 = geom::snap_up(std::max(slice::kNActivEnd + activ_enclosure, gate_pad_low));
-    const Coord gate_y0 = source_y0 + contact + contact_to_gate;
-    const Coord gate_y1 = gate_y0 + sizes.input_l;
-    const Coord drain_y0 = gate_y1 + contact_to_gate;
-    draw.box(Activ, {input_x, source_y0 - activ_enclosure, input_x + sizes.input_w, drain_y0 + contact + activ_enclosure});
-
-    std::vector<Coord> columns;
-    for (Coord x = input_x + activ_enclosure; x + contact <= input_x + sizes.input_w - activ_enclosure; x += pitch)
-        columns.push_back(x);
-    for (Coord x : columns) {
-        draw.box(Cont, {x, source_y0, x + contact, source_y0 + contact});
-        draw.box(Cont, {x, drain_y0, x + contact, drain_y0 + contact});
-    }
-    const Box source_metal{columns.front() - metal1_end, 0, columns.back() + contact + metal1_end, source_y0 + contact + metal1_end};
-    draw.box(Metal1, source_metal);
-
-    // Take the drain up on Metal2, through a via on the first column, stretching the row for M1.d
-    const Coord drain_y = drain_y0 + contact / 2;
-    const Box drain_via = centred(columns.front() + contact / 2, drain_y, via);
-    const Coord row_height = contact + 2 * metal1_end;
-    const Coord shortest_row = geom::snap_up(Coord((rules["M1.d"] + row_height - 1) / row_height));
-    const Coord drain_x1 = std::max(columns.back() + contact + metal1_end, drain_via.x1 + via_end);
-    const Coord drain_x0 = std::min({columns.front() - metal1_end, drain_via.x0 - via_end, drain_x1 - shortest_row});
-    const Box drain_metal{drain_x0, drain_y0 - metal1_end, drain_x1, drain_y0 + contact + metal1_end};
-    draw.box(Metal1, drain_metal);
-    draw.box(Via1, drain_via);
-
-    // Draw the gate with its contact pad to the right, clear of both rows
-    const Coord rows_x1 = std::max(source_metal.x1, drain_metal.x1);
-    const Coord pad_x0 = std::max(input_x + sizes.input_w + poly_contact_to_activ, rows_x1 + metal1_space + via_end + (via - contact) / 2);
-    const Coord gate_y = geom::snap_nearest((gate_y0 + gate_y1) / 2);
-    const Box gate_contact{pad_x0, gate_y - contact / 2, pad_x0 + contact, gate_y + contact / 2};
-    const Box gate_pad = gate_contact.grown(poly_enclosure);
-    draw.box(GatPoly, {input_x - end_cap, gate_y0, gate_pad.x1, gate_y1});
-    draw.box(GatPoly, gate_pad);
-    draw.box(Cont, gate_contact);
-
-    // Cover the gate contact and its via, stretching the Metal1 upwards, away from the rail, for M1.d
-    const Box gate_via = centred((gate_contact.x0 + gate_contact.x1) / 2, gate_y, via);
-    const Coord gate_metal_width = via + 2 * via_end;
-    const Coord gate_metal_height = std::max(via + 2 * via_side, geom::snap_up(Coord((rules["M1.d"] + gate_metal_width - 1) / gate_metal_width)));
-    const Box gate_metal{gate_via.x0 - via_end, gate_via.y0 - via_side, gate_via.x1 + via_end, gate_via.y0 - via_side + gate_metal_height};
-    if (gate_metal.y0 < rail_top + metal1_space)
-        throw std::logic_error("the input gate's Metal1 crowds the VSS rail");
-    draw.box(Metal1, gate_metal);
-    draw.box(Via1, gate_via);
-
-    // Stretch the A pin along the gate pad's via until it holds M2.d
-    const Coord input_pin_width = via + 2 * metal2_end;
-    const Coord input_pin_height = geom::snap_up(Coord((rules["M2.d"] + input_pin_width - 1) / input_pin_width));
-    const Coord input_pin_end = geom::snap_up((input_pin_height - via + 1) / 2);
-    const Box input_pin{gate_via.x0 - metal2_end, gate_via.y0 - input_pin_end, gate_via.x1 + metal2_end, gate_via.y1 + input_pin_end};
-    draw.pin("A", 2, input_pin);
-
-    // Check the input NMOS against the load's anode wiring above it
-    if (drain_metal.y1 + metal1_space > load.collector.y0 || gate_metal.y1 + metal1_space > load.collector.y0)
-        throw std::invalid_argument("the input NMOS is too long for the space under the load's collector strap");
-    if (input_pin.y1 + metal2_space > load.anode_pin.y0)
-        throw std::logic_error("the A pin crowds the load's anode pin");
-
-    // Connect Y: the drain up to the load's cathode line, and that line on to a via on the driver's collector
-    const Coord metal2_margin = std::max(rules["M2.c"], geom::snap_up((rules["M2.a"] - via + 1) / 2));
-    const Box drain_line{drain_via.x0 - metal2_margin, drain_via.y0 - metal2_end, drain_via.x1 + metal2_margin, load.cathode_line.y1};
-    if (drain_line.x1 > load.cathode_line.x1 || drain_line.x1 + metal2_space > input_pin.x0)
-        throw std::logic_error("the input drain line misses the load's cathode line or crowds the A pin");
-    draw.box(Metal2, drain_line);
+    // Connect Y: the load's cathode line carried on to a via on the driver's collector
     const Coord collector_y = (driver.collector.y0 + driver.collector.y1) / 2;
     const Box collector_via{driver.collector.x1 - via_end - via, collector_y - via / 2, driver.collector.x1 - via_end, collector_y + via / 2};
     if (collector_via.y0 - driver.collector.y0 < via_side)
@@ -194,9 +245,29 @@ Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const
     draw.box(Metal4, stack_metal);
     draw.box(Via4, load.anode_via);
 
+    // Split the input into the finger count that gives the narrowest cell, the fewest fingers on a tie.
+    // Only equal fingers on the grid are drawn. Every added finger makes the stack taller, so the
+    // search stops at the first count that crowds the load's anode wiring above it.
+    const Coord elements_right = std::max(load.footprint.x1, stack_metal.x1 + slice::kMetalSide);
+    auto units = [&](const InputLayout& layout) { return slice::units_to_hold(std::max(elements_right, layout.right)); };
+    InputLayout input;
+    for (int fingers = 1; sizes.input_w / fingers >= contact_width; ++fingers) {
+        if (sizes.input_w % fingers != 0 || !geom::on_grid(sizes.input_w / fingers))
+            continue;
+        InputLayout layout = plan_input(sizes, fingers, load, rules);
+        if (layout.gate_metal.y1 + rules["M1.b"] > load.collector.y0 || layout.pin.y1 + metal2_space > load.anode_pin.y0)
+            break;
+        if (input.fingers == 0 || units(layout) < units(input))
+            input = std::move(layout);
+    }
+    if (input.fingers == 0)
+        throw std::invalid_argument("the input NMOS is too long for the space under the load's collector strap");
+    for (const auto& [layer, box] : input.shapes)
+        draw.box(layer, box);
+    draw.pin("A", 2, input.pin);
+
     // Fit the width to whole units past the right keep-outs
-    const Coord right = std::max({load.footprint.x1, gate_pad.x1 + slice::kGatPolySide, input_pin.x1 + slice::kMetalSide,
-                                  stack_metal.x1 + slice::kMetalSide, input_x + sizes.input_w + slice::kActivSide});
+    const Coord right = std::max(elements_right, input.right);
     cell.width_units = slice::units_to_hold(right);
     slice::draw_frame(draw, cell.width_units);
     return cell;

@@ -6,6 +6,7 @@
 #include "views/views.hpp"
 
 #include <string>
+#include <vector>
 
 using namespace acs;
 using geom::Box;
@@ -47,6 +48,19 @@ Box referenced(const Box& box, const gds::Ref& ref)
 Coord middle(Coord low, Coord high)
 {
     return (low + high) / 2;
+}
+
+// Channels of the input NMOS: GatPoly over Activ right of the load's TRANS, below the VS track
+std::vector<Box> input_channels(const cells::Cell& cell)
+{
+    const auto& layers = cell.drawing.layers();
+    const geom::Region channels = layers.at(slice::layer::GatPoly) & layers.at(slice::layer::Activ);
+    const Coord trans_x1 = referenced(device().trans, cell.drawing.refs().at(1)).x1;
+    std::vector<Box> found;
+    for (const Box& box : channels.boxes())
+        if (box.x0 > trans_x1 && box.y1 < slice::kVsY)
+            found.push_back(box);
+    return found;
 }
 
 }  // namespace
@@ -99,7 +113,7 @@ TEST(flipped_body_needs_a_centred_ring) {
 TEST(inverter_shares_the_ring_side) {
     const auto rules = tech::RuleTable::load(kTable);
     const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(), rules);
-    CHECK(cell.width_units == 37);
+    CHECK(cell.width_units == 32);
     CHECK(cell.drawing.refs().size() == 2);
     CHECK(cell.circuit.devices.size() == 7);
 
@@ -127,9 +141,41 @@ TEST(inverter_input_size_limits) {
     draw(40000, 130);
     CHECK_THROWS_WITH(draw(40005, 130), "must be 0.3u to 40u wide");
     CHECK_THROWS_WITH(draw(300, 125), "at least 0.13u long");
-    draw(300, 1810);
-    CHECK_THROWS_WITH(draw(300, 1815), "too long for the space under the load's collector strap");
+    draw(300, 1370);
+    CHECK_THROWS_WITH(draw(300, 1375), "too long for the space under the load's collector strap");
     CHECK_THROWS_WITH(draw(302, 130), "off the 0.005 um grid");
+}
+
+TEST(inverter_input_fingers) {
+    const auto rules = tech::RuleTable::load(kTable);
+    const cells::NpnCell npn = device();
+    auto draw = [&](Coord width) {
+        cells::MobileInvSizes sizes;
+        sizes.input_w = width;
+        return cells::draw_mobile_inv("acs_mobile_inv_1", sizes, npn, rules);
+    };
+
+    // Expect three 1.0 um fingers of 0.13 um for the default input
+    const cells::Cell standard = draw(3000);
+    const std::vector<Box> channels = input_channels(standard);
+    CHECK(channels.size() == 3);
+    for (const Box& channel : channels)
+        CHECK(channel.width() == 1000 && channel.height() == 130);
+
+    // Keep one finger where more fingers give no narrower cell
+    CHECK(input_channels(draw(600)).size() == 1);
+    CHECK(draw(600).width_units == 32);
+
+    // Take the three fingers' gate ends one grid step either side of the right keep-out
+    const cells::Cell widest = draw(3120);
+    CHECK(widest.width_units == 32);
+    CHECK(input_channels(widest).size() == 3);
+    CHECK(draw(3135).width_units == 33);
+
+    // Fall back to two fingers where three are off the grid and four crowd the collector strap
+    const cells::Cell broad = draw(40000);
+    CHECK(input_channels(broad).size() == 2);
+    CHECK(input_channels(broad).front().width() == 20000);
 }
 
 TEST(mobile_model_refuses_what_it_cannot_model) {
