@@ -64,7 +64,7 @@ First review of the architecture
      - A stated retention time and minimum clock rate; the Verilog model goes to X past
        retention; clocks stop with VS low.
      - spec row ``retention`` of the ``retention`` bench at slow and fast, with three inverters as
-       fanout (14.35 us at slow, over 100 us at fast, against a stated 10 us); the Verilog model
+       fanout (17.5 us at slow, over 100 us at fast, against a stated 10 us); the Verilog model
        goes to X past ``RETENTION_NS`` (``tests/test_mobile_model.py``)
    * - R7
      - high
@@ -90,7 +90,7 @@ First review of the architecture
      - spec row ``ndr_peak_per_emitter`` of the ``ndr_iv`` bench at every corner, at DC: Ip per
        emitter with VGGD at VDD, at most 1.5 mA (1.013 mA at fast); spec rows ``npn_vce`` and
        ``npn_current_per_emitter`` of the ``npn_stress`` bench over the inverter's transients at
-       every corner (933 uA at fast with 0.5 ns edges); planned: the acs_vs_driver4 bench at
+       every corner (912 uA at fast with 0.5 ns edges); planned: the acs_vs_driver4 bench at
        every corner
    * - R10
      - medium
@@ -340,8 +340,9 @@ input, VS edges from 0.5 ns) is the review's own proposal for I2 and I4.
      - Under the kit's mismatch models 20 to 35 of 100 samples latch wrong.
      - VGGD at 0.70 VDD and a 3.0 um input, which gave 0 of 60 in the review's own runs.
      - the present point; spec rows ``inv_y_high_mismatch`` and ``inv_y_low_mismatch`` over 30
-       samples at typ, of which the first stands open (two samples hold Y at 0.64 and 0.72 V);
-       planned: ``planned:spec:mismatch_inv`` at slow and fast
+       samples at typ, slow and fast, of which the first stands open at slow (two samples hold Y
+       below 0.8 V, the least 0.759 V); planned: ``planned:spec:mismatch_inv`` for a margin in
+       sigma
    * - I3
      - high
      - The shipped npn13G2 model does not converge as the step shrinks, and at fast the decision

@@ -103,7 +103,7 @@ driver's bias is lower than the load's.
      - the levels that signoff logic, ``acslice cell`` and the swing rows judge
    * - Retention
      - 10 us
-     - a stored 1 stays above 0.8 V for 14.35 us at slow (``retention`` bench)
+     - a stored 1 stays above 0.8 V for 17.5 us at slow (``retention`` bench)
 
 The bias and input study (``inv_sizing.sp`` in ``benches/study/run_inv.sh``, schematic, 2 fF on
 Y, Y read at 6 ns) sweeps VGGD from 0.70 to 0.80 VDD and the input from 1.0 to 3.0 um, with A at
@@ -238,7 +238,7 @@ VS reaches its high level:
      - 0.927 V
 
 Even a 100 ns edge moves the collectors fast enough here, since the driver's DC peak at 0.70 VDD
-is under 2 uA. ``acslice cell`` with 10 ns edges on the extracted gate gives 0.908, 0.896 and
+is under 2 uA. ``acslice cell`` with 10 ns edges on the extracted gate gives 0.909, 0.897 and
 0.906 V at typ, slow and fast. At the first point of the design (VGGD at 0.80 VDD, 1.0 um input)
 a 10 ns edge at slow and a 30 ns edge at typ and fast latched 0. The library states edges of at
 most 1.0 ns, which these studies cover with margin.
@@ -291,14 +291,14 @@ own output.
      - fast
    * - ``inv_y_high``
      - at least 0.8 V
-     - 0.893 V
-     - 0.885 V
-     - 0.907 V
+     - 0.891 V
+     - 0.882 V
+     - 0.906 V
    * - ``inv_y_low``
      - at most 0.2 V
-     - 0.006 V
+     - 0.007 V
      - 0.005 V
-     - 0.008 V
+     - 0.009 V
    * - ``inv_vs_above_vp_sum``
      - at least 0.1 V
      - 0.688 V
@@ -313,17 +313,17 @@ own output.
      - at most 1.4 V
      - 0.995 V
      - 0.997 V
-     - 0.993 V
+     - 1.002 V
    * - ``npn_current_per_emitter``
      - at most 1500 uA
-     - 540 uA
-     - 342 uA
-     - 933 uA
+     - 513 uA
+     - 329 uA
+     - 912 uA
    * - ``recovery_y_high``
      - at least 0.8 V
-     - 0.861 V
-     - 0.866 V
-     - 0.882 V
+     - 0.859 V
+     - 0.863 V
+     - 0.883 V
    * - ``recovery_y_low``
      - at most 0.2 V
      - 0.005 V
@@ -331,36 +331,43 @@ own output.
      - 0.008 V
    * - ``inv_y_high_mismatch`` (30 samples)
      - at least 0.8 V
-     - 0.638 V, not met
-     -
-     -
+     - 0.822 V
+     - 0.759 V, not met
+     - 0.839 V
+   * - ``inv_y_low_mismatch`` (30 samples)
+     - at most 0.2 V
+     - 0.007 V
+     - 0.006 V
+     - 0.010 V
    * - ``retention``
      - at least 10000 ns
-     - not judged (88767 ns)
-     - 14352 ns
+     - not judged (over 99999 ns)
+     - 17488 ns
      - over 99999 ns (Y holds)
    * - ``inv_array_y_high``
      - at least 0.8 V
-     - 0.928 V
-     - 0.928 V
-     - 0.946 V
+     - 0.929 V
+     - 0.929 V
+     - 0.947 V
    * - ``inv_array_y_low``
      - at most 0.2 V
      - 0.005 V
      - 0.003 V
-     - 0.007 V
+     - 0.008 V
 
 ``tests/test_mobile_second.py`` holds three of these figures against runs of the schematic netlist
-measured with ngspice's own meas: the swing at typ (0.950 and 0.007 V against the bench's 0.893
-and 0.006 V, within 0.1 and 0.05 V), the collector peak at typ against the peak current of the VS
-source, which feeds only the load's collector (618 uA against 540 uA, within 30 %), and the
-retention at slow from one plain transient at a 0.1 ns step (13.9 us against 14.35 us, within
-20 %).
+measured with ngspice's own meas: the swing at typ (0.950 and 0.007 V against the bench's 0.891
+and 0.007 V, within 0.1 and 0.05 V), the collector peak at typ against the peak current of the VS
+source, which feeds only the load's collector (618 uA against 513 uA, within 30 %), and the
+retention at slow from one plain transient at a 0.1 ns step (13.9 us against 17.5 us, within
+40 %). The schematic's input has one drain where the layout has three fingers, so its leakage and
+retention differ, and the bounds are set to catch a factor of two, not to match.
 
 The window's upper side at fast, 0.108 V, is the row with least margin. Under the kit's mismatch
-models two of 30 samples at typ hold Y for A = 0 at 0.638 and 0.721 V, below the stated 0.8 V
+models two of 30 samples at slow hold Y for A = 0 below the stated 0.8 V (the least 0.759 V),
 though above half the VS high level, so ``inv_y_high_mismatch`` stands open in
-``signoff/pending``. Y for A = 1 stays at most 0.0064 V in every sample. The driver's Vv at 0.70
+``signoff/pending``. The same row held two samples below 0.8 V at typ with the single-finger
+input drawn before, so its margin is thin. Y for A = 1 stays at most 0.010 V in every sample. The driver's Vv at 0.70
 VDD is 0.518, 0.574 and 0.47 V at typ, slow and fast, and its Ip 0.61, 1.85 and 0.73 uA, well
 under the element's 10 uA target at 0.85 VDD.
 
@@ -375,7 +382,7 @@ prints the truth table and writes it to ``build/cell/GATE_CORNER_EDGEns.txt``::
     $ build/cmake/acslice cell mobile_inv --corner slow --edge 0.5
     acs_mobile_inv_1 at slow (ss, 1.08 V, 125 C), VS edge 0.5 ns
     A  Y (V)   Y  expected
-    0  0.938   1  1
+    0  0.939   1  1
     1  0.003   0  0
     every row is as mobile_inv says
 

@@ -267,7 +267,7 @@ These limits of the operating point are known and stand open in ``signoff/pendin
   1.5 mA limit at fast from a VS high level of 0.8 V (1.624 mA). The DC row
   ``ndr_peak_per_emitter`` does not see this. The ``npn_stress`` bench, on the gates'
   transients, is the judge. The inverter meets it with VGGD at 0.70 VDD and VS edges of at
-  least 0.5 ns (933 uA at fast), as :doc:`mobile_inv` describes.
+  least 0.5 ns (912 uA at fast), as :doc:`mobile_inv` describes.
 - The bias rule off the corners. 0.85 VDD holds Ip between 10 and 100 uA only at the three
   corners of the specification. ``run_sizing.sh`` also runs one point off them, typical devices
   at 1.08 V and 25 C, where the rule gives 0.918 V and Ip is 2.62 uA. No gate is to be sized against the rule until acs_vgg_bias and its loop exist.

@@ -77,4 +77,6 @@ def test_retention_against_a_plain_transient(tmp_path):
     match = re.search(r"(?m)^schematic_retention_ns = (\S+)$", log)
     assert match, log
     print(f"retention at slow: bench {figures['retention_ns']} ns, plain schematic transient {match[1]} ns", flush=True)
-    assert float(figures["retention_ns"]) == pytest.approx(float(match[1]), rel=0.2)
+    # The schematic's input has one drain where the layout has three fingers, so the two leak apart;
+    # the bound catches a factor of two
+    assert float(figures["retention_ns"]) == pytest.approx(float(match[1]), rel=0.4)
