@@ -34,7 +34,7 @@ past the load, the load folds and Y stays low.
      - Y
      - A
      - VSS
-     - W 3.0 um, L 0.13 um
+     - W 3.0 um, L 0.13 um, drawn as three 1.0 um fingers
 
 .. list-table:: Ports of acs_mobile_inv_1
    :header-rows: 1
