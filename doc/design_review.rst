@@ -37,9 +37,7 @@ First review of the architecture
        the stable branch from Y = 0 as VS rises.
      - ``test_load_line_agrees_with_the_transient`` in ``tests/test_gate_commands.py``:
        ``acslice loadline`` against ``acslice cell`` for both inputs of acs_mobile_inv_1 at
-       typ, slow and fast with VS edges of 0.1, 0.3 and 1.0 ns. A = 1 agrees in all nine cases.
-       A = 0 disagrees in all nine, which stand as listed misses in ``signoff/pending`` (fifth
-       review, I5)
+       typ, slow and fast with VS edges of 0.1, 0.3 and 1.0 ns; all 18 cases agree
    * - R4
      - high
      - A switched element draws 18 to 61 uA from its bias line; a row of eight sags a 250 ohm
@@ -359,11 +357,12 @@ input, VS edges from 0.5 ns) is the review's own proposal for I2 and I4.
        1.0 ns; planned: ``planned:spec:vs_edge_range`` for acs_vs_driver4
    * - I5
      - high
-     - The decision is dynamic: the DC load line folds the load first for A = 0, and VS edges of
-       100 ns latch 0.
-     - A stated VS edge of at most 1.0 ns; the DC misses listed.
+     - At the first point the decision was dynamic: a DC sweep of VS folds the load first for
+       A = 0, and VS edges of 100 ns latch 0, so a DC load line can't predict it.
+     - A design point that the DC load line predicts; a stated VS edge of at most 1.0 ns.
      - the slow-edge study in :doc:`mobile_inv`, where the present point latches 1 with edges up
-       to 100 ns; the nine listed misses of ``test_load_line_agrees_with_the_transient``
+       to 100 ns; ``test_load_line_agrees_with_the_transient``, where the load line, with the
+       load's base current counted, agrees with the transient in all 18 cases
    * - I6
      - medium
      - An input at 0.8 V is not read as 1 at fast.

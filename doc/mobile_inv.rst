@@ -149,21 +149,21 @@ extracted layout, where 0.3 fF from the load's base to VSS alone turned the deci
 the fifth review found it held only about 25 mV of bias offset. VGGD at 0.70 VDD with the 3.0 um
 input is the review's proposal, and the one the benches sign off.
 
-The decision is dynamic
------------------------
+Decision and load line
+----------------------
 
-The element's DC peak current is a few microamperes at the driver's bias, but the collector
-current through the stack while VS rises is hundreds of microamperes. The collector-base
-capacitance of each npn13G2 couples the moving collector into a base node that only the weak MN1
-feeds, and the npn13G2 multiplies that current by its beta. The load's collector is VS itself, so
-the load's base is pumped hardest, and that is what makes the driver fold first for A = 0.
+The driver's DC peak current is under 2 uA at its bias, but the collector current through the
+stack while VS rises is hundreds of microamperes. The collector-base capacitance of each npn13G2
+couples the moving collector into a base node that only the weak MN1 feeds, and the npn13G2
+multiplies that current by its beta. The quasi-static load line still names the same state as the
+transient. At typ, for A = 0, the driver's peak is 0.62 uA at Y = 0.135 V, while the load can
+give 6.8 uA at the Y where the path folds, so the driver folds at VS = 0.72 V and Y jumps up.
 
-In DC the gate behaves otherwise. The load's MN1 has its source at the load's base, about one VBE
-above Y, so its current falls by about a decade for each 90 mV that Y rises. The quasi-static load
-line therefore folds the load first for A = 0 at typ and slow, and at fast it finds no stable point
-at all once the driver has folded. The gate latches 1 for A = 0 only while VS rises fast enough
-for the coupling to win, which at the present point holds up to edges of at least 100 ns (see
-below).
+The load's base current enters by VGGL and leaves by both VS and Y, so a sweep that takes the
+load's current from the VS source alone, or the driver's from the Y source alone, mixes the two
+elements. Such a sweep, tried while this point was chosen, predicted 0 for A = 0 at typ and slow
+and found no stable point at fast. ``acslice loadline`` and the ``mobile_inv`` bench count the
+VGGL current for this reason.
 
 Time step
 ---------
@@ -237,8 +237,8 @@ VS reaches its high level:
      - 0.878 V
      - 0.927 V
 
-Even a 100 ns edge moves the collectors fast enough here, since the driver's DC peak at 0.70 VDD
-is under 2 uA. ``acslice cell`` with 10 ns edges on the extracted gate gives 0.909, 0.897 and
+At this point the gate latches 1 even with 100 ns edges, as the load line predicts for a VS that
+rises slowly. ``acslice cell`` with 10 ns edges on the extracted gate gives 0.909, 0.897 and
 0.906 V at typ, slow and fast. At the first point of the design (VGGD at 0.80 VDD, 1.0 um input)
 a 10 ns edge at slow and a 30 ns edge at typ and fast latched 0. The library states edges of at
 most 1.0 ns, which these studies cover with margin.
@@ -402,9 +402,6 @@ it with a message.
 Both commands check the gate name, ``--in``, ``--edge``, the corner and the tools before they
 write anything, and a failed run leaves no table or prediction behind.
 
-Because the decision is dynamic, the load line agrees with the transient only for A = 1. For
-A = 0 it predicts 0 at typ and slow and finds no stable point at fast, where every transient
-latches 1. ``tests/test_gate_commands.py`` runs the comparison for both inputs at typ, slow and
-fast with VS edges of 0.1, 0.3 and 1.0 ns, and the nine A = 0 cases stand as listed misses in
-``signoff/pending``. The driver peak of ``acslice loadline`` at typ is held against the same
+``tests/test_gate_commands.py`` compares the load line with the transient for both inputs at typ,
+slow and fast with VS edges of 0.1, 0.3 and 1.0 ns, and all 18 cases agree. The driver peak of ``acslice loadline`` at typ is held against the same
 sweep of the schematic netlist, measured with ngspice's own meas, within 2 %.

@@ -90,14 +90,15 @@ std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double 
     deck << fixture(gate, levels);
     deck << "VY Y 0 0\nVVS VS 0 0\n\n.control\nset num_threads=1\n\n";
 
-    // The load's current is the VS source's; the driver side takes that and what VY sinks
+    // The load's base current enters by VGGL and leaves by both VS and Y, so the load gives Y what
+    // VS and VGGL give it, and the driver side takes what Y, VS and VGGL give the cell
     deck << "* Sweep the load family, Y inner and VS outer\n";
     deck << "dc VY " << number(y_floor) << " " << number(kVsHigh) << " " << number(y_step) << " VVS 0 " << number(kVsHigh) << " " << number(vs_step) << "\n";
-    deck << "let load = -i(VVS)\nlet vs_level = v(VS)\nwrdata loadline_load.txt vs_level load\n\n";
+    deck << "let load = -i(VVS) - i(VGGL)\nlet vs_level = v(VS)\nwrdata loadline_load.txt vs_level load\n\n";
     deck << "* Sweep the driver side with VS at 0\n";
     deck << "alter VVS dc = 0\n";
     deck << "dc VY " << number(y_floor) << " " << number(kVsHigh) << " " << number(y_step) << "\n";
-    deck << "let driver = -i(VVS) - i(VY)\nwrdata loadline_driver.txt driver\n";
+    deck << "let driver = -i(VVS) - i(VY) - i(VGGL)\nwrdata loadline_driver.txt driver\n";
     deck << ".endc\n\n.end\n";
     return deck.str();
 }

@@ -19,7 +19,7 @@ VDD VDD 0 {vdd}
 .control
 set num_threads=1
 dc VY -0.1 1.0 0.005
-let driver = -i(VVS) - i(VY)
+let driver = -i(VVS) - i(VY) - i(VGGL)
 meas dc schematic_peak max driver from=0 to=0.5
 meas dc schematic_peak_at max_at driver from=0 to=0.5
 .endc
