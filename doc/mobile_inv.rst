@@ -403,5 +403,8 @@ Both commands check the gate name, ``--in``, ``--edge``, the corner and the tool
 write anything, and a failed run leaves no table or prediction behind.
 
 ``tests/test_gate_commands.py`` compares the load line with the transient for both inputs at typ,
-slow and fast with VS edges of 0.1, 0.3 and 1.0 ns, and all 18 cases agree. The driver peak of ``acslice loadline`` at typ is held against the same
-sweep of the schematic netlist, measured with ngspice's own meas, within 2 %.
+slow and fast with VS edges of 0.1, 0.3 and 1.0 ns, and all 18 cases agree. The driver peak of
+``acslice loadline`` at typ (0.620 uA) is held within 2 % against a sweep of the schematic
+acs_ndr_1 element alone on the driver's bias, measured with ngspice's own meas (0.614 uA). That
+sweep shares no split of the gate's currents with the command, so it would have caught the
+uncounted VGGL current, which gave 0.593 uA.

@@ -102,13 +102,13 @@ def test_driver_peak_against_a_second_simulation(tmp_path):
     assert match, result.stdout
     peak, at = float(match[1]), float(match[2])
 
-    # Sweep the schematic driver alone, with ngspice's own meas
+    # Sweep the schematic element alone on the driver's bias, with ngspice's own meas
     folder = tmp_path / "driver"
     folder.mkdir()
     models = f"{kit()}/libs.tech/ngspice/models"
     (folder / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
     (folder / ".spiceinit").write_text(spiceinit())
-    shutil.copy(ROOT / "cells/acs_mobile_inv_1.cdl", folder)
+    shutil.copy(ROOT / "cells/acs_ndr_1.cdl", folder)
     shutil.copy(ROOT / "tests/cases/inv_schematic_driver.sp", folder / "deck.sp")
     print("running ngspice on tests/cases/inv_schematic_driver.sp in", folder, flush=True)
     done = subprocess.run([shutil.which("ngspice"), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
