@@ -274,3 +274,86 @@ def test_garbled_cell(tmp_path, bench):
     print("ngspice exit status", result.returncode)
     assert result.returncode != 0 or errors(result), "a garbled cell ran cleanly"
     check_absent(figures, ALL_FIGURES[bench])
+
+
+# inv_array, on a behavioural array built from the committed CDL's slots
+
+def mixed_array(gate_models=None, element_models=None):
+    """acs_mobile_inv_1_array with stand-in gates and elements; models by slot, such as {"0_0": "..."}."""
+    netlist = (ROOT / "cells" / "acs_mobile_inv_1_array.cdl").read_text()
+    header = re.search(r"^\.SUBCKT acs_mobile_inv_1_array (.*)$", netlist, re.M)
+    slots = re.findall(r"^X([GE])(\d+_\d+) (.*) acs_\w+$", netlist, re.M)
+    assert header and slots, "cells/acs_mobile_inv_1_array.cdl has no slots"
+    lines = [(CASES / "bench_ndr_curves.sp").read_text(), (CASES / "bench_mobile_gates.sp").read_text(),
+             f".subckt acs_mobile_inv_1_array {header.group(1)}"]
+    for kind, slot, nodes in slots:
+        if kind == "G":
+            model = (gate_models or {}).get(slot, "bench_gate")
+            lines.append(f"XG{slot} {nodes} LOAD_{slot} DRIVE_{slot} {model}")
+        else:
+            model = (element_models or {}).get(slot, "bench_lambda")
+            lines.append(f"XE{slot} {' '.join(nodes.split()[:7])} {model}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def array_slots(kind):
+    netlist = (ROOT / "cells" / "acs_mobile_inv_1_array.cdl").read_text()
+    return re.findall(rf"^X{kind}(\d+_\d+) ", netlist, re.M)
+
+
+def test_inv_array_as_built(tmp_path):
+    figures = simulate_cleanly(tmp_path, "inv_array", mixed_array())
+    check_near(figures, "y_high_least", 0.95, VOLTS / 2)
+    check_near(figures, "y_low_greatest", 0.05, VOLTS / 2)
+    check_near(figures, "ip_spread", 1.0, 0.001)
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_inv_array_worst_gate(tmp_path, where):
+    gates = array_slots("G")
+    slot = gates[0] if where == "first" else gates[-1]
+    models = {slot: "bench_gate high_first=0.79 low_first=0.21"}
+    figures = simulate_cleanly(tmp_path, "inv_array", mixed_array(gate_models=models))
+    check_near(figures, "y_high_least", 0.79, VOLTS / 2)
+    check_near(figures, "y_low_greatest", 0.21, VOLTS / 2)
+    assert figures["y_high_least"] < 0.8 and figures["y_low_greatest"] > 0.2
+
+
+# Spreads one step either side of 1.02, with the odd element first and then last
+SPREADS = {
+    "under, greater first": ("first", "ip=50.9u", 50.9 / 50),
+    "over, greater last": ("last", "ip=51.1u", 51.1 / 50),
+    "over, lesser first": ("first", "ip=49.0u", 50 / 49.0),
+    "under, lesser last": ("last", "ip=49.1u", 50 / 49.1),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SPREADS))
+def test_inv_array_spread(tmp_path, case):
+    where, model, spread = SPREADS[case]
+    elements = array_slots("E")
+    slot = elements[0] if where == "first" else elements[-1]
+    figures = simulate_cleanly(tmp_path, "inv_array", mixed_array(element_models={slot: f"bench_lambda {model}"}))
+    check_near(figures, "ip_spread", spread, 0.002)
+    assert (figures["ip_spread"] <= 1.02) == (spread <= 1.02)
+
+
+def test_inv_array_element_without_peak(tmp_path):
+    slot = array_slots("E")[2]
+    result, figures = simulate(tmp_path, "inv_array", mixed_array(element_models={slot: "bench_rising"}))
+    assert f"element {slot} has no peak inside the sweep" in result.stdout
+    check_absent(figures, ["ip_spread", "ip_least", "ip_greatest"])
+
+
+def test_inv_array_garbled_gate(tmp_path):
+    slot = array_slots("G")[4]
+    result, figures = simulate(tmp_path, "inv_array", mixed_array(gate_models={slot: "bench_garbled"}))
+    assert result.returncode != 0 or errors(result), "a garbled gate ran cleanly"
+    check_absent(figures, ["y_high_least", "y_low_greatest"])
+
+
+def test_inv_array_missing_cell(tmp_path):
+    result, figures = simulate(tmp_path, "inv_array", "")
+    assert result.returncode != 0 or errors(result), "a deck without its cell ran cleanly"
+    check_absent(figures, ["y_high_least", "y_low_greatest", "ip_spread"])
