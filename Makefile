@@ -60,14 +60,17 @@ unit: $(ACSLICE)
 pytest: cells
 	python3 -m pytest -q tests
 
+# Compare signoff logic's levels with the inv_logic bench of the same run
 signoff: cells
 	signoff run signoff/acslice.toml
+	python3 scripts/logic_against_bench.py build/signoff/acslice/report.json
 
 drc lvs: cells
 	signoff run signoff/acslice.toml --only $@
 
 sim: cells
 	signoff run signoff/acslice.toml --only logic,spec
+	python3 scripts/logic_against_bench.py build/signoff/acslice/report.json
 
 corners: cells
 	signoff run signoff/acslice.toml --only spec
