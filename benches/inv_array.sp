@@ -8,10 +8,15 @@ MOBILE inverters and NDR elements of the mixed abutment array
 .param vggd_ratio = 0.7
 .param edge = 0.5n
 .param a_level = 0
+
+* Maximum transient step, which the rule on transients accepts with qco at 0 (halved in a test)
+.param max_step = 10p
+
 .option gmin=1e-12
 .csparam vs_high = {vs_high}
 .csparam sweep_end = 1.3
 .csparam sweep_step = 0.002
+.csparam max_step = {max_step}
 
 XDUT IN Y_0_0 VGGD VGGL VS VDD 0 A_0_1 K_0_1 IN Y_0_2 IN Y_0_3 A_0_4 K_0_4 A_1_0 K_1_0 VGGD VGGL VS
 + IN Y_1_1 IN Y_1_2 A_1_3 K_1_3 IN Y_1_4 IN Y_2_0 VGGD VGGL VS A_2_1 K_2_1 IN Y_2_2 IN Y_2_3 A_2_4
@@ -89,8 +94,8 @@ else
   echo "only $&elements elements have a peak: Ip is not printed"
 end
 
-* Latch every inverter at each input level, at the 10 ps step of the time-step study. The running
-* figures live in the constant plot, which every transient's plot can see.
+* Latch every inverter at each input level. The running figures live in the constant plot, which
+* every transient's plot can see. A reset restores the kit's qco, so qco is set after each.
 setplot const
 let y_high_least = 10
 let y_low_greatest = -10
@@ -98,7 +103,14 @@ let gates_read = 0
 foreach level 0 1.0
   alterparam a_level = $level
   reset
-  tran 1p 2.6n 0 10p
+  foreach npn xdut.xg0_0_xq1l xdut.xg0_0_xq1d xdut.xg0_2_xq1l xdut.xg0_2_xq1d xdut.xg0_3_xq1l xdut.xg0_3_xq1d
++ xdut.xg1_1_xq1l xdut.xg1_1_xq1d xdut.xg1_2_xq1l xdut.xg1_2_xq1d xdut.xg1_4_xq1l xdut.xg1_4_xq1d
++ xdut.xg2_0_xq1l xdut.xg2_0_xq1d xdut.xg2_2_xq1l xdut.xg2_2_xq1d xdut.xg2_3_xq1l xdut.xg2_3_xq1d
++ xdut.xe0_1_xq1 xdut.xe0_4_xq1 xdut.xe1_0_xq1 xdut.xe1_3_xq1 xdut.xe2_1_xq1 xdut.xe2_4_xq1
+    altermod $npn:npn13g2_nx_vbic qco = 0
+  end
+  tran 1p 2.6n 0 $&max_step
+  showmod q : qco
   foreach gate 0_0 0_2 0_3 1_1 1_2 1_4 2_0 2_2 2_3
     meas tran found_y find v(Y_$gate) at=2.4n
     if $level gt 0.5

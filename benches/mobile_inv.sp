@@ -13,6 +13,9 @@ MOBILE inverter swing and VS window
 .param vs_flat = 3n
 .param read_delay = 2n
 
+* Maximum transient step, which the rule on transients accepts with qco at 0 (halved in a test)
+.param max_step = 10p
+
 * The valley current is a few picoamperes, where gmin shunts every junction, so gmin is stated
 .option gmin=1e-12
 .csparam vs_high = {vs_high}
@@ -20,6 +23,7 @@ MOBILE inverter swing and VS window
 .csparam vs_delay = {vs_delay}
 .csparam vs_flat = {vs_flat}
 .csparam read_delay = {read_delay}
+.csparam max_step = {max_step}
 .csparam sweep_end = 1.3
 .csparam sweep_step = 0.002
 
@@ -104,6 +108,14 @@ else
   echo "a curve has no valley inside the sweep: vv_sum and vs_below_vv_sum are not printed"
 end
 
+* Set qco 0 on every npn13G2, a stated deviation from the kit's model card (the user guide's
+* page on transients and the npn13G2 model). benches/npn_qco.py checks each table that showmod
+* prints against the netlist.
+foreach npn xdut.xq1l xdut.xq1d xfan1.xq1l xfan1.xq1d xfan2.xq1l xfan2.xq1d xfan3.xq1l xfan3.xq1d
++ xload_iv.xq1l xload_iv.xq1d xdriver_iv.xq1l xdriver_iv.xq1d
+  altermod $npn:npn13g2_nx_vbic qco = 0
+end
+
 * Keep the running figures in the constant plot, which every transient's plot can see
 setplot const
 let next_delay = vs_delay + period / 4
@@ -122,9 +134,8 @@ foreach edge_ns 0.5 0.7 1.0
     alter @VS[pulse] = [ 0 $&vs_level $&vs_delay $&edge $&edge $&vs_flat $&period ]
     alter @VS_NEXT[pulse] = [ 0 $&vs_level $&next_delay $&edge $&edge $&vs_flat $&period ]
 
-    * Every transient keeps the kit's npn13G2 model as shipped (qco 1e-18) and a 10 ps maximum step.
-    * At typ the least Y high moves 0.6 % from 10 to 30 ps and 0.9 % from 10 to 3 ps.
-    tran 1p $&period 0 10p
+    tran 1p $&period 0 $&max_step
+    showmod q : qco
 
     * Read Y a fixed time after VS reaches its high level. A failed measure leaves its sentinel, and
     * an aborted transient ends early.

@@ -11,12 +11,16 @@ MOBILE inverter npn13G2 stress
 .param vs_delay = 0.5n
 .param vs_flat = 3n
 
+* Maximum transient step, which the rule on transients accepts with qco at 0 (halved in a test)
+.param max_step = 10p
+
 .option gmin=1e-12
 .csparam vs_high = {vs_high}
 .csparam period = {period}
 .csparam vs_delay = {vs_delay}
 .csparam vs_flat = {vs_flat}
 .csparam nx = 1
+.csparam max_step = {max_step}
 
 * Gate, its input and its fanout of three inverters, each with 2 fF on its output
 XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1
@@ -45,6 +49,13 @@ set load_collector = @q.xdut.xq1l.qnpn13g2[ic]
 set driver_collector = @q.xdut.xq1d.qnpn13g2[ic]
 save all $load_collector $driver_collector
 
+* Set qco 0 on every npn13G2, a stated deviation from the kit's model card (the user guide's
+* page on transients and the npn13G2 model). benches/npn_qco.py checks each table that showmod
+* prints against the netlist.
+foreach npn xdut.xq1l xdut.xq1d xfan1.xq1l xfan1.xq1d xfan2.xq1l xfan2.xq1d xfan3.xq1l xfan3.xq1d
+  altermod $npn:npn13g2_nx_vbic qco = 0
+end
+
 let vs_level = $&vs_high
 let next_delay = vs_delay + period / 4
 let runs = 0
@@ -66,9 +77,8 @@ foreach edge_ns 0.5 0.7 1.0
     alter @VS[pulse] = [ 0 $&vs_level $&vs_delay $&edge $&edge $&vs_flat $&period ]
     alter @VS_NEXT[pulse] = [ 0 $&vs_level $&next_delay $&edge $&edge $&vs_flat $&period ]
 
-    * Every transient keeps the kit's npn13G2 model as shipped (qco 1e-18) and a 10 ps maximum step.
-    * The peak current still follows the step: 1.17, 1.64, 1.72 mA at 1, 10, 30 ps (fast, 0.1 ns).
-    tran 1p $&period 0 10p
+    tran 1p $&period 0 $&max_step
+    showmod q : qco
 
     * Load VCE is VS less Y, driver VCE is Y
     let vce_load = v(VS) - v(Y)

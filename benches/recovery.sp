@@ -12,10 +12,15 @@ MOBILE inverter over back-to-back evaluations
 .param low_time = 10n
 .param period = {2 * edge + high_time + low_time}
 .param read_delay = 2n
+
+* Maximum transient step, which the rule on transients accepts with qco at 0 (halved in a test)
+.param max_step = 10p
+
 .option gmin=1e-12
 .csparam edge = {edge}
 .csparam period = {period}
 .csparam read_delay = {read_delay}
+.csparam max_step = {max_step}
 
 * Gate and its fanout of three inverters on the next phase, each with 2 fF on its output
 XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1
@@ -43,9 +48,16 @@ set num_threads=1
 
 * Comparisons are written gt and lt, because > and < redirect output in a control block
 
-* Keep the kit's npn13G2 model as shipped and a 10 ps maximum step, as the other benches do
+* Set qco 0 on every npn13G2, a stated deviation from the kit's model card (the user guide's
+* page on transients and the npn13G2 model). benches/npn_qco.py checks each table that showmod
+* prints against the netlist.
+foreach npn xdut.xq1l xdut.xq1d xfan1.xq1l xfan1.xq1d xfan2.xq1l xfan2.xq1d xfan3.xq1l xfan3.xq1d
+  altermod $npn:npn13g2_nx_vbic qco = 0
+end
+
 let stop = 6 * period
-tran 1p $&stop 0 10p
+tran 1p $&stop 0 $&max_step
+showmod q : qco
 let last_time = time[length(time) - 1]
 
 * Read every phase; A is 1 in phases 0, 2 and 3, and 0 in phases 1, 4 and 5

@@ -14,11 +14,16 @@ MOBILE inverter retention
 .param edge_end = 200n
 .param run_end = 100u
 
+* Maximum step of the fine part, which the rule on transients accepts with qco at 0 (halved in a
+* test)
+.param max_step = 10p
+
 .option gmin=1e-12
 .csparam vs_delay = {vs_delay}
 .csparam edge = {edge}
 .csparam edge_end = {edge_end}
 .csparam run_end = {run_end}
+.csparam max_step = {max_step}
 .csparam y_stated = {y_stated}
 
 * Gate with A at 0, so that it stores a 1, and its fanout of three inverters with 2 fF each
@@ -43,17 +48,25 @@ set num_threads=1
 
 * Comparisons are written gt and lt, because > and < redirect output in a control block
 
+* Set qco 0 on every npn13G2, a stated deviation from the kit's model card (the user guide's
+* page on transients and the npn13G2 model). benches/npn_qco.py checks each table that showmod
+* prints against the netlist.
+foreach npn xdut.xq1l xdut.xq1d xfan1.xq1l xfan1.xq1d xfan2.xq1l xfan2.xq1d xfan3.xq1l xfan3.xq1d
+  altermod $npn:npn13g2_nx_vbic qco = 0
+end
+
 * Run the first 200 ns at a 10 ps maximum step, then the rest at run_end / 50. With no tmax given,
 * ngspice takes tstep as the maximum step, and run_end / 50 once nostepsizelimit is set; the resume
 * sets the step anew. The fine part covers both edges, and past 200 ns the coarse step can move the
-* figure. The kit's npn13G2 model is kept as shipped. At an earlier design point (VGGD at 0.85 VDD,
-* the driver's MN2 1.0 um wide) the figure at slow was 27496 ns, and 27623 ns with the whole run at
-* a 10 ps maximum step (0.5 %); that comparison was not repeated at the present point.
+* figure. At an earlier design point (VGGD at 0.85 VDD, the driver's MN2 1.0 um wide, the kit's
+* model as shipped) the figure at slow was 27496 ns, and 27623 ns with the whole run at a 10 ps
+* maximum step (0.5 %); that comparison was not repeated at the present point.
 stop when time > $&edge_end
-tran 10p $&run_end
+tran $&max_step $&run_end
 set nostepsizelimit
 delete all
 resume
+showmod q : qco
 
 * Times at which Y first rises above and then falls below its stated level
 let vs_high_time = vs_delay + edge

@@ -34,18 +34,22 @@ def array(model):
     return library + wrapper("acs_ndr_1_array", array_ports(), model)
 
 
-def simulate(tmp_path, bench, cell):
+def simulate(tmp_path, bench, cell, text=None):
+    """Run a bench deck, or text in its place, on a behavioural cell."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
 
     # Assemble the deck as the sign-off tool does, with the cell in place of the kit
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    if text is None:
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    body = text.split("\n", 1)[1]
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(f"{bench} on a behavioural cell\n.param vdd=1.2\n{cell}\n{body}")
 
     print("running ngspice -b", deck)
     result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    (tmp_path / "run.log").write_text(result.stdout + result.stderr)
 
     # Collect the name = number lines
     figures = {}

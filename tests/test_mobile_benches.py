@@ -1,10 +1,13 @@
 # MOBILE inverter bench decks
 import re
+import subprocess
+import sys
 
 import pytest
 
 from conftest import ROOT
-from test_benches import check_absent, simulate, simulate_cleanly
+from test_benches import check_absent, simulate
+from test_benches import simulate_cleanly as simulate_without_errors
 
 CASES = ROOT / "tests" / "cases"
 GATE_PORTS = "A Y VGGD VGGL VS VDD VSS"
@@ -24,9 +27,23 @@ def gate(model, load="XQ1L", driver="XQ1D"):
     return (CASES / "bench_mobile_gates.sp").read_text() + (
         f".subckt acs_mobile_inv_1 {GATE_PORTS}\n"
         f"XCASE {GATE_PORTS} LOAD DRIVE {model}\n"
-        f"{load} LOAD VSS bench_collector\n"
-        f"{driver} DRIVE VSS bench_collector\n"
+        f"{load} LOAD VSS VSS VSS npn13g2\n"
+        f"{driver} DRIVE VSS VSS VSS npn13g2\n"
         ".ends\n")
+
+
+def qco_check(tmp_path, bench):
+    """Run the qco check on a run's deck and log, as signoff runs it after each bench run."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "npn_qco.py"), str(tmp_path), "--deck", f"{bench}.sp",
+                           "--log", "run.log"], capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    return done
+
+
+def simulate_cleanly(tmp_path, bench, cell):
+    figures = simulate_without_errors(tmp_path, bench, cell)
+    assert qco_check(tmp_path, bench).returncode == 0, "the qco check failed on a clean run"
+    return figures
 
 
 def levels(kind, first, second=None, third=None):
@@ -287,12 +304,16 @@ def mixed_array(gate_models=None, element_models=None):
     lines = [(CASES / "bench_ndr_curves.sp").read_text(), (CASES / "bench_mobile_gates.sp").read_text(),
              f".subckt acs_mobile_inv_1_array {header.group(1)}"]
     for kind, slot, nodes in slots:
+        # Name each stand-in npn13G2 as the flat extracted array does
         if kind == "G":
             model = (gate_models or {}).get(slot, "bench_gate")
             lines.append(f"XG{slot} {nodes} LOAD_{slot} DRIVE_{slot} {model}")
+            lines.append(f"XG{slot}_XQ1L LOAD_{slot} VSS VSS VSS npn13g2")
+            lines.append(f"XG{slot}_XQ1D DRIVE_{slot} VSS VSS VSS npn13g2")
         else:
             model = (element_models or {}).get(slot, "bench_lambda")
             lines.append(f"XE{slot} {' '.join(nodes.split()[:7])} {model}")
+            lines.append(f"XE{slot}_XQ1 VSS VSS VSS VSS npn13g2")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

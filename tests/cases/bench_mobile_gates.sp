@@ -7,11 +7,14 @@
 * 2 mV or more falls inside. B-source pwl extrapolates past its end points, so every pwl below ends
 * in a flat piece.
 
-* Stand-in npn13G2: a diode-connected transistor with a beta of 1e6 takes the whole fed current
-.subckt bench_collector CONTROL VSS
-BFEED VSS C I = V(CONTROL, VSS) * 1m
-Qnpn13G2 C C VSS bench_npn
-.model bench_npn npn bf=1e6
+* Stand-in npn13G2, named and built as the kit's so that the benches' qco settings and probes reach
+* it: a diode-connected VBIC transistor with a beta of 1e6 takes the whole current fed to it, 1 mA
+* for each volt on c. Its model depends on nx, so ngspice makes one model for each instance, and its
+* qco is the kit's until a deck sets it.
+.subckt npn13g2 c b e bn nx=1
+BFEED e FED I = V(c, e) * 1m
+Qnpn13G2 FED FED e npn13g2_nx_vbic
+.model npn13g2_nx_vbic npn level=9 is={1e-16 * nx} ibei={1e-22 * nx} qco=1e-18
 .ends
 
 * Gate with Y a fraction of VS, set for each input and for each stated edge's read time
