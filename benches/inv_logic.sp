@@ -47,7 +47,9 @@ set num_threads=1
 
 * Comparisons are written gt and lt, because > and < redirect output in a control block
 
-* Set qco = 0 on both npn13G2 by their per-instance model names
+* Set qco 0 on both npn13G2, a stated deviation from the kit's model card (the user guide's page
+* on transients and the npn13G2 model). benches/npn_qco.py checks each table that showmod prints
+* against the netlist.
 foreach npn xdut.xq1l xdut.xq1d
   altermod $npn:npn13g2_nx_vbic qco = 0
 end

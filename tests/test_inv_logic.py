@@ -4,7 +4,8 @@ import re
 import pytest
 
 from conftest import ROOT
-from test_benches import check_absent, simulate, simulate_cleanly
+from test_benches import check_absent, simulate
+from test_mobile_benches import qco_check, simulate_cleanly
 
 CASES = ROOT / "tests" / "cases"
 VECTORS = range(1, 9)
@@ -29,8 +30,8 @@ def errors(result):
     return [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
 
 
-def qco_tables(result):
-    return [dict(zip(models.split(), values.split())) for models, values in QCO_TABLE.findall(result.stdout)]
+def qco_tables(text):
+    return [dict(zip(models.split(), values.split())) for models, values in QCO_TABLE.findall(text)]
 
 
 @pytest.fixture(scope="module")
@@ -59,8 +60,7 @@ def check_near(figures, name, value, tolerance=VOLTS):
 
 
 def test_levels_as_stated(tmp_path):
-    result, figures = simulate(tmp_path, "inv_logic", gate("logic_gate"))
-    assert result.returncode == 0 and errors(result) == [], result.stdout + result.stderr
+    figures = simulate_cleanly(tmp_path, "inv_logic", gate("logic_gate"))
     for k in VECTORS:
         check_near(figures, f"y_{k}", LEVELS[k])
         check_near(figures, f"halved_y_{k}", LEVELS[k])
@@ -68,7 +68,7 @@ def test_levels_as_stated(tmp_path):
     check_near(figures, "halving_decisions", 0, 0)
 
     # Each run prints qco of both npn13G2, and both are 0
-    tables = qco_tables(result)
+    tables = qco_tables((tmp_path / "run.log").read_text())
     print("qco tables:", tables)
     assert tables == [{"xdut.xq1d:npn13g2_nx_": "0", "xdut.xq1l:npn13g2_nx_": "0"}] * 2
 
@@ -134,10 +134,13 @@ def test_wrong_instance_path(tmp_path):
     missed = [line for line in errors(result) if "xdut.xq1l:npn13g2_nx_vbic" in line]
     assert missed, "a wrong per-instance model name gave no error"
 
-    # The shipped qco stays on both devices, for the qco check of the run to find
-    tables = qco_tables(result)
+    # The shipped qco stays on both devices, and the qco check of the run finds it
+    tables = qco_tables(result.stdout)
     print("qco tables:", tables)
     assert tables and all(value != "0" for table in tables for value in table.values())
+    done = qco_check(tmp_path, "inv_logic")
+    assert done.returncode == 1, "a wrong instance path passed the qco check"
+    assert "has qco 1e-18, not 0" in done.stderr
 
 
 def test_aborted_transient(tmp_path):
