@@ -226,7 +226,8 @@ bench rows, faults and blocks of the specification that are not built yet.
      - acs_mobile_inv_1 against its Verilog model at typ, slow and fast, with the bias, levels
        and vectors of :doc:`mobile_inv`. The ``ndr_iv`` bench stands in for acs_ndr_1,
        ``ndr_array_iv`` for its array and ``inv_array`` for the mixed array, since none of them
-       has a logic function
+       has a logic function. After the run, ``make test`` compares signoff logic's verdict and
+       levels for acs_mobile_inv_1 with the project's ``inv_logic`` bench
    * - spec
      - the rows of :doc:`operating_point` and :doc:`mobile_inv`, at typ, slow and fast (retention
        at slow and fast), on the extracted netlists

@@ -280,6 +280,10 @@ own output.
      - Latches the nine inverters of acs_mobile_inv_1_array with A at 0 and at 1.0 V, and sweeps
        its six elements on the gates' bias. With a capacitance-only extraction the elements' DC
        curves can't differ, so ``ip_spread`` catches only an element whose peak is lost.
+   * - ``inv_logic``
+     - Runs the nine vectors of signoff logic (below) with qco at 0 and a 10 ps maximum step,
+       then once more at 5 ps, and reads Y at the end of each judged vector. Its load is the
+       2 fF of signoff logic, not the fan-out of the other benches.
 
 .. list-table:: Bench figures (``signoff sim signoff/acslice.toml BENCH --corner NAME``)
    :header-rows: 1
@@ -370,6 +374,139 @@ though above half the VS high level, so ``inv_y_high_mismatch`` stands open in
 input drawn before, so its margin is thin. Y for A = 1 stays at most 0.010 V in every sample. The driver's Vv at 0.70
 VDD is 0.518, 0.574 and 0.47 V at typ, slow and fast, and its Ip 0.61, 1.85 and 0.73 uA, well
 under the element's 10 uA target at 0.85 VDD.
+
+signoff logic and the inv_logic bench
+-------------------------------------
+
+signoff logic simulates acs_mobile_inv_1 on its own deck, which it leaves in
+``build/signoff/acslice/models/acs_mobile_inv_1/CORNER/logic.sp``. The deck drives the extracted
+gate with the bias, levels and vectors of the gate's ``[[cell]]`` entry in
+``signoff/acslice.toml``. The bias is VGGL at 0.85 VDD and VGGD at 0.70 VDD, and A and VS swing
+from 0 to 1.0 V. There are nine vectors of 60 ns each, and every source moves across 0.5 ns
+centred on the start of its vector. Y carries 2 fF. The deck runs ``tran 1e-09 5.4e-07 0 1e-08``
+with gear integration, reltol 1e-3 and trtol 0.5, on the kit's npn13G2 model as shipped (qco of
+1e-18), so its maximum step is 10 ns. It writes its waveforms to ``logic.0.txt`` beside the deck.
+
+The report that signoff writes, ``report.json``, holds one verdict for each corner (such as
+``acs_mobile_inv_1/typ/verilog/Y``, "8 steps agree") and no levels. The levels of signoff's
+side are therefore read from ``logic.0.txt``. signoff's documentation does not say when in a
+vector it samples Y. The comparison reads Y 0.25 ns before each vector ends, just before the next
+vector's edges start. In signoff's waveforms Y moves by at most 0.08 mV over the second half of
+every judged vector, so any sample in that half gives the same level.
+
+The ``inv_logic`` bench runs the same vectors with the same sources, bias, levels and 2 fF load,
+and reads Y at the same times. It sets qco to 0 on both npn13G2 and runs at a 10 ps maximum step
+(54000 points), then again at 5 ps (108000 points). It prints Y at the end of each judged vector
+from the first run, and two halving figures. ``halving_move`` is the greatest change of Y over
+the eight vectors between the two runs, and ``halving_decisions`` counts the vectors whose Y
+changes state (0 at or below 0.2 V, 1 at or above 0.8 V, or neither). The spec rows
+``logic_vector1_high`` to ``logic_vector8_low`` hold each level at every corner, and
+``logic_halving_move`` (at most 10 mV) and ``logic_halving_decisions`` (none) hold the step.
+
+``scripts/logic_against_bench.py`` compares the two sides after every whole run (``make
+signoff``, and so ``make test``) and after ``make sim``. It reads signoff's verdict at each corner
+from ``report.json`` and signoff's Y from ``logic.0.txt``. The bench's Y at each corner comes from
+``spec/values.csv`` of the same run, since ``report.json`` keeps only the worst corner of each
+row. The script checks that worst value against the table. The bench passes at a corner when
+every level row holds there. The script fails when the two verdicts differ at a corner, or when
+a level differs by more than 10 mV, the limit that the halving rule sets for a level. Only a row
+``compare:logic:acs_mobile_inv_1/CORNER`` in ``signoff/pending`` whose reason starts with
+``tool:`` excuses such a difference, and then the bench stands in for signoff logic at that
+corner. A row with no difference under it fails, as does a missing report, section, corner,
+vector, waveform or value, and any value that does not parse.
+
+.. list-table:: Y at the end of each judged vector, signoff logic (kit model as shipped, 10 ns
+   step) and inv_logic (qco 0, 10 ps), in V (``signoff run signoff/acslice.toml --only
+   logic,spec``, then ``python3 scripts/logic_against_bench.py build/signoff/acslice/report.json``)
+   :header-rows: 1
+
+   * - Vector
+     - Inputs
+     - Expected
+     - typ, signoff
+     - typ, inv_logic
+     - slow, signoff
+     - slow, inv_logic
+     - fast, signoff
+     - fast, inv_logic
+   * - 1
+     - VS 1, A 0
+     - 1
+     - 0.9951
+     - 0.9951
+     - 0.9960
+     - 0.9960
+     - 0.9944
+     - 0.9944
+   * - 2
+     - VS 0, A 0
+     - 0
+     - -0.0054
+     - -0.0055
+     - -0.0035
+     - -0.0035
+     - -0.0065
+     - -0.0065
+   * - 3
+     - VS 0, A 1
+     - 0
+     - -0.0006
+     - -0.0006
+     - -0.0003
+     - -0.0003
+     - -0.0022
+     - -0.0022
+   * - 4
+     - VS 1, A 1
+     - 0
+     - 0.0055
+     - 0.0055
+     - 0.0035
+     - 0.0035
+     - 0.0083
+     - 0.0083
+   * - 5
+     - VS 0, A 1
+     - 0
+     - -0.0006
+     - -0.0006
+     - -0.0003
+     - -0.0003
+     - -0.0022
+     - -0.0022
+   * - 6
+     - VS 0, A 0
+     - 0
+     - -0.0053
+     - -0.0053
+     - -0.0035
+     - -0.0035
+     - -0.0064
+     - -0.0064
+   * - 7
+     - VS 1, A 0
+     - 1
+     - 0.9951
+     - 0.9951
+     - 0.9960
+     - 0.9960
+     - 0.9944
+     - 0.9944
+   * - 8
+     - VS 0, A 0
+     - 0
+     - -0.0054
+     - -0.0055
+     - -0.0035
+     - -0.0035
+     - -0.0065
+     - -0.0065
+
+Both sides pass at typ, slow and fast, and no level differs by more than 0.02 mV, so
+``signoff/pending`` holds no ``compare:logic`` row. The bench's halving figures are 1e-9, 0 and
+8e-9 V at typ, slow and fast, with no decision changed. The agreement covers Y at the end of each
+vector only, 59.75 ns after its edges. It says nothing about Y in the first nanoseconds after VS
+rises, where the time-step study above reads it.
 
 Checking a gate by hand
 -----------------------
