@@ -1,0 +1,130 @@
+MOBILE inverter bistability at VS high
+* inv_bistable: stable points of acs_mobile_inv_1 with VS at its high level and A at 0, and the
+* hold ratio at the specification's 0 level
+
+* Operating point
+.param vs_high = 1.0
+.param vggl_ratio = 0.85
+.param vggd_ratio = 0.7
+.param level_0 = 0.2
+
+* The valley current is a few picoamperes, where gmin shunts every junction, so gmin is stated
+.option gmin=1e-12
+.csparam level_0 = {level_0}
+.csparam sweep_start = -0.1
+.csparam sweep_end = 1.1
+.csparam sweep_step = 0.002
+
+* Gate with VS held high, A at 0 and Y forced by a swept source, and its fanout of three inverters
+* with their VS high too. The gate current of the fanout's inputs moves the stable 1 by several
+* millivolts, since the currents at Y there are tens of picoamperes.
+XDUT A Y VGGD VGGL_DUT VS VDD 0 acs_mobile_inv_1
+XFAN1 Y FAN1 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN2 Y FAN2 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+XFAN3 Y FAN3 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
+CFAN1 FAN1 0 2f
+CFAN2 FAN2 0 2f
+CFAN3 FAN3 0 2f
+VA A 0 0
+VY Y 0 0
+
+* Clock phases, bias and supply. VS feeds the gate alone, and VGGL reaches it through its own
+* ammeter, so that the two give the load's current.
+VS VS 0 {vs_high}
+VS_NEXT VS_NEXT 0 {vs_high}
+VGGD VGGD 0 {vggd_ratio * vdd}
+VGGL VGGL 0 {vggl_ratio * vdd}
+VGGL_DUT VGGL VGGL_DUT 0
+VDD VDD 0 {vdd}
+
+.control
+set num_threads=1
+
+* Comparisons are written gt and lt, because > and < redirect output in a control block
+
+* Sweep Y across both levels. A sweep that stops short prints no figure.
+dc VY $&sweep_start $&sweep_end $&sweep_step
+let points = length(v(Y))
+let expected = floor((sweep_end - sweep_start) / sweep_step + 0.5) + 1
+let swept = points eq expected
+if not swept
+  echo "the sweep holds $&points of $&expected points: no figure is printed"
+end
+
+* Split the currents at Y. The load's base current enters by VGGL and leaves by both VS and Y, so
+* the load's current into Y is what VS and VGGL give the gate. The Y source takes the net current
+* into Y, load less driver side, and the driver side includes the fanout's inputs.
+let y = v(Y)
+let net = i(VY)
+let load = -i(VS) + i(VGGL_DUT)
+let driver = load - net
+let base_load = v(xdut.bl)
+let base_driver = v(xdut.bd)
+
+* Note where the net current leaves the sweep without a zero
+if net[0] le 0
+  echo "the net current into Y is not positive at the start of the sweep: a stable point may lie below it"
+end
+if net[points - 1] ge 0
+  echo "the net current into Y is not negative at the end of the sweep: a stable point may lie above it"
+end
+
+* Find each zero where the net current into Y falls as Y rises
+let stable_count = 0
+let stable_least = 1e30
+let stable_greatest = -1e30
+let index = 0
+while index lt points - 1
+  let here = net[index]
+  let next = net[index + 1]
+  if (here gt 0) and (next le 0)
+    let stable_count = stable_count + 1
+    let fraction = here / (here - next)
+    let zero = y[index] + fraction * (y[index + 1] - y[index])
+    let zero_base_load = base_load[index] + fraction * (base_load[index + 1] - base_load[index])
+    let zero_base_driver = base_driver[index] + fraction * (base_driver[index + 1] - base_driver[index])
+    echo "stable point at Y = $&zero V: load base $&zero_base_load V, driver base $&zero_base_driver V"
+    if zero lt stable_least
+      let stable_least = zero
+    end
+    if zero gt stable_greatest
+      let stable_greatest = zero
+    end
+  end
+  let index = index + 1
+end
+
+* Stable levels, each printed only where a stable point exists
+if swept
+  echo "stable_points = $&stable_count"
+end
+if swept and (stable_count gt 0)
+  echo "stable_0 = $&stable_least"
+  echo "stable_1 = $&stable_greatest"
+end
+if swept and (stable_count eq 0)
+  echo "no stable point inside the sweep: stable_0 and stable_1 are not printed"
+end
+
+* Hold ratio: the driver side's peak from 0 up to the 0 level over the load's current into Y
+* there. Half a step either side keeps both end points inside.
+let peak_from = -sweep_step / 2
+let peak_to = level_0 + sweep_step / 2
+meas dc driver_peak max driver from=$&peak_from to=$&peak_to
+meas dc load_at_0 find load at=$&level_0
+let driver_peak_ua = driver_peak * 1e6
+let load_at_0_ua = load_at_0 * 1e6
+if swept
+  echo "driver_peak_ua = $&driver_peak_ua"
+  echo "load_at_0_ua = $&load_at_0_ua"
+end
+if swept and (load_at_0 gt 0)
+  let hold_ratio = driver_peak / load_at_0
+  echo "hold_ratio = $&hold_ratio"
+end
+if swept and (load_at_0 le 0)
+  echo "the load gives no current into Y at the 0 level: hold_ratio is not printed"
+end
+.endc
+
+.end
