@@ -1,4 +1,5 @@
 # Bistability and hold bench decks
+import os
 import re
 import shutil
 import subprocess
@@ -7,6 +8,8 @@ import pytest
 
 from conftest import ROOT
 from test_benches import FIGURE, check_absent, simulate
+from test_iv import kit, spiceinit
+from test_mobile_second import bench_figures
 
 CASES = ROOT / "tests" / "cases"
 GATE_PORTS = "A Y VGGD VGGL VS VDD VSS"
@@ -297,3 +300,26 @@ def test_garbled_cell(tmp_path, bench, names):
     print("ngspice exit status", result.returncode)
     assert result.returncode != 0 or errors(result), "a garbled cell ran cleanly"
     check_absent(figures, names)
+
+
+# Second simulation on the extracted gate
+
+def test_stable_1_against_a_free_operating_point(tmp_path):
+    figures = bench_figures("inv_bistable")
+    netlist = ROOT / "build/signoff/acslice.sim.inv_bistable/netlists/acs_mobile_inv_1.spice"
+    assert netlist.exists(), f"signoff sim left no {netlist}"
+    shutil.copy(netlist, tmp_path / "netlist.spice")
+    models = f"{kit()}/libs.tech/ngspice/models"
+    (tmp_path / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
+    (tmp_path / ".spiceinit").write_text(spiceinit())
+    shutil.copy(CASES / "inv_free_operating_point.sp", tmp_path / "deck.sp")
+
+    print("running ngspice on tests/cases/inv_free_operating_point.sp in", tmp_path, flush=True)
+    done = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)}, timeout=300)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    match = re.search(r"(?m)^v\(y\) = (\S+)$", log)
+    assert match, log
+    print(f"stable 1 at typ: bench {figures['stable_1']} V, free operating point {float(match[1]):.5f} V", flush=True)
+    assert float(figures["stable_1"]) == pytest.approx(float(match[1]), abs=0.01)
