@@ -165,6 +165,194 @@ elements. Such a sweep, tried while this point was chosen, predicted 0 for A = 0
 and found no stable point at fast. ``acslice loadline`` and the ``mobile_inv`` bench count the
 VGGL current for this reason.
 
+Bistability and hold
+--------------------
+
+In a four-phase pipeline a gate's input returns to 0 while its own VS is still high, so the gate
+must hold its state with A at 0. A state is held for as long as VS stays high only where it is a
+stable DC point of the gate. With VS high and A at 0, the net current into Y (the load's current
+into Y less the driver side's) must fall through zero at or below the 0 level and again at or
+above the 1 level. The stable 0 also needs the driver side's peak to stay well above the load's
+current into Y once the load has switched, and the hold ratio states that margin.
+
+``inv_bistable`` holds VS at 1.0 V and A at 0, forces Y with a source swept from -0.1 to 1.1 V
+in 2 mV steps, and counts the zeros at which the net current into Y falls as Y rises. The least
+is the stable 0 and the greatest the stable 1. The load's current into Y is what VS and VGGL give
+the gate, because the load's base current enters by VGGL and leaves by both VS and Y. The driver
+side's current is the load's less the net current, so it includes the gate current of the
+fanout's inputs. The hold ratio is the driver side's greatest current from Y = 0 to 0.2 V over
+the load's current into Y at 0.2 V. The three fanout inverters are in place with their own VS
+high, because at the stable point the currents at Y are tens of picoamperes and the gate current
+of the fanout's inputs moves it, by 35 mV at fast (see the study table below).
+
+A DC load line in Y alone is necessary but not sufficient for hold, because the base nodes of the
+two npn13G2 are state variables too. A base that MN1 no longer feeds keeps its charge for
+microseconds, and while it does, Y can sit far from every DC stable point and still look settled.
+``inv_hold`` therefore decides in a transient. It latches a 0 with A at 1.0 V as VS rises with a 0.5 ns edge,
+takes A to 0 with a 0.5 ns edge 2 ns after VS reaches its high level, and keeps VS high for 1 us
+after that. A second run latches a 1 with A at 0 and holds it as long. Each run prints where Y
+ends, and when Y crosses the 0 and the 1 level after A falls (the same instant in the run with A
+at 0), or a line saying that it does not. Each base node at the end of the run is judged against
+its value at the DC stable point of the held state, the least for a held 0 and the greatest for a
+held 1, taken from a sweep of Y in the same deck ahead of the transients. The tolerance is 10 mV,
+the level tolerance of the step-halving rule, since a smaller offset can't be told from step
+error. ``inv_hold`` sets qco to 0 on every npn13G2 and prints the value after each transient, and
+``benches/npn_qco.py`` checks it after each run.
+
+.. list-table:: Bistability and hold figures (``signoff sim signoff/acslice.toml BENCH --corner NAME``)
+   :header-rows: 1
+
+   * - Row or figure
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - ``inv_stable_points``
+     - at least 2
+     - 1, not met
+     - 1, not met
+     - 1, not met
+   * - ``inv_stable_0``
+     - at most 0.2 V
+     - 0.761 V, not met
+     - 0.724 V, not met
+     - 0.759 V, not met
+   * - ``inv_stable_1``
+     - at least 0.8 V
+     - 0.761 V, not met
+     - 0.724 V, not met
+     - 0.759 V, not met
+   * - ``inv_hold_ratio``
+     - at least 3
+     - 0.077, not met
+     - 0.507, not met
+     - 0.049, not met
+   * - driver side's peak up to 0.2 V
+     -
+     - 0.614 uA
+     - 1.873 uA
+     - 0.734 uA
+   * - load's current into Y at 0.2 V
+     -
+     - 7.99 uA
+     - 3.70 uA
+     - 15.02 uA
+   * - ``inv_held_0``
+     - at most 0.2 V
+     - 0.678 V, not met
+     - 0.688 V, not met
+     - 0.688 V, not met
+   * - held 0 above 0.2 V after A falls
+     -
+     - 0.59 ns
+     - 20.4 ns
+     - 0.44 ns
+   * - ``inv_held_1``
+     - at least 0.8 V
+     - 0.995 V
+     - 0.992 V
+     - 0.994 V
+   * - ``inv_held_0_base``
+     - at most 10 mV
+     - 71.5 mV, not met
+     - 35.1 mV, not met
+     - 67.0 mV, not met
+   * - ``inv_held_1_base``
+     - at most 10 mV
+     - 639 mV, not met
+     - 530 mV, not met
+     - 691 mV, not met
+   * - ``inv_hold`` run time, elapsed
+     -
+     - 142 s
+     - 165 s
+     - 179 s
+
+The gate as it stands fails the DC rows at every corner, and the rows stand open in
+``signoff/pending``. The net current into Y has one stable point, near 0.76 V at typ and fast and
+0.72 V at slow, so with A at 0 neither a valid 0 nor a valid 1 is a DC state. At 0.2 V the load
+gives 2 to 20 times the driver side's peak into Y. A latched 0 leaves the 0 level within a
+nanosecond of A falling at typ and fast (20 ns at slow) and rises toward that point, which it has
+not reached 1 us later. A latched 1 stays above 0.99 V for the whole hold, but only because the
+load's base floats 0.5 to 0.7 V above its DC value (1.535 against 0.895 V at typ). The held-1
+level passes while its base row fails, and the ``retention`` bench measures how long that charge
+lasts.
+
+``inv_hold`` runs two transients of 1.0035 us at a 10 ps maximum step, 100370 points each. With the
+step halved to 5 ps at typ and at fast (a copy of the deck with ``max_step`` at 5p, run by
+``signoff sim`` in 297 and 293 s), every level and base offset moves by less than 0.1 mV, the
+crossing time by at most 0.009 %, and no row changes its verdict. DC figures of ``inv_bistable``
+do not depend on qco or on the step.
+
+Read once with the kit's model as shipped (a copy of the deck without the qco loop, at 10 ps),
+``inv_hold`` reaches the same verdict in every row at every corner. These figures differ by more
+than the halving tolerance at one corner or more:
+
+.. list-table:: inv_hold with qco at 0 and with the kit's qco, 10 ps (signoff sim, each corner)
+   :header-rows: 1
+
+   * - Figure
+     - typ, qco 0 / shipped
+     - slow, qco 0 / shipped
+     - fast, qco 0 / shipped
+   * - held 0 above 0.2 V after A falls
+     - 0.587 / 0.611 ns
+     - 20.41 / 19.05 ns
+     - 0.435 / 0.479 ns
+   * - Y of the held 1 when A falls in the held 0
+     - 0.907 / 0.892 V
+     - 0.896 / 0.883 V
+     - 0.947 / 0.907 V
+   * - ``inv_held_1_base``
+     - 639.2 / 629.6 mV
+     - 530.4 / 524.9 mV
+     - 690.5 / 674.3 mV
+
+The held levels agree within 1 mV and the held-0 base offsets within 0.1 mV. No row takes its
+figure from the shipped model.
+
+``test_stable_1_against_a_free_operating_point`` in ``tests/test_hold_benches.py`` holds the stable
+1 at typ against a plain operating point of the extracted gate with Y free, which gives 0.76089 V
+against the bench's 0.76084 V. The review of the first inverter found a single stable point at
+0.765, 0.724 and 0.775 V in a plain DC check, which one fanout inverter on Y reproduces. The DC hold
+study (``benches/study/run_hold.sh``) gives:
+
+.. list-table:: Free Y at VS high with A at 0, and the driver side at Y = 0.7 V (run_hold.sh)
+   :header-rows: 1
+
+   * - Corner
+     - No fanout
+     - One inverter
+     - Three inverters
+     - Driver side, VS high
+     - Driver side, VS at 0
+   * - typ
+     - 0.7681 V
+     - 0.7654 V
+     - 0.7609 V
+     - 0.050 nA
+     - 5.83 nA
+   * - slow
+     - 0.7245 V
+     - 0.7244 V
+     - 0.7242 V
+     - 0.574 nA
+     - 16.4 nA
+   * - fast
+     - 0.7946 V
+     - 0.7757 V
+     - 0.7595 V
+     - 0.013 nA
+     - 7.40 nA
+
+``acslice loadline mobile_inv --in 0`` puts the same point at 0.62, 0.59 and 0.63 V. Its driver
+side is swept with VS at 0, which forward-biases the load's base-collector junction, and part of
+the load's base current then leaves by VSS and is counted as driver current. At Y = 0.7 V that
+reading is 5.83 nA at typ, against 0.050 nA with VS high, and at the stable point the load gives
+only tens of picoamperes at typ. The zero therefore lies 0.13 to 0.17 V below the free Y with no
+fanout, which is the load line's own fixture. The bench and the operating point read the gate at
+VS high and agree.
+
 Time step
 ---------
 
@@ -280,6 +468,14 @@ own output.
      - Latches the nine inverters of acs_mobile_inv_1_array with A at 0 and at 1.0 V, and sweeps
        its six elements on the gates' bias. With a capacitance-only extraction the elements' DC
        curves can't differ, so ``ip_spread`` catches only an element whose peak is lost.
+   * - ``inv_bistable``
+     - Holds VS at 1.0 V and A at 0 and sweeps Y from -0.1 to 1.1 V, with the fanout's VS high.
+       It counts the stable points of the net current into Y, prints the least and the greatest
+       with the base nodes at each, and the hold ratio at 0.2 V (see Bistability and hold).
+   * - ``inv_hold``
+     - Latches a 0 with A at 1.0 V and takes A to 0, and latches a 1 with A at 0, each held for
+       1 us with VS high and qco at 0. It prints where Y ends, its crossings of 0.2 and 0.8 V,
+       and the greater offset of the two base nodes from their DC stable point.
 
 .. list-table:: Bench figures (``signoff sim signoff/acslice.toml BENCH --corner NAME``)
    :header-rows: 1
