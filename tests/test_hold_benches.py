@@ -201,6 +201,11 @@ def test_hold_as_latched(tmp_path):
     assert "held 0: Y does not rise through the 0 level after A falls" in result.stdout
     assert "held 1: Y does not fall through the 1 level" in result.stdout
 
+    # Both transients ran with qco at 0 on all eight stand-in npn13G2
+    values = [word for row in re.findall(r"(?m)^\s*qco\s+(.*)$", result.stdout) for word in row.split()]
+    print("qco values printed:", values)
+    assert len(values) == 16 and all(float(value) == 0 for value in values)
+
 
 # Held levels just either side of their limits, reached by a ramp from 10 to 20 ns
 HELD = {
