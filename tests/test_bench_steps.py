@@ -1,0 +1,134 @@
+# Halved step and shipped-model reads of the transient benches
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+QCO_SETTING = re.compile(r"^[ \t]*foreach npn .*\n(?:\+.*\n)*[ \t]*altermod .*qco = 0\n[ \t]*end\n", re.M | re.I)
+STEP = re.compile(r"^\.param max_step = 10p$", re.M)
+MISS = re.compile(r"^test:shipped:(\w+)/(\w+)\s+listed miss: ")
+LEVEL_VOLTS = 0.010
+SHARE = 0.02
+HIGHEST_LOW = 0.2
+LOWEST_HIGH = 0.8
+
+# Bench, the corner of its one point, and its transient figures by kind
+POINTS = {
+    "mobile_inv": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
+    "npn_stress": ("fast", {"vce_greatest": "volts", "ic_per_emitter_greatest": "share"}),
+    "recovery": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
+    "inv_array": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
+    "retention": ("slow", {"retention_least_ns": "share"}),
+}
+
+
+def listed_misses():
+    """The bench figures whose shipped-model decision signoff/pending lists as a miss."""
+    misses = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.startswith("test:shipped:"):
+            match = MISS.match(line)
+            assert match, f"signoff/pending: unreadable shipped-model row: {line}"
+            misses.add(match.groups())
+    return misses
+
+
+def figures_of(text):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def state(volts):
+    return 1 if volts >= LOWEST_HIGH else 0 if volts <= HIGHEST_LOW else "X"
+
+
+def differs(kind, first, second):
+    """Whether two reads of a figure lie further apart than the rule on transients allows."""
+    if kind in ("level", "volts"):
+        return abs(first - second) > LEVEL_VOLTS
+    return abs(first - second) > SHARE * abs(first)
+
+
+def rerun(folder, spice, text, name):
+    """Run a changed copy of a signoff run deck with ngspice, beside the cells it includes."""
+    folder.mkdir()
+    shutil.copy(spice.parent / "cells.spice", folder / "cells.spice")
+    (folder / "run.sp").write_text(text)
+    print(f"running ngspice on the {name} copy in {folder}", flush=True)
+    done = subprocess.run([shutil.which("ngspice"), "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(spice.parent.parent.parent.parent / "spice")})
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+@pytest.fixture(scope="module", params=sorted(POINTS))
+def reads(request, tmp_path_factory):
+    bench = request.param
+    corner, kinds = POINTS[bench]
+    for program in ("signoff", "ngspice"):
+        if not shutil.which(program):
+            pytest.fail(f"{program} is not on PATH")
+
+    # Run the bench as signoff runs it, at its one point
+    command = ["signoff", "sim", "signoff/acslice.toml", bench, "--corner", corner, "--samples", "0"]
+    print("running", " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout[-2000:] + done.stderr, flush=True)
+    assert done.returncode == 0, done.stderr
+    run = ROOT / "build" / "signoff" / f"acslice.sim.{bench}" / "spec" / bench / corner
+    deck = (run / "run.sp").read_text()
+    signed = figures_of((run / "run.log").read_text())
+
+    # Halve the step, then read the shipped model at the stated step
+    assert len(STEP.findall(deck)) == 1, f"{bench} states no .param max_step = 10p"
+    assert QCO_SETTING.search(deck), f"{bench} sets no qco"
+    folder = tmp_path_factory.mktemp(bench)
+    halved = rerun(folder / "halved", run / "run.sp", STEP.sub(".param max_step = 5p", deck), "halved-step")
+    check = subprocess.run([sys.executable, str(ROOT / "benches" / "npn_qco.py"), str(folder / "halved")],
+                           capture_output=True, text=True)
+    assert check.returncode == 0, check.stdout + check.stderr
+    shipped = rerun(folder / "shipped", run / "run.sp", QCO_SETTING.sub("", deck), "shipped-model")
+    assert "altermod" not in shipped and "1e-18" in shipped
+    return bench, corner, kinds, signed, figures_of(halved), figures_of(shipped)
+
+
+def test_halved_step(reads):
+    bench, corner, kinds, signed, halved, _ = reads
+    for name, kind in kinds.items():
+        assert name in signed and name in halved, f"{bench} printed no {name}"
+        print(f"{bench} at {corner}: {name} {signed[name]:.6g} at 10 ps, {halved[name]:.6g} at 5 ps", flush=True)
+        assert not differs(kind, signed[name], halved[name]), f"{name} moves with the step"
+        if kind == "level":
+            assert state(signed[name]) == state(halved[name]), f"{name} changes its decision with the step"
+
+
+def test_shipped_model(reads):
+    bench, corner, kinds, signed, _, shipped = reads
+    misses = listed_misses()
+    for name, kind in kinds.items():
+        assert name in shipped, f"{bench} printed no {name} with the shipped model"
+        note = " (more than the halving tolerance)" if differs(kind, signed[name], shipped[name]) else ""
+        print(f"{bench} at {corner}: {name} {signed[name]:.6g} with qco 0, {shipped[name]:.6g} shipped{note}", flush=True)
+        if kind != "level":
+            continue
+        if (bench, name) in misses:
+            assert state(signed[name]) != state(shipped[name]), "a listed miss now agrees: remove its row from signoff/pending"
+        else:
+            assert state(signed[name]) == state(shipped[name]), f"{name} decides otherwise with the shipped model"
+
+
+def test_listed_misses_are_figures_of_the_set():
+    for bench, name in listed_misses():
+        assert bench in POINTS and name in POINTS[bench][1], (bench, name)
