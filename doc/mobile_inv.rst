@@ -168,51 +168,79 @@ VGGL current for this reason.
 Time step
 ---------
 
-The kit's npn13G2 model as shipped (qco of 1e-18) makes transients depend on the time step. The
-inverter time-step study (``benches/study/run_inv.sh``, deck ``inv_time_step.sp``) runs the
-schematic gate at each corner, at VS edges of 0.1, 0.3 and 1.0 ns, with A at 0 and 1.0 V, at
-maximum time steps of 30, 10, 3 and 1 ps, and once more at 1 ps with qco set to 0. It reads Y at
-6 ns, 3.9 to 5.8 ns after VS reaches its high level.
+Every transient of the gate sets qco to 0 on each npn13G2, because the kit's model as shipped
+(qco of 1e-18) does not settle to its own DC answer while the transistor is saturated, which it is
+in both latched states. The study behind this deviation and the rule that a transient setting must
+pass are in :doc:`transient_model`. At a 10 ps maximum step every bench of the gate passes the
+rule's halving test, and the test reruns each one at one point at 5 ps
+(``tests/test_bench_steps.py``):
 
-.. list-table:: Time-step study, A = 0 (run_inv.sh): Y and the greater collector peak
+.. list-table:: Halved step and shipped-model reads (tests/test_bench_steps.py)
    :header-rows: 1
 
-   * - Corner, VS edge
-     - 30 ps
-     - 10 ps
-     - 3 ps
-     - 1 ps
-     - 1 ps, qco = 0
-   * - typ, 0.1 ns
-     - 0.995 V, 0.489 mA
-     - 0.995 V, 0.494 mA
-     - 0.995 V, 0.488 mA
-     - 0.994 V, 0.468 mA
-     - 0.995 V, 0.505 mA
-   * - slow, 1.0 ns
-     - 0.995 V, 0.129 mA
-     - 0.995 V, 0.128 mA
-     - 0.994 V, 0.127 mA
-     - 0.990 V, 0.123 mA
-     - 0.995 V, 0.130 mA
-   * - fast, 0.1 ns
-     - 0.994 V, 0.995 mA
-     - 0.994 V, 1.024 mA
-     - 0.994 V, 1.002 mA
-     - 0.994 V, 0.945 mA
-     - 0.994 V, 1.066 mA
+   * - Bench, corner
+     - Figure
+     - qco 0, 10 ps
+     - qco 0, 5 ps
+     - Shipped model, 10 ps
+   * - ``mobile_inv``, typ
+     - ``y_high_least``
+     - 0.9066 V
+     - 0.9066 V
+     - 0.8911 V
+   * - ``mobile_inv``, typ
+     - ``y_low_greatest``
+     - 0.0071 V
+     - 0.0071 V
+     - 0.0071 V
+   * - ``npn_stress``, fast
+     - ``vce_greatest``
+     - 1.0539 V
+     - 1.0539 V
+     - 1.0020 V
+   * - ``npn_stress``, fast
+     - ``ic_per_emitter_greatest``
+     - 1052.1 uA
+     - 1052.8 uA
+     - 911.6 uA
+   * - ``recovery``, typ
+     - ``y_high_least``
+     - 0.8913 V
+     - 0.8913 V
+     - 0.8590 V
+   * - ``recovery``, typ
+     - ``y_low_greatest``
+     - 0.0055 V
+     - 0.0055 V
+     - 0.0055 V
+   * - ``inv_array``, typ
+     - ``y_high_least``
+     - 0.9361 V
+     - 0.9361 V
+     - 0.9289 V
+   * - ``inv_array``, typ
+     - ``y_low_greatest``
+     - 0.0055 V
+     - 0.0055 V
+     - 0.0055 V
+   * - ``retention``, slow
+     - ``retention_least_ns``
+     - 17522 ns
+     - 17522 ns
+     - 17488 ns
 
-At this point every decision of the study is the same at all four steps and with qco = 0. Y
-moves by at most 0.005 V between 10 ps and 1 ps, and by at most 0.001 V between 10 ps and 30 ps.
-The collector peak moves more: by up to 5.9 % between 10 ps and 30 ps, and the 10 ps peak lies
-up to 7.6 % below the qco = 0 run. At the first point of the design (VGGD at 0.80 VDD) the same
-study turned the decision for A = 0 over at fast with a 1 ps step, so the hazard is real where the
-margin is small.
+No decision differs between the three reads. The shipped model reads the 1 level of
+``mobile_inv`` 16 mV lower and that of ``recovery`` 32 mV lower, and at fast it reads the greatest
+collector-emitter voltage 52 mV lower and the collector current per emitter 13 % lower. Those four
+differences pass the halving tolerance, so no figure, limit or budget of this page is taken from a
+shipped-model run. The ``retention`` bench runs its first 200 ns at the stated step and the rest at
+the step ngspice takes with ``nostepsizelimit`` (a fiftieth of the run, 2 us), so the halving
+test reaches only the first part, and the figure at slow is read in the second. That part is not
+checked by halving, and ``signoff/pending`` says so.
 
-The benches therefore run the shipped model at a 10 ps maximum step, where the levels no longer
-change. The peak current does not settle with the step, so its figures carry several percent of
-step error, and ``planned:study:npn13g2_time_step`` stays open in ``signoff/pending``. ``signoff``
-logic runs the shipped model at its own, coarser step.
+The earlier time-step study of the shipped model (``inv_time_step.sp`` in
+``benches/study/run_inv.sh``) ran the schematic gate at 30, 10, 3 and 1 ps. Its levels moved by at
+most 5 mV and its collector peaks by up to 5.9 %, which is why it was replaced.
 
 The slow-edge study (``inv_slow_edge.sp`` in ``run_inv.sh``, schematic, A = 0) reads Y 2 ns after
 VS reaches its high level:
@@ -247,7 +275,11 @@ Benches
 -------
 
 Every bench runs on the netlist that ``signoff extract`` writes, with VGGL at 0.85 VDD, VGGD at
-0.70 VDD, the kit's models as shipped, a 10 ps maximum step and gmin of 1e-12 S. Y is loaded by
+0.70 VDD, the kit's models with qco set to 0 on every npn13G2, a 10 ps maximum step and gmin of
+1e-12 S. Each transient bench prints ``showmod q : qco`` after every transient, and
+``benches/npn_qco.py`` runs after each run: it fails the run when a table holds a non-zero qco,
+when a table lists a number of models other than the netlist's npn13G2 instances, or on an error
+line in the log. Y is loaded by
 three inverters of the next phase, whose VS rises a quarter period later, each with 2 fF on its
 own output.
 
@@ -281,7 +313,7 @@ own output.
        its six elements on the gates' bias. With a capacitance-only extraction the elements' DC
        curves can't differ, so ``ip_spread`` catches only an element whose peak is lost.
 
-.. list-table:: Bench figures (``signoff sim signoff/acslice.toml BENCH --corner NAME``)
+.. list-table:: Bench figures with qco 0 (``signoff run signoff/acslice.toml --only spec``)
    :header-rows: 1
 
    * - Row
@@ -291,9 +323,9 @@ own output.
      - fast
    * - ``inv_y_high``
      - at least 0.8 V
-     - 0.891 V
-     - 0.882 V
-     - 0.906 V
+     - 0.907 V
+     - 0.896 V
+     - 0.947 V
    * - ``inv_y_low``
      - at most 0.2 V
      - 0.007 V
@@ -313,17 +345,17 @@ own output.
      - at most 1.4 V
      - 0.995 V
      - 0.997 V
-     - 1.002 V
+     - 1.054 V
    * - ``npn_current_per_emitter``
      - at most 1500 uA
-     - 513 uA
-     - 329 uA
-     - 912 uA
+     - 537 uA
+     - 342 uA
+     - 1052 uA
    * - ``recovery_y_high``
      - at least 0.8 V
-     - 0.859 V
-     - 0.863 V
-     - 0.883 V
+     - 0.891 V
+     - 0.890 V
+     - 0.947 V
    * - ``recovery_y_low``
      - at most 0.2 V
      - 0.005 V
@@ -331,9 +363,9 @@ own output.
      - 0.008 V
    * - ``inv_y_high_mismatch`` (30 samples)
      - at least 0.8 V
-     - 0.822 V
-     - 0.759 V, not met
-     - 0.839 V
+     - 0.841 V
+     - 0.793 V, not met
+     - 0.887 V
    * - ``inv_y_low_mismatch`` (30 samples)
      - at most 0.2 V
      - 0.007 V
@@ -341,14 +373,14 @@ own output.
      - 0.010 V
    * - ``retention``
      - at least 10000 ns
-     - not judged (over 99999 ns)
-     - 17488 ns
+     - not judged
+     - 17522 ns
      - over 99999 ns (Y holds)
    * - ``inv_array_y_high``
      - at least 0.8 V
-     - 0.929 V
-     - 0.929 V
-     - 0.947 V
+     - 0.936 V
+     - 0.935 V
+     - 0.968 V
    * - ``inv_array_y_low``
      - at most 0.2 V
      - 0.005 V
@@ -356,18 +388,19 @@ own output.
      - 0.008 V
 
 ``tests/test_mobile_second.py`` holds three of these figures against runs of the schematic netlist
-measured with ngspice's own meas: the swing at typ (0.950 and 0.007 V against the bench's 0.891
-and 0.007 V, within 0.1 and 0.05 V), the collector peak at typ against the peak current of the VS
-source, which feeds only the load's collector (618 uA against 513 uA, within 30 %), and the
-retention at slow from one plain transient at a 0.1 ns step (13.9 us against 17.5 us, within
-40 %). The schematic's input has one drain where the layout has three fingers, so its leakage and
+measured with ngspice's own meas, with qco 0 as in the benches: the swing at typ (0.964 and
+0.006 V against the bench's 0.907 and 0.007 V, within 0.1 and 0.05 V), the collector peak at typ
+against the peak current of the VS source, which feeds only the load's collector (649 uA against
+537 uA, within 30 %), and the retention at slow from one plain transient at a 0.1 ns step
+(13.9 us against 17.5 us, within 40 %). The schematic's input has one drain where the layout has three fingers, so its leakage and
 retention differ, and the bounds are set to catch a factor of two, not to match.
 
 The window's upper side at fast, 0.108 V, is the row with least margin. Under the kit's mismatch
-models two of 30 samples at slow hold Y for A = 0 below the stated 0.8 V (the least 0.759 V),
-though above half the VS high level, so ``inv_y_high_mismatch`` stands open in
-``signoff/pending``. The same row held two samples below 0.8 V at typ with the single-finger
-input drawn before, so its margin is thin. Y for A = 1 stays at most 0.010 V in every sample. The driver's Vv at 0.70
+models one of 30 samples at slow holds Y for A = 0 below the stated 0.8 V (0.793 V), though
+above half the VS high level, so ``inv_y_high_mismatch`` stands open in ``signoff/pending``. With
+the shipped model two samples fell short there (the least 0.759 V), and the same row held two
+samples below 0.8 V at typ with the single-finger input drawn before, so its margin is thin. Y
+for A = 1 stays at most 0.010 V in every sample. The driver's Vv at 0.70
 VDD is 0.518, 0.574 and 0.47 V at typ, slow and fast, and its Ip 0.61, 1.85 and 0.73 uA, well
 under the element's 10 uA target at 0.85 VDD.
 

@@ -40,6 +40,7 @@ def run_case(folder, case, process, hbt):
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=600)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
+    assert "no such device or model name" not in log, "a qco setting missed its npn13G2"
     return log
 
 

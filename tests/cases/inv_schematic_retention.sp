@@ -1,6 +1,7 @@
 Schematic inverter retention at slow
 * Second simulation for the retention bench: the schematic netlist with the same fanout, one plain
-* transient at a 0.1 ns maximum step throughout, and the fall through 0.8 V found by ngspice's meas
+* transient at a 0.1 ns maximum step throughout with qco 0 on every npn13G2, as in the bench, and
+* the fall through 0.8 V found by ngspice's meas
 
 .include models.spice
 .include acs_mobile_inv_1.cdl
@@ -24,6 +25,9 @@ VDD VDD 0 {vdd}
 
 .control
 set num_threads=1
+foreach npn xdut.xq1l xdut.xq1d xfan1.xq1l xfan1.xq1d xfan2.xq1l xfan2.xq1d xfan3.xq1l xfan3.xq1d
+  altermod $npn:npn13g2_nx_vbic qco = 0
+end
 tran 10p 20u 0 0.1n
 meas tran found_fall when v(y)=0.8 fall=1
 let retention = (found_fall - 1n) * 1e9

@@ -1,7 +1,8 @@
 Schematic inverter swing and VS current at typ
 * Second simulation for the mobile_inv and npn_stress benches: the schematic netlist with the same
 * fanout, edges and read time, measured with ngspice's own meas, and the load's collector current
-* taken from the VS source instead of the device
+* taken from the VS source instead of the device. qco is 0 on every npn13G2, as in the benches, and
+* is set again after each reset, which restores the kit's value.
 
 .include models.spice
 .include acs_mobile_inv_1.cdl
@@ -32,6 +33,9 @@ foreach edge 0.5e-9 0.7e-9 1.0e-9
     alterparam edge = $edge
     alterparam a_level = $level
     reset
+    foreach npn xdut.xq1l xdut.xq1d xfan1.xq1l xfan1.xq1d xfan2.xq1l xfan2.xq1d xfan3.xq1l xfan3.xq1d
+      altermod $npn:npn13g2_nx_vbic qco = 0
+    end
     let read = 0.5e-9 + $edge + 2e-9
     tran 1p 10n 0 10p
     meas tran found_y find v(y) at=$&read
