@@ -397,7 +397,9 @@ steps VS up from 0, follows the stable Y from Y = 0, and counts a move of more t
 step as a fold. It prints the final Y, the state, the fold, the driver's peak up to its first fall
 and the load's greatest current at the Y before the fold, and writes them to
 ``build/loadline/GATE_inBITS_CORNER.txt``. A level with no stable point inside the sweep stops
-it with a message.
+it with a message. The state is read by the specification's levels, as the truth table of
+``acslice cell`` is. A final Y at or above 0.8 V is a 1, one at or below 0.2 V is a 0, and one
+between is X, which never agrees with the gate's function.
 
 Both commands check the gate name, ``--in``, ``--edge``, the corner and the tools before they
 write anything, and a failed run leaves no table or prediction behind.

@@ -35,7 +35,7 @@ def needs_tools():
 
 
 def predicted_state(text):
-    match = re.search(r"(?m)^predicted Y = ([01]), mobile_inv gives ([01])$", text)
+    match = re.search(r"(?m)^predicted Y = ([01X]), mobile_inv gives ([01])$", text)
     assert match, f"acslice loadline printed no prediction:\n{text}"
     return match[1]
 

@@ -2,6 +2,7 @@
 #include "analysis/loadline.hpp"
 
 #include "analysis/plot.hpp"
+#include "sim/gates.hpp"
 #include "text/text.hpp"
 
 #include <algorithm>
@@ -23,6 +24,15 @@ std::string volts_text(double volts)
 std::string microamps_text(double amps)
 {
     return figure_text(amps * 1e6) + " uA";
+}
+
+std::string level_text(int state)
+{
+    if (state == 1)
+        return "at or above the 1 level, " + volts_text(sim::kLowestHigh);
+    if (state == 0)
+        return "at or below the 0 level, " + volts_text(sim::kHighestLow);
+    return "between the 0 level, " + volts_text(sim::kHighestLow) + ", and the 1 level, " + volts_text(sim::kLowestHigh);
 }
 
 [[noreturn]] void fail(const std::string& origin, int line, const std::string& message)
@@ -344,10 +354,15 @@ Prediction solve(const DriverSweep& driver, const LoadFamily& family, double jum
 
     // Name the state and the two peaks that decided it
     prediction.y_final = y;
-    prediction.state = y > prediction.vs_high / 2 ? 1 : 0;
+    prediction.state = sim::logic_level(y);
     prediction.driver_peak = find_driver_peak(driver);
     prediction.load_peak = find_load_peak(family, prediction.fold ? prediction.fold->y_before : y);
     return prediction;
+}
+
+std::string state_text(int state)
+{
+    return state < 0 ? "X" : std::to_string(state);
 }
 
 std::string prediction_text(const Prediction& prediction)
@@ -356,8 +371,7 @@ std::string prediction_text(const Prediction& prediction)
     const auto& driver = prediction.driver_peak;
     const auto& load = prediction.load_peak;
     text << "final Y = " << volts_text(prediction.y_final) << " at VS high = " << volts_text(prediction.vs_high) << "\n";
-    text << "state = " << prediction.state << " (final Y " << (prediction.state ? "above" : "at or below")
-         << " VS high / 2 = " << volts_text(prediction.vs_high / 2) << ")\n";
+    text << "state = " << state_text(prediction.state) << " (final Y " << level_text(prediction.state) << ")\n";
     if (prediction.fold)
         text << "fold at VS = " << volts_text(prediction.fold->vs) << ": Y " << volts_text(prediction.fold->y_before)
              << " to " << volts_text(prediction.fold->y_after) << " (jump over " << volts_text(prediction.jump) << ")\n";

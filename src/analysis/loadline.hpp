@@ -67,7 +67,7 @@ struct Prediction {
     double jump = kDefaultJump;
     double vs_high = 0;
     double y_final = 0;
-    int state = 0;
+    int state = 0;  // as sim::logic_level reads y_final: 1, 0, or -1 for X
     std::optional<Fold> fold;
     DriverPeak driver_peak;
     LoadPeak load_peak;
@@ -97,6 +97,9 @@ LoadPeak find_load_peak(const LoadFamily& family, double y);
 // reverse current at VS = 0. Throws SweepError for sweeps that don't share one Y grid holding 0,
 // and NoCrossing for a level with no stable point inside the sweep.
 Prediction solve(const DriverSweep& driver, const LoadFamily& family, double jump = kDefaultJump);
+
+// "1", "0", or "X" for a state of -1
+std::string state_text(int state);
 
 // One figure a line, in V and uA
 std::string prediction_text(const Prediction& prediction);

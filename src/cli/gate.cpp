@@ -43,11 +43,6 @@ std::vector<std::vector<int>> every_pattern(const sim::Gate& gate)
     return patterns;
 }
 
-std::string state_text(int state)
-{
-    return state < 0 ? "X" : std::to_string(state);
-}
-
 // Edges are plain decimals in ns; the default is the fastest edge the library states
 double edge_of(const Options& options)
 {
@@ -102,7 +97,7 @@ int run_loadline(int argc, char** argv)
     std::ostringstream report;
     report << gate.cell << " load line at " << corner.name << " (" << corner.summary() << "), " << sim::pattern_text(gate, levels) << "\n";
     report << analysis::prediction_text(prediction);
-    report << "predicted Y = " << prediction.state << ", " << gate.kind << " gives " << expected << "\n";
+    report << "predicted Y = " << analysis::state_text(prediction.state) << ", " << gate.kind << " gives " << expected << "\n";
 
     views::FileSet files;
     files.stage_text(report_path, report.str());
@@ -158,7 +153,7 @@ int run_cell(int argc, char** argv)
             table << std::left << std::setw(3) << level;
         std::ostringstream volts;
         volts << std::fixed << std::setprecision(3) << y;
-        table << std::left << std::setw(8) << volts.str() << std::setw(3) << state_text(state) << expected << "\n";
+        table << std::left << std::setw(8) << volts.str() << std::setw(3) << analysis::state_text(state) << expected << "\n";
     }
     table << (differ ? std::to_string(differ) + " of " + std::to_string(patterns.size()) + " rows differ from " + gate.kind
                      : "every row is as " + gate.kind + " says")

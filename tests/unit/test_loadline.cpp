@@ -179,13 +179,61 @@ TEST(jump_must_be_positive) {
     CHECK_THROWS_WITH(flat_load(2, NAN), "the fold jump must be a positive voltage");
 }
 
-TEST(state_either_side_of_half_vs_high) {
-    const auto below = flat_load(9.98);
-    CHECK(near(below.y_final, 0.499));
-    CHECK(below.state == 0);
-    const auto above = flat_load(10.02);
-    CHECK(near(above.y_final, 0.501));
-    CHECK(above.state == 1);
+TEST(state_either_side_of_the_0_level) {
+    const auto low = flat_load(3.98);
+    CHECK(near(low.y_final, 0.199));
+    CHECK(low.state == 0);
+    const auto between = flat_load(4.02);
+    CHECK(near(between.y_final, 0.201));
+    CHECK(between.state == -1);
+}
+
+TEST(state_either_side_of_the_1_level) {
+    const auto between = flat_load(15.98);
+    CHECK(near(between.y_final, 0.799));
+    CHECK(between.state == -1);
+    const auto high = flat_load(16.02);
+    CHECK(near(high.y_final, 0.801));
+    CHECK(high.state == 1);
+}
+
+// Half the VS high level was the old bound, and Y there is neither level
+TEST(state_at_half_vs_high_is_x) {
+    CHECK(flat_load(9.98).state == -1);
+    CHECK(flat_load(10.02).state == -1);
+    CHECK(analysis::state_text(-1) == "X");
+    CHECK(analysis::state_text(0) == "0");
+    CHECK(analysis::state_text(1) == "1");
+}
+
+// At VS = 1 V the load less the driver (kWeak) is 4, -4, -10, -4, 2, 3, 2, 1 and -1 uA, with a
+// stable zero at 0.0625 V, an unstable one at 0.4583 V and a stable one at 0.9375 V. Which of the
+// two the path takes is set by where it stands at the level before, not by which zero comes first
+// in the sweep.
+const std::vector<double> kBistableTop = {4, 6, 10, 8, 8, 7, 8, 10, 11};
+
+TEST(two_stable_points_low_branch_followed_from_zero) {
+    const auto family = family_of({0, 0.5, 1.0}, {{0, -1, -2, -3, -4, -5, -6, -7, -8}, {2, 2, 2, 2, 2, 2, 2, 2, 2}, kBistableTop});
+    const auto prediction = analysis::solve(driver_of(kWeak), family);
+    CHECK(prediction.path.size() == 3);
+    if (prediction.path.size() == 3)
+        CHECK(near(prediction.path[1].y, 0.025));
+    CHECK(near(prediction.y_final, 0.0625));
+    CHECK(prediction.state == 0);
+    CHECK(!prediction.fold.has_value());
+}
+
+// The same top level after a level that folds Y to 0.7917 V: the path climbs to the upper zero
+TEST(two_stable_points_high_branch_followed_after_a_fold) {
+    const auto family =
+        family_of({0, 0.5, 1.0}, {{0, -1, -2, -3, -4, -5, -6, -7, -8}, {25, 25, 25, 25, 25, 15, 8, 5, 2}, kBistableTop});
+    const auto prediction = analysis::solve(driver_of(kWeak), family);
+    CHECK(prediction.path.size() == 3);
+    if (prediction.path.size() == 3)
+        CHECK(near(prediction.path[1].y, 0.75 + 0.125 * 2 / 6));
+    CHECK(near(prediction.y_final, 0.9375));
+    CHECK(prediction.state == 1);
+    CHECK(prediction.fold.has_value());
 }
 
 TEST(no_crossing_up_to_the_top) {
@@ -287,15 +335,20 @@ TEST(load_peak_greatest_at_the_lower_vs) {
 TEST(prediction_text_with_a_fold) {
     const auto text = analysis::prediction_text(analysis::solve(driver_of(kWeak), element_family(kStrong)));
     CHECK(text == "final Y = 0.9 V at VS high = 1.0 V\n"
-                  "state = 1 (final Y above VS high / 2 = 0.5 V)\n"
+                  "state = 1 (final Y at or above the 1 level, 0.8 V)\n"
                   "fold at VS = 0.5 V: Y 0.2045 V to 0.375 V (jump over 0.1 V)\n"
                   "driver peak = 20.0 uA at Y = 0.25 V\n"
                   "load peak = 20.36 uA at VS = 0.5 V, Y = 0.2045 V (before the fold)\n");
 }
 
+TEST(prediction_text_of_an_x) {
+    const auto text = analysis::prediction_text(flat_load(10));
+    CHECK(text.find("state = X (final Y between the 0 level, 0.2 V, and the 1 level, 0.8 V)\n") != std::string::npos);
+}
+
 TEST(prediction_text_without_a_fold) {
     const auto text = analysis::prediction_text(analysis::solve(driver_of(kStrong), element_family(kWeak)));
-    CHECK(text.find("state = 0 (final Y at or below VS high / 2 = 0.5 V)\n") != std::string::npos);
+    CHECK(text.find("state = 0 (final Y at or below the 0 level, 0.2 V)\n") != std::string::npos);
     CHECK(text.find("fold: none (no move over 0.1 V)\n") != std::string::npos);
     CHECK(text.find("load peak = 18.4 uA at VS = 0.375 V, Y = 0.1 V (final Y)\n") != std::string::npos);
 }
@@ -330,7 +383,7 @@ TEST(reads_wrdata_sweeps) {
     const auto prediction = analysis::solve(driver, family);
     CHECK(near(prediction.path[1].y, 0.2 / 3));
     CHECK(near(prediction.y_final, 0.4 / 3));
-    CHECK(prediction.state == 1);
+    CHECK(prediction.state == 0);
 }
 
 TEST(missing_sweep_files) {
