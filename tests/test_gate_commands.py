@@ -158,3 +158,59 @@ def test_without_ngspice(tmp_path, words):
     assert result.returncode == 1
     assert "ngspice is not on PATH" in result.stderr
     assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before
+
+
+FAKE_EXTRACT = """mkdir -p build/extracted
+printf '.subckt acs_mobile_inv_1 A Y VGGD VGGL VS VDD VSS\\nXQ1L VS bl Y VSS npn13g2 nx=1\\nXQ1D Y bd VSS VSS npn13g2 nx=1\\n.ends\\n' \\
+    > build/extracted/acs_mobile_inv_1.spice
+"""
+QCO_TITLE = "echo ' VBIC models (Vertical Bipolar Inter-Company Model)'"
+FAKE_Y = "grep -q '^VA A 0 0$' deck.sp && echo 'y_read = 0.95' || echo 'y_read = 0.01'"
+FAKE_QCO_RUNS = {
+    "no table": ("", "no qco table; the deck must print `showmod q : qco` after its transient"),
+    "shipped qco": (f"{QCO_TITLE}; echo '  model xdut.xq1d:npn13g2_nx_ xdut.xq1l:npn13g2_nx_'; echo '  qco 0 1e-18'",
+                    "qco of xdut.xq1l:npn13g2_nx_ is 1e-18, where the project's transients take 0"),
+    "one value over": (f"{QCO_TITLE}; echo '  model a b c'; echo '  qco 0 0 0'",
+                       "the qco table holds 3 values, and the netlist 2 npn13G2 instances"),
+    "one value under": (f"{QCO_TITLE}; echo '  model a'; echo '  qco 0'", "the qco table holds 1 values, and the netlist 2"),
+    "garbled table": (f"{QCO_TITLE}; echo '  model a b'; echo '  qco 0 O'", "qco block 1: qco 'O' of b is not a number"),
+    "wrong altermod path": (f"echo 'Error: no such device or model name xdut.xq1x:npn13g2_nx_vbic'; {QCO_TITLE}; "
+                            "echo '  model a b'; echo '  qco 0 0'",
+                            "ngspice failed at typ: Error: no such device or model name xdut.xq1x:npn13g2_nx_vbic"),
+}
+
+
+def cell_project_copy(folder):
+    """The project's files that acslice cell needs to draw the inverter in folder."""
+    project_copy(folder)
+    (folder / "tech").mkdir()
+    shutil.copy(ROOT / "tech/sg13g2.rules", folder / "tech")
+    (folder / "build/devices").mkdir(parents=True)
+    for name in ("npn13G2_nx1.gds", "npn13G2_nx1.txt"):
+        shutil.copy(BUILD / "devices" / name, folder / "build/devices")
+
+
+def test_cell_with_a_good_qco_table_passes(tmp_path):
+    needs_tools()
+    cell_project_copy(tmp_path)
+    bin_folder = tmp_path.parent / (tmp_path.name + "_bin")
+    fake_program(bin_folder, "signoff", FAKE_EXTRACT)
+    fake_program(bin_folder, "ngspice", f"{FAKE_Y}\n{QCO_TITLE}; echo '  model a b'; echo '  qco 0 0'\n")
+    result = run(["cell", "mobile_inv", "--corner", "typ"], cwd=tmp_path, env={**os.environ, "PATH": f"{bin_folder}:{os.environ['PATH']}"})
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build/cell/mobile_inv_typ_0.5ns.txt").exists()
+
+
+@pytest.mark.parametrize("case", sorted(FAKE_QCO_RUNS))
+def test_cell_fails_on_a_bad_qco_table(tmp_path, case):
+    needs_tools()
+    script, message = FAKE_QCO_RUNS[case]
+    cell_project_copy(tmp_path)
+    bin_folder = tmp_path.parent / (tmp_path.name + "_bin")
+    fake_program(bin_folder, "signoff", FAKE_EXTRACT)
+    fake_program(bin_folder, "ngspice", f"{FAKE_Y}\n{script}\n")
+    result = run(["cell", "mobile_inv", "--corner", "typ"], cwd=tmp_path, env={**os.environ, "PATH": f"{bin_folder}:{os.environ['PATH']}"})
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "build/cell/mobile_inv_typ_0.5ns/in0/ngspice.log" in result.stderr
+    assert not (tmp_path / "build/cell/mobile_inv_typ_0.5ns.txt").exists(), "a failed run left a truth table"

@@ -11,6 +11,7 @@
 #include "cli/session.hpp"
 #include "sim/gates.hpp"
 #include "sim/ngspice.hpp"
+#include "sim/qco.hpp"
 #include "text/text.hpp"
 #include "views/views.hpp"
 
@@ -126,8 +127,9 @@ int run_cell(int argc, char** argv)
     // Draw the cell where signoff reads it, then extract it
     draw_gate(gate.kind);
     const std::string netlist = extract(session, gate.cell, folder);
+    const int npn13g2 = sim::count_npn13g2(text::read_file(netlist), gate.cell, netlist);
 
-    // Run one transient for each input pattern
+    // Run one transient for each input pattern, and hold each to qco = 0 on every npn13G2
     std::ostringstream table;
     const std::string title = gate.cell + " at " + corner.name + " (" + corner.summary() + "), VS edge " +
                               analysis::figure_text(edge * 1e9) + " ns";
@@ -145,7 +147,9 @@ int run_cell(int argc, char** argv)
         fs::create_directories(run_folder);
         const std::string log_text = simulate(session, run_folder, gate.kind + " transient, " + sim::pattern_text(gate, levels) + ", at " +
                                               corner.name, netlist, sim::transient_deck(gate, levels, edge));
-        const double y = sim::printed_value(log_text, "y_read", (run_folder / "ngspice.log").string());
+        const std::string log = (run_folder / "ngspice.log").string();
+        sim::check_qco(log_text, npn13g2, log);
+        const double y = sim::printed_value(log_text, "y_read", log);
         const int state = sim::logic_level(y);
         const int expected = gate.function(levels);
         differ += state != expected;

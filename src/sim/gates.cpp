@@ -1,6 +1,8 @@
 // MOBILE gates for the load-line and cell commands
 #include "sim/gates.hpp"
 
+#include "sim/qco.hpp"
+
 #include <sstream>
 #include <stdexcept>
 
@@ -42,7 +44,7 @@ std::string fixture(const Gate& gate, const std::vector<int>& levels)
 const std::vector<Gate>& gates()
 {
     static const std::vector<Gate> known{
-        {"mobile_inv", "acs_mobile_inv_1", {"A"}, "A Y VGGD VGGL VS VDD VSS", inverter},
+        {"mobile_inv", "acs_mobile_inv_1", {"A"}, "A Y VGGD VGGL VS VDD VSS", {"xq1l", "xq1d"}, inverter},
     };
     return known;
 }
@@ -112,11 +114,19 @@ std::string transient_deck(const Gate& gate, const std::vector<int>& levels, dou
     deck << "VVS VS 0 PULSE(0 " << number(kVsHigh) << " " << number(start) << " " << number(edge) << " " << number(edge) << " "
          << number(read + 0.5e-9 - start - edge) << " 20n)\n";
     deck << "CY Y 0 2f\n\n.control\nset num_threads=1\n\n";
-    deck << "* Hold the maximum step at that of the npn13G2 time-step study\n";
+    deck << "* The kit's npn13G2 settles to its own DC point in a transient only with qco = 0, so the\n"
+            "* project sets it on every instance. With it, halving the 10 ps maximum step moves y_read by\n"
+            "* less than 10 mV and changes no state.\n";
+    std::vector<std::string> instances;
+    for (const auto& instance : gate.npn13g2)
+        instances.push_back("xdut." + instance);
+    deck << qco_zero_lines(instances);
     deck << "tran 1p " << number(read + 0.5e-9) << " 0 " << number(kMaxStep) << "\n";
     deck << "meas tran found_y find v(y) at=" << number(read) << "\n";
     deck << "echo \"y_read = $&found_y\"\n";
-    deck << "wrdata cell_wave.txt v(VS) v(Y)\n";
+    deck << "wrdata cell_wave.txt v(VS) v(Y)\n\n";
+    deck << "* List qco of every npn13G2 in the circuit, which acslice checks\n";
+    deck << "showmod q : qco\n";
     deck << ".endc\n\n.end\n";
     return deck.str();
 }

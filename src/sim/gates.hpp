@@ -12,13 +12,14 @@ constexpr double kVgglRatio = 0.85;      // VGGL over VDD
 constexpr double kVggdRatio = 0.70;      // VGGD over VDD, below VGGL so that the driver folds first at A = 0
 constexpr double kLowestHigh = 0.8;      // V, the least Y read as 1
 constexpr double kHighestLow = 0.2;      // V, the greatest Y read as 0
-constexpr double kMaxStep = 10e-12;      // s, from the npn13G2 time-step study
+constexpr double kMaxStep = 10e-12;      // s, the transient step of acslice cell
 
 struct Gate {
     std::string kind;                    // mobile_inv
     std::string cell;                    // acs_mobile_inv_1
     std::vector<std::string> inputs;     // A
     std::string ports;                   // the cell's ports in order, VSS last
+    std::vector<std::string> npn13g2;    // its npn13G2 instances, as the extracted netlist names them
     // Y for one input pattern, one level an input, in the order of inputs
     int (*function)(const std::vector<int>& levels);
 };
@@ -34,7 +35,8 @@ std::string pattern_text(const Gate& gate, const std::vector<int>& levels);
 // load family, Y inner from y_floor and VS outer from 0) and loadline_driver.txt (the driver side
 // at VS = 0), both up to the VS high level.
 std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double y_floor, double y_step, double vs_step);
-// One VS pulse with the inputs held; prints y_read, read 2 ns after VS reaches its high level
+// One VS pulse with the inputs held and qco = 0 on each npn13G2 of the gate; prints y_read, read
+// 2 ns after VS reaches its high level, and then the qco table of every npn13G2 in the circuit
 std::string transient_deck(const Gate& gate, const std::vector<int>& levels, double edge);
 
 // 1 at or above kLowestHigh, 0 at or below kHighestLow, else -1

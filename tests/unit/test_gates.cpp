@@ -59,3 +59,17 @@ TEST(transient_deck_reads_two_ns_after_the_edge) {
     CHECK(deck.find("tran 1p 2.9e-09 0 1e-11") != std::string::npos);
     CHECK(deck.find("echo \"y_read = $&found_y\"") != std::string::npos);
 }
+
+TEST(transient_deck_sets_qco_before_the_transient_and_lists_it_after) {
+    const auto& gate = sim::find_gate("mobile_inv");
+    CHECK(gate.npn13g2 == (std::vector<std::string>{"xq1l", "xq1d"}));
+    const std::string deck = sim::transient_deck(gate, {1}, 0.5e-9);
+    const auto set = deck.find("foreach npn xdut.xq1l xdut.xq1d\n  altermod $npn:npn13g2_nx_vbic qco = 0\nend\n");
+    const auto transient = deck.find("\ntran ");
+    const auto listed = deck.find("\nshowmod q : qco\n");
+    CHECK(set != std::string::npos);
+    CHECK(transient != std::string::npos);
+    CHECK(listed != std::string::npos);
+    CHECK(set < transient && transient < listed);
+    CHECK(deck.find("showmod", listed + 2) == std::string::npos);
+}
