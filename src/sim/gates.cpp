@@ -97,8 +97,14 @@ std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double 
     deck << "* Sweep the load family, Y inner and VS outer\n";
     deck << "dc VY " << number(y_floor) << " " << number(kVsHigh) << " " << number(y_step) << " VVS 0 " << number(kVsHigh) << " " << number(vs_step) << "\n";
     deck << "let load = -i(VVS) - i(VGGL)\nlet vs_level = v(VS)\nwrdata loadline_load.txt vs_level load\n\n";
-    deck << "* Sweep the driver side with VS at 0\n";
-    deck << "alter VVS dc = 0\n";
+
+    // With VS at 0 the load's npn13G2 has its base-collector junction forward, and its parasitic
+    // substrate transistor takes about 6 nA from the load's base to VSS. A driver sweep there
+    // counts that current as the driver's, which moved the final Y at typ down by 0.15 V, since the
+    // gate's net current near its stable point is a few nanoamperes. At the VS high level the
+    // substrate current is about 1 pA, and the driver side does not depend on VS.
+    deck << "* Sweep the driver side with VS at its high level\n";
+    deck << "alter VVS dc = " << number(kVsHigh) << "\n";
     deck << "dc VY " << number(y_floor) << " " << number(kVsHigh) << " " << number(y_step) << "\n";
     deck << "let driver = -i(VVS) - i(VY) - i(VGGL)\nwrdata loadline_driver.txt driver\n";
     deck << ".endc\n\n.end\n";

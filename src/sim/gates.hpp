@@ -33,7 +33,7 @@ std::string pattern_text(const Gate& gate, const std::vector<int>& levels);
 
 // Deck bodies, after the models and the netlist. The sweep deck writes loadline_load.txt (the
 // load family, Y inner from y_floor and VS outer from 0) and loadline_driver.txt (the driver side
-// at VS = 0), both up to the VS high level.
+// with VS at its high level), both up to the VS high level.
 std::string sweep_deck(const Gate& gate, const std::vector<int>& levels, double y_floor, double y_step, double vs_step);
 // One VS pulse with the inputs held and qco = 0 on each npn13G2 of the gate; prints y_read, read
 // 2 ns after VS reaches its high level, and then the qco table of every npn13G2 in the circuit

@@ -45,7 +45,7 @@ TEST(sweep_deck_holds_the_pattern_and_bias) {
     CHECK(deck.find("VGGL VGGL 0 {0.85 * vdd}") != std::string::npos);
     CHECK(deck.find("dc VY -0.1 1 0.005 VVS 0 1 0.02\n") != std::string::npos);
     CHECK(deck.find("let load = -i(VVS) - i(VGGL)\n") != std::string::npos);
-    CHECK(deck.find("let driver = -i(VVS) - i(VY) - i(VGGL)\n") != std::string::npos);
+    CHECK(deck.find("alter VVS dc = 1\ndc VY -0.1 1 0.005\nlet driver = -i(VVS) - i(VY) - i(VGGL)\n") != std::string::npos);
     CHECK(deck.find("wrdata loadline_load.txt vs_level load") != std::string::npos);
     CHECK(deck.find("wrdata loadline_driver.txt driver") != std::string::npos);
     CHECK(sim::sweep_deck(gate, {0}, -0.1, 0.005, 0.02).find("VA A 0 0\n") != std::string::npos);
