@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 
@@ -13,17 +14,32 @@ CORNERS = ["typ", "slow", "fast"]
 EDGES = ["0.1", "0.3", "1"]
 PATTERNS = ["0", "1"]
 MISS = re.compile(r"^test:loadline:mobile_inv/(\w+)/in([01])/edge([0-9.]+)\s+listed miss: ")
+DC_MISS = re.compile(r"^test:loadline_dc:mobile_inv/(\w+)/in([01])\s+listed miss: ")
+SHIPPED_MISS = re.compile(r"^test:cell_shipped:mobile_inv/(\w+)/in([01])\s+listed miss: ")
+HALVED_MISS = re.compile(r"^test:cell_halved:mobile_inv/(\w+)/in([01])\s+listed miss: ")
+CELL_RUNS = ROOT / "build/cell"
+VS_HIGH = 1.0
+
+
+def pending_rows(prefix, pattern):
+    """The cases that signoff/pending lists as misses in rows starting with prefix."""
+    misses = set()
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.startswith(prefix):
+            match = pattern.match(line)
+            assert match, f"signoff/pending: unreadable row: {line}"
+            misses.add(match.groups())
+    return misses
 
 
 def listed_misses():
     """The agreement cases that signoff/pending lists as misses."""
-    misses = set()
-    for line in (ROOT / "signoff/pending").read_text().splitlines():
-        if line.startswith("test:loadline:"):
-            match = MISS.match(line)
-            assert match, f"signoff/pending: unreadable load-line row: {line}"
-            misses.add(match.groups())
-    return misses
+    return pending_rows("test:loadline:", MISS)
+
+
+def listed_dc_misses():
+    """The final-Y cases against the DC sweep that signoff/pending lists as misses."""
+    return pending_rows("test:loadline_dc:", DC_MISS)
 
 
 def needs_tools():
@@ -35,30 +51,37 @@ def needs_tools():
 
 
 def predicted_state(text):
+    """The state and final Y that acslice loadline printed."""
     match = re.search(r"(?m)^predicted Y = ([01X]), mobile_inv gives ([01])$", text)
     assert match, f"acslice loadline printed no prediction:\n{text}"
-    return match[1]
+    final = re.search(r"(?m)^final Y = (\S+) V at VS high", text)
+    assert final, f"acslice loadline printed no final Y:\n{text}"
+    return match[1], float(final[1])
 
 
 def table_states(text):
-    """{A: Y state} from the truth table of acslice cell."""
+    """{A: (Y state, Y)} from the truth table of acslice cell."""
     rows = re.findall(r"(?m)^([01])  (-?\d+\.\d{3}) +([01X]) +([01])$", text)
     assert len(rows) == 2, f"acslice cell printed no two-row table:\n{text}"
-    return {a: state for a, _, state, _ in rows}
+    return {a: (state, float(volts)) for a, volts, state, _ in rows}
 
 
 @pytest.fixture(scope="module")
-def predictions():
+def loadlines():
     needs_tools()
+    return {(corner, pattern): run(["loadline", "mobile_inv", "--in", pattern, "--corner", corner])
+            for corner in CORNERS for pattern in PATTERNS}
+
+
+@pytest.fixture(scope="module")
+def predictions(loadlines):
     found = {}
-    for corner in CORNERS:
-        for pattern in PATTERNS:
-            result = run(["loadline", "mobile_inv", "--in", pattern, "--corner", corner])
-            if result.returncode == 1 and "acslice: no crossing at VS" in result.stderr:
-                found[corner, pattern] = "no prediction"
-                continue
-            assert result.returncode == 0, result.stderr
-            found[corner, pattern] = predicted_state(result.stdout)
+    for (corner, pattern), result in loadlines.items():
+        if result.returncode == 1 and "acslice: no crossing at VS" in result.stderr:
+            found[corner, pattern] = "no prediction", None
+            continue
+        assert result.returncode == 0, result.stderr
+        found[corner, pattern] = predicted_state(result.stdout)
     return found
 
 
@@ -70,24 +93,181 @@ def transients():
         for edge in EDGES:
             result = run(["cell", "mobile_inv", "--corner", corner, "--edge", edge])
             assert result.returncode in (0, 1), result.stderr
-            for pattern, state in table_states(result.stdout).items():
-                found[corner, pattern, edge] = state
+            for pattern, read in table_states(result.stdout).items():
+                found[corner, pattern, edge] = read
     return found
 
 
 def test_listed_misses_are_cases_of_the_set():
     for corner, pattern, edge in listed_misses():
         assert corner in CORNERS and pattern in PATTERNS and edge in EDGES, (corner, pattern, edge)
+    for corner, pattern in listed_dc_misses():
+        assert corner in CORNERS and pattern in PATTERNS, (corner, pattern)
+
+
+def corner_settings(corner, a_level):
+    """Models, temperature, vdd and the input level of a case deck, from the project's limits."""
+    limits = tomllib.loads((ROOT / "signoff/acslice.limits.toml").read_text())
+    chosen = next(entry for entry in limits["corner"] if entry["name"] == corner)
+    models = f"{kit()}/libs.tech/ngspice/models"
+    process = chosen["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{chosen['res']}",
+                "CAP": f"cap_{chosen['cap']}", "HBT": f"hbt_{chosen['hbt']}",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".temp {chosen['temp']}", f".param vdd={chosen['vdd']}",
+              f".param a_level={a_level}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_case_deck(folder, name):
+    """Runs ngspice on a deck in folder, and returns its log after checking it for errors."""
+    print("running ngspice on", name, "in", folder, flush=True)
+    done = subprocess.run([shutil.which("ngspice"), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    assert done.returncode == 0, log
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b", line)]
+    assert not errors, f"{name}: {errors}"
+    return log
+
+
+def logic_state(volts):
+    """The specification's reading of a level: 1 at or above 0.8 V, 0 at or below 0.2 V, else X."""
+    return "1" if volts >= 0.8 else "0" if volts <= 0.2 else "X"
+
+
+def y_read(log, name):
+    found = re.findall(r"(?m)^y_read = (\S+)$", log)
+    assert len(found) == 1, f"{name}: expected one y_read line, found {len(found)}"
+    return float(found[0])
+
+
+def qco_values(log, name):
+    """The qco row values that `showmod q : qco` printed, after each VBIC title."""
+    blocks = re.findall(r"VBIC models .*\n\s+model (.*)\n\s*\n\s+qco (.*)\n", log)
+    assert blocks, f"{name}: no qco table"
+    values = []
+    for models, qcos in blocks:
+        assert len(models.split()) == len(qcos.split()), f"{name}: garbled qco block: {models} / {qcos}"
+        values += [float(value) for value in qcos.split()]
+    return values
+
+
+@pytest.fixture(scope="module")
+def default_cells():
+    """acslice cell at each corner with its default edge, whose kept decks the halving and shipped-model cases rerun."""
+    needs_tools()
+    for corner in CORNERS:
+        result = run(["cell", "mobile_inv", "--corner", corner])
+        assert result.returncode in (0, 1), result.stderr
+    return {corner: CELL_RUNS / f"mobile_inv_{corner}_0.5ns" for corner in CORNERS}
+
+
+def rerun_kept_deck(tmp_path, run_folder, pattern, name, change):
+    """Runs the deck that acslice cell kept for one pattern, changed, in its own folder."""
+    source = run_folder / f"in{pattern}"
+    assert (source / "deck.sp").exists(), f"acslice cell kept no deck in {source}"
+    folder = tmp_path / name
+    folder.mkdir()
+    shutil.copy(source / ".spiceinit", folder)
+    (folder / "deck.sp").write_text(change((source / "deck.sp").read_text()))
+    return run_case_deck(folder, f"the kept A = {pattern} deck, {name}")
+
+
+def halved_step(deck):
+    changed, count = re.subn(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", lambda m: f"tran {m[1]} {m[2]} 0 {float(m[3]) / 2:g}", deck)
+    assert count == 1, "the kept deck holds no single 'tran STEP STOP 0 MAXSTEP' line"
+    return changed
+
+
+def shipped_model(deck):
+    changed, count = re.subn(r"(?m)^foreach npn .*\n  altermod \$npn:npn13g2_nx_vbic qco = 0\nend\n", "", deck)
+    assert count == 1, "the kept deck holds no qco loop to take out"
+    return changed
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pattern", PATTERNS)
+def test_cell_step_halved(default_cells, tmp_path, corner, pattern):
+    kept = (default_cells[corner] / f"in{pattern}" / "ngspice.log").read_text()
+    full = y_read(kept, "the kept run")
+    log = rerun_kept_deck(tmp_path, default_cells[corner], pattern, "halved", halved_step)
+    values = qco_values(log, "the halved run")
+    assert values == [0, 0], f"the halved run holds qco {values}, where both npn13G2 take 0"
+    half = y_read(log, "the halved run")
+
+    listed = (corner, pattern) in pending_rows("test:cell_halved:", HALVED_MISS)
+    print(f"{corner}, A = {pattern}, VS edge 0.5 ns: y_read {full:.4f} V at 10 ps and {half:.4f} V at 5 ps, "
+          f"apart {abs(full - half) * 1000:.2f} mV{' (listed miss)' if listed else ''}", flush=True)
+    agrees = abs(full - half) <= 0.010 and logic_state(full) == logic_state(half)
+    if listed:
+        assert not agrees, "a listed miss now agrees: remove its row from signoff/pending"
+    else:
+        assert agrees
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pattern", PATTERNS)
+def test_cell_with_the_shipped_model(default_cells, tmp_path, corner, pattern):
+    kept = (default_cells[corner] / f"in{pattern}" / "ngspice.log").read_text()
+    setting = y_read(kept, "the kept run")
+    log = rerun_kept_deck(tmp_path, default_cells[corner], pattern, "shipped", shipped_model)
+    values = qco_values(log, "the shipped-model run")
+    assert len(values) == 2 and all(value != 0 for value in values), f"the shipped-model run holds qco {values}"
+    shipped = y_read(log, "the shipped-model run")
+
+    # Only a changed decision fails; a moved level is reported
+    listed = (corner, pattern) in pending_rows("test:cell_shipped:", SHIPPED_MISS)
+    print(f"{corner}, A = {pattern}, VS edge 0.5 ns, 10 ps: y_read {setting:.4f} V with qco = 0 ({logic_state(setting)}) and "
+          f"{shipped:.4f} V with the shipped qco {values[0]:g} ({logic_state(shipped)}), apart {abs(setting - shipped) * 1000:.1f} mV"
+          f"{' (listed miss)' if listed else ''}", flush=True)
+    if listed:
+        assert logic_state(setting) != logic_state(shipped), "a listed miss now agrees: remove its row from signoff/pending"
+    else:
+        assert logic_state(setting) == logic_state(shipped)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pattern", PATTERNS)
+def test_final_y_against_a_dc_sweep_of_the_gate(loadlines, tmp_path, corner, pattern):
+    result = loadlines[corner, pattern]
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"(?m)^final Y = (\S+) V at VS high = 1.0 V$", result.stdout)
+    assert match, f"acslice loadline printed no final Y:\n{result.stdout}"
+    predicted = float(match[1])
+
+    # Sweep VS over the whole extracted gate with Y free
+    folder = tmp_path / "sweep"
+    folder.mkdir()
+    (folder / "settings.spice").write_text(corner_settings(corner, VS_HIGH if pattern == "1" else 0))
+    (folder / ".spiceinit").write_text(spiceinit())
+    shutil.copy(ROOT / "build/extracted/acs_mobile_inv_1.spice", folder)
+    shutil.copy(ROOT / "tests/cases/inv_extracted_dc_sweep.sp", folder / "deck.sp")
+    log = run_case_deck(folder, "tests/cases/inv_extracted_dc_sweep.sp")
+    found = re.findall(r"(?m)^swept_y\s+=\s+(\S+)", log)
+    assert len(found) == 1, log
+    swept = float(found[0])
+
+    listed = (corner, pattern) in listed_dc_misses()
+    print(f"{corner}, A = {pattern}: load line final Y {predicted:.4f} V, DC sweep {swept:.4f} V, "
+          f"apart {abs(predicted - swept) * 1000:.1f} mV{' (listed miss)' if listed else ''}", flush=True)
+    if listed:
+        assert abs(predicted - swept) > 0.010, "a listed miss now agrees: remove its row from signoff/pending"
+    else:
+        assert abs(predicted - swept) <= 0.010
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pattern", PATTERNS)
 @pytest.mark.parametrize("edge", EDGES)
 def test_load_line_agrees_with_the_transient(predictions, transients, corner, pattern, edge):
-    predicted, latched = predictions[corner, pattern], transients[corner, pattern, edge]
+    (predicted, final), (latched, volts) = predictions[corner, pattern], transients[corner, pattern, edge]
     listed = (corner, pattern, edge) in listed_misses()
-    print(f"{corner}, A = {pattern}, VS edge {edge} ns: load line {predicted}, transient {latched}"
-          f"{' (listed miss)' if listed else ''}", flush=True)
+    final_text = "no final Y" if final is None else f"final Y {final:.4f} V"
+    print(f"{corner}, A = {pattern}, VS edge {edge} ns: load line {predicted} ({final_text}), transient {latched} "
+          f"(Y {volts:.3f} V){' (listed miss)' if listed else ''}", flush=True)
     if listed:
         assert predicted != latched, "a listed miss now agrees: remove its row from signoff/pending"
     else:
