@@ -382,20 +382,77 @@ prints the truth table and writes it to ``build/cell/GATE_CORNER_EDGEns.txt``::
     $ build/cmake/acslice cell mobile_inv --corner slow --edge 0.5
     acs_mobile_inv_1 at slow (ss, 1.08 V, 125 C), VS edge 0.5 ns
     A  Y (V)   Y  expected
-    0  0.939   1  1
+    0  0.945   1  1
     1  0.003   0  0
     every row is as mobile_inv says
 
 The command exits with 1 when a row differs. ``signoff extract`` matches the layout against the
-committed CDL, so run ``make views`` after you change the generator.
+committed CDL, so run ``make views`` after you change the generator. Each pattern's deck and log
+stay in ``build/cell/GATE_CORNER_EDGEns/inBITS``, so you can rerun one with ngspice by hand.
+
+Each transient sets qco = 0 on both npn13G2 of the gate, by instance name, before it starts, as
+every transient of the project does. After the transient the deck prints ``showmod q : qco``,
+which lists qco of every npn13G2 in the circuit. The command fails, naming the log, when that
+table is missing or cannot be read, when it holds a value other than 0, when its count differs
+from the npn13G2 instances of the extracted netlist, or when the log has an error line. A wrong
+instance name prints an error and leaves the shipped qco in place, and ngspice still exits with 0,
+so these checks are what catch it.
+
+The 10 ps step passes the project's rule for a transient setting. Halving it to 5 ps moves Y by
+at most 0.03 mV and changes no state, at every corner, for both inputs, with 0.5 ns edges. The
+same decks with the kit's model as shipped (qco of 1e-18) at 10 ps give the same states, and
+move the 1 by up to 20 mV at fast.
+
+.. list-table:: Y 2 ns after VS is high, 0.5 ns edges (``test_cell_step_halved``, ``test_cell_with_the_shipped_model``)
+   :header-rows: 1
+
+   * - Corner
+     - A
+     - qco = 0, 10 ps (V)
+     - qco = 0, 5 ps (V)
+     - shipped qco, 10 ps (V)
+   * - typ
+     - 0
+     - 0.9432
+     - 0.9432
+     - 0.9362
+   * - typ
+     - 1
+     - 0.0055
+     - 0.0055
+     - 0.0055
+   * - slow
+     - 0
+     - 0.9446
+     - 0.9446
+     - 0.9385
+   * - slow
+     - 1
+     - 0.0035
+     - 0.0035
+     - 0.0035
+   * - fast
+     - 0
+     - 0.9722
+     - 0.9722
+     - 0.9519
+   * - fast
+     - 1
+     - 0.0083
+     - 0.0083
+     - 0.0083
 
 ``acslice loadline mobile_inv --in 1 [--corner typ]`` sweeps the extracted gate twice with the
 input pattern applied. The load family is a DC sweep of Y from -0.1 to 1.0 V inside a sweep of VS
-from 0 to 1.0 V, and the driver side a sweep of Y with VS at 0. The load's current into Y is what
-VS and VGGL give, and the driver side's what Y and VS take less what VGGL gives. The solver then
-steps VS up from 0, follows the stable Y from Y = 0, and counts a move of more than 0.1 V at one
-step as a fold. It prints the final Y, the state, the fold, the driver's peak up to its first fall
-and the load's greatest current at the Y before the fold, and writes them to
+from 0 to 1.0 V, and the driver side a sweep of Y with VS at its high level. The load's current
+into Y is what VS and VGGL give, and the driver side's what Y and VS take less what VGGL gives.
+The driver side does not depend on VS, but with VS at 0 the load's npn13G2 has its
+base-collector junction forward, and its parasitic substrate transistor takes about 6 nA to VSS.
+A driver sweep at VS = 0 counted that current as the driver's, and since the gate's net current
+near its stable point at VS high is only a few nanoamperes, it put the final Y 0.13 to 0.17 V low.
+The solver then steps VS up from 0, follows the stable Y from Y = 0, and counts a move of more
+than 0.1 V at one step as a fold. It prints the final Y, the state, the fold, the driver's peak
+up to its first fall and the load's greatest current at the Y before the fold, and writes them to
 ``build/loadline/GATE_inBITS_CORNER.txt``. A level with no stable point inside the sweep stops
 it with a message. The state is read by the specification's levels, as the truth table of
 ``acslice cell`` is. A final Y at or above 0.8 V is a 1, one at or below 0.2 V is a 0, and one
@@ -404,9 +461,49 @@ between is X, which never agrees with the gate's function.
 Both commands check the gate name, ``--in``, ``--edge``, the corner and the tools before they
 write anything, and a failed run leaves no table or prediction behind.
 
-``tests/test_gate_commands.py`` compares the load line with the transient for both inputs at typ,
-slow and fast with VS edges of 0.1, 0.3 and 1.0 ns, and all 18 cases agree. The driver peak of
-``acslice loadline`` at typ (0.620 uA) is held within 2 % against a sweep of the schematic
-acs_ndr_1 element alone on the driver's bias, measured with ngspice's own meas (0.614 uA). That
-sweep shares no split of the gate's currents with the command, so it would have caught the
-uncounted VGGL current, which gave 0.593 uA.
+``tests/test_gate_commands.py`` holds the load line's final Y against a plain ngspice DC sweep of
+the whole extracted gate, with VS swept from 0 to 1.0 V in 5 mV steps and Y left free. Each point
+of that sweep starts from the one before, so it follows the branch from Y = 0 as the solver does.
+All six cases agree within 10 mV.
+
+.. list-table:: Final Y at VS high, from ``test_final_y_against_a_dc_sweep_of_the_gate``
+   :header-rows: 1
+
+   * - Corner
+     - A
+     - Load line (V)
+     - DC sweep (V)
+   * - typ
+     - 0
+     - 0.7678
+     - 0.7681
+   * - typ
+     - 1
+     - 0.0055
+     - 0.0055
+   * - slow
+     - 0
+     - 0.7245
+     - 0.7245
+   * - slow
+     - 1
+     - 0.0035
+     - 0.0035
+   * - fast
+     - 0
+     - 0.7942
+     - 0.7947
+   * - fast
+     - 1
+     - 0.0083
+     - 0.0082
+
+With A = 0 the gate has one stable point at VS high, between the 0 and 1 levels, so the load line
+names X at every corner. The transient still reads a 1 2 ns after VS is high (0.941 to 0.973 V),
+a level held by charge above that stable point. The same test compares the load line with the
+transient for both inputs at typ, slow and fast with VS edges of 0.1, 0.3 and 1.0 ns. The nine
+cases with A = 1 agree, and the nine with A = 0 are listed misses on the pending list. The driver
+peak of ``acslice loadline`` at typ (0.6144 uA) is held within 2 % against a sweep of the
+schematic acs_ndr_1 element alone on the driver's bias, measured with ngspice's own meas
+(0.6144 uA). That sweep shares no split of the gate's currents with the command, so it would have
+caught the uncounted VGGL current, which gave 0.593 uA.
