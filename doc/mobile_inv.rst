@@ -398,7 +398,8 @@ from the npn13G2 instances of the extracted netlist, or when the log has an erro
 instance name prints an error and leaves the shipped qco in place, and ngspice still exits with 0,
 so these checks are what catch it.
 
-The 10 ps step passes the project's rule for a transient setting. Halving it to 5 ps moves Y by
+At the default edge each transient is 3.1 ns long, which is 310 points at the 10 ps step. The
+10 ps step passes the project's rule for a transient setting. Halving it to 5 ps moves Y by
 at most 0.03 mV and changes no state, at every corner, for both inputs, with 0.5 ns edges. The
 same decks with the kit's model as shipped (qco of 1e-18) at 10 ps give the same states, and
 move the 1 by up to 20 mV at fast.
