@@ -101,8 +101,10 @@ def transients():
 def test_listed_misses_are_cases_of_the_set():
     for corner, pattern, edge in listed_misses():
         assert corner in CORNERS and pattern in PATTERNS and edge in EDGES, (corner, pattern, edge)
-    for corner, pattern in listed_dc_misses():
-        assert corner in CORNERS and pattern in PATTERNS, (corner, pattern)
+    for prefix, pattern_of_row in (("test:loadline_dc:", DC_MISS), ("test:cell_halved:", HALVED_MISS),
+                                   ("test:cell_shipped:", SHIPPED_MISS)):
+        for corner, pattern in pending_rows(prefix, pattern_of_row):
+            assert corner in CORNERS and pattern in PATTERNS, (prefix, corner, pattern)
 
 
 def corner_settings(corner, a_level):
