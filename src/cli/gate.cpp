@@ -11,6 +11,7 @@
 #include "cli/session.hpp"
 #include "sim/gates.hpp"
 #include "sim/ngspice.hpp"
+#include "sim/qco.hpp"
 #include "text/text.hpp"
 #include "views/views.hpp"
 
@@ -41,11 +42,6 @@ std::vector<std::vector<int>> every_pattern(const sim::Gate& gate)
         patterns.push_back(levels);
     }
     return patterns;
-}
-
-std::string state_text(int state)
-{
-    return state < 0 ? "X" : std::to_string(state);
 }
 
 // Edges are plain decimals in ns; the default is the fastest edge the library states
@@ -102,7 +98,7 @@ int run_loadline(int argc, char** argv)
     std::ostringstream report;
     report << gate.cell << " load line at " << corner.name << " (" << corner.summary() << "), " << sim::pattern_text(gate, levels) << "\n";
     report << analysis::prediction_text(prediction);
-    report << "predicted Y = " << prediction.state << ", " << gate.kind << " gives " << expected << "\n";
+    report << "predicted Y = " << analysis::state_text(prediction.state) << ", " << gate.kind << " gives " << expected << "\n";
 
     views::FileSet files;
     files.stage_text(report_path, report.str());
@@ -131,8 +127,9 @@ int run_cell(int argc, char** argv)
     // Draw the cell where signoff reads it, then extract it
     draw_gate(gate.kind);
     const std::string netlist = extract(session, gate.cell, folder);
+    const int npn13g2 = sim::count_npn13g2(text::read_file(netlist), gate.cell, netlist);
 
-    // Run one transient for each input pattern
+    // Run one transient for each input pattern, and hold each to qco = 0 on every npn13G2
     std::ostringstream table;
     const std::string title = gate.cell + " at " + corner.name + " (" + corner.summary() + "), VS edge " +
                               analysis::figure_text(edge * 1e9) + " ns";
@@ -150,7 +147,9 @@ int run_cell(int argc, char** argv)
         fs::create_directories(run_folder);
         const std::string log_text = simulate(session, run_folder, gate.kind + " transient, " + sim::pattern_text(gate, levels) + ", at " +
                                               corner.name, netlist, sim::transient_deck(gate, levels, edge));
-        const double y = sim::printed_value(log_text, "y_read", (run_folder / "ngspice.log").string());
+        const std::string log = (run_folder / "ngspice.log").string();
+        sim::check_qco(log_text, npn13g2, log);
+        const double y = sim::printed_value(log_text, "y_read", log);
         const int state = sim::logic_level(y);
         const int expected = gate.function(levels);
         differ += state != expected;
@@ -158,7 +157,7 @@ int run_cell(int argc, char** argv)
             table << std::left << std::setw(3) << level;
         std::ostringstream volts;
         volts << std::fixed << std::setprecision(3) << y;
-        table << std::left << std::setw(8) << volts.str() << std::setw(3) << state_text(state) << expected << "\n";
+        table << std::left << std::setw(8) << volts.str() << std::setw(3) << analysis::state_text(state) << expected << "\n";
     }
     table << (differ ? std::to_string(differ) + " of " + std::to_string(patterns.size()) + " rows differ from " + gate.kind
                      : "every row is as " + gate.kind + " says")
