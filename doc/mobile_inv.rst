@@ -155,9 +155,15 @@ Decision and load line
 The driver's DC peak current is under 2 uA at its bias, but the collector current through the
 stack while VS rises is hundreds of microamperes. The collector-base capacitance of each npn13G2
 couples the moving collector into a base node that only the weak MN1 feeds, and the npn13G2
-multiplies that current by its beta. The quasi-static load line still names the same state as the
-transient. At typ, for A = 0, the driver's peak is 0.62 uA at Y = 0.135 V, while the load can
-give 6.8 uA at the Y where the path folds, so the driver folds at VS = 0.72 V and Y jumps up.
+multiplies that current by its beta. At typ, for A = 0, the driver's peak is 0.614 uA at
+Y = 0.135 V, while the load can give 6.7 uA at the Y where the path folds, so the driver folds at
+VS = 0.72 V and Y jumps up (``acslice loadline mobile_inv --in 0 --corner typ``).
+
+The jump does not reach a stable 1. At VS high with A = 0 the gate has one DC stable point, at
+0.768, 0.725 and 0.794 V at typ, slow and fast, between the 0 and 1 levels, so the load line
+states X there. The transient reads 0.94 to 0.97 V 2 ns after VS is high, a level held by charge
+above that stable point, so the load line and the transient disagree for A = 0 at every corner
+and edge. The gate is not bistable at VS high, which the hold rows below judge.
 
 The load's base current enters by VGGL and leaves by both VS and Y, so a sweep that takes the
 load's current from the VS source alone, or the driver's from the Y source alone, mixes the two
