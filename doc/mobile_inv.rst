@@ -181,68 +181,10 @@ pass are in :doc:`transient_model`. At a 10 ps maximum step every bench of the g
 rule's halving test, and the test reruns each one at one point at 5 ps
 (``tests/test_bench_steps.py``):
 
-.. list-table:: Halved step and shipped-model reads (tests/test_bench_steps.py)
-   :header-rows: 1
-
-   * - Bench, corner
-     - Figure
-     - qco 0, 10 ps
-     - qco 0, 5 ps
-     - Shipped model, 10 ps
-   * - ``mobile_inv``, typ
-     - ``y_high_least``
-     - 0.9066 V
-     - 0.9066 V
-     - 0.8911 V
-   * - ``mobile_inv``, typ
-     - ``y_low_greatest``
-     - 0.0071 V
-     - 0.0071 V
-     - 0.0071 V
-   * - ``npn_stress``, fast
-     - ``vce_greatest``
-     - 1.0539 V
-     - 1.0539 V
-     - 1.0020 V
-   * - ``npn_stress``, fast
-     - ``ic_per_emitter_greatest``
-     - 1052.1 uA
-     - 1052.8 uA
-     - 911.6 uA
-   * - ``recovery``, typ
-     - ``y_high_least``
-     - 0.8913 V
-     - 0.8913 V
-     - 0.8590 V
-   * - ``recovery``, typ
-     - ``y_low_greatest``
-     - 0.0055 V
-     - 0.0055 V
-     - 0.0055 V
-   * - ``inv_array``, typ
-     - ``y_high_least``
-     - 0.9361 V
-     - 0.9361 V
-     - 0.9289 V
-   * - ``inv_array``, typ
-     - ``y_low_greatest``
-     - 0.0055 V
-     - 0.0055 V
-     - 0.0055 V
-   * - ``retention``, slow
-     - ``retention_least_ns``
-     - 17522 ns
-     - 17522 ns
-     - 17488 ns
-
-No decision differs between the three reads. The shipped model reads the 1 level of
-``mobile_inv`` 16 mV lower and that of ``recovery`` 32 mV lower, and at fast it reads the greatest
-collector-emitter voltage 52 mV lower and the collector current per emitter 13 % lower. Those four
-differences pass the halving tolerance, so no figure, limit or budget of this page is taken from a
-shipped-model run. The ``retention`` bench runs its first 200 ns at the stated step and the rest at
-the step ngspice takes with ``nostepsizelimit`` (a fiftieth of the run, 2 us), so the halving
-test reaches only the first part, and the figure at slow is read in the second. That part is not
-checked by halving, and ``signoff/pending`` says so.
+The figures of that test, with a read of each at the kit's model as shipped, are tabled in
+:doc:`transient_model` under shipped-model reads. No decision differs between the reads, and the
+shipped model understates the 1 level by up to 32 mV and the fast-corner collector current per
+emitter by 13 %, so no figure, limit or budget of this page is taken from a shipped-model run.
 
 The earlier time-step study of the shipped model (``inv_time_step.sp`` in
 ``benches/study/run_inv.sh``) ran the schematic gate at 30, 10, 3 and 1 ps. Its levels moved by at

@@ -488,5 +488,96 @@ bench, makes that judgement.
 Shipped-model reads
 -------------------
 
-Each transient bench also reads its figures once with the kit's card at a 10 ps step, and the
-table of those figures follows for each bench.
+Each transient bench and ``acslice cell`` is rerun at one point with the step halved and once with
+the kit's card as shipped at a 10 ps step. ``tests/test_bench_steps.py`` does this for the five
+benches, on the deck that ``signoff sim`` ran at that point, and ``tests/test_gate_commands.py``
+for the decks that ``acslice cell`` keeps (0.5 ns VS edges). A decision that differs under the
+shipped model is a listed miss in ``signoff/pending`` (a ``test:shipped:`` row), and the tests fail
+on any other. None differs at this point.
+
+.. list-table:: Halved step and shipped-model reads (tests/test_bench_steps.py and tests/test_gate_commands.py)
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - qco 0, 10 ps
+     - qco 0, 5 ps
+     - Shipped model, 10 ps
+   * - ``mobile_inv``, typ
+     - ``y_high_least``
+     - 0.9066 V
+     - 0.9066 V
+     - 0.8911 V
+   * - ``mobile_inv``, typ
+     - ``y_low_greatest``
+     - 0.0071 V
+     - 0.0071 V
+     - 0.0071 V
+   * - ``npn_stress``, fast
+     - ``vce_greatest``
+     - 1.0539 V
+     - 1.0539 V
+     - 1.0020 V
+   * - ``npn_stress``, fast
+     - ``ic_per_emitter_greatest``
+     - 1052.1 uA
+     - 1052.8 uA
+     - 911.6 uA
+   * - ``recovery``, typ
+     - ``y_high_least``
+     - 0.8913 V
+     - 0.8913 V
+     - 0.8590 V
+   * - ``recovery``, typ
+     - ``y_low_greatest``
+     - 0.0055 V
+     - 0.0055 V
+     - 0.0055 V
+   * - ``inv_array``, typ
+     - ``y_high_least``
+     - 0.9361 V
+     - 0.9361 V
+     - 0.9289 V
+   * - ``inv_array``, typ
+     - ``y_low_greatest``
+     - 0.0055 V
+     - 0.0055 V
+     - 0.0055 V
+   * - ``retention``, slow
+     - ``retention_least_ns``
+     - 17522 ns
+     - 17522 ns
+     - 17488 ns
+
+   * - ``acslice cell``, typ, A = 0
+     - ``y_read``
+     - 0.9432 V
+     - 0.9432 V
+     - 0.9362 V
+   * - ``acslice cell``, slow, A = 0
+     - ``y_read``
+     - 0.9446 V
+     - 0.9446 V
+     - 0.9385 V
+   * - ``acslice cell``, fast, A = 0
+     - ``y_read``
+     - 0.9722 V
+     - 0.9722 V
+     - 0.9519 V
+   * - ``acslice cell``, every corner, A = 1
+     - ``y_read``
+     - 0.0035 to 0.0083 V
+     - the same
+     - the same
+
+No decision differs between the three reads, and halving the step moves no figure by more than
+0.7 uA or 0.1 mV. Five figures differ under the shipped model by more than the halving tolerance:
+the 1 level of ``mobile_inv`` by 16 mV and that of ``recovery`` by 32 mV at typ, the 1 level of
+``acslice cell`` by 20 mV at fast, and at fast the greatest collector-emitter voltage by 52 mV
+and the collector current per emitter by 13 %, each lower with the shipped model. No figure, limit
+or budget of the kit is taken from a shipped-model run.
+
+The ``retention`` bench runs its first 200 ns at the stated step and the rest at the step that
+ngspice takes with ``nostepsizelimit`` (a fiftieth of the run, 2 us). The halving test reaches only
+the first part, while the figure at slow is read in the second, so that part is not checked by
+halving, and ``signoff/pending`` says so.
