@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kit has had five reviews, each by a reviewer with no part in the work under
+The plan of the kit has had six reviews, each by a reviewer with no part in the work under
 review. Each finding below names the test or run that covers it. A test that belongs to a cell not built yet is marked
 planned, and stands as a ``planned:`` row in ``signoff/pending`` until it exists.
 
@@ -338,17 +338,15 @@ input, VS edges from 0.5 ns) is the review's own proposal for I2 and I4.
      - Under the kit's mismatch models 20 to 35 of 100 samples latch wrong.
      - VGGD at 0.70 VDD and a 3.0 um input, which gave 0 of 60 in the review's own runs.
      - the present point; spec rows ``inv_y_high_mismatch`` and ``inv_y_low_mismatch`` over 30
-       samples at typ, slow and fast, of which the first stands open at slow (two samples hold Y
-       below 0.8 V, the least 0.759 V); planned: ``planned:spec:mismatch_inv`` for a margin in
-       sigma
+       samples at typ, slow and fast, of which the first stands open at slow (one sample holds Y
+       at 0.793 V with qco 0); planned: ``planned:spec:mismatch_inv`` for a margin in sigma
    * - I3
      - high
      - The shipped npn13G2 model does not converge as the step shrinks, and at fast the decision
        for A = 0 turns over at 1 to 2 ps.
      - State the step and its effect; a qco = 0 model converges but is not the kit's.
-     - the time-step study in :doc:`mobile_inv`, where the present point decides alike at 1 to
-       30 ps and the peak current still moves by up to 6 %; ``planned:study:npn13g2_time_step``
-       stays open
+     - superseded by H2 of the sixth review: the benches set qco 0 and pass the halving test;
+       ``planned:study:npn13g2_time_step`` stays open for the coarse part of the retention bench
    * - I4
      - high
      - At fast the collector current per emitter passes 1.5 mA with 0.3 ns VS edges.
@@ -412,6 +410,139 @@ Cases the fifth review tried that held: single evaluations at the three corners 
 0.1 to 3 ns, Y at most 0.024 V for A = 1, VCE at most 0.99 V, the fault ``vggl_vggd_swapped``,
 the DC window, an exponential VS edge, Y loads from 5 to 20 fF and VS high levels of 1.1 and
 1.2 V.
+
+Sixth review: transients and bistability of the first inverter
+---------------------------------------------------------------
+
+After acs_mobile_inv_1 landed, plain decks of the extracted gate, run as a new user would, found
+three faults. The first two (H1 and H2) were faults in the plan, which was revised in the third
+round of the design review of the architecture. The rows that begin with H, D and M are that
+round's, with its figures. The third fault (L1) was in the load-line solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - H1
+     - high
+     - The gate is monostable at VS high. The load's switched current into Y (17 uA at typ) is
+       about 30 times the driver's peak (0.6 uA), so with the input at 0 the only stable point
+       lies between the 0 and 1 levels, and a held 0 is lost once its input returns to zero.
+     - A gate must be bistable at VS high with every input at 0, and the operating point is
+       chosen by the hold condition first.
+     - spec rows ``inv_stable_points``, ``inv_stable_0``, ``inv_stable_1`` and
+       ``inv_hold_ratio`` of the ``inv_bistable`` bench, and the rows of the ``inv_hold`` bench,
+       at every corner; the landed inverter fails them, and each stands open in
+       ``signoff/pending`` with its figures; planned: ``planned:spec:inv_chain``
+   * - H2
+     - high
+     - Transient levels follow the time step with the kit's npn13G2 model, because a saturated
+       npn13G2 does not settle to its own DC answer (qco of 1e-18), and a smaller step is worse.
+     - The rule for a transient setting, and qco 0 on every npn13G2 of the project's transient
+       benches, stated as a deviation with its study.
+     - ``benches/study/run_transient_model.sh`` (:doc:`transient_model`); the qco check after
+       every run of every transient bench; ``tests/test_bench_steps.py`` and
+       ``test_cell_step_halved`` in ``tests/test_gate_commands.py``, which halve the step at one
+       point
+   * - H3
+     - low
+     - Between cells the template routed signals on Metal2 and Metal4 only, both vertical, and
+       OpenROAD used Metal3 between the bias tracks.
+     - Metal3 outside the bias tracks is the horizontal signal layer between cells.
+     - planned: ``planned:block:routed``
+   * - D1
+     - high
+     - Where the hold rows pass, a retention bench waiting for a stored 1 to fall never gets a
+       value.
+     - No retention limit where the hold rows pass; the retention bench and the Verilog model's X
+       apply only at a corner where they fail.
+     - the hold rows above, which fail at every corner at the landed point, so the ``retention``
+       row stays judged at slow and fast (17522 ns at slow; at fast Y holds past 100 us)
+   * - D2
+     - high
+     - In a row of eight gates at fast with seven holding 1, VGGD droops 90 mV on a 250 ohm bias
+       source and the gate holding 0 loses it. An all-0 against all-1 row can't see this.
+     - Hold rows at the bias the worst mixed row leaves; a droop row with one gate against all
+       the others; a greatest output resistance for the bias cell.
+     - planned: ``planned:spec:bias_droop`` and ``planned:spec:hold_droop``
+   * - D3
+     - high
+     - A 2 us hold bench at a 0.1 ps step is about 6 hours for one inverter at three corners.
+     - The DC rows carry the indefinite hold; with qco 0 a 10 ps step passes the halving test;
+       each transient bench states its point count.
+     - the ``inv_hold`` bench, 1 us at 10 ps, with its point count beside it in
+       ``signoff/acslice.toml``; ``.ci/run`` prints each step's time
+   * - D4
+     - high
+     - signoff logic takes its own maximum step, far coarser than any step examined, with the
+       shipped model.
+     - Compare each gate's logic verdict and levels with the project's converged bench on the
+       same vectors, with a 'tool:' row where they differ.
+     - the ``inv_logic`` bench and ``scripts/logic_against_bench.py``, which ``make test`` runs
+       after ``signoff run``
+   * - D5
+     - medium
+     - A thick-oxide MN1 near a side edge puts ThickGateOx over a neighbour's thin Activ.
+     - ThickGateOx at least 0.43 um from every edge.
+     - planned: ``planned:drc:thick_oxide_arrays``, with the first thick-oxide cell
+   * - M1
+     - high
+     - DC allows only one state, yet a floating base node leaves the gate undecided for about
+       10 ns.
+     - DC establishes which stable points exist; the step-checked qco 0 transient decides the
+       state and its time.
+     - ``acslice cell`` and every gate bench at qco 0 with their halving tests;
+       ``test_load_line_agrees_with_the_transient``, where the nine A = 0 cases are listed
+       misses (the load line gives X at 0.72 to 0.79 V, the transient 0.94 to 0.97 V)
+   * - M2
+     - high
+     - The qco setting can be lost silently: a wrong altermod path prints an error and ngspice
+       exits 0, a second card is ignored, and a reset restores the kit's value.
+     - Every transient bench prints qco of each npn13G2, and its run fails on a non-zero value,
+       a count other than the netlist's, or an error line.
+     - ``benches/npn_qco.py`` after every run; ``tests/test_npn_qco.py``, which plants a wrong
+       instance path and a missing instance in a copy of each transient bench; the qco checks of
+       ``acslice cell`` (``tests/unit/test_qco.cpp``, ``test_cell_fails_on_a_bad_qco_table``)
+   * - M3
+     - high
+     - A short hold bench can't see a held 1 settle at fast: the load's base moves for about
+       400 ns while Y is already within 1 mV.
+     - The hold bench judges every base node against its DC value and runs as long as the
+       settling needs.
+     - the ``inv_hold`` bench, which holds each state for 1 us and judges both base nodes
+       against their DC values at every corner
+   * - M4
+     - medium
+     - The shipped model at 10 ps understates currents, so a table of differing decisions alone
+       hides a fast-corner load peak of 1.86 against 2.88 mA.
+     - A differing decision is a listed miss; every other figure that differs by more than the
+       halving tolerance is tabled beside the deviation; no budget comes from a shipped-model run.
+     - ``test_shipped_model`` in ``tests/test_bench_steps.py`` and
+       ``test_cell_with_the_shipped_model``; the table of shipped-model reads in
+       :doc:`transient_model`
+   * - M5
+     - medium
+     - With qco 0 a rebuild of the first thick-oxide candidate drew 2.1 to 3.5 mA per emitter at
+       fast.
+     - State the edge and load with every collector-current figure.
+     - spec row ``npn_current_per_emitter`` of the ``npn_stress`` bench at qco 0 (1052 uA at
+       fast, 0.5 ns edges); planned: ``planned:spec:vs_edge_range``
+   * - L1
+     - medium
+     - The load line judged the state by VS/2, so it called a final Y of 0.62 V a 1, and its
+       final Y lay 0.13 to 0.17 V under a plain DC check of the gate. The driver side was swept
+       with VS at 0, where the load's npn13G2 leaks 5.8 nA into the substrate, and that current
+       was counted as the driver's.
+     - The load line states X between the 0 and 1 levels, and sweeps the driver side with VS at
+       its high level.
+     - ``state_either_side_of_the_0_level``, ``state_either_side_of_the_1_level`` and the two
+       stable-point tests in ``tests/unit/test_loadline.cpp``;
+       ``test_final_y_against_a_dc_sweep_of_the_gate`` (within 0.5 mV at every corner)
 
 First-look studies of the second review's cases
 -----------------------------------------------
