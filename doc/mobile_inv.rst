@@ -319,7 +319,7 @@ figure from the shipped model.
 
 ``test_stable_1_against_a_free_operating_point`` in ``tests/test_hold_benches.py`` holds the stable
 1 at typ against a plain operating point of the extracted gate with Y free, which gives 0.76089 V
-against the bench's 0.76084 V. The review of the first inverter found a single stable point at
+against the bench's 0.76084 V. The sixth review found a single stable point at
 0.765, 0.724 and 0.775 V in a plain DC check, which one fanout inverter on Y reproduces. The DC hold
 study (``benches/study/run_hold.sh``) gives:
 
@@ -351,13 +351,11 @@ study (``benches/study/run_hold.sh``) gives:
      - 0.013 nA
      - 7.40 nA
 
-``acslice loadline mobile_inv --in 0`` puts the same point at 0.62, 0.59 and 0.63 V. Its driver
-side is swept with VS at 0, which forward-biases the load's base-collector junction, and part of
-the load's base current then leaves by VSS and is counted as driver current. At Y = 0.7 V that
-reading is 5.83 nA at typ, against 0.050 nA with VS high, and at the stable point the load gives
-only tens of picoamperes at typ. The zero therefore lies 0.13 to 0.17 V below the free Y with no
-fanout, which is the load line's own fixture. The bench and the operating point read the gate at
-VS high and agree.
+``acslice loadline mobile_inv --in 0`` puts the same point at 0.7678, 0.7245 and 0.7942 V, within
+0.4 mV of the free Y with no fanout, which is the load line's own fixture. The review's 0.625,
+0.595 and 0.63 V came from a driver sweep with VS at 0, which counted the load's substrate current
+as the driver's (the last column of the table). At the stable point the load gives only tens of
+picoamperes at typ, so that current alone moved the zero down by 0.13 to 0.17 V.
 
 Time step
 ---------
