@@ -16,8 +16,8 @@ MOBILE inverter bistability at VS high
 .csparam sweep_step = 0.002
 
 * Gate with VS held high, A at 0 and Y forced by a swept source, and its fanout of three inverters
-* with their VS high too. The gate current of the fanout's inputs moves the stable 1 by several
-* millivolts, since the currents at Y there are tens of picoamperes.
+* with their VS high too. The gate current of the fanout's inputs moves the stable 1 by up to
+* 35 mV (at fast), since the currents at Y there are tens of picoamperes.
 XDUT A Y VGGD VGGL_DUT VS VDD 0 acs_mobile_inv_1
 XFAN1 Y FAN1 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
 XFAN2 Y FAN2 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1

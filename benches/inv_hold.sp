@@ -56,8 +56,9 @@ set num_threads=1
 
 * Comparisons are written gt and lt, because > and < redirect output in a control block
 
-* Sweep Y with both phases high and A at 0, as inv_bistable does. The sweep runs ahead of the transients, because a DC sweep after
-* a transient in the same session gave a linear curve of about 0.7 mS.
+* Sweep Y with both phases high and A at 0, as inv_bistable does. The sweep runs ahead of the
+* transients, because a DC sweep after a transient in the same session gave a linear curve of
+* about 0.7 mS.
 dc VFORCE $&sweep_start $&sweep_end $&sweep_step
 let points = length(v(Y))
 let expected = floor((sweep_end - sweep_start) / sweep_step + 0.5) + 1
@@ -116,7 +117,7 @@ if swept and (stable_count eq 0)
   echo "no DC stable point inside the sweep: no base-node figure is printed"
 end
 
-* Free Y for the transients
+* Free Y for the transients. 1e15 Ohm is far below gmin.
 alter RFORCE = 1e15
 
 * Set qco to 0 on every npn13G2, by its per-instance model. With the kit's qco a saturated
