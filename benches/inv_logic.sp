@@ -2,7 +2,7 @@ MOBILE inverter logic vectors
 * inv_logic: Y of acs_mobile_inv_1 at the end of every vector that signoff logic judges, with the
 * sources, bias, load and vector length of its [[cell]] entry, qco = 0 on each npn13G2 and a 10 ps
 * maximum step, then once more at 5 ps
-* Point count: 540 ns over 10 ps is 54000 points, and the halved run 108000
+* Point count: 540 ns over 10 ps is 54000 points, and the halved run 108000; about 30 s a corner
 
 * Operating point, as the [[cell]] entry states it
 .param vs_high = 1.0

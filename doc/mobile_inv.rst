@@ -679,9 +679,14 @@ vector, waveform or value, and any value that does not parse.
 
 Both sides pass at typ, slow and fast, and no level differs by more than 0.02 mV, so
 ``signoff/pending`` holds no ``compare:logic`` row. The bench's halving figures are 1e-9, 0 and
-8e-9 V at typ, slow and fast, with no decision changed. The agreement covers Y at the end of each
-vector only, 59.75 ns after its edges. It says nothing about Y in the first nanoseconds after VS
-rises, where the time-step study above reads it.
+8e-9 V at typ, slow and fast, with no decision changed. A stated run of the same ``run.sp`` decks
+with the qco setting taken out, so with the kit's model as shipped at 10 ps, gave levels within
+0.29, 0.25 and 1.29 mV of the bench at typ, slow and fast, and no decision changed. It is not
+part of ``make test``.
+
+The agreement covers Y at the end of each vector only, 59.75 ns after its edges, where both
+models have settled. It says nothing about Y in the first nanoseconds after VS rises, which the
+other benches read with qco at 0 and :doc:`transient_model` compares with the shipped model.
 
 Checking a gate by hand
 -----------------------
