@@ -28,13 +28,17 @@ def bench_values():
     return values
 
 
-def waveform(levels, end_ns=9 * VECTOR_NS):
-    """signoff's waveform layout: time and nine columns, Y third, each vector's level held flat."""
+def waveform(levels, end_ns=9 * VECTOR_NS, tails=None):
+    """signoff's waveform layout: time and nine columns, Y third, each vector's level held flat,
+    or for the vectors in tails, at another level over the last 0.5 ns."""
     lines = []
     for step in range(0, end_ns * 4 + 1):
         time = step * 0.25e-9
         vector = min(int(step / (VECTOR_NS * 4)), 8)
-        row = [time, 0.0, 0.0, levels.get(vector, 0.0)] + [0.0] * (COLUMNS - 3)
+        level = levels.get(vector, 0.0)
+        if tails and vector in tails and step % (VECTOR_NS * 4) >= VECTOR_NS * 4 - 2:
+            level = tails[vector]
+        row = [time, 0.0, 0.0, level] + [0.0] * (COLUMNS - 3)
         lines.append(" ".join(f"{value: .10e}" for value in row))
     return "\n".join(lines) + "\n"
 
@@ -110,6 +114,36 @@ def test_level_at_bound(run, case):
     result = run.compare()
     assert passes(result) == (abs(offset) <= 0.01)
     assert ("slow: vector 4" in result.stderr) == (abs(offset) > 0.01)
+
+
+# Y of signoff's vector 4 50 mV off the bench's level for the whole vector but its last 0.5 ns,
+# and the converse, so that only a read 0.25 ns before the vector ends agrees
+READS = {"off until the end": True, "off at the end only": False}
+
+
+@pytest.mark.parametrize("case", sorted(READS))
+def test_read_time(run, case):
+    agrees = READS[case]
+    levels = dict(run.levels["typ"])
+    right = levels[4]
+    levels[4] = right + 0.05 if agrees else right
+    run.waveforms["typ"] = waveform(levels, tails={4: right if agrees else right + 0.05})
+    result = run.compare()
+    assert passes(result) == agrees
+
+
+def test_config_without_vector_row(run):
+    config = run.folder / "signoff" / "acslice.toml"
+    config.parent.mkdir()
+    shutil.copy(ROOT / "signoff" / "acslice.limits.toml", config.parent)
+    text = (ROOT / "signoff" / "acslice.toml").read_text()
+    config.write_text(text.replace('figure = "inv_logic.y_5"', 'figure = "inv_logic.y_5_moved"'))
+    report = run.write()
+    command = [sys.executable, str(SCRIPT), str(report), "--config", str(config), "--pending", str(run.folder / "pending")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    assert not passes(result)
+    assert "has no inv_logic row for vector 5" in result.stderr
 
 
 def test_signoff_fails_where_bench_passes(run):
