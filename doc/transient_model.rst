@@ -574,8 +574,10 @@ No decision differs between the three reads, and halving the step moves no figur
 0.7 uA or 0.1 mV. Five figures differ under the shipped model by more than the halving tolerance:
 the 1 level of ``mobile_inv`` by 16 mV and that of ``recovery`` by 32 mV at typ, the 1 level of
 ``acslice cell`` by 20 mV at fast, and at fast the greatest collector-emitter voltage by 52 mV
-and the collector current per emitter by 13 %, each lower with the shipped model. No figure, limit
-or budget of the kit is taken from a shipped-model run.
+and the collector current per emitter by 13 %, each lower with the shipped model. The ``inv_hold`` bench is in the same test, at typ, and its
+shipped-model reads at every corner are tabled in :doc:`mobile_inv` under bistability and hold,
+where the rise time of a lost 0 differs by up to 10 % and no verdict differs. No figure, limit or
+budget of the kit is taken from a shipped-model run.
 
 The ``retention`` bench runs its first 200 ns at the stated step and the rest at the step that
 ngspice takes with ``nostepsizelimit`` (a fiftieth of the run, 2 us). The halving test reaches only

@@ -25,6 +25,8 @@ POINTS = {
     "recovery": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
     "inv_array": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
     "retention": ("slow", {"retention_least_ns": "share"}),
+    "inv_hold": ("typ", {"held_0_end": "level", "held_1_end": "level", "held_0_rise_0_ns": "share",
+                         "held_0_base_offset_mv": "millivolts", "held_1_base_offset_mv": "millivolts"}),
 }
 
 
@@ -57,6 +59,8 @@ def differs(kind, first, second):
     """Whether two reads of a figure lie further apart than the rule on transients allows."""
     if kind in ("level", "volts"):
         return abs(first - second) > LEVEL_VOLTS
+    if kind == "millivolts":
+        return abs(first - second) > LEVEL_VOLTS * 1000
     return abs(first - second) > SHARE * abs(first)
 
 
@@ -86,7 +90,12 @@ def reads(request, tmp_path_factory):
     print("running", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-2000:] + done.stderr, flush=True)
-    assert done.returncode == 0, done.stderr
+
+    # A missed row, such as one that signoff/pending lists, makes signoff sim exit with 1, so the
+    # bench's figures line is what is required
+    figures_line = re.search(rf"(?m)^{bench} {corner}: (.*)$", done.stdout)
+    assert done.returncode in (0, 1) and figures_line, done.stdout + done.stderr
+    assert "Error" not in figures_line[1] and "exited with" not in figures_line[1], figures_line[1]
     run = ROOT / "build" / "signoff" / f"acslice.sim.{bench}" / "spec" / bench / corner
     deck = (run / "run.sp").read_text()
     signed = figures_of((run / "run.log").read_text())
