@@ -26,6 +26,13 @@ the extracted netlist:
     build/cmake/acslice loadline mobile_inv --in 1 --corner typ
     build/cmake/acslice cell mobile_inv --corner slow
 
+## Transients
+
+Every transient the project runs sets qco to 0 on each npn13G2, a stated deviation from the kit's
+model card: with the card as shipped a saturated npn13G2 does not settle to its own DC answer,
+and a smaller time step takes it further away. The study, the rule a transient setting must pass
+and the check that runs after each bench are in doc/transient_model.rst.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of the project's kind:
