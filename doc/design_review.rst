@@ -506,8 +506,8 @@ round's, with its figures. The third fault (L1) was in the load-line solver.
      - Every transient bench prints qco of each npn13G2, and its run fails on a non-zero value,
        a count other than the netlist's, or an error line.
      - ``benches/npn_qco.py`` after every run; ``tests/test_npn_qco.py``, which plants a wrong
-       instance path and a missing instance in a copy of each transient bench; the qco checks of
-       ``acslice cell`` (``tests/unit/test_qco.cpp``, ``test_cell_fails_on_a_bad_qco_table``)
+       instance path and a missing instance in a copy of each transient bench; the same check
+       after every run of ``acslice cell`` (``test_cell_fails_on_a_bad_qco_table``)
    * - M3
      - high
      - A short hold bench can't see a held 1 settle at fast: the load's base moves for about

@@ -709,7 +709,8 @@ stay in ``build/cell/GATE_CORNER_EDGEns/inBITS``, so you can rerun one with ngsp
 
 Each transient sets qco = 0 on both npn13G2 of the gate, by instance name, before it starts, as
 every transient of the project does. After the transient the deck prints ``showmod q : qco``,
-which lists qco of every npn13G2 in the circuit. The command fails, naming the log, when that
+which lists qco of every npn13G2 in the circuit. The command then runs ``benches/npn_qco.py`` on
+the run folder, the check that follows every bench run, and fails, naming the log, when that
 table is missing or cannot be read, when it holds a value other than 0, when its count differs
 from the npn13G2 instances of the extracted netlist, or when the log has an error line. A wrong
 instance name prints an error and leaves the shipped qco in place, and ngspice still exits with 0,

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -146,15 +147,12 @@ def y_read(log, name):
     return float(found[0])
 
 
-def qco_values(log, name):
-    """The qco row values that `showmod q : qco` printed, after each VBIC title."""
-    blocks = re.findall(r"VBIC models .*\n\s+model (.*)\n\s*\n\s+qco (.*)\n", log)
-    assert blocks, f"{name}: no qco table"
-    values = []
-    for models, qcos in blocks:
-        assert len(models.split()) == len(qcos.split()), f"{name}: garbled qco block: {models} / {qcos}"
-        values += [float(value) for value in qcos.split()]
-    return values
+def qco_check(folder):
+    """The qco check that follows every bench run, on a rerun deck and its log."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "npn_qco.py"), str(folder), "--deck", "deck.sp",
+                           "--log", "ngspice.log"], capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr, flush=True)
+    return done
 
 
 @pytest.fixture(scope="module")
@@ -196,8 +194,7 @@ def test_cell_step_halved(default_cells, tmp_path, corner, pattern):
     kept = (default_cells[corner] / f"in{pattern}" / "ngspice.log").read_text()
     full = y_read(kept, "the kept run")
     log = rerun_kept_deck(tmp_path, default_cells[corner], pattern, "halved", halved_step)
-    values = qco_values(log, "the halved run")
-    assert values == [0, 0], f"the halved run holds qco {values}, where both npn13G2 take 0"
+    assert qco_check(tmp_path / "halved").returncode == 0, "the halved run failed the qco check"
     half = y_read(log, "the halved run")
 
     listed = (corner, pattern) in pending_rows("test:cell_halved:", HALVED_MISS)
@@ -216,14 +213,14 @@ def test_cell_with_the_shipped_model(default_cells, tmp_path, corner, pattern):
     kept = (default_cells[corner] / f"in{pattern}" / "ngspice.log").read_text()
     setting = y_read(kept, "the kept run")
     log = rerun_kept_deck(tmp_path, default_cells[corner], pattern, "shipped", shipped_model)
-    values = qco_values(log, "the shipped-model run")
-    assert len(values) == 2 and all(value != 0 for value in values), f"the shipped-model run holds qco {values}"
+    check = qco_check(tmp_path / "shipped")
+    assert check.returncode == 1 and check.stderr.count("has qco 1e-18, not 0") == 2, "the shipped-model run holds qco 0"
     shipped = y_read(log, "the shipped-model run")
 
     # Only a changed decision fails; a moved level is reported
     listed = (corner, pattern) in pending_rows("test:cell_shipped:", SHIPPED_MISS)
     print(f"{corner}, A = {pattern}, VS edge 0.5 ns, 10 ps: y_read {setting:.4f} V with qco = 0 ({logic_state(setting)}) and "
-          f"{shipped:.4f} V with the shipped qco {values[0]:g} ({logic_state(shipped)}), apart {abs(setting - shipped) * 1000:.1f} mV"
+          f"{shipped:.4f} V with the shipped qco ({logic_state(shipped)}), apart {abs(setting - shipped) * 1000:.1f} mV"
           f"{' (listed miss)' if listed else ''}", flush=True)
     if listed:
         assert logic_state(setting) != logic_state(shipped), "a listed miss now agrees: remove its row from signoff/pending"
@@ -349,13 +346,13 @@ printf '.subckt acs_mobile_inv_1 A Y VGGD VGGL VS VDD VSS\\nXQ1L VS bl Y VSS npn
 QCO_TITLE = "echo ' VBIC models (Vertical Bipolar Inter-Company Model)'"
 FAKE_Y = "grep -q '^VA A 0 0$' deck.sp && echo 'y_read = 0.95' || echo 'y_read = 0.01'"
 FAKE_QCO_RUNS = {
-    "no table": ("", "no qco table; the deck must print `showmod q : qco` after its transient"),
+    "no table": ("", "holds no qco table"),
     "shipped qco": (f"{QCO_TITLE}; echo '  model xdut.xq1d:npn13g2_nx_ xdut.xq1l:npn13g2_nx_'; echo '  qco 0 1e-18'",
-                    "qco of xdut.xq1l:npn13g2_nx_ is 1e-18, where the project's transients take 0"),
+                    "qco table 1: xdut.xq1l:npn13g2_nx_ has qco 1e-18, not 0"),
     "one value over": (f"{QCO_TITLE}; echo '  model a b c'; echo '  qco 0 0 0'",
-                       "the qco table holds 3 values, and the netlist 2 npn13G2 instances"),
-    "one value under": (f"{QCO_TITLE}; echo '  model a'; echo '  qco 0'", "the qco table holds 1 values, and the netlist 2"),
-    "garbled table": (f"{QCO_TITLE}; echo '  model a b'; echo '  qco 0 O'", "qco block 1: qco 'O' of b is not a number"),
+                       "qco table 1 lists 3 npn13G2 models, and the netlist has 2"),
+    "one value under": (f"{QCO_TITLE}; echo '  model a'; echo '  qco 0'", "qco table 1 lists 1 npn13G2 models, and the netlist has 2"),
+    "garbled table": (f"{QCO_TITLE}; echo '  model a b'; echo '  qco 0 O'", "qco of b is no number: O"),
     "wrong altermod path": (f"echo 'Error: no such device or model name xdut.xq1x:npn13g2_nx_vbic'; {QCO_TITLE}; "
                             "echo '  model a b'; echo '  qco 0 0'",
                             "ngspice failed at typ: Error: no such device or model name xdut.xq1x:npn13g2_nx_vbic"),
@@ -365,6 +362,7 @@ FAKE_QCO_RUNS = {
 def cell_project_copy(folder):
     """The project's files that acslice cell needs to draw the inverter in folder."""
     project_copy(folder)
+    shutil.copy(ROOT / "benches/npn_qco.py", folder / "benches")
     (folder / "tech").mkdir()
     shutil.copy(ROOT / "tech/sg13g2.rules", folder / "tech")
     (folder / "build/devices").mkdir(parents=True)

@@ -11,7 +11,6 @@
 #include "cli/session.hpp"
 #include "sim/gates.hpp"
 #include "sim/ngspice.hpp"
-#include "sim/qco.hpp"
 #include "text/text.hpp"
 #include "views/views.hpp"
 
@@ -52,6 +51,19 @@ double edge_of(const Options& options)
     if (!text::parse_number(text, edge) || !(edge >= 0.01 && edge <= 10))
         throw UsageError("--edge " + text + ": the VS edge is a time in ns from 0.01 to 10, such as 0.5");
     return edge * 1e-9;
+}
+
+// Runs the check that follows every bench run on a run folder's deck and log: each npn13G2 of the
+// netlist at qco 0 in every table, and no error line
+void check_qco(const Session& session, const fs::path& run_folder)
+{
+    const fs::path log = run_folder / "qco_check.log";
+    const auto done = sim::run_program({session.programs.at("python3"), "benches/npn_qco.py", run_folder.string(), "--deck", "deck.sp",
+                                        "--log", "ngspice.log"},
+                                       ".", {}, log.string());
+    if (!done.ok)
+        throw std::runtime_error("the qco check of " + (run_folder / "ngspice.log").string() + " failed with " + done.how + ":\n" +
+                                 text::read_file(log.string()) + "see " + log.string());
 }
 
 // Sweep grid of the load-line decks. Y starts below 0, since the reverse currents of both
@@ -127,7 +139,6 @@ int run_cell(int argc, char** argv)
     // Draw the cell where signoff reads it, then extract it
     draw_gate(gate.kind);
     const std::string netlist = extract(session, gate.cell, folder);
-    const int npn13g2 = sim::count_npn13g2(text::read_file(netlist), gate.cell, netlist);
 
     // Run one transient for each input pattern, and hold each to qco = 0 on every npn13G2
     std::ostringstream table;
@@ -148,7 +159,7 @@ int run_cell(int argc, char** argv)
         const std::string log_text = simulate(session, run_folder, gate.kind + " transient, " + sim::pattern_text(gate, levels) + ", at " +
                                               corner.name, netlist, sim::transient_deck(gate, levels, edge));
         const std::string log = (run_folder / "ngspice.log").string();
-        sim::check_qco(log_text, npn13g2, log);
+        check_qco(session, run_folder);
         const double y = sim::printed_value(log_text, "y_read", log);
         const int state = sim::logic_level(y);
         const int expected = gate.function(levels);

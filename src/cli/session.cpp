@@ -35,7 +35,7 @@ Session open_session(const std::string& generator, const std::string& corner_nam
     session.corner = *chosen;
 
     // Find the tools and the kit
-    for (const std::string program : {"ngspice", "signoff", "stdbuf"}) {
+    for (const std::string program : {"ngspice", "signoff", "stdbuf", "python3"}) {
         session.programs[program] = sim::find_program(program);
         if (session.programs[program].empty())
             throw std::runtime_error(program + " is not on PATH, and " + generator + " needs it; nothing was written");

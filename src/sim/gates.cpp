@@ -1,7 +1,6 @@
 // MOBILE gates for the load-line and cell commands
 #include "sim/gates.hpp"
 
-#include "sim/qco.hpp"
 
 #include <sstream>
 #include <stdexcept>
@@ -123,15 +122,15 @@ std::string transient_deck(const Gate& gate, const std::vector<int>& levels, dou
     deck << "* The kit's npn13G2 settles to its own DC point in a transient only with qco = 0, so the\n"
             "* project sets it on every instance. With it, halving the 10 ps maximum step moves y_read by\n"
             "* less than 10 mV and changes no state.\n";
-    std::vector<std::string> instances;
+    deck << "foreach npn";
     for (const auto& instance : gate.npn13g2)
-        instances.push_back("xdut." + instance);
-    deck << qco_zero_lines(instances);
+        deck << " xdut." << instance;
+    deck << "\n  altermod $npn:npn13g2_nx_vbic qco = 0\nend\n";
     deck << "tran 1p " << number(read + 0.5e-9) << " 0 " << number(kMaxStep) << "\n";
     deck << "meas tran found_y find v(y) at=" << number(read) << "\n";
     deck << "echo \"y_read = $&found_y\"\n";
     deck << "wrdata cell_wave.txt v(VS) v(Y)\n\n";
-    deck << "* List qco of every npn13G2 in the circuit, which acslice checks\n";
+    deck << "* List qco of every npn13G2 in the circuit for the qco check\n";
     deck << "showmod q : qco\n";
     deck << ".endc\n\n.end\n";
     return deck.str();
