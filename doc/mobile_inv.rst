@@ -317,7 +317,10 @@ than the halving tolerance at one corner or more:
 The held levels agree within 1 mV and the held-0 base offsets within 0.1 mV. No row takes its
 figure from the shipped model.
 
-``test_stable_1_against_a_free_operating_point`` in ``tests/test_hold_benches.py`` holds the stable
+``test_hold_ratio_against_the_load_line`` in ``tests/test_hold_benches.py`` holds the hold ratio
+at typ against the driver's peak and the load family that ``acslice loadline`` sweeps with its
+own deck, without fanout (0.0769 from both, within 5 %).
+``test_stable_1_against_a_free_operating_point`` in the same file holds the stable
 1 at typ against a plain operating point of the extracted gate with Y free, which gives 0.76089 V
 against the bench's 0.76084 V. The sixth review found a single stable point at
 0.765, 0.724 and 0.775 V in a plain DC check, which one fanout inverter on Y reproduces. The DC hold

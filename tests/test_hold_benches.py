@@ -328,3 +328,27 @@ def test_stable_1_against_a_free_operating_point(tmp_path):
     assert match, log
     print(f"stable 1 at typ: bench {figures['stable_1']} V, free operating point {float(match[1]):.5f} V", flush=True)
     assert float(figures["stable_1"]) == pytest.approx(float(match[1]), abs=0.01)
+
+
+def test_hold_ratio_against_the_load_line():
+    figures = bench_figures("inv_bistable")
+
+    # Take the driver's peak and the load family at VS high from acslice loadline's own sweeps
+    command = [str(ROOT / "build/cmake/acslice"), "loadline", "mobile_inv", "--in", "0", "--corner", "typ"]
+    print("running", " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout + done.stderr, flush=True)
+    assert done.returncode == 0, done.stderr
+    peak = re.search(r"(?m)^driver peak = (\S+) uA at Y = (\S+) V$", done.stdout)
+    assert peak and float(peak[2]) <= 0.2, done.stdout
+    rows = [[float(word) for word in line.split()]
+            for line in (ROOT / "build/loadline/mobile_inv_in0_typ/loadline_load.txt").read_text().splitlines() if line.strip()]
+    at_high = [row for row in rows if abs(row[1] - 1.0) < 1e-6 and abs(row[0] - 0.2) < 1e-6]
+    assert len(at_high) == 1, "the load family has no single point at VS = 1.0 V, Y = 0.2 V"
+    load = at_high[0][3] * 1e6
+
+    # The bench's ratio against the ratio of the two sweeps
+    ratio = float(peak[1]) / load
+    print(f"hold ratio at typ: bench {figures['hold_ratio']}, load line {float(peak[1]):.4f} uA over {load:.4f} uA = "
+          f"{ratio:.4f}", flush=True)
+    assert float(figures["hold_ratio"]) == pytest.approx(ratio, rel=0.05)
