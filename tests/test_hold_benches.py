@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from test_benches import FIGURE, check_absent, simulate
+from test_benches import check_absent, simulate
 from test_iv import kit, spiceinit
 from test_mobile_second import bench_figures
 
@@ -46,28 +46,12 @@ def errors(result, allowed=()):
 
 def simulate_shorter(tmp_path, bench, cell, hold_time="300n"):
     # Run inv_hold with a shorter hold, which every case but the one run as written can take
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
     if bench == "inv_hold":
-        assert ".param hold_time = 1u\n" in body, "inv_hold states no 1 us hold"
-        body = body.replace(".param hold_time = 1u\n", f".param hold_time = {hold_time}\n")
-    deck = tmp_path / f"{bench}.sp"
-    deck.write_text(f"{bench} on a behavioural cell\n.param vdd=1.2\n{cell}\n{body}")
-
-    print("running ngspice -b", deck, "with a hold of", hold_time)
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    print("figures:", figures)
-    return result, figures
+        assert ".param hold_time = 1u\n" in text, "inv_hold states no 1 us hold"
+        text = text.replace(".param hold_time = 1u\n", f".param hold_time = {hold_time}\n")
+    print("with a hold of", hold_time)
+    return simulate(tmp_path, bench, cell, text)
 
 
 def run_cleanly(tmp_path, bench, model, allowed=CROSSINGS, shorter=True):
