@@ -19,8 +19,8 @@ class CheckError(Exception):
     pass
 
 
-def logical_lines(path, seen):
-    """The deck's lines with continuations joined, following .include files."""
+def logical_lines(path, seen, title=False):
+    """The deck's lines with continuations joined, following .include files, less a title line."""
     path = path.resolve()
     if path in seen:
         raise CheckError(f"{path} includes itself")
@@ -31,7 +31,7 @@ def logical_lines(path, seen):
         raise CheckError(f"cannot read {path}: {error.strerror}")
 
     lines = []
-    for raw in text.splitlines():
+    for raw in text.splitlines()[1 if title else 0:]:
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
@@ -65,7 +65,7 @@ def count_devices(deck):
     bodies = {None: []}
     current = None
     in_control = False
-    for line in logical_lines(pathlib.Path(deck), set()):
+    for line in logical_lines(pathlib.Path(deck), set(), title=True):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

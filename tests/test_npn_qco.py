@@ -157,6 +157,11 @@ def test_missing_include(tmp_path):
     fails_with(run_check(tmp_path, table(["0"] * 5), DECK + ".include cells.spice\n"), "cannot read")
 
 
+def test_title_line_is_no_instance(tmp_path):
+    done = run_check(tmp_path, table(["0"] * 5), "XQ7 titled like an instance npn13g2\n" + DECK.split("\n", 1)[1])
+    assert done.returncode == 0, done.stderr
+
+
 def test_deck_without_npn(tmp_path):
     fails_with(run_check(tmp_path, table(["0"]), "no npn\nR1 a 0 1k\n.end\n"), "instantiates no npn13G2")
 
