@@ -14,8 +14,8 @@ def bench_figures(bench, corner="typ"):
     """The figures that signoff sim prints for one bench at a corner, on the extracted netlist."""
     if not shutil.which("signoff"):
         pytest.fail("signoff is not on PATH")
-    print(f"running signoff sim signoff/acslice.toml {bench} --corner {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", "signoff/acslice.toml", bench, "--corner", corner], cwd=ROOT,
+    print(f"running signoff sim signoff/acslice.toml {bench} --corner {corner} --samples 0", flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/acslice.toml", bench, "--corner", corner, "--samples", "0"], cwd=ROOT,
                           capture_output=True, text=True, timeout=900)
     text = done.stdout + done.stderr
     # A missed row, such as one that signoff/pending lists, makes signoff sim exit with 1, so the
