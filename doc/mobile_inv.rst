@@ -367,8 +367,7 @@ Every transient of the gate sets qco to 0 on each npn13G2, because the kit's mod
 (qco of 1e-18) does not settle to its own DC answer while the transistor is saturated, which it is
 in both latched states. The study behind this deviation and the rule that a transient setting must
 pass are in :doc:`transient_model`. At a 10 ps maximum step every bench of the gate passes the
-rule's halving test, and the test reruns each one at one point at 5 ps
-(``tests/test_bench_steps.py``):
+rule's halving test, which ``tests/test_bench_steps.py`` runs on each at one point at 5 ps.
 
 The figures of that test, with a read of each at the kit's model as shipped, are tabled in
 :doc:`transient_model` under shipped-model reads. No decision differs between the reads, and the
@@ -377,7 +376,8 @@ emitter by 13 %, so no figure, limit or budget of this page is taken from a ship
 
 The earlier time-step study of the shipped model (``inv_time_step.sp`` in
 ``benches/study/run_inv.sh``) ran the schematic gate at 30, 10, 3 and 1 ps. Its levels moved by at
-most 5 mV and its collector peaks by up to 5.9 %, which is why it was replaced.
+most 5 mV, but its collector peaks moved by up to 5.9 % and did not settle as the step shrank,
+which the study in :doc:`transient_model` explains.
 
 The slow-edge study (``inv_slow_edge.sp`` in ``run_inv.sh``, schematic, A = 0) reads Y 2 ns after
 VS reaches its high level:
