@@ -1,7 +1,6 @@
 // MOBILE gates for the load-line and cell commands
 #include "sim/gates.hpp"
 
-
 #include <sstream>
 #include <stdexcept>
 
