@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from test_gate_commands import logic_state
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 QCO_SETTING = re.compile(r"^[ \t]*foreach npn .*\n(?:\+.*\n)*[ \t]*altermod .*qco = 0\n[ \t]*end\n", re.M | re.I)
@@ -15,8 +16,6 @@ STEP = re.compile(r"^\.param max_step = 10p$", re.M)
 MISS = re.compile(r"^test:shipped:(\w+)/(\w+)\s+listed miss: ")
 LEVEL_VOLTS = 0.010
 SHARE = 0.02
-HIGHEST_LOW = 0.2
-LOWEST_HIGH = 0.8
 
 # Bench, the corner of its one point, and its transient figures by kind
 POINTS = {
@@ -49,10 +48,6 @@ def figures_of(text):
         except ValueError:
             continue
     return found
-
-
-def state(volts):
-    return 1 if volts >= LOWEST_HIGH else 0 if volts <= HIGHEST_LOW else "X"
 
 
 def differs(kind, first, second):
@@ -120,7 +115,7 @@ def test_halved_step(reads):
         print(f"{bench} at {corner}: {name} {signed[name]:.6g} at 10 ps, {halved[name]:.6g} at 5 ps", flush=True)
         assert not differs(kind, signed[name], halved[name]), f"{name} moves with the step"
         if kind == "level":
-            assert state(signed[name]) == state(halved[name]), f"{name} changes its decision with the step"
+            assert logic_state(signed[name]) == logic_state(halved[name]), f"{name} changes its decision with the step"
 
 
 def test_shipped_model(reads):
@@ -133,9 +128,9 @@ def test_shipped_model(reads):
         if kind != "level":
             continue
         if (bench, name) in misses:
-            assert state(signed[name]) != state(shipped[name]), "a listed miss now agrees: remove its row from signoff/pending"
+            assert logic_state(signed[name]) != logic_state(shipped[name]), "a listed miss now agrees: remove its row from signoff/pending"
         else:
-            assert state(signed[name]) == state(shipped[name]), f"{name} decides otherwise with the shipped model"
+            assert logic_state(signed[name]) == logic_state(shipped[name]), f"{name} decides otherwise with the shipped model"
 
 
 def test_listed_misses_are_figures_of_the_set():

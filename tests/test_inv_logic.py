@@ -12,7 +12,6 @@ VECTORS = range(1, 9)
 LEVELS = {1: 0.95, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.05, 6: 0.05, 7: 0.95, 8: 0.05}
 FIGURES = [f"y_{k}" for k in VECTORS] + [f"halved_y_{k}" for k in VECTORS] + ["halving_move", "halving_decisions"]
 VOLTS = 0.0005
-QCO_TABLE = re.compile(r"^\s*model\s+(.+)\n\s*qco\s+(.+)$", re.M)
 
 
 def gate(kind, **values):
@@ -28,10 +27,6 @@ def gate(kind, **values):
 
 def errors(result):
     return [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-
-
-def qco_tables(text):
-    return [dict(zip(models.split(), values.split())) for models, values in QCO_TABLE.findall(text)]
 
 
 @pytest.fixture(scope="module")
@@ -68,9 +63,8 @@ def test_levels_as_stated(tmp_path):
     check_near(figures, "halving_decisions", 0, 0)
 
     # Each run prints qco of both npn13G2, and both are 0
-    tables = qco_tables((tmp_path / "run.log").read_text())
-    print("qco tables:", tables)
-    assert tables == [{"xdut.xq1d:npn13g2_nx_": "0", "xdut.xq1l:npn13g2_nx_": "0"}] * 2
+    done = qco_check(tmp_path, "inv_logic")
+    assert "qco is 0 on all 2 npn13G2 in each of 2 tables" in done.stdout, "the two runs printed no two qco tables"
 
 
 # A 1 and a 0 one millivolt either side of the 0.8 and 0.2 V levels, the 1 first and last
@@ -134,13 +128,12 @@ def test_wrong_instance_path(tmp_path):
     missed = [line for line in errors(result) if "xdut.xq1l:npn13g2_nx_vbic" in line]
     assert missed, "a wrong per-instance model name gave no error"
 
-    # The shipped qco stays on both devices, and the qco check of the run finds it
-    tables = qco_tables(result.stdout)
-    print("qco tables:", tables)
-    assert tables and all(value != "0" for table in tables for value in table.values())
+    # The shipped qco stays on both devices in both tables, and the qco check of the run finds it
     done = qco_check(tmp_path, "inv_logic")
     assert done.returncode == 1, "a wrong instance path passed the qco check"
-    assert "has qco 1e-18, not 0" in done.stderr
+    for table in (1, 2):
+        assert done.stderr.count(f"qco table {table}: xdut.") == 2, f"qco table {table} does not hold both devices at 1e-18"
+    assert done.stderr.count("has qco 1e-18, not 0") == 4
 
 
 def test_aborted_transient(tmp_path):
