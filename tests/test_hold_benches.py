@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT
 from test_benches import check_absent, simulate
 from test_iv import kit, spiceinit
+from test_mobile_benches import qco_check
 from test_mobile_second import bench_figures
 
 CASES = ROOT / "tests" / "cases"
@@ -186,9 +187,8 @@ def test_hold_as_latched(tmp_path):
     assert "held 1: Y does not fall through the 1 level" in result.stdout
 
     # Both transients ran with qco at 0 on all eight stand-in npn13G2
-    values = [word for row in re.findall(r"(?m)^\s*qco\s+(.*)$", result.stdout) for word in row.split()]
-    print("qco values printed:", values)
-    assert len(values) == 16 and all(float(value) == 0 for value in values)
+    done = qco_check(tmp_path, "inv_hold")
+    assert "qco is 0 on all 8 npn13G2 in each of 2 tables" in done.stdout, "the two transients printed no two qco tables"
 
 
 # Held levels just either side of their limits, reached by a ramp from 10 to 20 ns
