@@ -105,6 +105,11 @@ driver's bias is lower than the load's.
      - 10 us
      - a stored 1 stays above 0.8 V for 17.5 us at slow (``retention`` bench)
 
+The bias and input study and the slow-edge study below ran the kit's model as shipped (qco of
+1e-18) at a 10 ps step, a setting that the rule in :doc:`transient_model` does not accept. Their
+figures chose the point and are first-look figures only, and ``signoff/pending`` holds their rerun
+with qco 0.
+
 The bias and input study (``inv_sizing.sp`` in ``benches/study/run_inv.sh``, schematic, 2 fF on
 Y, Y read at 6 ns) sweeps VGGD from 0.70 to 0.80 VDD and the input from 1.0 to 3.0 um, with A at
 0, at 0.8 V (a degraded high) and at 1.0 V, and VS edges from 0.1 to 3 ns. At the chosen point:
@@ -402,9 +407,9 @@ VS reaches its high level:
      - 0.878 V
      - 0.927 V
 
-At this point the gate latches 1 even with 100 ns edges, as the load line predicts for a VS that
-rises slowly. ``acslice cell`` with 10 ns edges on the extracted gate gives 0.909, 0.897 and
-0.906 V at typ, slow and fast. At the first point of the design (VGGD at 0.80 VDD, 1.0 um input)
+At this point the schematic gate reads 1 even with 100 ns edges. ``acslice cell --edge 10`` on
+the extracted gate, with qco 0, gives 0.931, 0.915 and 0.955 V at typ, slow and fast, and its
+kept decks rerun with the step halved move by less than 0.02 mV. At the first point of the design (VGGD at 0.80 VDD, 1.0 um input)
 a 10 ns edge at slow and a 30 ns edge at typ and fast latched 0. The library states edges of at
 most 1.0 ns, which these studies cover with margin.
 
