@@ -40,11 +40,11 @@ $(BUILD)/gds/acs_ndr_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
 	mkdir -p $(BUILD)/gds $(BUILD)/cells
 	$(ACSLICE) array ndr --nx 1 --rows "$(ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
 
-$(BUILD)/gds/acs_mobile_inv_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+$(BUILD)/gds/acs_mobile_inv_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds $(BUILD)/devices/npn13G2_nx2.gds
 	mkdir -p $(BUILD)/gds $(BUILD)/cells
 	$(ACSLICE) mobile_inv --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
 
-$(BUILD)/gds/acs_mobile_inv_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+$(BUILD)/gds/acs_mobile_inv_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds $(BUILD)/devices/npn13G2_nx2.gds
 	mkdir -p $(BUILD)/gds $(BUILD)/cells
 	$(ACSLICE) array mobile_inv --rows "$(INV_ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
 

@@ -219,10 +219,18 @@ int run(int argc, char** argv)
     const auto rules = acs::tech::RuleTable::load(value(options, "--rules", root + "/tech/sg13g2.rules"));
     if (uses_ndr)
         acs::cells::check_sizes(sizes, rules);
-    const auto npn = acs::cells::load_npn(value(options, "--devices", root + "/build/devices"), sizes.nx);
-    std::error_code unrelated;
-    if (std::filesystem::equivalent(output, npn.gds, unrelated))
-        throw UsageError("-o " + output + ": that is the device cell acslice reads");
+    const std::string devices = value(options, "--devices", root + "/build/devices");
+    std::map<int, acs::cells::NpnCell> npn_cells;
+    for (int nx : {sizes.nx, inverter_sizes.load.nx, inverter_sizes.driver.nx}) {
+        const bool needed = (nx == sizes.nx && uses_ndr) || (uses_inverter && (nx == inverter_sizes.load.nx || nx == inverter_sizes.driver.nx));
+        if (needed && !npn_cells.count(nx))
+            npn_cells.emplace(nx, acs::cells::load_npn(devices, nx));
+    }
+    for (const auto& [nx, npn] : npn_cells) {
+        std::error_code unrelated;
+        if (std::filesystem::equivalent(output, npn.gds, unrelated))
+            throw UsageError("-o " + output + ": that is the device cell acslice reads");
+    }
 
     // Draw the cells, and the array of them where asked
     std::vector<acs::cells::Cell> units;
@@ -230,11 +238,12 @@ int run(int argc, char** argv)
     const acs::cells::Cell* ndr = nullptr;
     const acs::cells::Cell* inverter = nullptr;
     if (uses_ndr) {
-        units.push_back(acs::cells::draw_ndr(array ? ndr_name : top_name, sizes, npn, rules));
+        units.push_back(acs::cells::draw_ndr(array ? ndr_name : top_name, sizes, npn_cells.at(sizes.nx), rules));
         ndr = &units.back();
     }
     if (uses_inverter) {
-        units.push_back(acs::cells::draw_mobile_inv(array ? inverter_name : top_name, inverter_sizes, npn, rules));
+        units.push_back(acs::cells::draw_mobile_inv(array ? inverter_name : top_name, inverter_sizes,
+                                                    npn_cells.at(inverter_sizes.load.nx), npn_cells.at(inverter_sizes.driver.nx), rules));
         inverter = &units.back();
     }
     std::vector<std::vector<acs::cells::Slot>> rows;
@@ -247,8 +256,9 @@ int run(int argc, char** argv)
     acs::cells::Cell top = array ? acs::cells::draw_array(top_name, rows) : units.front();
 
     acs::gds::Library library(top.circuit.name);
-    for (const auto& raw : npn.structures)
-        library.embed(raw);
+    for (const auto& [nx, npn] : npn_cells)
+        for (const auto& raw : npn.structures)
+            library.embed(raw);
     if (array)
         for (const auto& unit : units)
             library.add(unit.drawing.structure());

@@ -174,7 +174,8 @@ Circuit mobile_inv_circuit(const std::string& name, const MobileInvSizes& sizes)
     return circuit;
 }
 
-Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules)
+Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const NpnCell& load_npn, const NpnCell& driver_npn,
+                     const tech::RuleTable& rules)
 {
     const Coord contact_width = rules["Cnt.a"] + 2 * rules["Cnt.c"];
     const Coord metal2_space = rules["M2.b"];
@@ -189,17 +190,19 @@ Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const
         throw std::invalid_argument("the input NMOS must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
     if (!geom::on_grid(sizes.input_w) || !geom::on_grid(sizes.input_l))
         throw std::invalid_argument("the input NMOS size is off the 0.005 um grid");
+    if (load_npn.nx != sizes.load.nx || driver_npn.nx != sizes.driver.nx)
+        throw std::invalid_argument("the npn13G2 device cells do not have the emitter counts of the load and the driver");
 
     Cell cell{slice::Drawing(name), mobile_inv_circuit(name, sizes), 0};
     slice::Drawing& draw = cell.drawing;
 
     // Place the driver with its npn13G2 on the right, and the load upside down beside it, so that
     // the two substrate rings share their facing side and its row of ties
-    const NdrBody driver_body = plan_ndr_body(sizes.driver, npn, rules);
-    const NdrBody load_body = plan_ndr_body(sizes.load, npn, rules);
-    const NdrTerminals driver = draw_ndr_body(draw, driver_body, npn, {0, true, false});
+    const NdrBody driver_body = plan_ndr_body(sizes.driver, driver_npn, rules);
+    const NdrBody load_body = plan_ndr_body(sizes.load, load_npn, rules);
+    const NdrTerminals driver = draw_ndr_body(draw, driver_body, driver_npn, {0, true, false});
     const Coord load_x = driver.ring_hole.x1 - load_body.terminals.ring.x0;
-    const NdrTerminals load = draw_ndr_body(draw, load_body, npn, {load_x, false, true});
+    const NdrTerminals load = draw_ndr_body(draw, load_body, load_npn, {load_x, false, true});
     if (load.ring.x0 != driver.ring_hole.x1 || load.ring_hole.x0 != driver.ring.x1)
         throw std::logic_error("the two npn13G2 rings do not share their facing side");
 

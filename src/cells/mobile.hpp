@@ -10,15 +10,18 @@ namespace acs::cells {
 // Longest time a high output holds while VS stays high, in ns. The Verilog models drive X past it.
 constexpr double kRetentionNs = 10000;
 
-// Inverter sizes in nm. Both elements are acs_ndr_1; the bias lines make the load the stronger.
+// Inverter sizes in nm. The load has two emitters, so that its peak current at the fast corner
+// stays within the npn13G2 budget per emitter.
 struct MobileInvSizes {
-    NdrSizes load;
+    NdrSizes load = [] { NdrSizes sizes; sizes.nx = 2; return sizes; }();
     NdrSizes driver;
     geom::Coord input_w = 3000;                     // MA, Y to VSS, gate on A, drawn as equal fingers
     geom::Coord input_l = 130;
 };
 
 Circuit mobile_inv_circuit(const std::string& name, const MobileInvSizes& sizes);
-Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules);
+// The device cells must have the emitter counts of the load and the driver
+Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const NpnCell& load_npn, const NpnCell& driver_npn,
+                     const tech::RuleTable& rules);
 
 }  // namespace acs::cells

@@ -46,8 +46,8 @@ void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
     const Coord contact_width = rules["Cnt.a"] + 2 * rules["Cnt.c"];
     auto fail = [](const std::string& message) { throw std::invalid_argument(message); };
 
-    if (sizes.nx != 1)
-        fail("--nx " + std::to_string(sizes.nx) + ": only Nx = 1 is drawn on the template so far");
+    if (sizes.nx < 1 || sizes.nx > kMostEmitters)
+        fail("--nx " + std::to_string(sizes.nx) + ": the template draws Nx = 1 to " + std::to_string(kMostEmitters));
     for (Coord value : {sizes.wn1, sizes.wn2, sizes.ln1, sizes.ln2})
         if (!geom::on_grid(value))
             fail("device size " + microns(value) + " is off the 0.005 um grid");

@@ -14,6 +14,8 @@ namespace acs::cells {
 
 // Widest MN1 and MN2, in nm: the sizes the sign-off's drc and lvs have passed (make size-limits)
 constexpr geom::Coord kWidestMos = 40000;
+// Most npn13G2 emitters an element holds: the inverter's load is drawn with two
+constexpr int kMostEmitters = 2;
 
 // Device sizes in nm
 struct NdrSizes {

@@ -16,12 +16,24 @@ namespace {
 
 const std::string kTable = std::string(ACS_SOURCE_DIR) + "/tech/sg13g2.rules";
 
-// The boxes of the kit's Nx = 1 device cell, as scripts/npn13g2.py lists them
-cells::NpnCell device()
+// The boxes of the kit's device cells, as scripts/npn13g2.py lists them
+cells::NpnCell device(int nx = 1)
 {
     cells::NpnCell npn;
-    npn.name = "npn13G2_nx1";
-    npn.nx = 1;
+    npn.name = "npn13G2_nx" + std::to_string(nx);
+    npn.nx = nx;
+    if (nx == 2) {
+        npn.trans = {-2450, -2430, 4300, 2880};
+        npn.ring = {-3150, -3130, 5000, 3580};
+        npn.ring_hole = {-2650, -2630, 4500, 3080};
+        npn.psd = {-3350, -3330, 5200, 3780};
+        npn.collector = {-925, 1020, 2775, 1460};
+        npn.base = {-975, -1260, 2825, -1020};
+        npn.emitter = {-925, -785, 2775, 770};
+        npn.metal = {{{8, 0}, {-975, -1260, 2825, -1020}}, {{8, 0}, {-350, -785, 350, 770}}, {{8, 0}, {1500, -785, 2200, 770}},
+                     {{8, 0}, {-925, 1020, 2775, 1460}}, {{10, 0}, {-925, -785, 2775, 770}}};
+        return npn;
+    }
     npn.trans = {-2450, -2430, 2450, 2880};
     npn.ring = {-3150, -3130, 3150, 3580};
     npn.ring_hole = {-2650, -2630, 2650, 3080};
@@ -112,8 +124,8 @@ TEST(flipped_body_needs_a_centred_ring) {
 
 TEST(inverter_shares_the_ring_side) {
     const auto rules = tech::RuleTable::load(kTable);
-    const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(), rules);
-    CHECK(cell.width_units == 32);
+    const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(2), device(), rules);
+    CHECK(cell.width_units == 36);
     CHECK(cell.drawing.refs().size() == 2);
     CHECK(cell.circuit.devices.size() == 7);
 
@@ -122,7 +134,28 @@ TEST(inverter_shares_the_ring_side) {
     const auto& load = cell.drawing.refs()[1];
     CHECK(driver.mirror_x && driver.rotation == 180);
     CHECK(load.mirror_x && load.rotation == 0);
-    CHECK(referenced(device().ring, driver).x1 == referenced(device().ring_hole, load).x0);
+    CHECK(referenced(device().ring, driver).x1 == referenced(device(2).ring_hole, load).x0);
+}
+
+TEST(inverter_takes_device_cells_of_its_emitter_counts) {
+    const auto rules = tech::RuleTable::load(kTable);
+
+    // Refuse a load cell of one emitter, and a driver cell of two
+    CHECK_THROWS_WITH(cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(), device(), rules),
+                      "emitter counts of the load and the driver");
+    CHECK_THROWS_WITH(cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(2), device(2), rules),
+                      "emitter counts of the load and the driver");
+}
+
+TEST(element_emitter_count_limits) {
+    const auto rules = tech::RuleTable::load(kTable);
+    cells::NdrSizes sizes;
+    sizes.nx = 2;
+    cells::check_sizes(sizes, rules);
+    sizes.nx = 3;
+    CHECK_THROWS_WITH(cells::check_sizes(sizes, rules), "the template draws Nx = 1 to 2");
+    sizes.nx = 0;
+    CHECK_THROWS_WITH(cells::check_sizes(sizes, rules), "the template draws Nx = 1 to 2");
 }
 
 TEST(inverter_input_size_limits) {
@@ -132,7 +165,7 @@ TEST(inverter_input_size_limits) {
         cells::MobileInvSizes sizes;
         sizes.input_w = width;
         sizes.input_l = length;
-        return cells::draw_mobile_inv("acs_mobile_inv_1", sizes, npn, rules);
+        return cells::draw_mobile_inv("acs_mobile_inv_1", sizes, device(2), npn, rules);
     };
 
     // Take each limit one grid step either side
@@ -141,8 +174,8 @@ TEST(inverter_input_size_limits) {
     draw(40000, 130);
     CHECK_THROWS_WITH(draw(40005, 130), "must be 0.3u to 40u wide");
     CHECK_THROWS_WITH(draw(300, 125), "at least 0.13u long");
-    draw(300, 1370);
-    CHECK_THROWS_WITH(draw(300, 1375), "too long for the space under the load's collector strap");
+    draw(300, 1160);
+    CHECK_THROWS_WITH(draw(300, 1165), "too long for the space under the load's collector strap");
     CHECK_THROWS_WITH(draw(302, 130), "off the 0.005 um grid");
 }
 
@@ -152,7 +185,7 @@ TEST(inverter_input_fingers) {
     auto draw = [&](Coord width) {
         cells::MobileInvSizes sizes;
         sizes.input_w = width;
-        return cells::draw_mobile_inv("acs_mobile_inv_1", sizes, npn, rules);
+        return cells::draw_mobile_inv("acs_mobile_inv_1", sizes, device(2), npn, rules);
     };
 
     // Expect three 1.0 um fingers of 0.13 um for the default input
@@ -164,13 +197,13 @@ TEST(inverter_input_fingers) {
 
     // Keep one finger where more fingers give no narrower cell
     CHECK(input_channels(draw(600)).size() == 1);
-    CHECK(draw(600).width_units == 32);
+    CHECK(draw(600).width_units == 36);
 
     // Take the three fingers' gate ends one grid step either side of the right keep-out
-    const cells::Cell widest = draw(3120);
-    CHECK(widest.width_units == 32);
+    const cells::Cell widest = draw(3330);
+    CHECK(widest.width_units == 36);
     CHECK(input_channels(widest).size() == 3);
-    CHECK(draw(3135).width_units == 33);
+    CHECK(draw(3345).width_units == 37);
 
     // Fall back to two fingers where three are off the grid and four crowd the collector strap
     const cells::Cell broad = draw(40000);
