@@ -4,8 +4,8 @@ MOBILE inverters and NDR elements of the mixed abutment array
 
 * Operating point, as in mobile_inv
 .param vs_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
+.param vggl = 1.5
+.param vggd = 1.6
 .param edge = 0.5n
 .param a_level = 0
 
@@ -48,8 +48,8 @@ CY_2_2 Y_2_2 0 2f
 CY_2_3 Y_2_3 0 2f
 
 * Bias, VS and supply, shared by the three rows
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VS VS 0 PULSE(0 {vs_high} 0.1n {edge} {edge} 3n 20n)
 VDD VDD 0 {vdd}
 
@@ -58,7 +58,7 @@ set num_threads=1
 * Comparisons are written gt and lt, because > and < redirect output in a control block
 
 * Sweep every element's anode first, because a DC sweep after a transient in the same session gave
-* a linear curve of about 0.7 mS. The elements sit on the gates' bias lines, so VGGD is 0.7 VDD
+* a linear curve of about 0.7 mS. The elements sit on the gates' bias lines, so VGGD is 1.6 V
 * here, and their Ip is judged by its spread over the array. VS passes them by.
 dc VA 0 $&sweep_end $&sweep_step
 let sweep_first = vecmin(v(ANODE))

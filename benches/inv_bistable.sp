@@ -4,8 +4,8 @@ MOBILE inverter bistability at VS high
 
 * Operating point
 .param vs_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
+.param vggl = 1.5
+.param vggd = 1.6
 .param level_0 = 0.2
 
 * The valley current is a few picoamperes, where gmin shunts every junction, so gmin is stated
@@ -32,8 +32,8 @@ VY Y 0 0
 * ammeter, so that the two give the load's current.
 VS VS 0 {vs_high}
 VS_NEXT VS_NEXT 0 {vs_high}
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VGGL_DUT VGGL VGGL_DUT 0
 VDD VDD 0 {vdd}
 

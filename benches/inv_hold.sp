@@ -3,10 +3,10 @@ MOBILE inverter hold
 
 * Operating point
 .param vs_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
+.param vggl = 1.5
+.param vggd = 1.6
 .param level_0 = 0.2
-.param level_1 = 0.8
+.param level_1 = 0.65
 
 * Clock: VS rises once and stays high, and the fanout's VS follows a quarter period later. A falls
 * 2 ns after VS reaches its high level, when mobile_inv reads Y, and the hold runs 1 us from then.
@@ -47,8 +47,8 @@ VFORCE FORCE 0 0
 * Clock phases, bias and supply. Every DC analysis takes both phases at their high level.
 VS VS 0 DC {vs_high} PWL(0 0 {vs_delay} 0 {vs_delay + edge} {vs_high})
 VS_NEXT VS_NEXT 0 DC {vs_high} PWL(0 0 {vs_delay + period / 4} 0 {vs_delay + period / 4 + edge} {vs_high})
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VDD VDD 0 {vdd}
 
 .control

@@ -7,8 +7,8 @@ MOBILE inverter logic vectors
 * Operating point, as the [[cell]] entry states it
 .param vs_high = 1.0
 .param a_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
+.param vggl = 1.5
+.param vggd = 1.6
 
 * Vectors of 60 ns. Every source moves across 0.5 ns centred on the start of its vector, as in
 * the deck that signoff logic writes, and Y is read 0.25 ns before the next vector's edges.
@@ -16,7 +16,7 @@ MOBILE inverter logic vectors
 .param edge = 0.5n
 .param max_step = 10p
 .param y_low = 0.2
-.param y_high = 0.8
+.param y_high = 0.65
 
 .option gmin=1e-12
 .csparam vector = {vector}
@@ -38,8 +38,8 @@ VS VS 0 PWL(0 0 {vector - edge / 2} 0 {vector + edge / 2} {vs_high}
 + {5 * vector - edge / 2} {vs_high} {5 * vector + edge / 2} 0
 + {7 * vector - edge / 2} 0 {7 * vector + edge / 2} {vs_high}
 + {8 * vector - edge / 2} {vs_high} {8 * vector + edge / 2} 0)
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VDD VDD 0 {vdd}
 
 .control

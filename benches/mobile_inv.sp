@@ -4,8 +4,8 @@ MOBILE inverter swing and VS window
 
 * Operating point
 .param vs_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
+.param vggl = 1.5
+.param vggd = 1.6
 
 * Clock: one VS high phase of the gate, and its fanout's phase a quarter period later
 .param period = 10n
@@ -52,8 +52,8 @@ VDRIVER_VGGL VGGL DRIVER_VGGL 0
 * Clock phases, bias and supply
 VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.5n 0.5n {vs_flat} {period})
 VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.5n 0.5n {vs_flat} {period})
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VDD VDD 0 {vdd}
 
 .control

@@ -4,8 +4,7 @@ NDR element I-V of every element of the abutment array
 
 * Operating point, as in ndr_iv
 .param vs_high = 1.0
-.param vgg_ratio = 0.85
-.param vgg = {vgg_ratio * vdd}
+.param vgg = 1.6
 
 * The valley current is a few picoamperes, where gmin shunts every junction. Vv is taken at
 * ngspice's default of 1e-12 S, stated here. A smaller gmin moves Vv up, so this value gives the

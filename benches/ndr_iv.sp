@@ -3,14 +3,17 @@ NDR element I-V at the operating point
 
 * Operating point
 .param vs_high = 1.0
-.param vgg_ratio = 0.85
-.param vgg = {vgg_ratio * vdd}
+.param vgg = 1.6
+.param bias_supply = 3.3
+.param bias_error = 0.05
 
 * The valley current is a few picoamperes, where gmin shunts every junction. Vv is taken at
 * ngspice's default of 1e-12 S, stated here. A smaller gmin moves Vv up, so this value gives the
 * lower, stricter Vv.
 .option gmin=1e-12
 .csparam vs_high = {vs_high}
+.csparam bias_supply = {bias_supply}
+.csparam bias_error = {bias_error}
 .csparam nx = 1
 .csparam sweep_end = 1.3
 .csparam sweep_step = 0.002
@@ -53,7 +56,7 @@ meas dc found_bias_high find bias at=$&vs_high
 * Figures, printed only where they exist
 let vs_level = $&vs_high
 let vggd_level = v(VGGD)[0]
-let bias_headroom = v(VDD)[0] - vggd_level
+let bias_headroom = 0.9 * bias_supply - vggd_level
 echo "vs_high = $&vs_level"
 echo "vggd = $&vggd_level"
 echo "bias_headroom = $&bias_headroom"
@@ -78,22 +81,22 @@ end
 let bias_high = found_bias_high * 1e6
 echo "bias_high = $&bias_high"
 
-* Peak with VGGD at VDD, the most a bias made from VDD can give
-let supply = v(VDD)[0]
-alter VGGD dc = $&supply
-alter VGGL dc = $&supply
+* Peak with the bias lines above their level by the bias error that acs_vgg_bias must hold
+let raised = vggd_level + bias_error
+alter VGGD dc = $&raised
+alter VGGL dc = $&raised
 dc VA 0 $&sweep_end $&sweep_step
 let anode = -i(VA)
 let sweep_first = vecmin(v(A))
 let sweep_pitch = v(A)[1] - v(A)[0]
-meas dc found_ip_vdd max anode
-meas dc found_vp_vdd max_at anode
-meas dc found_iv_vdd min anode from=$&found_vp_vdd
-if (found_vp_vdd gt sweep_first + sweep_pitch / 2) and (found_iv_vdd lt found_ip_vdd)
-  let ip_per_emitter_at_vdd = found_ip_vdd * 1e6 / $&nx
-  echo "ip_per_emitter_at_vdd = $&ip_per_emitter_at_vdd"
+meas dc found_ip_high max anode
+meas dc found_vp_high max_at anode
+meas dc found_iv_high min anode from=$&found_vp_high
+if (found_vp_high gt sweep_first + sweep_pitch / 2) and (found_iv_high lt found_ip_high)
+  let ip_per_emitter_high_bias = found_ip_high * 1e6 / $&nx
+  echo "ip_per_emitter_high_bias = $&ip_per_emitter_high_bias"
 else
-  echo "no peak inside the sweep with VGGD at VDD: its peak is not printed"
+  echo "no peak inside the sweep with the raised bias: its peak is not printed"
 end
 .endc
 

@@ -1,10 +1,11 @@
-MOBILE inverter npn13G2 stress
-* npn_stress: collector-emitter voltage and collector current of both npn13G2 of acs_mobile_inv_1
+MOBILE inverter npn13G2 and gate stress
+* npn_stress: collector-emitter voltage and collector current of both npn13G2 of acs_mobile_inv_1,
+* and the greatest voltage across the gate oxide of its thin and thick MOS devices
 
 * Operating point
 .param vs_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
+.param vggl = 1.5
+.param vggd = 1.6
 
 * Clock: one VS high phase of the gate, and its fanout's phase a quarter period later
 .param period = 10n
@@ -19,7 +20,8 @@ MOBILE inverter npn13G2 stress
 .csparam period = {period}
 .csparam vs_delay = {vs_delay}
 .csparam vs_flat = {vs_flat}
-.csparam nx = 1
+.csparam nx_load = 2
+.csparam nx_driver = 1
 .csparam max_step = {max_step}
 
 * Gate, its input and its fanout of three inverters, each with 2 fF on its output
@@ -35,8 +37,8 @@ VA A 0 0
 * Clock phases, bias and supply
 VS VS 0 PULSE(0 {vs_high} {vs_delay} 0.5n 0.5n {vs_flat} {period})
 VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {vs_delay + period / 4} 0.5n 0.5n {vs_flat} {period})
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VDD VDD 0 {vdd}
 
 .control
@@ -64,6 +66,8 @@ let vce_device = 0
 let vce_edge = 0
 let vce_input = 0
 let ic_greatest = -1e30
+let thin_greatest = -1e30
+let thick_greatest = -1e30
 let ic_device = 0
 let ic_edge = 0
 let ic_input = 0
@@ -83,8 +87,8 @@ foreach edge_ns 0.5 0.7 1.0
     * Load VCE is VS less Y, driver VCE is Y
     let vce_load = v(VS) - v(Y)
     let vce_driver = v(Y)
-    let ic_load = $load_collector * 1e6 / $&nx
-    let ic_driver = $driver_collector * 1e6 / $&nx
+    let ic_load = $load_collector * 1e6 / $&nx_load
+    let ic_driver = $driver_collector * 1e6 / $&nx_driver
 
     * Measure over the run. A failed measure leaves its sentinel, and an aborted transient ends early.
     let run_vce_load = -1e30
@@ -97,6 +101,25 @@ foreach edge_ns 0.5 0.7 1.0
     meas tran run_ic_driver max ic_driver
     let measured = (run_vce_load gt -1e29) and (run_vce_driver gt -1e29)
     let measured = measured and (run_ic_load gt -1e29) and (run_ic_driver gt -1e29)
+
+    * Gate oxide of the thin devices (both MN2 and the input) and the thick ones (both MN1), gate
+    * against each of its terminals, bulk on VSS
+    let gate_ml2 = max(max(abs(v(VS) - v(xdut.bl)), abs(v(VS) - v(Y))), abs(v(VS)))
+    let gate_md2 = max(max(abs(v(Y) - v(xdut.bd)), abs(v(Y))), abs(v(Y)))
+    let gate_ma = max(abs(v(A) - v(Y)), abs(v(A)))
+    let thin_gate = max(max(gate_ml2, gate_md2), gate_ma)
+    let thick_gate = max(max(abs(v(VGGL) - v(xdut.bl)), abs(v(VGGL))), max(abs(v(VGGD) - v(xdut.bd)), abs(v(VGGD))))
+    let run_thin = -1e30
+    let run_thick = -1e30
+    meas tran run_thin max thin_gate
+    meas tran run_thick max thick_gate
+    let measured = measured and (run_thin gt -1e29) and (run_thick gt -1e29)
+    if run_thin gt thin_greatest
+      let thin_greatest = run_thin
+    end
+    if run_thick gt thick_greatest
+      let thick_greatest = run_thick
+    end
     let run_last = time[length(time) - 1]
     let measured = measured and (run_last gt period * 0.999)
     echo "run with $edge_ns ns edges and A at $&level V: VCE $&run_vce_load V (load), $&run_vce_driver V (driver), collector $&run_ic_load uA (load), $&run_ic_driver uA (driver)"
@@ -149,8 +172,10 @@ if runs eq 6
   else
     echo "greatest collector current on the driver npn13G2 (XQ1D), with $&ic_edge ns edges and A at $&ic_input V"
   end
+  echo "thin_gate_greatest = $&thin_greatest"
+  echo "thick_gate_greatest = $&thick_greatest"
 else
-  echo "a run was not measured: the greatest VCE and collector current are not printed"
+  echo "a run was not measured: the greatest VCE, collector current and gate voltages are not printed"
 end
 .endc
 

@@ -5,8 +5,8 @@ MOBILE inverter over back-to-back evaluations
 
 * Operating point, as in mobile_inv; the stated least VS low time
 .param vs_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
+.param vggl = 1.5
+.param vggd = 1.6
 .param edge = 0.5n
 .param high_time = 3n
 .param low_time = 10n
@@ -39,8 +39,8 @@ VA A 0 PWL(0 {vs_high} {period - low_time / 2} {vs_high} {period - low_time / 2 
 * Clock phases, bias and supply
 VS VS 0 PULSE(0 {vs_high} 0 {edge} {edge} {high_time} {period})
 VS_NEXT VS_NEXT 0 PULSE(0 {vs_high} {period / 4} {edge} {edge} {high_time} {period})
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VDD VDD 0 {vdd}
 
 .control

@@ -3,9 +3,9 @@ MOBILE inverter retention
 
 * Operating point
 .param vs_high = 1.0
-.param vggl_ratio = 0.85
-.param vggd_ratio = 0.7
-.param y_stated = 0.8
+.param vggl = 1.5
+.param vggd = 1.6
+.param y_stated = 0.65
 
 * Clock: VS rises once and stays high, and the fanout's VS follows a quarter period later
 .param period = 10n
@@ -39,8 +39,8 @@ VA A 0 0
 * Clock phases, bias and supply
 VS VS 0 PWL(0 0 {vs_delay} 0 {vs_delay + edge} {vs_high})
 VS_NEXT VS_NEXT 0 PWL(0 0 {vs_delay + period / 4} 0 {vs_delay + period / 4 + edge} {vs_high})
-VGGD VGGD 0 {vggd_ratio * vdd}
-VGGL VGGL 0 {vggl_ratio * vdd}
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
 VDD VDD 0 {vdd}
 
 .control

@@ -9,7 +9,7 @@ from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
 STEP = 0.002
-CURRENTS = {"ip", "bias_high", "ip_per_emitter_at_vdd", "ip_least", "ip_greatest"}
+CURRENTS = {"ip", "bias_high", "ip_per_emitter_high_bias", "ip_least", "ip_greatest"}
 ELEMENT_PORTS = "A K VGGD VGGL VS VDD VSS"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -93,7 +93,7 @@ def check_absent(figures, names):
 PRINTED = {
     "clean lambda": ("bench_clean", {
         "ip": 50, "vp": 0.3, "vv": 0.6, "vs_below": 0.4, "vs_above": 0.2, "bias_high": 35,
-        "ip_per_emitter_at_vdd": 50 * 1.2 / 1.02, "vs_high": 1.0, "vggd": 1.02}),
+        "ip_per_emitter_high_bias": 50 * 1.65 / 1.6, "vs_high": 1.0, "vggd": 1.6, "bias_headroom": 0.9 * 3.3 - 1.6}),
     "greater peak first": ("bench_greater_first", {"ip": 50, "vp": 0.2, "vv": 0.6}),
     "greater peak second": ("bench_greater_second", {"ip": 50, "vp": 0.35, "vv": 0.6}),
     "bias step at the VS high level": ("bench_bias_step", {"bias_high": 40}),
@@ -110,7 +110,7 @@ def test_ndr_iv_figures(tmp_path, case):
 @pytest.mark.parametrize("model", ["bench_rising", "bench_falling", "bench_plateau"])
 def test_ndr_iv_without_peak(tmp_path, model):
     figures = simulate_cleanly(tmp_path, "ndr_iv", element(model))
-    check_absent(figures, ["ip", "vp", "vv", "vs_below", "vs_above", "ip_per_emitter_at_vdd"])
+    check_absent(figures, ["ip", "vp", "vv", "vs_below", "vs_above", "ip_per_emitter_high_bias"])
     check(figures, {"bias_high": 35})
 
 

@@ -16,7 +16,7 @@ MICROAMPERES = 2
 NANOSECONDS = 0.1
 VS_HIGH_NS = 1.0
 RUN_END_NS = 100000
-STRESS = ["vce_greatest", "ic_per_emitter_greatest"]
+STRESS = ["vce_greatest", "ic_per_emitter_greatest", "thin_gate_greatest", "thick_gate_greatest"]
 SWING = ["y_high_least", "y_low_greatest"]
 WINDOW = ["vp_sum", "vs_above_vp_sum", "vv_sum", "vs_below_vv_sum"]
 RETENTION = ["retention_ns", "retention_lower_bound_ns", "retention_least_ns"]
@@ -27,8 +27,10 @@ def gate(model, load="XQ1L", driver="XQ1D"):
     return (CASES / "bench_mobile_gates.sp").read_text() + (
         f".subckt acs_mobile_inv_1 {GATE_PORTS}\n"
         f"XCASE {GATE_PORTS} LOAD DRIVE {model}\n"
-        f"{load} LOAD VSS VSS VSS npn13g2\n"
+        f"{load} LOAD VSS VSS VSS npn13g2 nx=2\n"
         f"{driver} DRIVE VSS VSS VSS npn13g2\n"
+        "RBL bl VSS 1meg\n"
+        "RBD bd VSS 1meg\n"
         ".ends\n")
 
 
@@ -80,11 +82,35 @@ def test_npn_stress_vce_at_limit(tmp_path, high, over):
     assert (figures["vce_greatest"] > 1.4) == over
 
 
-@pytest.mark.parametrize("load_high, over", [(1.51, True), (1.49, False)])
+# The load has two emitters, so its current per emitter is half its collector current
+@pytest.mark.parametrize("load_high, over", [(3.02, True), (2.98, False)])
 def test_npn_stress_current_at_limit(tmp_path, load_high, over):
     figures = simulate_cleanly(tmp_path, "npn_stress", gate(f"bench_gate load_high={load_high}"))
-    check_near(figures, "ic_per_emitter_greatest", load_high * 1000, MICROAMPERES)
+    check_near(figures, "ic_per_emitter_greatest", load_high * 1000 / 2, MICROAMPERES)
     assert (figures["ic_per_emitter_greatest"] > 1500) == over
+
+
+def test_npn_stress_driver_current_at_limit(tmp_path):
+    figures = simulate_cleanly(tmp_path, "npn_stress", gate("bench_gate drive_high=1.51 load_high=0.2"))
+    check_near(figures, "ic_per_emitter_greatest", 1510, MICROAMPERES)
+
+
+# Y follows VS, so the greatest thin-oxide voltage is the greater of VS and Y; the thick oxide sees
+# the bias lines, with both base nodes held at VSS in the stand-in
+@pytest.mark.parametrize("high, over", [(1.33, True), (1.31, False)])
+def test_npn_stress_thin_gate_at_limit(tmp_path, high, over):
+    figures = simulate_cleanly(tmp_path, "npn_stress", gate(f"bench_gate {levels('high', high)}"))
+    check_near(figures, "thin_gate_greatest", high, VOLTS)
+    assert (figures["thin_gate_greatest"] > 1.32) == over
+
+
+@pytest.mark.parametrize("vggl, vggd", [(3.31, 1.6), (1.5, 3.31), (1.5, 1.6)])
+def test_npn_stress_thick_gate_worst(tmp_path, vggl, vggd):
+    text = (ROOT / "benches" / "npn_stress.sp").read_text()
+    text = text.replace(".param vggl = 1.5", f".param vggl = {vggl}").replace(".param vggd = 1.6", f".param vggd = {vggd}")
+    result, figures = simulate(tmp_path, "npn_stress", gate("bench_gate"), text=text)
+    assert result.returncode == 0 and errors(result) == [], result.stdout + result.stderr
+    check_near(figures, "thick_gate_greatest", max(vggl, vggd), VOLTS)
 
 
 # Y is a fraction of VS for each input, so a negative fraction stresses the load and one above
@@ -107,10 +133,10 @@ def test_npn_stress_vce_worst(tmp_path, case):
 
 
 CURRENT_ORDERS = {
-    "load, earlier runs": ("load_high=0.9 drive_low=0.7 load_low=0.2 drive_high=0.2", 900, "load", 0.0),
-    "driver, earlier runs": ("drive_high=0.9 load_low=0.7 load_high=0.2 drive_low=0.2", 900, "driver", 0.0),
-    "load, later runs": ("load_low=0.9 drive_high=0.7 load_high=0.2 drive_low=0.2", 900, "load", 1.0),
-    "driver, later runs": ("drive_low=0.9 load_high=0.7 load_low=0.2 drive_high=0.2", 900, "driver", 1.0),
+    "load, earlier runs": ("load_high=1.8 drive_low=0.7 load_low=0.2 drive_high=0.2", 900, "load", 0.0),
+    "driver, earlier runs": ("drive_high=0.9 load_low=1.4 load_high=0.2 drive_low=0.2", 900, "driver", 0.0),
+    "load, later runs": ("load_low=1.8 drive_high=0.7 load_high=0.2 drive_low=0.2", 900, "load", 1.0),
+    "driver, later runs": ("drive_low=0.9 load_high=1.4 load_low=0.2 drive_high=0.2", 900, "driver", 1.0),
 }
 
 

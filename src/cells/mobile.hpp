@@ -15,7 +15,7 @@ constexpr double kRetentionNs = 10000;
 struct MobileInvSizes {
     NdrSizes load = [] { NdrSizes sizes; sizes.nx = 2; return sizes; }();
     NdrSizes driver;
-    geom::Coord input_w = 3000;                     // MA, Y to VSS, gate on A, drawn as equal fingers
+    geom::Coord input_w = 6000;                     // MA, Y to VSS, gate on A, drawn as equal fingers
     geom::Coord input_l = 130;
 };
 

@@ -30,8 +30,8 @@ std::string fixture(const Gate& gate, const std::vector<int>& levels)
     deck << "XDUT " << ports.substr(0, last) << " 0 " << gate.cell << "\n";
     for (std::size_t index = 0; index < gate.inputs.size(); ++index)
         deck << "V" << gate.inputs[index] << " " << gate.inputs[index] << " 0 " << (levels[index] ? number(kVsHigh) : "0") << "\n";
-    deck << "VGGD VGGD 0 {" << number(kVggdRatio) << " * vdd}\n";
-    deck << "VGGL VGGL 0 {" << number(kVgglRatio) << " * vdd}\n";
+    deck << "VGGD VGGD 0 " << number(kVggd) << "\n";
+    deck << "VGGL VGGL 0 " << number(kVggl) << "\n";
     deck << "VDD VDD 0 {vdd}\n";
     deck << ".option gmin=1e-12\n";
     return deck.str();

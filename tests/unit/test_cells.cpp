@@ -125,7 +125,7 @@ TEST(flipped_body_needs_a_centred_ring) {
 TEST(inverter_shares_the_ring_side) {
     const auto rules = tech::RuleTable::load(kTable);
     const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(2), device(), rules);
-    CHECK(cell.width_units == 36);
+    CHECK(cell.width_units == 38);
     CHECK(cell.drawing.refs().size() == 2);
     CHECK(cell.circuit.devices.size() == 7);
 
