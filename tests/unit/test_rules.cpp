@@ -36,6 +36,8 @@ TEST(kit_table_has_every_rule) {
         {"V3.c", "5.20"},   {"V4.a", "5.20"},   {"V4.b", "5.20"},    {"V4.c", "5.20"},    {"pSD.a", "5.10"},
         {"pSD.b", "5.10"},  {"pSD.c1", "5.10"}, {"pSD.d", "5.10"},   {"pSD.j", "5.10"},   {"NW.b", "5.1"},
         {"LU.b", "7.2"},    {"LU.d1", "7.2"},   {"npnG2.c", "6.1"}, {"npnG2.d", "6.1"},  {"npnG2.d1", "6.1"}, {"npnG2.e", "6.1"},
+        {"TGO.a", "5.7"},   {"TGO.b", "5.7"},   {"TGO.c", "5.7"},    {"TGO.d", "5.7"},    {"TGO.e", "5.7"},
+        {"TGO.f", "5.7"},   {"Gat.a3", "5.8"},  {"Gat.b1", "5.8"},   {"pSD.j1", "5.10"},
     };
     for (const auto& [name, section] : expected) {
         CHECK(rules.has(name));
@@ -55,6 +57,11 @@ TEST(kit_table_has_every_rule) {
     CHECK(rules["npnG2.d"] == 1210);
     CHECK(rules["npnG2.d1"] == 900);
     CHECK(rules["npnG2.e"] == 270);
+    CHECK(rules["TGO.a"] == 270);
+    CHECK(rules["TGO.c"] == 340);
+    CHECK(rules["TGO.e"] == 860);
+    CHECK(rules["Gat.a3"] == 450);
+    CHECK(rules["pSD.j1"] == 400);
     CHECK(!rules.rule("Act.b").area);
 
     // Hold area rules in square nanometres
