@@ -29,6 +29,10 @@ struct Box {
     Area area() const { return empty() ? 0 : Area(width()) * height(); }
     Box moved(Coord dx, Coord dy) const { return {x0 + dx, y0 + dy, x1 + dx, y1 + dy}; }
     Box grown(Coord d) const { return {x0 - d, y0 - d, x1 + d, y1 + d}; }
+    // Whether the two boxes come closer than space along both axes, or overlap
+    bool crowds(const Box& other, Coord space) const {
+        return x0 < other.x1 + space && other.x0 < x1 + space && y0 < other.y1 + space && other.y0 < y1 + space;
+    }
     bool operator==(const Box& other) const {
         return x0 == other.x0 && y0 == other.y0 && x1 == other.x1 && y1 == other.y1;
     }

@@ -1,8 +1,11 @@
 // Slice template
 #include "template/slice.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 #include <tuple>
+#include <utility>
+#include <vector>
 
 namespace acs::slice {
 
@@ -26,6 +29,21 @@ Coord width_of(int width_units)
 int units_to_hold(Coord right)
 {
     return static_cast<int>((right + kWidthUnit - 1) / kWidthUnit);
+}
+
+void check_thick_oxide_keep_out(const tech::RuleTable& rules)
+{
+    // Take a neighbour's thin gates, which lie on its Activ, at the Activ keep-out
+    const Coord activ = std::min(kActivSide, kNActivEnd);
+    const std::vector<std::pair<const char*, Coord>> facing{
+        {"TGO.e", 2 * kThickGateOxEdge},
+        {"TGO.b", kThickGateOxEdge + activ},
+        {"TGO.d", kThickGateOxEdge + activ},
+    };
+    for (const auto& [name, distance] : facing)
+        if (distance < rules[name])
+            throw std::logic_error("the ThickGateOx keep-out of " + std::to_string(kThickGateOxEdge) +
+                                   " nm leaves a neighbour " + std::to_string(distance) + " nm away, short of " + name);
 }
 
 void Drawing::box(Layer layer, const Box& box)

@@ -35,6 +35,7 @@ constexpr Layer Metal3{30, 0};
 constexpr Layer Metal3Pin{30, 2};
 constexpr Layer Metal3Text{30, 25};
 constexpr Layer NWell{31, 0};
+constexpr Layer ThickGateOx{44, 0};
 constexpr Layer Via3{49, 0};
 constexpr Layer Metal4{50, 0};
 constexpr Layer Metal4Pin{50, 2};
@@ -63,6 +64,7 @@ constexpr Coord kPsdSide = 155;          // half of pSD.b
 constexpr Coord kNActivEnd = 105;        // N+Activ to the top or bottom edge
 constexpr Coord kMetalSide = 105;        // signal metal to a side edge: half of Metal2 space
 constexpr Coord kNWellInside = 240;      // a CMOS slice's NWell inside every edge: NW.f against a P+ tap
+constexpr Coord kThickGateOxEdge = 430;  // ThickGateOx to every edge: half of TGO.e
 constexpr Coord kMacroHaloSide = 480;    // macro to kit rows at its sides
 constexpr Coord kMacroHaloEnd = 720;     // macro to kit rows above and below, off the row grid
 
@@ -111,5 +113,8 @@ void draw_frame(Drawing& drawing, int width_units);
 Coord width_of(int width_units);
 // Fewest width units that reach the given right edge
 int units_to_hold(Coord right);
+// Throws std::logic_error naming the rule when the ThickGateOx keep-out does not hold TGO.e
+// against a neighbour's ThickGateOx, or TGO.b and TGO.d against its thin Activ and the gates on it
+void check_thick_oxide_keep_out(const tech::RuleTable& rules);
 
 }  // namespace acs::slice
