@@ -5,7 +5,7 @@ JOBS ?= 2
 NX ?= 1
 ACSLICE := $(BUILD)/cmake/acslice
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-ARRAY_ROWS := N N MX MX N/MX MX N N MX/N N MX MX N
+ARRAY_ROWS := N N MX MX N/MX MX N N MX/MX N MX MX N
 INV_ARRAY_ROWS := inv ndr inv inv:MX ndr/ndr inv:MX inv ndr:MX inv:MX/inv:MX ndr:MX inv inv ndr
 
 SOURCES := $(shell find src tests/unit -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tech/sg13g2.rules

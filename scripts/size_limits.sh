@@ -11,11 +11,15 @@ mkdir -p "$folder"
 
 # Draw an element at each end of every size range
 sizes=(
-    "smallest:--wn1 0.3 --wn2 0.3 --ln1 0.36 --ln2 0.13"
-    "longest_mn1:--ln1 1.435"
-    "longest_mn2:--ln2 1.46"
+    "smallest:--wn1 0.3 --wn2 0.3 --ln1 0.45 --ln2 0.13"
+    "longest_mn1:--ln1 2.215"
+    "longest_mn2:--ln2 0.345"
     "widest:--wn1 40 --wn2 40"
-    "mixed:--wn1 0.3 --wn2 40 --ln1 1.435 --ln2 1.46"
+    "wider_mn2:--wn1 0.3 --wn2 1.4"
+    "mixed:--wn1 0.3 --wn2 40 --ln1 2.215 --ln2 0.13"
+    "thin_smallest:--mn1-oxide thin --wn1 0.3 --wn2 0.3 --ln1 0.36 --ln2 0.13"
+    "thin_longest_mn1:--mn1-oxide thin --ln1 2.765"
+    "thin_mixed:--mn1-oxide thin --wn1 0.3 --wn2 40 --ln1 1.4 --ln2 1.46"
 )
 cells=()
 for entry in "${sizes[@]}"; do

@@ -25,7 +25,8 @@
 namespace {
 
 const char* kUsage =
-    "usage: acslice ndr [--wn1 UM] [--ln1 UM] [--wn2 UM] [--ln2 UM] [--nx N] [--name CELL] -o FILE.gds\n"
+    "usage: acslice ndr [--wn1 UM] [--ln1 UM] [--mn1-oxide thick|thin] [--wn2 UM] [--ln2 UM] [--nx N] [--name CELL]\n"
+    "           -o FILE.gds\n"
     "       acslice mobile_inv [--name CELL] -o FILE.gds\n"
     "       acslice array ndr --rows \"N MX/MX N\" [sizes as for ndr] [--name CELL] -o FILE.gds\n"
     "       acslice array mobile_inv --rows \"inv ndr:MX/ndr inv:MX\" [--name CELL] -o FILE.gds\n"
@@ -43,8 +44,8 @@ const char* kUsage =
     "unless given) and predicts its state; cell draws the gate, extracts it and prints its truth table\n"
     "from one transient for each input pattern, with VS edges of NS ns (default 0.5)\n";
 
-const std::vector<std::string> kDrawOptions{"--wn1", "--ln1", "--wn2", "--ln2", "--nx", "--name", "-o", "--views",
-                                            "--kit", "--rules", "--devices", "--rows"};
+const std::vector<std::string> kDrawOptions{"--wn1", "--ln1", "--mn1-oxide", "--wn2", "--ln2", "--nx", "--name", "-o",
+                                            "--views", "--kit", "--rules", "--devices", "--rows"};
 
 using acs::cli::Options;
 using acs::cli::UsageError;
@@ -72,6 +73,18 @@ acs::geom::Coord microns(const Options& options, const std::string& key, acs::ge
     if (read != acs::geom::Decimal::Ok || nm == 0)
         throw UsageError(prefix + "expected a positive width or length in micrometres, such as 0.3");
     return acs::geom::Coord(nm);
+}
+
+acs::cells::Oxide oxide(const Options& options, const std::string& key, acs::cells::Oxide fallback)
+{
+    auto found = options.values.find(key);
+    if (found == options.values.end())
+        return fallback;
+    if (found->second == "thick")
+        return acs::cells::Oxide::Thick;
+    if (found->second == "thin")
+        return acs::cells::Oxide::Thin;
+    throw UsageError(key + " " + found->second + ": expected thick or thin");
 }
 
 int count(const Options& options, const std::string& key, int fallback)
@@ -178,12 +191,13 @@ int run(int argc, char** argv)
     if (std::filesystem::path(output).extension() != ".gds")
         throw UsageError("-o " + output + ": the layout file must be named FILE.gds");
     if (kind == "mobile_inv")
-        for (const std::string size : {"--wn1", "--ln1", "--wn2", "--ln2", "--nx"})
+        for (const std::string size : {"--wn1", "--ln1", "--mn1-oxide", "--wn2", "--ln2", "--nx"})
             if (options.values.count(size))
                 throw UsageError(size + " goes with acslice ndr and acslice array ndr; the inverter's sizes are fixed in src/cells/mobile.hpp");
     acs::cells::NdrSizes sizes;
     sizes.wn1 = microns(options, "--wn1", sizes.wn1);
     sizes.ln1 = microns(options, "--ln1", sizes.ln1);
+    sizes.mn1_oxide = oxide(options, "--mn1-oxide", sizes.mn1_oxide);
     sizes.wn2 = microns(options, "--wn2", sizes.wn2);
     sizes.ln2 = microns(options, "--ln2", sizes.ln2);
     sizes.nx = count(options, "--nx", sizes.nx);

@@ -42,9 +42,14 @@ BAD = {
     "layout without a name": (["ndr", "-o", "{folder}/.gds"], "must be named FILE.gds"),
     "unknown command": (["inverter"], "unknown command"),
     "missing value": (["ndr", "--nx"], "--nx needs a value"),
-    "short MN1": (["ndr", "--ln1", "0.35"], "MN1 must be at least 0.36u long"),
-    "long MN1": (["ndr", "--ln1", "1.5"], "MN1 may be at most 1.435u long"),
-    "very long MN2": (["ndr", "--ln2", "2147483.645"], "MN2 may be at most 1.46u long"),
+    "short MN1": (["ndr", "--ln1", "0.35"], "a thick-oxide MN1 must be at least 0.45u long (Gat.a3)"),
+    "short thin MN1": (["ndr", "--mn1-oxide", "thin", "--ln1", "0.35"], "MN1 must be at least 0.36u long"),
+    "long MN1": (["ndr", "--ln1", "3"], "MN1 may be at most 2.215u long"),
+    "very long MN1": (["ndr", "--ln1", "2147483.645"], "MN1 may be at most 2.215u long"),
+    "very long MN2": (["ndr", "--ln2", "2147483.645"], "MN2 may be at most 0.345u long beside MN1 2u long"),
+    "unknown oxide": (["ndr", "--mn1-oxide", "hv"], "--mn1-oxide hv: expected thick or thin"),
+    "oxide in capitals": (["ndr", "--mn1-oxide", "Thick"], "--mn1-oxide Thick: expected thick or thin"),
+    "inverter with an oxide": (["mobile_inv", "--mn1-oxide", "thin"], "--mn1-oxide goes with acslice ndr"),
     "count too large": (["ndr", "--nx", "1000000000"], "--nx 1000000000: too large"),
     "empty views folder": (["ndr", "--views", ""], "--views needs a value"),
     "upper-case name": (["ndr", "--name", "ACS_NDR_2"], "a cell name is acs_"),
@@ -220,7 +225,7 @@ def test_failed_inverter_rerun_keeps_the_earlier_set(acslice, devices, tmp_path)
 def test_mixed_array_pins(acslice, devices, tmp_path):
     result = run(acslice, devices, "array", "mobile_inv", "--rows", "inv ndr:MX/ndr inv:MX", "-o", str(tmp_path / "array.gds"))
     assert result.returncode == 0, result.stderr
-    assert "acs_mobile_inv_1_array 23.52 x 15.12 um" in result.stdout
+    assert "acs_mobile_inv_1_array 24.48 x 15.12 um" in result.stdout
     cdl = (tmp_path / "acs_mobile_inv_1_array.cdl").read_text().splitlines()
     assert cdl[3] == (".SUBCKT acs_mobile_inv_1_array A_0_0 Y_0_0 VGGD_0 VGGL_0 VS_0 VDD VSS A_0_1 K_0_1 "
                       "A_1_0 K_1_0 VGGD_1 VGGL_1 VS_1 A_1_1 Y_1_1")
@@ -289,9 +294,9 @@ def npn_boxes(devices):
     boxes = {}
     for line in (devices / "npn13G2_nx1.txt").read_text().splitlines():
         words = line.split()
-        if words and words[0] in ("trans", "ring", "ring_hole", "collector"):
+        if words and words[0] in ("trans", "ring", "ring_hole", "collector", "psd"):
             boxes[words[0]] = [int(word) for word in words[1:5]]
-    missing = {"trans", "ring", "ring_hole", "collector"} - set(boxes)
+    missing = {"trans", "ring", "ring_hole", "collector", "psd"} - set(boxes)
     if missing:
         pytest.fail(f"the device list has no {', '.join(sorted(missing))} record")
     return boxes
@@ -308,7 +313,20 @@ def pad_margin(rule, area="M2.d"):
     return (side - rule["V1.a"]) // 2
 
 
-def element_edges(rule, activ_x, wn1, wn2):
+def column_x(rule, devices, thick):
+    """x of the element's MOS column: npnG2.d right of TRANS, which sits npnG2.d less half of Act.b
+    from the left edge, and for thick oxide its ThickGateOx TGO.b from the ring and its gate pSD.j1
+    from the npn13G2's pSD"""
+    npn = npn_boxes(devices)
+    side = rule["npnG2.d"] - rule["Act.b"] // 2
+    x = side + trans_width(devices) + rule["npnG2.d"]
+    if thick:
+        x = max(x, side + npn["ring"][2] - npn["trans"][0] + rule["TGO.b"] + rule["TGO.c"],
+                side + npn["psd"][2] - npn["trans"][0] + rule["pSD.j1"])
+    return x
+
+
+def element_edges(rule, activ_x, wn1, wn2, thick=True):
     """Right edge of an element with its keep-outs, and the x of its anode gate contact"""
     # Keep the anode gate pad right of MN2 and clear of a cathode row long enough for M1.d
     row = max(5 * math.ceil(math.ceil(rule["M1.d"] / (rule["Cnt.a"] + 2 * rule["M1.c1"])) / 5), rule["V1.a"] + 2 * rule["V1.c1"])
@@ -319,19 +337,29 @@ def element_edges(rule, activ_x, wn1, wn2):
     anode_pin = anode_pad + rule["Cnt.a"] // 2 + rule["V1.a"] // 2 + rule["M2.c1"] + rule["M2.b"] // 2
     bias_pad = (activ_x + wn1 + rule["Cnt.e"] + rule["Cnt.a"] // 2 + rule["V1.a"] // 2
                 + pad_margin(rule) + rule["M2.b"] // 2)
-    return max(gate_pad, anode_pin, bias_pad), anode_pad
+    right = max(gate_pad, anode_pin, bias_pad)
+
+    # Cover MN1, its gate pad and, where MN2 is the wider, the Activ it widens to with ThickGateOx,
+    # kept half of TGO.e from the edge
+    if thick:
+        thick_oxide = max(activ_x + wn1 + rule["TGO.c"], activ_x + wn1 + rule["Cnt.e"] + rule["Cnt.a"] + rule["Cnt.d"],
+                          activ_x + wn2 + (rule["TGO.a"] if wn2 > wn1 else 0))
+        right = max(right, thick_oxide + rule["TGO.e"] // 2)
+    return right, anode_pad
 
 
-@pytest.mark.parametrize("wn1, wn2", [("0.3", "1"), ("1.4", "1.4"), ("0.3", "1.4"), ("0.3", "0.3")])
-def test_width_against_hand_calculation(acslice, devices, tmp_path, wn1, wn2):
-    # Place MN1 and MN2 npnG2.d right of TRANS, which keeps npnG2.d less half of Act.b from the left edge
+@pytest.mark.parametrize("wn1, wn2, oxide", [("0.3", "1", "thick"), ("1.4", "1.4", "thick"), ("0.3", "1.4", "thick"),
+                                             ("0.3", "0.3", "thick"), ("0.3", "1", "thin"), ("0.3", "0.3", "thin"),
+                                             ("0.3", "1.4", "thin")])
+def test_width_against_hand_calculation(acslice, devices, tmp_path, wn1, wn2, oxide):
     rule = rules()
-    activ_x = rule["npnG2.d"] - rule["Act.b"] // 2 + trans_width(devices) + rule["npnG2.d"]
-    right, _ = element_edges(rule, activ_x, round(float(wn1) * 1000), round(float(wn2) * 1000))
+    activ_x = column_x(rule, devices, oxide == "thick")
+    right, _ = element_edges(rule, activ_x, round(float(wn1) * 1000), round(float(wn2) * 1000), oxide == "thick")
     units = -(-right // 480)
     print(f"right edge {right} nm, {units} width units")
 
-    result = run(acslice, devices, "ndr", "--wn1", wn1, "--wn2", wn2, "-o", str(tmp_path / "ndr.gds"))
+    result = run(acslice, devices, "ndr", "--wn1", wn1, "--wn2", wn2, "--mn1-oxide", oxide, "--ln1", "1.4",
+                 "-o", str(tmp_path / "ndr.gds"))
     assert result.returncode == 0, result.stderr
     assert f"acs_ndr_1 {units * 0.48:g} x 7.56 um" in result.stdout
     assert f"SIZE {units * 0.48:g} BY 7.56 ;" in (tmp_path / "acs_ndr_1.lef").read_text()
@@ -341,7 +369,7 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
     rule = rules()
     npn = npn_boxes(devices)
     side = rule["npnG2.d"] - rule["Act.b"] // 2
-    activ_x = side + trans_width(devices) + rule["npnG2.d"]
+    activ_x = column_x(rule, devices, True)
 
     # Mirror the driver so that its ring's left side lies under the load's ring's left side
     driver_right, _ = element_edges(rule, activ_x, 300, 300)
@@ -361,7 +389,7 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
 
     # Stack the input's equal fingers from the VSS rail, source and drain rows in turn, with the gate
     # contact above the top row, M1.b clear of its Metal1, and its Metal1 M1.b below the strap
-    input_x = load_x + activ_x
+    input_x = load_x + column_x(rule, devices, False)
     input_width, input_length = 3000, 130
     pitch = rule["Cnt.a"] + 2 * rule["Cnt.f"] + input_length
     candidates = []
@@ -400,17 +428,23 @@ def test_mn1_wider_than_mn2_is_refused(acslice, devices, tmp_path):
 
 
 @pytest.mark.parametrize("words, refusal", [
-    (["--ln1", "0.36"], None),
-    (["--ln1", "0.355"], "MN1 must be at least 0.36u long"),
-    (["--ln1", "1.435"], None),
-    (["--ln1", "1.44"], "MN1 may be at most 1.435u long"),
+    (["--ln1", "0.45"], None),
+    (["--ln1", "0.445"], "a thick-oxide MN1 must be at least 0.45u long (Gat.a3)"),
+    (["--ln1", "2.215"], None),
+    (["--ln1", "2.22"], "MN1 may be at most 2.215u long"),
+    (["--mn1-oxide", "thin", "--ln1", "0.36"], None),
+    (["--mn1-oxide", "thin", "--ln1", "0.355"], "MN1 must be at least 0.36u long"),
+    (["--mn1-oxide", "thin", "--ln1", "2.765"], None),
+    (["--mn1-oxide", "thin", "--ln1", "2.77"], "MN1 may be at most 2.765u long"),
     (["--wn1", "0.3", "--wn2", "0.3"], None),
     (["--wn1", "0.305", "--wn2", "0.3"], "MN1 must not be wider than MN2"),
     (["--wn1", "0.295", "--wn2", "0.3"], "at least 0.3u wide"),
     (["--ln2", "0.13"], None),
     (["--ln2", "0.125"], "MN2 must be at least 0.13u long (Gat.a)"),
-    (["--ln2", "1.46"], None),
-    (["--ln2", "1.465"], "MN2 may be at most 1.46u long"),
+    (["--ln2", "0.345"], None),
+    (["--ln2", "0.35"], "MN2 may be at most 0.345u long beside MN1 2u long"),
+    (["--mn1-oxide", "thin", "--ln1", "1.4", "--ln2", "1.46"], None),
+    (["--mn1-oxide", "thin", "--ln1", "1.4", "--ln2", "1.465"], "MN2 may be at most 1.46u long beside MN1 1.4u long"),
     (["--wn1", "40", "--wn2", "40"], None),
     (["--wn2", "40.005"], "at most 40u wide"),
     (["--wn1", "40.005", "--wn2", "40.005"], "at most 40u wide"),

@@ -262,6 +262,15 @@ Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const
     }
     if (input.fingers == 0)
         throw std::invalid_argument("the input NMOS is too long for the space under the load's collector strap");
+
+    // Keep the thin input TGO.b and TGO.d from each element's ThickGateOx
+    for (const Box& thick_oxide : {driver.thick_oxide, load.thick_oxide}) {
+        if (thick_oxide.empty())
+            continue;
+        for (const auto& [layer, box] : input.shapes)
+            if ((layer == Activ && box.crowds(thick_oxide, rules["TGO.b"])) || (layer == GatPoly && box.crowds(thick_oxide, rules["TGO.d"])))
+                throw std::logic_error("the input NMOS crowds an element's ThickGateOx");
+    }
     for (const auto& [layer, box] : input.shapes)
         draw.box(layer, box);
     draw.pin("A", 2, input.pin);

@@ -57,17 +57,24 @@ void check_sizes(const NdrSizes& sizes, const tech::RuleTable& rules)
         fail("MN1 and MN2 must be at least " + microns(contact_width) + " wide to hold a contact");
     if (sizes.wn1 > sizes.wn2)
         fail("MN1 must not be wider than MN2: the shared diffusion is drawn at the width of MN2");
+    if (sizes.mn1_oxide == Oxide::Thick && sizes.ln1 < rules["Gat.a3"])
+        fail("a thick-oxide MN1 must be at least " + microns(rules["Gat.a3"]) + " long (Gat.a3)");
     if (sizes.ln2 < rules["Gat.a"])
         fail("MN2 must be at least " + microns(rules["Gat.a"]) + " long (Gat.a)");
+}
+
+std::string nmos_model(Oxide oxide)
+{
+    return oxide == Oxide::Thick ? "sg13_hv_nmos" : "sg13_lv_nmos";
 }
 
 std::vector<Device> ndr_devices(const std::string& suffix, const std::string& anode, const std::string& cathode,
                                 const std::string& bias, const std::string& base, const NdrSizes& sizes)
 {
     return {
-        {"XMN1" + suffix, {bias, bias, base, "VSS"}, "sg13_lv_nmos",
+        {"XMN1" + suffix, {bias, bias, base, "VSS"}, nmos_model(sizes.mn1_oxide),
          {{"w", microns(sizes.wn1)}, {"l", microns(sizes.ln1)}, {"ng", "1"}, {"m", "1"}}},
-        {"XMN2" + suffix, {base, anode, cathode, "VSS"}, "sg13_lv_nmos",
+        {"XMN2" + suffix, {base, anode, cathode, "VSS"}, nmos_model(Oxide::Thin),
          {{"w", microns(sizes.wn2)}, {"l", microns(sizes.ln2)}, {"ng", "1"}, {"m", "1"}}},
         {"XQ1" + suffix, {anode, base, cathode, "VSS"}, "npn13G2", {{"Nx", std::to_string(sizes.nx)}}},
     };
@@ -87,6 +94,9 @@ Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes)
 NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::RuleTable& rules)
 {
     check_sizes(sizes, rules);
+    const bool thick = sizes.mn1_oxide == Oxide::Thick;
+    if (thick)
+        slice::check_thick_oxide_keep_out(rules);
 
     const Coord contact = rules["Cnt.a"];
     const Coord contact_space = rules["Cnt.b"];
@@ -98,6 +108,7 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     const Coord end_cap = rules["Gat.c"];
     const Coord metal1_space = rules["M1.b"];
     const Coord metal1_end = rules["M1.c1"];
+    const Coord metal2_space = rules["M2.b"];
     const Coord via = rules["V1.a"];
     const Coord via_end = rules["V1.c1"];
     const Coord pitch = contact + contact_space;
@@ -123,28 +134,48 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     const Box emitter = npn.emitter.moved(origin_x, origin_y);
     const Box ring = npn.ring.moved(origin_x, origin_y);
     const Box hole = npn.ring_hole.moved(origin_x, origin_y);
+    const Box psd = npn.psd.moved(origin_x, origin_y);
 
-    // Stack the MOS column around the shared contact, level with the npn13G2 base
-    const Coord activ_x = trans.x1 + rules["npnG2.d"];
-    const Coord base_y = (base.y0 + base.y1) / 2;
-    const Coord shared_contact_y0 = base_y - contact / 2;
-    const Coord wide_y0 = shared_contact_y0 - activ_enclosure;
-    const Coord gate1_y1 = std::min(shared_contact_y0 - contact_to_gate, wide_y0 - poly_to_activ);
-    const Coord gate2_y0 = shared_contact_y0 + contact + contact_to_gate;
+    // Put the MOS column npnG2.d right of TRANS; a thick-oxide MN1 also keeps its ThickGateOx TGO.b
+    // from the ring and its gate pSD.j1 from the npn13G2's pSD
+    Coord activ_x = trans.x1 + rules["npnG2.d"];
+    if (thick)
+        activ_x = std::max({activ_x, ring.x1 + rules["TGO.b"] + rules["TGO.c"], psd.x1 + rules["pSD.j1"]});
 
-    // Check the lengths against the shapes they push, before any coordinate depends on them
+    // Space the column's rows: a gate from its contact row, and MN1 from MN2 across the shared row.
+    // The shared row stays Gat.d clear of the poly where MN2's wider Activ begins, and a thick-oxide
+    // MN1 puts the ThickGateOx edge TGO.c past its gate and TGO.d short of MN2's.
+    const Coord gate_to_shared = std::max(contact_to_gate, activ_enclosure + poly_to_activ);
+    const Coord thin_gap = gate_to_shared + contact + contact_to_gate;
+    const Coord gate_gap = thick ? std::max(thin_gap, rules["TGO.c"] + rules["TGO.d"]) : thin_gap;
+    const Coord row_to_gate = activ_enclosure + contact + contact_to_gate;
+
+    // Find the lowest Activ: the bias row's Metal1 M1.e clear of the VSS rail, and thick oxide 0.70 um in
+    Coord lowest_activ = std::max(slice::kNActivEnd, slice::kRailWidth / 2 + rules["M1.e"] + metal1_end - activ_enclosure);
+    if (thick)
+        lowest_activ = std::max(lowest_activ, slice::kThickGateOxEdge + rules["TGO.a"]);
+
+    // Check the lengths against the shapes they push, before any coordinate depends on them. MN1
+    // ends at the shared row, level with the npn13G2 base, or higher when it is too long to fit below.
+    const Coord level_gate1_y1 = (base.y0 + base.y1) / 2 - contact / 2 - gate_to_shared;
     const Coord bias_pad_top = base.y0 - metal1_space - metal1_end;
-    const Coord shortest_mn1 = geom::snap_up(std::max(contact + 2 * poly_enclosure, gate1_y1 + poly_enclosure + contact - bias_pad_top));
-    const Coord longest_mn1 = geom::snap_down(gate1_y1 - contact_to_gate - contact - metal1_end - slice::kRailWidth / 2 - rules["M1.e"]);
-    const Coord longest_mn2 = geom::snap_down(collector.y0 - metal1_space - metal1_end - contact - contact_to_gate - gate2_y0);
+    const Coord highest_row_top = collector.y0 - metal1_space - metal1_end;
+    const Coord shortest_mn1 = geom::snap_up(std::max(contact + 2 * poly_enclosure, level_gate1_y1 + poly_enclosure + contact - bias_pad_top));
+    const Coord longest_mn1 = geom::snap_down(highest_row_top - contact - contact_to_gate - rules["Gat.a"] - gate_gap - row_to_gate - lowest_activ);
     if (sizes.ln1 < shortest_mn1)
         throw std::invalid_argument("MN1 must be at least " + microns(shortest_mn1) + " long to hold its gate contact below the base strap");
     if (sizes.ln1 > longest_mn1)
-        throw std::invalid_argument("MN1 may be at most " + microns(longest_mn1) + " long: its drain contact's Metal1 keeps M1.e from the VSS rail");
+        throw std::invalid_argument("MN1 may be at most " + microns(longest_mn1) + " long: MN2's source row above it keeps M1.b from the collector strap");
+    const Coord gate1_y1 = std::max(level_gate1_y1, lowest_activ + row_to_gate + sizes.ln1);
+    const Coord gate2_y0 = gate1_y1 + gate_gap;
+    const Coord longest_mn2 = geom::snap_down(highest_row_top - contact - contact_to_gate - gate2_y0);
     if (sizes.ln2 > longest_mn2)
-        throw std::invalid_argument("MN2 may be at most " + microns(longest_mn2) + " long: its source row's Metal1 keeps M1.b from the collector strap");
+        throw std::invalid_argument("MN2 may be at most " + microns(longest_mn2) + " long beside MN1 " + microns(sizes.ln1) +
+                                    " long: its source row's Metal1 keeps M1.b from the collector strap");
 
     // Stack MN1 below the shared contact and MN2 above it
+    const Coord shared_contact_y0 = gate1_y1 + gate_to_shared;
+    const Coord wide_y0 = shared_contact_y0 - activ_enclosure;
     const Coord gate1_y0 = gate1_y1 - sizes.ln1;
     const Coord bias_contact_y1 = gate1_y0 - contact_to_gate;
     const Coord bias_contact_y0 = bias_contact_y1 - contact;
@@ -153,7 +184,7 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     const Coord cathode_contact_y1 = cathode_contact_y0 + contact;
     const Coord activ_y0 = bias_contact_y0 - activ_enclosure;
     const Coord activ_y1 = cathode_contact_y1 + activ_enclosure;
-    if (activ_y0 < slice::kNActivEnd || activ_y1 > slice::kHeight - slice::kNActivEnd)
+    if (activ_y0 < lowest_activ || activ_y1 > slice::kHeight - slice::kNActivEnd)
         throw std::logic_error("the MOS column is taller than the slice holds");
 
     // Draw the Activ of both transistors
@@ -169,9 +200,26 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     const Box bias_pad_contact{bias_pad_x0, bias_pad_y - contact / 2, bias_pad_x0 + contact, bias_pad_y + contact / 2};
     if (bias_pad_contact.y0 < gate1_y0 + poly_enclosure)
         throw std::logic_error("the MN1 gate contact leaves its gate");
-    draw(GatPoly, {poly_x0, gate1_y0, bias_pad_contact.x1 + poly_enclosure, gate1_y1});
-    draw(GatPoly, around(bias_pad_contact, poly_enclosure));
+    const Box bias_pad = around(bias_pad_contact, poly_enclosure);
+    draw(GatPoly, {poly_x0, gate1_y0, bias_pad.x1, gate1_y1});
+    draw(GatPoly, bias_pad);
     draw(Cont, bias_pad_contact);
+
+    // Cover MN1 and its gate pad with ThickGateOx, its edge between the gates. The Activ below MN2
+    // begins inside it, so that edge keeps TGO.a where MN2 is the wider.
+    Box thick_oxide;
+    if (thick) {
+        const Coord right = std::max({activ_x + sizes.wn1 + rules["TGO.c"], bias_pad.x1,
+                                      activ_x + sizes.wn2 + (sizes.wn2 > sizes.wn1 ? rules["TGO.a"] : 0)});
+        thick_oxide = {activ_x - rules["TGO.c"], activ_y0 - rules["TGO.a"], right, gate1_y1 + rules["TGO.c"]};
+        if (gate2_y0 - thick_oxide.y1 < rules["TGO.d"] || thick_oxide.y1 - wide_y0 < rules["TGO.a"])
+            throw std::logic_error("the ThickGateOx edge between the gates misses TGO.d or TGO.a");
+        if (thick_oxide.width() < rules["TGO.f"] || thick_oxide.height() < rules["TGO.f"])
+            throw std::logic_error("the ThickGateOx over MN1 is narrower than TGO.f");
+        if (thick_oxide.x0 - ring.x1 < rules["TGO.b"])
+            throw std::logic_error("the ThickGateOx over MN1 crowds the npn13G2 ring");
+        draw(ThickGateOx, thick_oxide);
+    }
 
     // Keep a one-contact row long enough for M1.d and for the cathode via's end caps
     const Coord row_height = contact + 2 * metal1_end;
@@ -224,8 +272,10 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     tie(Metal1, tie_strap);
     tie(Metal1, {strap_x0, top_y - strap / 2, strap_x1, top_y + strap / 2});
 
-    // Connect the base: the one strap from the npn13G2 base to the shared diffusion
+    // Connect the base: the one strap from the npn13G2 base to the shared diffusion, rising over MN1
+    // where the shared row lies above the base
     draw(Metal1, {base.x0, base.y0, row_x1, base.y1});
+    draw(Metal1, {row_x0, base.y0, row_x1, std::max(base.y1, shared_contact_y0 + contact + metal1_end)});
 
     // Connect the bias: MN1 drain and gate, then up to the VGGD track through a via above the gate contact
     const Box bias_via = centred((bias_pad_contact.x0 + bias_pad_contact.x1) / 2, slice::kVggdY, via);
@@ -239,27 +289,40 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     draw(Metal2, around(bias_via, via_pad_margin));
     draw(Via2, bias_via);
 
-    // Connect the cathode: MN2 source to the npn13G2 emitter on Metal2
+    // Connect the cathode: MN2 source to the npn13G2 emitter on Metal2. The line crosses the emitter
+    // low enough that, in an upside-down load, it passes M2.b above a driver's emitter beside it.
     const Box cathode_metal{row_x0, cathode_contact_y0 - metal1_end, row_x1, cathode_contact_y1 + metal1_end};
     draw(Metal1, cathode_metal);
+    if (cathode_metal.y1 + metal1_space > collector.y0)
+        throw std::logic_error("the MN2 source row crowds the collector strap");
     const Coord cathode_via_x = (row_x0 + row_x1) / 2;
     const Coord cathode_y = (cathode_contact_y0 + cathode_contact_y1) / 2;
     const Box cathode_via = centred(cathode_via_x, cathode_y, via);
     draw(Via1, cathode_via);
-    const Box cathode_line{emitter.x0, cathode_via.y0 - via_line_margin, cathode_via.x1 + via_end,
-                           cathode_via.y1 + via_line_margin};
+    const Coord line_height = via + 2 * via_line_margin;
+    const Coord line_y1 = std::min(cathode_via.y1 + via_line_margin, slice::kHeight - emitter.y1 - metal2_space);
+    const Box cathode_line{emitter.x0, line_y1 - line_height, cathode_via.x1 + via_end, line_y1};
     if (cathode_line.y0 < emitter.y0)
         throw std::logic_error("the cathode line misses the emitter");
-    if (cathode_metal.y1 + metal1_space > collector.y0)
-        throw std::logic_error("the MN2 source row crowds the collector strap");
     draw(Metal2, cathode_line);
+
+    // Drop from a via above that height to the line
+    std::vector<Box> cathode_metal2{cathode_line};
+    if (cathode_via.y1 + via_line_margin > line_y1) {
+        cathode_metal2.push_back({cathode_via.x0 - via_line_margin, cathode_line.y0, cathode_via.x1 + via_line_margin,
+                                  cathode_via.y1 + rules["M2.c1"]});
+        draw(Metal2, cathode_metal2.back());
+    }
 
     // Connect the anode: npn13G2 collector to the MN2 gate, with its pin on Metal2
     const Coord anode_x0 = anode_pad_metal.x0;
     const Coord anode_x1 = anode_pad_metal.x1;
     draw(Metal1, {anode_x0, anode_pad_metal.y0, anode_x1, collector.y1});
     draw(Metal1, {collector.x0, collector.y0, anode_x1, collector.y1});
-    const Coord anode_via_y = geom::snap_nearest((cathode_line.y1 + collector.y0) / 2);
+
+    // Put the anode via on the middle of the slice, where an upside-down load meets the VS track,
+    // or as near it as the anode line reaches
+    const Coord anode_via_y = std::clamp(slice::kVsY, anode_pad_metal.y0 + via_end + via / 2, collector.y1 - via_end - via / 2);
     const Box anode_via = centred((anode_x0 + anode_x1) / 2, anode_via_y, via);
     draw(Via1, anode_via);
 
@@ -269,15 +332,20 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     const Coord anode_pin_end = geom::snap_up((anode_pin_height - via + 1) / 2);
     const Box anode_pin{anode_via.x0 - rules["M2.c1"], anode_via.y0 - anode_pin_end, anode_via.x1 + rules["M2.c1"],
                         anode_via.y1 + anode_pin_end};
+    for (const Box& cathode : cathode_metal2)
+        if (cathode.crowds(anode_pin, metal2_space))
+            throw std::logic_error("the anode pin crowds the cathode line");
     draw(Metal2, anode_pin);
 
     // Measure the footprint to the right keep-outs
     const Coord anode_line_y0 = anode_pad_metal.y0;
     body.width = std::max({anode_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
-                           bias_pad_contact.x1 + poly_enclosure + slice::kGatPolySide,
+                           bias_pad.x1 + slice::kGatPolySide,
                            activ_x + std::max(sizes.wn1, sizes.wn2) + slice::kActivSide,
                            anode_x1 + slice::kMetalSide, anode_pin.x1 + slice::kMetalSide,
                            bias_via.x1 + via_pad_margin + slice::kMetalSide});
+    if (thick)
+        body.width = std::max(body.width, thick_oxide.x1 + slice::kThickGateOxEdge);
 
     NdrTerminals& terminals = body.terminals;
     terminals.footprint = {0, 0, body.width, slice::kHeight};
@@ -293,6 +361,7 @@ NdrBody plan_ndr_body(const NdrSizes& sizes, const NpnCell& npn, const tech::Rul
     terminals.cathode_via = cathode_via;
     terminals.bias_via = bias_via;
     terminals.tie_strap = tie_strap;
+    terminals.thick_oxide = thick_oxide;
     return body;
 }
 
@@ -339,6 +408,7 @@ NdrTerminals draw_ndr_body(slice::Drawing& drawing, const NdrBody& body, const N
     placed.cathode_via = put(own.cathode_via);
     placed.bias_via = put(own.bias_via);
     placed.tie_strap = put_x(own.tie_strap);
+    placed.thick_oxide = own.thick_oxide.empty() ? Box{} : put(own.thick_oxide);
     return placed;
 }
 

@@ -15,10 +15,14 @@ namespace acs::cells {
 // Widest MN1 and MN2, in nm: the sizes the sign-off's drc and lvs have passed (make size-limits)
 constexpr geom::Coord kWidestMos = 40000;
 
+// Gate oxide of MN1: thick oxide takes a bias line above the 1.32 V limit of a thin gate
+enum class Oxide { Thin, Thick };
+
 // Device sizes in nm
 struct NdrSizes {
     geom::Coord wn1 = 300;    // MN1, the weak long diode from the bias line
-    geom::Coord ln1 = 1400;
+    geom::Coord ln1 = 2000;
+    Oxide mn1_oxide = Oxide::Thick;
     geom::Coord wn2 = 300;    // MN2, which steals the base current
     geom::Coord ln2 = 130;
     int nx = 1;
@@ -54,6 +58,7 @@ struct NdrTerminals {
     geom::Box cathode_via;
     geom::Box bias_via;          // Via1 and Via2 onto the bias track
     geom::Box tie_strap;         // Metal1 down the tied side of the ring, joined to the VSS rail
+    geom::Box thick_oxide;       // ThickGateOx over MN1; empty for a thin-oxide MN1
 };
 
 // An element body in its own frame: TRANS at the left keep-out, bias via on the VGGD track
@@ -79,6 +84,8 @@ Circuit ndr_circuit(const std::string& name, const NdrSizes& sizes);
 std::vector<Device> ndr_devices(const std::string& suffix, const std::string& anode, const std::string& cathode,
                                 const std::string& bias, const std::string& base, const NdrSizes& sizes);
 std::string microns(geom::Coord nm);
+// The kit's NMOS device of the given oxide
+std::string nmos_model(Oxide oxide);
 
 // One slice of an abutment array
 struct Slot {

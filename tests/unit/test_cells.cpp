@@ -5,6 +5,8 @@
 #include "cells/ndr.hpp"
 #include "views/views.hpp"
 
+#include <fstream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -63,7 +65,187 @@ std::vector<Box> input_channels(const cells::Cell& cell)
     return found;
 }
 
+// ThickGateOx boxes of a drawing
+std::vector<Box> thick_oxide(const slice::Drawing& drawing)
+{
+    const auto found = drawing.layers().find(slice::layer::ThickGateOx);
+    return found == drawing.layers().end() ? std::vector<Box>{} : found->second.boxes();
+}
+
+// Gates (GatPoly over Activ) inside or outside the ThickGateOx
+geom::Region gates(const slice::Drawing& drawing, bool inside)
+{
+    const auto& layers = drawing.layers();
+    const geom::Region channels = layers.at(slice::layer::GatPoly) & layers.at(slice::layer::Activ);
+    const auto found = layers.find(slice::layer::ThickGateOx);
+    if (found == layers.end())
+        return inside ? geom::Region() : channels;
+    return inside ? channels & found->second : channels - found->second;
+}
+
+// The ThickGateOx of a cell at least the keep-out from each of its edges
+bool inside_keep_out(const cells::Cell& cell)
+{
+    const Coord width = slice::width_of(cell.width_units);
+    const Coord edge = slice::kThickGateOxEdge;
+    bool inside = true;
+    for (const Box& box : thick_oxide(cell.drawing))
+        inside = inside && box.x0 >= edge && box.y0 >= edge && box.x1 <= width - edge && box.y1 <= slice::kHeight - edge;
+    return inside;
+}
+
+cells::Cell element(Coord ln1, cells::Oxide oxide = cells::Oxide::Thick, Coord ln2 = 130)
+{
+    cells::NdrSizes sizes;
+    sizes.ln1 = ln1;
+    sizes.ln2 = ln2;
+    sizes.mn1_oxide = oxide;
+    return cells::draw_ndr("acs_ndr_1", sizes, device(), tech::RuleTable::load(kTable));
+}
+
+// The kit's table with one rule line replaced
+tech::RuleTable table_with(const std::string& name, const std::string& value)
+{
+    std::ifstream file(kTable);
+    std::ostringstream text;
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream words(line);
+        std::string first, old_value, section;
+        words >> first >> old_value >> section;
+        text << (first == name ? name + " " + value + " " + section : line) << "\n";
+    }
+    return tech::RuleTable::parse(text.str(), "changed.rules");
+}
+
 }  // namespace
+
+TEST(thick_oxide_covers_mn1) {
+    const auto rules = tech::RuleTable::load(kTable);
+    const cells::Cell cell = element(2000);
+    const std::vector<Box> oxide = thick_oxide(cell.drawing);
+    CHECK(oxide.size() == 1);
+    if (oxide.size() != 1)
+        return;
+    geom::Region oxide_region;
+    oxide_region.add(oxide.front());
+    const Box& edge = oxide.front();
+
+    // Expect one thick gate of 0.3 by 2.0 um, and TGO.c around it
+    const geom::Region thick_gate = gates(cell.drawing, true);
+    CHECK(thick_gate.boxes().size() == 1);
+    CHECK(thick_gate.bbox().width() == 300 && thick_gate.bbox().height() == 2000);
+    CHECK((thick_gate.sized(rules["TGO.c"]) - oxide_region).empty());
+    CHECK(!(thick_gate.sized(rules["TGO.c"] + geom::kGrid) - oxide_region).empty());
+
+    // Expect TGO.a around MN1's Activ, but where the Activ leaves through the edge between the gates
+    const geom::Region activ = cell.drawing.layers().at(slice::layer::Activ);
+    geom::Region above;
+    above.add({edge.x0 - 1000, edge.y1, edge.x1 + 1000, edge.y1 + 1000});
+    CHECK(((activ & oxide_region).sized(rules["TGO.a"]) - oxide_region - above).empty());
+    CHECK(edge.y0 == (activ & oxide_region).bbox().y0 - rules["TGO.a"]);
+
+    // Expect MN2's thin gate TGO.d past the edge, and the edge between the gates
+    const geom::Region thin_gates = gates(cell.drawing, false);
+    CHECK(thin_gates.boxes().size() == 1);
+    for (const Box& gate : thin_gates.boxes()) {
+        CHECK(!gate.crowds(edge, rules["TGO.d"]));
+        CHECK(gate.crowds(edge, rules["TGO.d"] + geom::kGrid));
+        CHECK(gate.y0 - edge.y1 == rules["TGO.d"]);
+    }
+
+    // Keep it TGO.b from the npn13G2 ring and 0.43 um from every edge
+    const cells::NdrBody body = cells::plan_ndr_body(cells::NdrSizes{}, device(), rules);
+    CHECK(body.terminals.thick_oxide == edge);
+    CHECK(!body.terminals.ring.crowds(edge, rules["TGO.b"]));
+    CHECK(edge.width() >= rules["TGO.f"]);
+    CHECK(inside_keep_out(cell));
+    CHECK(edge.y0 == slice::kThickGateOxEdge);
+    CHECK(slice::width_of(cell.width_units) - edge.x1 >= slice::kThickGateOxEdge);
+}
+
+TEST(thick_oxide_keeps_off_every_edge_when_turned) {
+    const auto rules = tech::RuleTable::load(kTable);
+    const cells::NdrBody body = cells::plan_ndr_body(cells::NdrSizes{}, device(), rules);
+    for (bool mirror_x : {false, true}) {
+        for (bool mirror_y : {false, true}) {
+            slice::Drawing drawing("trial");
+            const cells::NdrTerminals placed = cells::draw_ndr_body(drawing, body, device(), {0, mirror_x, mirror_y});
+            const Box& oxide = placed.thick_oxide;
+            CHECK(oxide.x0 >= slice::kThickGateOxEdge && oxide.y0 >= slice::kThickGateOxEdge);
+            CHECK(oxide.x1 <= body.width - slice::kThickGateOxEdge && oxide.y1 <= slice::kHeight - slice::kThickGateOxEdge);
+            CHECK(thick_oxide(drawing).size() == 1 && thick_oxide(drawing).front() == oxide);
+        }
+    }
+}
+
+TEST(inverter_thick_oxide_keeps_off_its_edges_and_input) {
+    const auto rules = tech::RuleTable::load(kTable);
+    const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(), rules);
+    const std::vector<Box> oxide = thick_oxide(cell.drawing);
+    CHECK(oxide.size() == 2);
+    CHECK(inside_keep_out(cell));
+
+    // Expect one thick gate under each, and the thin MN2 and input gates TGO.d away
+    CHECK(gates(cell.drawing, true).boxes().size() == 2);
+    const std::vector<Box> thin = gates(cell.drawing, false).boxes();
+    CHECK(thin.size() == 5);
+    for (const Box& gate : thin)
+        for (const Box& box : oxide)
+            CHECK(!gate.crowds(box, rules["TGO.d"]));
+    for (const Box& channel : input_channels(cell))
+        for (const Box& box : oxide)
+            CHECK(!channel.crowds(box, rules["TGO.b"]));
+}
+
+TEST(mn1_length_limits) {
+    // Take each limit of a thick-oxide MN1 beside the shortest MN2 one grid step either side
+    element(450);
+    CHECK_THROWS_WITH(element(445), "a thick-oxide MN1 must be at least 0.45u long (Gat.a3)");
+    element(2215);
+    CHECK_THROWS_WITH(element(2220), "MN1 may be at most 2.215u long");
+    CHECK_THROWS_WITH(element(3000), "MN1 may be at most 2.215u long");
+
+    // Keep the thin-oxide MN1 of tests, whose shortest is set by its gate contact
+    element(360, cells::Oxide::Thin);
+    CHECK_THROWS_WITH(element(355, cells::Oxide::Thin), "MN1 must be at least 0.36u long");
+    element(2765, cells::Oxide::Thin);
+    CHECK_THROWS_WITH(element(2770, cells::Oxide::Thin), "MN1 may be at most 2.765u long");
+    CHECK(thick_oxide(element(1400, cells::Oxide::Thin).drawing).empty());
+
+    // Share the column's height between MN1 and MN2
+    element(2000, cells::Oxide::Thick, 345);
+    CHECK_THROWS_WITH(element(2000, cells::Oxide::Thick, 350), "MN2 may be at most 0.345u long beside MN1 2u long");
+}
+
+TEST(mn1_model_follows_its_oxide) {
+    cells::NdrSizes sizes;
+    CHECK(cells::ndr_circuit("acs_ndr_1", sizes).devices.at(0).model == "sg13_hv_nmos");
+    CHECK(cells::ndr_circuit("acs_ndr_1", sizes).devices.at(1).model == "sg13_lv_nmos");
+    sizes.mn1_oxide = cells::Oxide::Thin;
+    CHECK(cells::ndr_circuit("acs_ndr_1", sizes).devices.at(0).model == "sg13_lv_nmos");
+    const std::string cdl = views::cdl_text(cells::mobile_inv_circuit("acs_mobile_inv_1", cells::MobileInvSizes{}), "trial");
+    CHECK(cdl.find("XMN1L VGGL VGGL BL VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1") != std::string::npos);
+    CHECK(cdl.find("XMN1D VGGD VGGD BD VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1") != std::string::npos);
+    CHECK(cdl.find("XMA Y A VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1") != std::string::npos);
+}
+
+TEST(thick_oxide_keep_out_against_the_rules) {
+    // Take TGO.e, TGO.b and TGO.d one grid step either side of what the keep-out holds
+    slice::check_thick_oxide_keep_out(tech::RuleTable::load(kTable));
+    slice::check_thick_oxide_keep_out(table_with("TGO.e", "0.86"));
+    CHECK_THROWS_WITH(slice::check_thick_oxide_keep_out(table_with("TGO.e", "0.865")), "short of TGO.e");
+    slice::check_thick_oxide_keep_out(table_with("TGO.b", "0.535"));
+    CHECK_THROWS_WITH(slice::check_thick_oxide_keep_out(table_with("TGO.b", "0.54")), "short of TGO.b");
+    slice::check_thick_oxide_keep_out(table_with("TGO.d", "0.535"));
+    CHECK_THROWS_WITH(slice::check_thick_oxide_keep_out(table_with("TGO.d", "0.54")), "short of TGO.d");
+
+    // Refuse a thick-oxide element the keep-out can't serve, and draw a thin one
+    cells::NdrSizes sizes;
+    CHECK_THROWS_WITH(cells::plan_ndr_body(sizes, device(), table_with("TGO.e", "0.865")), "short of TGO.e");
+    sizes.mn1_oxide = cells::Oxide::Thin;
+    sizes.ln1 = 1400;
+    cells::plan_ndr_body(sizes, device(), table_with("TGO.e", "0.865"));
+}
 
 TEST(body_placements_agree_with_the_npn_reference) {
     const auto rules = tech::RuleTable::load(kTable);
@@ -113,7 +295,7 @@ TEST(flipped_body_needs_a_centred_ring) {
 TEST(inverter_shares_the_ring_side) {
     const auto rules = tech::RuleTable::load(kTable);
     const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(), rules);
-    CHECK(cell.width_units == 32);
+    CHECK(cell.width_units == 33);
     CHECK(cell.drawing.refs().size() == 2);
     CHECK(cell.circuit.devices.size() == 7);
 
@@ -164,13 +346,13 @@ TEST(inverter_input_fingers) {
 
     // Keep one finger where more fingers give no narrower cell
     CHECK(input_channels(draw(600)).size() == 1);
-    CHECK(draw(600).width_units == 32);
+    CHECK(draw(600).width_units == 33);
 
     // Take the three fingers' gate ends one grid step either side of the right keep-out
-    const cells::Cell widest = draw(3120);
-    CHECK(widest.width_units == 32);
+    const cells::Cell widest = draw(3750);
+    CHECK(widest.width_units == 33);
     CHECK(input_channels(widest).size() == 3);
-    CHECK(draw(3135).width_units == 33);
+    CHECK(draw(3765).width_units == 34);
 
     // Fall back to two fingers where three are off the grid and four crowd the collector strap
     const cells::Cell broad = draw(40000);
