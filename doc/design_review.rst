@@ -489,7 +489,9 @@ round's, with its figures. The third fault (L1) was in the load-line solver.
      - medium
      - A thick-oxide MN1 near a side edge puts ThickGateOx over a neighbour's thin Activ.
      - ThickGateOx at least 0.43 um from every edge.
-     - planned: ``planned:drc:thick_oxide_arrays``, with the first thick-oxide cell
+     - the drc check of acs_ndr_1_array and acs_mobile_inv_1_array, whose thick-oxide slices
+       abut in both orders and across both rails (the slice template, Keep-outs and How the
+       numbers were confirmed)
    * - M1
      - high
      - DC allows only one state, yet a floating base node leaves the gate undecided for about

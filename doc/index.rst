@@ -31,11 +31,11 @@ CMOS-NDR Circuit", section II, with SG13G2 devices:
      - Source or emitter
      - Size
    * - MN1
-     - sg13_lv_nmos, diode
+     - sg13_hv_nmos (thick oxide), diode
      - VGGD
      - VGGD
      - B (internal base node)
-     - W 0.3 um, L 1.4 um
+     - W 0.3 um, L 2.0 um
    * - MN2
      - sg13_lv_nmos
      - B
@@ -49,7 +49,8 @@ CMOS-NDR Circuit", section II, with SG13G2 devices:
      - K
      - Nx = 1
 
-Every bulk and the npn13G2 substrate node are VSS. The sizes and the bias that the element is
+Every bulk and the npn13G2 substrate node are VSS. MN1 has a thick gate oxide because the bias
+lines sit above the 1.32 V limit of a thin gate. The sizes and the bias that the element is
 characterised at are given in :doc:`operating_point`.
 
 .. list-table:: Ports of acs_ndr_1
@@ -77,7 +78,8 @@ characterised at are given in :doc:`operating_point`.
      - Metal1 rails
      - supplies; VSS also ties the substrate
 
-The cell is 8.16 um wide (17 width units) and 7.56 um high.
+The cell is 8.64 um wide (18 width units) and 7.56 um high. How MN1 and its ThickGateOx are
+drawn is in :doc:`slice_template`.
 
 Building the cells
 ------------------
@@ -99,7 +101,10 @@ To draw one element by hand::
      - Default
    * - ``--wn1``, ``--ln1``
      - width and length of MN1, in um
-     - 0.3, 1.4
+     - 0.3, 2.0
+   * - ``--mn1-oxide``
+     - gate oxide of MN1: ``thick`` (sg13_hv_nmos under ThickGateOx) or ``thin`` (sg13_lv_nmos)
+     - thick
    * - ``--wn2``, ``--ln2``
      - width and length of MN2, in um
      - 0.3, 0.13
@@ -139,20 +144,24 @@ an exponent, a hex number or a space is refused. Each size must lie in its range
      - 40 um, and no wider than MN2
      - a contact and its Activ enclosure (Cnt.a, Cnt.c) at the least; the widest element run
        through drc and lvs at the greatest; the shared diffusion is drawn at the width of MN2
-   * - MN1 L
+   * - MN1 L, thick oxide
+     - 0.45 um
+     - 2.215 um
+     - Gat.a3 at the least; at the greatest, MN2's source row above it, with MN2 at 0.13 um, keeps
+       its Metal1 M1.b from the npn13G2 collector strap
+   * - MN1 L, thin oxide
      - 0.36 um
-     - 1.435 um
-     - its gate contact below the base strap at the least; its drain contact's Metal1 kept M1.e
-       from the VSS rail at the greatest
+     - 2.765 um
+     - its gate contact below the base strap at the least; as for thick oxide at the greatest
    * - MN2 W
      - 0.3 um
      - 40 um
      - as MN1
    * - MN2 L
      - 0.13 um
-     - 1.46 um
+     - 0.345 um beside a 2.0 um thick-oxide MN1, 1.46 um beside a 1.4 um thin-oxide MN1
      - Gat.a at the least; its source row's Metal1 kept M1.b from the npn13G2 collector strap at
-       the greatest
+       the greatest, so MN1 and MN2 share one length budget
    * - Nx
      - 1
      - 1
@@ -160,8 +169,9 @@ an exponent, a hex number or a space is refused. Each size must lie in its range
 
 A value past 2147483.645 um does not fit the generator's coordinates (32-bit nanometres) and is
 refused as too large. ``make size-limits`` draws an element at each end of these ranges (the
-least sizes, each greatest length, the greatest widths, and the greatest widths and lengths
-mixed) and runs the sign-off's drc and lvs checks on them. It is not part of ``make test``, so
+least sizes, each greatest length, the greatest widths, an MN2 wider than MN1, and the greatest
+widths and lengths mixed, with thick oxide and, for the least sizes, the longest MN1 and the mixed
+case, with thin oxide) and runs the sign-off's drc and lvs checks on them. It is not part of ``make test``, so
 run it when you change the generator. ``make test`` signs off the default sizes only.
 
 ``acslice array ndr --rows "N MX/MX N" ...`` draws an abutment array of the element: rows are

@@ -22,7 +22,7 @@ past the load, the load folds and Y stays low.
      - VS
      - VGGL
      - Y
-     - MN1 W 0.3 um, L 1.4 um; MN2 W 0.3 um, L 0.13 um; Nx = 1
+     - MN1 sg13_hv_nmos W 0.3 um, L 2.0 um; MN2 sg13_lv_nmos W 0.3 um, L 0.13 um; Nx = 1
    * - driver (XMN1D, XMN2D, XQ1D)
      - the acs_ndr_1 element
      - Y
@@ -58,8 +58,11 @@ past the load, the load folds and Y stays low.
      - Metal1 rails
      - supplies; VSS also ties the substrate
 
-The cell is 15.36 um wide (32 width units) and 7.56 um high, 116.1 um². The kit's sg13g2_inv_1 is
-1.44 um by 3.78 um, 5.4 um², so the MOBILE inverter takes about 21 times its area. Its delay and
+The cell is 15.84 um wide (33 width units) and 7.56 um high, 119.8 um². The kit's sg13g2_inv_1 is
+1.44 um by 3.78 um, 5.4 um², so the MOBILE inverter takes about 22 times its area. The figures
+on the rest of this page were measured on the first drawn inverter, whose two MN1 were thin-oxide
+sg13_lv_nmos of W 0.3 um, L 1.4 um, in a cell of 32 width units. They stand until the gate is
+characterised again at the thick-oxide operating point. Its delay and
 energy have not been compared with the kit's cells yet. How the two elements and the input are
 placed on the template is described in :doc:`slice_template`.
 

@@ -2,10 +2,16 @@ Operating point
 ===============
 
 Every MOBILE gate of the kit is sized against one operating point of the NDR element: the VS high
-level, the two bias levels VGGL and VGGD, and the peak current Ip that follows from them. The
-element is acs_ndr_1 with MN1 W 0.3 um, L 1.4 um, MN2 W 0.3 um, L 0.13 um and one npn13G2 emitter.
-This page states the point once, with the limits it must keep, and the figures that the ``ndr_iv``
+level, the two bias levels VGGL and VGGD, and the peak current Ip that follows from them. This
+page states the point once, with the limits it must keep, and the figures that the ``ndr_iv``
 bench measures on the netlist that ``signoff extract`` writes.
+
+The point on this page was chosen for the first drawn element, whose MN1 was a thin-oxide
+sg13_lv_nmos of W 0.3 um, L 1.4 um, with MN2 W 0.3 um, L 0.13 um and one npn13G2 emitter, and
+every figure below was measured on that element. acs_ndr_1 now draws MN1 as a thick-oxide
+sg13_hv_nmos of W 0.3 um, L 2.0 um, because the next operating point puts the bias lines above the
+1.32 V limit of a thin gate. The bias levels and figures on this page stand until the point is
+restated for that element.
 
 .. list-table:: The operating point
    :header-rows: 1
@@ -199,12 +205,13 @@ Three things follow from the study.
 
 - Ip hardly depends on MN1's size. A stronger MN1 raises the base-emitter voltage, which takes
   back most of its extra gate drive, so the bias level sets Ip. The bias-line current of a
-  switched element, however, scales with MN1's W/L. The longest MN1 that the template holds
-  (1.435 um) is therefore nearly the best choice, and 1.4 um cuts that current by almost a
+  switched element, however, scales with MN1's W/L. The longest MN1 that the template held
+  then (1.435 um) was therefore nearly the best choice, and 1.4 um cuts that current by almost a
   quarter against the first-look 1.0 um at no cost in area.
 - A narrower MN2 steals the base current later, which moves Vv up and widens the VS window. It
-  also cuts the bias-line current and narrows the cell. At 0.3 um, the least width, acs_ndr_1 is
-  8.16 um wide, one width unit less than at 0.5 um and two less than at 1.0 um.
+  also cuts the bias-line current and narrows the cell. At 0.3 um, the least width, the
+  thin-oxide element was 8.16 um wide, one width unit less than at 0.5 um and two less than at
+  1.0 um.
 - At a fixed bias, Ip spreads from 7.17 uA at fast (-40 C) to 41.62 uA at slow (125 C), because
   the base-emitter voltage falls with temperature. A fixed level low enough to leave 0.15 V below
   the slow-corner VDD (0.93 V) gives the fast corner less than the 7.17 uA it has at 1.02 V,

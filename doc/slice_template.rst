@@ -83,9 +83,19 @@ spacing rule between them, whatever the order and orientation.
    * - Signal metal
      - 0.105 um
      - half of the Metal2 spacing, M2.b
+   * - ThickGateOx, where a cell has thick-oxide devices
+     - 0.43 um
+     - half of TGO.e (0.86 um), so two slices' ThickGateOx keep TGO.e in any order or flip; the
+       Activ under it then sits at least 0.70 um in (TGO.a, 0.27 um)
 
-At the top and bottom edges TRANS keeps at least 1.105 um and N+Activ at least 0.105 um, for
-npnG2.d against the next row.
+At the top and bottom edges TRANS keeps at least 1.105 um, N+Activ at least 0.105 um and
+ThickGateOx at least 0.43 um, for npnG2.d and TGO.e against the next row.
+
+The ThickGateOx keep-out also serves a neighbour's thin devices. A neighbour's thin Activ, such as
+an npn13G2 ring, an MN2 or an input NMOS, keeps at least 0.105 um from the shared edge, and its
+gates lie on that Activ, so both are at least 0.535 um from the ThickGateOx, past TGO.b (0.27 um)
+and TGO.d (0.34 um). ``acslice`` checks these three sums against its rule table before it draws a
+thick-oxide element, and stops naming the rule that one of them misses.
 
 A CMOS slice keeps its NWell at least 0.24 um inside every edge of its own outline. Where its NWell
 reached the edge, the next element's TRANS would be 1.105 um from it (npnG2.d.NWell needs 1.21 um)
@@ -95,6 +105,53 @@ A slice macro keeps a halo toward kit rows of at least 0.48 um at its sides and 
 below. Kit cells draw NWell 0.39 um past their top edge, and a rail of each side reaches 0.22 um
 past its edge, so a 0.48 um gap above a macro placed off the kit row grid leaves 0.04 um of Metal1
 space (M1.b needs 0.18 um) and 0.195 um from the kit NWell to a slice N+Activ (NW.d needs 0.31 um).
+
+The element's MOS column
+------------------------
+
+MN1 and MN2 of acs_ndr_1 stand in one column right of the npn13G2, on one Activ: MN1's bias
+contact row at the bottom, MN1's gate, the shared contact row that is the base node B, MN2's gate
+and MN2's source row at the top. The shared row lies level with the npn13G2 base where MN1 fits
+below it, and a Metal1 strap runs straight to the base. A longer MN1 pushes the shared row up,
+and the strap then rises over MN1's gate to reach it.
+
+MN1 is a thick-oxide sg13_hv_nmos, and one ThickGateOx box covers its Activ (TGO.a, 0.27 um), its
+gate (TGO.c, 0.34 um) and its gate pad. The oxide's top edge crosses the shared Activ between the
+two gates, 0.34 um past MN1's gate (TGO.c) and 0.34 um short of MN2's (TGO.d), so the gates are
+0.68 um apart, with the shared contact row inside the oxide. The kit's DRC accepts an Activ that
+crosses the oxide edge, since its TGO.b applies only to Activ that does not touch ThickGateOx, and
+LVS extracts the thick-oxide gate as sg13_hv_nmos and its diffusion as one net with MN2's. MN1
+therefore needs no Activ of its own.
+
+.. list-table:: Placement of the thick-oxide MN1
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Distance
+     - Value
+     - Set by
+   * - column Activ from the left edge
+     - 7.315 um
+     - ThickGateOx TGO.b (0.27 um) outside the npn13G2 ring and TGO.c over the gate; pSD.j1
+       (0.40 um) from the npn13G2 pSD gives 7.305 um and npnG2.d 7.215 um
+   * - MN1 Activ from the bottom edge
+     - 0.70 um
+     - the ThickGateOx keep-out and TGO.a
+   * - ThickGateOx from the right edge
+     - 0.655 um
+     - the keep-out of 0.43 um, with the width rounded up to 18 units (8.64 um)
+
+MN1 is 0.3 um by 2.0 um in acs_ndr_1, and the template holds a thick-oxide MN1 from 0.45 um
+(Gat.a3) to 2.215 um long beside an MN2 of 0.13 um. The longest is set by MN2's source row above
+it, whose Metal1 must keep M1.b (0.18 um) from the npn13G2 collector strap. MN1 and MN2 share
+that height, so beside a 2.0 um MN1 an MN2 may be at most 0.345 um long. MN2's source row then lies
+above the Metal2 line that carries the cathode to the emitter, and a Metal2 riser drops from its
+via to the line. The line keeps its height, so that in an upside-down load it still passes M2.b
+above the driver's emitter.
+
+``acslice ndr --mn1-oxide thin`` draws MN1 as a thin-oxide sg13_lv_nmos in the same column,
+without ThickGateOx, npnG2.d right of TRANS and with the gates 0.41 um apart. The tests use it,
+and no committed cell does.
 
 The npn13G2
 -----------
@@ -107,7 +164,7 @@ for record and places it by reference. Only connecting metal enters its TRANS re
 The MOBILE inverter
 -------------------
 
-acs_mobile_inv_1 holds two elements and the input NMOS on one slice, 15.36 um wide (32 width
+acs_mobile_inv_1 holds two elements and the input NMOS on one slice, 15.84 um wide (33 width
 units). The driver element is placed at the left edge mirrored left to right, so that its MOS
 column lies on the left and its npn13G2 on the right. The load element is placed upside down
 beside it, with its npn13G2 on the left, so that the two substrate rings overlap on the side where
@@ -145,14 +202,18 @@ sign-off's LVS merges parallel fingers before it compares sizes.
    * - VGGD, VGGL
      - each element's own Via1 and Via2 onto its track
 
-The width is set as follows. The mirrored driver needs 8.145 um to its anode pin's keep-out. The
-shared ring side puts the load's footprint 6.835 um from the left edge, and the Metal3 and Metal4
-pads of the VS via stack end 8.19 um past that, with their keep-out, at 15.025 um. The MA gates
-end Gat.c (0.18 um) past the 1.0 um fingers, which puts the right edge at 15.32 um with the
-GatPoly keep-out, and that rounds up to 32 units. One 3.0 um finger would need 37 units and two
-fingers 33. A fourth finger does not fit, because the gate contact's Metal1 would then end 2.865 um
-above the bottom edge and the load's collector strap begins at 2.755 um (M1.b needs 0.18 um).
-Two separate elements would take 34 units (17 each).
+The width is set as follows. The mirrored driver needs 8.415 um to its ThickGateOx keep-out. The
+shared ring side puts the load's footprint 7.105 um from the left edge, so that the load's own
+ThickGateOx keep-out ends at 15.52 um and the Metal3 and Metal4 pads of the VS via stack, with
+their keep-out, at 15.395 um. The MA gates end Gat.c (0.18 um) past the 1.0 um fingers, which
+puts the right edge at 15.59 um with the GatPoly keep-out, and that rounds up to 33 units. One
+3.0 um finger would need 37 units and two fingers 34. A fourth finger does not fit, because the
+gate contact's Metal1 would then end 2.865 um above the bottom edge and the load's collector strap
+begins at 2.755 um (M1.b needs 0.18 um). Two separate elements would take 36 units (18 each).
+
+The input NMOS is thin-oxide and stands below the load's collector strap, while the load's
+ThickGateOx lies above it, so MA keeps well clear of TGO.b and TGO.d. ``acslice`` checks that
+distance and stops if an input would come closer.
 
 The inverter meets these keep-outs exactly:
 
@@ -163,22 +224,27 @@ The inverter meets these keep-outs exactly:
      - As drawn in acs_mobile_inv_1
    * - N+Activ from the bottom edge
      - 0.105 um (MA), at the limit
+   * - ThickGateOx from the left, bottom and top edges
+     - 0.43 um (the driver's at the left and bottom, the load's at the top), at the limit
+   * - ThickGateOx from the right edge
+     - 0.75 um
    * - Signal metal from the left edge
-     - 0.105 um (the driver's anode pin), at the limit; two inverters mirrored toward each other
-       put two such pins 0.21 um apart (M2.b)
+     - 0.275 um (the driver's anode pin)
    * - GatPoly from the left edge
-     - 0.10 um
+     - 0.27 um
    * - TRANS from the sides
-     - 2.14 um (left) and 2.52 um (right)
+     - 2.41 um (left) and 2.73 um (right)
 
 How the numbers were confirmed
 ------------------------------
 
 The kit's DRC decks (the main deck and the maximal deck, run by ``signoff run
 signoff/acslice.toml``, drc check) found no violation in acs_ndr_1 or in acs_ndr_1_array. The array
-holds three rows of five slices, rows alternately flipped, in the orders as drawn, as drawn,
-mirrored, mirrored, as drawn, and the reverse in the middle row, so that an npn13G2 faces an NMOS
-in both orders, two npn13G2 rings face each other, and rows share both rails.
+holds three rows of five slices, rows alternately flipped. The first row is as drawn, as drawn,
+mirrored, mirrored, as drawn, the middle row the reverse, and the last row mirrored, as drawn,
+mirrored, mirrored, as drawn. An npn13G2 then faces an NMOS in both orders, two npn13G2 rings face
+each other, two MOS columns face each other, rows share both rails, and in the first slot the
+ThickGateOx of the middle row lies across the VSS rail from that of the last row.
 
 acs_mobile_inv_1_array holds three rows of five slices in which the inverter abuts acs_ndr_1 in
 both orders, with either cell as drawn or mirrored, and abuts itself as drawn beside as drawn,
@@ -211,11 +277,49 @@ template at those limits only:
    * - npn13G2 pSD from the left edge
      - 0.205 um, at the limit; two rings face each other in the array
    * - N+Activ from the right edge
-     - 0.645 um, so the 0.105 um limit is not exercised
+     - 1.025 um, so the 0.105 um limit is not exercised
    * - GatPoly from the right edge
-     - 0.115 um, 0.025 um above the 0.09 um limit
+     - 0.495 um
    * - TRANS from the top and bottom edges
      - 1.125 um
+   * - ThickGateOx from the bottom edge
+     - 0.43 um, at the limit
+   * - ThickGateOx from the right edge
+     - 0.655 um
+
+The two arrays put ThickGateOx against each kind of neighbour as the next table lists. Each
+distance is the sum of two keep-outs as drawn: 0.43 um for an element's bottom edge and for each
+edge of the inverter, 0.655 um for an element's right edge. The closest pairs sit at TGO.e, and
+every Activ of a neighbour (an npn13G2 ring, an MN2, an input NMOS) lies at least 0.835 um from a
+ThickGateOx (0.43 um and the ring's 0.405 um), against 0.27 um for TGO.b.
+
+.. list-table:: Nearest ThickGateOx of two neighbouring slices
+   :header-rows: 1
+
+   * - Neighbours
+     - Where
+     - ThickGateOx apart
+   * - element beside element, MOS columns facing
+     - every row of acs_ndr_1_array
+     - 1.31 um
+   * - element beside element, column facing a ring
+     - every row of acs_ndr_1_array
+     - ring Activ 1.06 um from the ThickGateOx
+   * - element across the VSS rail from element
+     - acs_ndr_1_array, first slot of the middle and last rows
+     - 0.86 um, at TGO.e
+   * - inverter beside element, either order
+     - acs_mobile_inv_1_array
+     - 1.085 um
+   * - inverter across the VSS rail from element, either above
+     - acs_mobile_inv_1_array
+     - 0.86 um, at TGO.e
+   * - inverter beside inverter, drivers facing
+     - acs_mobile_inv_1_array, middle row
+     - 0.86 um, at TGO.e
+   * - inverter across either rail from inverter
+     - acs_mobile_inv_1_array
+     - 0.86 um, at TGO.e
 
 The planted fault ``slice_pitch_shifted`` moves the slices of the array one grid step apart, and
 the drc check then fails on M1.b between the rails, which shows that the array is judged as abutted.
