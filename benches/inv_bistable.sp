@@ -1,6 +1,6 @@
 MOBILE inverter bistability at VS high
-* inv_bistable: stable points of acs_mobile_inv_1 with VS at its high level and A at 0, and the
-* hold ratio at the specification's 0 level
+* inv_bistable: stable points of acs_mobile_inv_1 with VS at its high level and A at 0, the hold
+* ratio at the specification's 0 level, and the VGGD droop at which a held 0 is lost
 
 * Operating point
 .param vs_high = 1.0
@@ -14,6 +14,9 @@ MOBILE inverter bistability at VS high
 .csparam sweep_start = -0.1
 .csparam sweep_end = 1.1
 .csparam sweep_step = 0.002
+.csparam vggd = {vggd}
+.csparam droop_step = 0.01
+.csparam droop_steps = 40
 
 * Gate with VS held high, A at 0 and Y forced by a swept source, and its fanout of three inverters
 * with their VS high too. The gate current of the fanout's inputs moves the stable 1 by up to
@@ -124,6 +127,52 @@ if swept and (load_at_0 gt 0)
 end
 if swept and (load_at_0 le 0)
   echo "the load gives no current into Y at the 0 level: hold_ratio is not printed"
+end
+
+* Lower VGGD step by step until the held 0 is lost: no stable point at or below the 0 level, or a
+* hold ratio under 1. The fanout shares the line, as gates of one row do. A vector made after an
+* analysis lives in that analysis's plot, so the loop's state is kept in the const plot.
+set peak_from_text = "$&peak_from"
+set peak_to_text = "$&peak_to"
+set swept_text = "$&swept"
+setplot const
+let swept_flag = $swept_text
+let droop_lost = -1
+let step = 1
+while (step le droop_steps) and (droop_lost lt 0)
+  let droop = step * droop_step
+  let drooped = vggd - droop
+  alter VGGD dc = $&drooped
+  dc VY $&sweep_start $peak_to_text $&sweep_step
+  let y = v(Y)
+  let net = i(VY)
+  let load = -i(VS) + i(VGGL_DUT)
+  let driver = load - net
+  let drooped_points = length(y)
+  let zero_found = 0
+  let index = 0
+  while index lt drooped_points - 1
+    if (net[index] gt 0) and (net[index + 1] le 0)
+      let zero_found = 1
+    end
+    let index = index + 1
+  end
+  meas dc drooped_peak max driver from=$peak_from_text to=$peak_to_text
+  meas dc drooped_load find load at=$&level_0
+  let drooped_ratio = drooped_peak / drooped_load
+  if (zero_found eq 0) or (drooped_ratio lt 1)
+    let droop_lost = droop
+    echo "held 0 lost with VGGD $&droop V low: stable point found $&zero_found, hold ratio $&drooped_ratio"
+  end
+  destroy all
+  let step = step + 1
+end
+if swept_flag and (droop_lost gt 0)
+  let hold_droop = droop_lost * 1000
+  echo "hold_droop_mv = $&hold_droop"
+end
+if swept_flag and (droop_lost lt 0)
+  echo "the held 0 survives every stated droop: hold_droop_mv is not printed"
 end
 .endc
 
