@@ -243,10 +243,13 @@ bench rows, faults and blocks of the specification that are not built yet.
      - the rows of :doc:`operating_point` and :doc:`mobile_inv`, at typ, slow and fast (retention
        at slow and fast), on the extracted netlists
    * - faults
-     - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail), ``slice_pitch_shifted`` (drc of the
-       array must fail) and ``mn2_widened`` (the ``ndr_vs_below_2vv`` row must fail) are caught.
-       ``slice_pitch_narrowed``, ``row_pitch_widened`` and ``row_pitch_narrowed`` (drc of the
-       array should fail) are not caught, and stand in ``signoff/pending`` as listed misses with
-       their reasons
+     - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail) and ``slice_pitch_shifted``,
+       ``slice_pitch_narrowed`` and ``row_pitch_narrowed`` (drc of an array must fail) are
+       caught; a pitch one grid step short brings two slices' ThickGateOx closer than TGO.e.
+       ``row_pitch_widened`` is not caught, and stands in ``signoff/pending`` as a listed miss
+       with its reason. ``mn2_widened`` (the ``ndr_vs_below_2vv`` row must fail) and
+       ``vggl_vggd_swapped`` (logic of acs_mobile_inv_1 must fail) are not caught while the
+       benches keep the thin-oxide bias: with the thick-oxide MN1 that row and that check fail
+       without the fault too
 
 ``make drc`` and ``make lvs`` run one check while you work.
