@@ -263,7 +263,9 @@ Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const
     if (input.fingers == 0)
         throw std::invalid_argument("the input NMOS is too long for the space under the load's collector strap");
 
-    // Keep the thin input TGO.b and TGO.d from each element's ThickGateOx
+    // Keep the two elements' ThickGateOx TGO.e apart, and the thin input TGO.b and TGO.d from each
+    if (!driver.thick_oxide.empty() && !load.thick_oxide.empty() && driver.thick_oxide.crowds(load.thick_oxide, rules["TGO.e"]))
+        throw std::logic_error("the two elements' ThickGateOx come closer than TGO.e");
     for (const Box& thick_oxide : {driver.thick_oxide, load.thick_oxide}) {
         if (thick_oxide.empty())
             continue;

@@ -35,10 +35,12 @@ void check_thick_oxide_keep_out(const tech::RuleTable& rules)
 {
     // Take a neighbour's thin gates, which lie on its Activ, at the Activ keep-out
     const Coord activ = std::min(kActivSide, kNActivEnd);
+    // Take a thick gate TGO.c inside its ThickGateOx
     const std::vector<std::pair<const char*, Coord>> facing{
         {"TGO.e", 2 * kThickGateOxEdge},
         {"TGO.b", kThickGateOxEdge + activ},
         {"TGO.d", kThickGateOxEdge + activ},
+        {"Gat.b1", 2 * (kThickGateOxEdge + rules["TGO.c"])},
     };
     for (const auto& [name, distance] : facing)
         if (distance < rules[name])

@@ -113,8 +113,9 @@ void draw_frame(Drawing& drawing, int width_units);
 Coord width_of(int width_units);
 // Fewest width units that reach the given right edge
 int units_to_hold(Coord right);
-// Throws std::logic_error naming the rule when the ThickGateOx keep-out does not hold TGO.e
-// against a neighbour's ThickGateOx, or TGO.b and TGO.d against its thin Activ and the gates on it
+// Throws std::logic_error naming the rule when the ThickGateOx keep-out does not hold TGO.e and
+// Gat.b1 against a neighbour's ThickGateOx and thick gates, or TGO.b and TGO.d against its thin
+// Activ and the gates on it
 void check_thick_oxide_keep_out(const tech::RuleTable& rules);
 
 }  // namespace acs::slice

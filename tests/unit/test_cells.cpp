@@ -184,6 +184,8 @@ TEST(inverter_thick_oxide_keeps_off_its_edges_and_input) {
     const std::vector<Box> oxide = thick_oxide(cell.drawing);
     CHECK(oxide.size() == 2);
     CHECK(inside_keep_out(cell));
+    if (oxide.size() == 2)
+        CHECK(!oxide[0].crowds(oxide[1], rules["TGO.e"]));
 
     // Expect one thick gate under each, and the thin MN2 and input gates TGO.d away
     CHECK(gates(cell.drawing, true).boxes().size() == 2);
@@ -238,6 +240,8 @@ TEST(thick_oxide_keep_out_against_the_rules) {
     CHECK_THROWS_WITH(slice::check_thick_oxide_keep_out(table_with("TGO.b", "0.54")), "short of TGO.b");
     slice::check_thick_oxide_keep_out(table_with("TGO.d", "0.535"));
     CHECK_THROWS_WITH(slice::check_thick_oxide_keep_out(table_with("TGO.d", "0.54")), "short of TGO.d");
+    slice::check_thick_oxide_keep_out(table_with("Gat.b1", "1.54"));
+    CHECK_THROWS_WITH(slice::check_thick_oxide_keep_out(table_with("Gat.b1", "1.545")), "short of Gat.b1");
 
     // Refuse a thick-oxide element the keep-out can't serve, and draw a thin one
     cells::NdrSizes sizes;
