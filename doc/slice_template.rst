@@ -94,8 +94,9 @@ ThickGateOx at least 0.43 um, for npnG2.d and TGO.e against the next row.
 The ThickGateOx keep-out also serves a neighbour's thin devices. A neighbour's thin Activ, such as
 an npn13G2 ring, an MN2 or an input NMOS, keeps at least 0.105 um from the shared edge, and its
 gates lie on that Activ, so both are at least 0.535 um from the ThickGateOx, past TGO.b (0.27 um)
-and TGO.d (0.34 um). ``acslice`` checks these three sums against its rule table before it draws a
-thick-oxide element, and stops naming the rule that one of them misses.
+and TGO.d (0.34 um). Two neighbours' thick gates, each TGO.c inside its oxide, lie at least
+1.54 um apart, past Gat.b1 (0.25 um). ``acslice`` checks these sums and TGO.e against its rule
+table before it draws a thick-oxide element, and stops naming the rule that one of them misses.
 
 A CMOS slice keeps its NWell at least 0.24 um inside every edge of its own outline. Where its NWell
 reached the edge, the next element's TRANS would be 1.105 um from it (npnG2.d.NWell needs 1.21 um)
