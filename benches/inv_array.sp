@@ -4,7 +4,7 @@ MOBILE inverters and NDR elements of the mixed abutment array
 
 * Operating point, as in mobile_inv
 .param vs_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
 .param edge = 0.5n
 .param a_level = 0

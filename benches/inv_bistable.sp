@@ -4,7 +4,7 @@ MOBILE inverter bistability at VS high
 
 * Operating point
 .param vs_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
 .param level_0 = 0.2
 

@@ -3,10 +3,10 @@ MOBILE inverter hold
 
 * Operating point
 .param vs_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
 .param level_0 = 0.2
-.param level_1 = 0.65
+.param level_1 = 0.8
 
 * Clock: VS rises once and stays high, and the fanout's VS follows a quarter period later. A falls
 * 2 ns after VS reaches its high level, when mobile_inv reads Y, and the hold runs 1 us from then.

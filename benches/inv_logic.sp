@@ -7,7 +7,7 @@ MOBILE inverter logic vectors
 * Operating point, as the [[cell]] entry states it
 .param vs_high = 1.0
 .param a_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
 
 * Vectors of 60 ns. Every source moves across 0.5 ns centred on the start of its vector, as in
@@ -16,7 +16,7 @@ MOBILE inverter logic vectors
 .param edge = 0.5n
 .param max_step = 10p
 .param y_low = 0.2
-.param y_high = 0.65
+.param y_high = 0.8
 
 .option gmin=1e-12
 .csparam vector = {vector}

@@ -5,10 +5,10 @@ MOBILE inverter input turnover
 
 * Operating point
 .param vs_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
 .param level_0 = 0.2
-.param level_1 = 0.65
+.param level_1 = 0.8
 
 * Clock: one VS edge, read 2 ns after VS reaches its high level
 .param vs_delay = 0.5n

@@ -4,7 +4,7 @@ MOBILE inverter swing and VS window
 
 * Operating point
 .param vs_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
 
 * Clock: one VS high phase of the gate, and its fanout's phase a quarter period later

@@ -5,7 +5,7 @@ MOBILE inverter over back-to-back evaluations
 
 * Operating point, as in mobile_inv; the stated least VS low time
 .param vs_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
 .param edge = 0.5n
 .param high_time = 3n

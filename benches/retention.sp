@@ -3,9 +3,9 @@ MOBILE inverter retention
 
 * Operating point
 .param vs_high = 1.0
-.param vggl = 1.5
+.param vggl = 1.6
 .param vggd = 1.6
-.param y_stated = 0.65
+.param y_stated = 0.8
 
 * Clock: VS rises once and stays high, and the fanout's VS follows a quarter period later
 .param period = 10n

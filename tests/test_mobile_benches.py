@@ -104,10 +104,10 @@ def test_npn_stress_thin_gate_at_limit(tmp_path, high, over):
     assert (figures["thin_gate_greatest"] > 1.32) == over
 
 
-@pytest.mark.parametrize("vggl, vggd", [(3.31, 1.6), (1.5, 3.31), (1.5, 1.6)])
+@pytest.mark.parametrize("vggl, vggd", [(3.31, 1.6), (1.6, 3.31), (1.6, 1.59)])
 def test_npn_stress_thick_gate_worst(tmp_path, vggl, vggd):
     text = (ROOT / "benches" / "npn_stress.sp").read_text()
-    text = text.replace(".param vggl = 1.5", f".param vggl = {vggl}").replace(".param vggd = 1.6", f".param vggd = {vggd}")
+    text = text.replace(".param vggl = 1.6", f".param vggl = {vggl}").replace(".param vggd = 1.6", f".param vggd = {vggd}")
     result, figures = simulate(tmp_path, "npn_stress", gate("bench_gate"), text=text)
     assert result.returncode == 0 and errors(result) == [], result.stdout + result.stderr
     check_near(figures, "thick_gate_greatest", max(vggl, vggd), VOLTS)

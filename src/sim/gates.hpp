@@ -8,9 +8,9 @@ namespace acs::sim {
 
 // Operating point, as doc/operating_point.rst states it
 constexpr double kVsHigh = 1.0;          // V
-constexpr double kVggl = 1.5;            // V, from the bias supply, at every corner
+constexpr double kVggl = 1.6;            // V, from the bias supply, at every corner
 constexpr double kVggd = 1.6;            // V
-constexpr double kLowestHigh = 0.65;     // V, the least Y read as 1
+constexpr double kLowestHigh = 0.8;      // V, the least Y read as 1
 constexpr double kHighestLow = 0.2;      // V, the greatest Y read as 0
 constexpr double kMaxStep = 10e-12;      // s, the transient step of acslice cell
 

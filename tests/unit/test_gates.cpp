@@ -42,7 +42,7 @@ TEST(sweep_deck_holds_the_pattern_and_bias) {
     CHECK(deck.find("XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1\n") != std::string::npos);
     CHECK(deck.find("VA A 0 1\n") != std::string::npos);
     CHECK(deck.find("VGGD VGGD 0 1.6\n") != std::string::npos);
-    CHECK(deck.find("VGGL VGGL 0 1.5\n") != std::string::npos);
+    CHECK(deck.find("VGGL VGGL 0 1.6\n") != std::string::npos);
     CHECK(deck.find("dc VY -0.1 1 0.005 VVS 0 1 0.02\n") != std::string::npos);
     CHECK(deck.find("let load = -i(VVS) - i(VGGL)\n") != std::string::npos);
     CHECK(deck.find("alter VVS dc = 1\ndc VY -0.1 1 0.005\nlet driver = -i(VVS) - i(VY) - i(VGGL)\n") != std::string::npos);

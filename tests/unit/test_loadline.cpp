@@ -189,11 +189,11 @@ TEST(state_either_side_of_the_0_level) {
 }
 
 TEST(state_either_side_of_the_1_level) {
-    const auto between = flat_load(12.98);
-    CHECK(near(between.y_final, 0.649));
+    const auto between = flat_load(15.98);
+    CHECK(near(between.y_final, 0.799));
     CHECK(between.state == -1);
-    const auto high = flat_load(13.02);
-    CHECK(near(high.y_final, 0.651));
+    const auto high = flat_load(16.02);
+    CHECK(near(high.y_final, 0.801));
     CHECK(high.state == 1);
 }
 
@@ -335,7 +335,7 @@ TEST(load_peak_greatest_at_the_lower_vs) {
 TEST(prediction_text_with_a_fold) {
     const auto text = analysis::prediction_text(analysis::solve(driver_of(kWeak), element_family(kStrong)));
     CHECK(text == "final Y = 0.9 V at VS high = 1.0 V\n"
-                  "state = 1 (final Y at or above the 1 level, 0.65 V)\n"
+                  "state = 1 (final Y at or above the 1 level, 0.8 V)\n"
                   "fold at VS = 0.5 V: Y 0.2045 V to 0.375 V (jump over 0.1 V)\n"
                   "driver peak = 20.0 uA at Y = 0.25 V\n"
                   "load peak = 20.36 uA at VS = 0.5 V, Y = 0.2045 V (before the fold)\n");
@@ -343,7 +343,7 @@ TEST(prediction_text_with_a_fold) {
 
 TEST(prediction_text_of_an_x) {
     const auto text = analysis::prediction_text(flat_load(10));
-    CHECK(text.find("state = X (final Y between the 0 level, 0.2 V, and the 1 level, 0.65 V)\n") != std::string::npos);
+    CHECK(text.find("state = X (final Y between the 0 level, 0.2 V, and the 1 level, 0.8 V)\n") != std::string::npos);
 }
 
 TEST(prediction_text_without_a_fold) {
