@@ -143,7 +143,9 @@ while (step le droop_steps) and (droop_lost lt 0)
   let droop = step * droop_step
   let drooped = vggd - droop
   alter VGGD dc = $&drooped
-  dc VY $&sweep_start $peak_to_text $&sweep_step
+
+  * Start at 0 V: from -0.1 V with VGGD lowered, the operating point fails to converge at slow
+  dc VY 0 $peak_to_text $&sweep_step
   let y = v(Y)
   let net = i(VY)
   let load = -i(VS) + i(VGGL_DUT)
