@@ -10,12 +10,23 @@ import pytest
 from conftest import ROOT
 from test_gate_commands import logic_state
 
+sys.path.insert(0, str(ROOT / "benches"))
+import inv_chain  # noqa: E402
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 QCO_SETTING = re.compile(r"^[ \t]*foreach npn .*\n(?:\+.*\n)*[ \t]*altermod .*qco = 0\n[ \t]*end\n", re.M | re.I)
 STEP = re.compile(r"^\.param max_step = 10p$", re.M)
 MISS = re.compile(r"^test:shipped:(\w+)/(\w+)\s+listed miss: ")
+PERIOD_LIST = re.compile(r"^set periods = \(.*\)$", re.M)
 LEVEL_VOLTS = 0.010
 SHARE = 0.02
+
+# The chain's figures at its one period: each stage's read at each bit, its state, the count of
+# wrong bits and the energies
+CHAIN_ENERGIES = ["energy_vs_fj", "energy_vggl_fj", "energy_vggd_fj"]
+CHAIN_KINDS = {"wrong_bits": "count", **{name: "share" for name in CHAIN_ENERGIES},
+               **{f"y_{bit}_{stage}": "volts" for bit in range(inv_chain.BIT_COUNT) for stage in range(inv_chain.STAGES)},
+               **{f"state_{bit}_{stage}": "count" for bit in range(inv_chain.BIT_COUNT) for stage in range(inv_chain.STAGES)}}
 
 # Bench, the corner of its one point, and its transient figures by kind
 POINTS = {
@@ -26,6 +37,7 @@ POINTS = {
     "retention": ("slow", {"retention_least_ns": "share"}),
     "inv_hold": ("typ", {"held_0_end": "level", "held_1_end": "level", "held_0_rise_0_ns": "share",
                          "held_0_base_offset_mv": "millivolts", "held_1_base_offset_mv": "millivolts"}),
+    "inv_chain": ("typ", CHAIN_KINDS),
 }
 
 
@@ -50,8 +62,27 @@ def figures_of(text):
     return found
 
 
+def chain_figures(text, period=None):
+    """The chain's period and its figures there: the shortest passing one, or else the longest."""
+    run = inv_chain.parse(text.splitlines())
+    found, _ = inv_chain.figures(run)
+    found = dict(found)
+    if period is None:
+        period = found["period_ns"] if found["period_ns"] in run["periods"] else run["periods"][0]
+    figures = {name: found[name] for name in CHAIN_ENERGIES if name in found}
+    figures["wrong_bits"] = found[inv_chain.figure_name(period)]
+    level_0, level_1 = run["levels"]
+    for (at, bit, stage), volts in run["reads"].items():
+        if at == period:
+            figures[f"y_{bit}_{stage}"] = volts
+            figures[f"state_{bit}_{stage}"] = 1 if volts >= level_1 else 0 if volts <= level_0 else 2
+    return period, figures
+
+
 def differs(kind, first, second):
     """Whether two reads of a figure lie further apart than the rule on transients allows."""
+    if kind == "count":
+        return first != second
     if kind in ("level", "volts"):
         return abs(first - second) > LEVEL_VOLTS
     if kind == "millivolts":
@@ -95,6 +126,14 @@ def reads(request, tmp_path_factory):
     deck = (run / "run.sp").read_text()
     signed = figures_of((run / "run.log").read_text())
 
+    # Take the chain at one period, its shortest passing one
+    period = None
+    if bench == "inv_chain":
+        period, signed = chain_figures((run / "run.log").read_text())
+        print(f"inv_chain at {corner}: rerunning the {period:g} ns period", flush=True)
+        assert len(PERIOD_LIST.findall(deck)) == 1, "inv_chain states no period list"
+        deck = PERIOD_LIST.sub(f"set periods = ( {period:g}n )", deck)
+
     # Halve the step, then read the shipped model at the stated step
     assert len(STEP.findall(deck)) == 1, f"{bench} states no .param max_step = 10p"
     assert QCO_SETTING.search(deck), f"{bench} sets no qco"
@@ -105,6 +144,8 @@ def reads(request, tmp_path_factory):
     assert check.returncode == 0, check.stdout + check.stderr
     shipped = rerun(folder / "shipped", run / "run.sp", QCO_SETTING.sub("", deck), "shipped-model")
     assert "altermod" not in shipped and "1e-18" in shipped
+    if bench == "inv_chain":
+        return bench, corner, kinds, signed, chain_figures(halved, period)[1], chain_figures(shipped, period)[1]
     return bench, corner, kinds, signed, figures_of(halved), figures_of(shipped)
 
 
@@ -125,12 +166,16 @@ def test_shipped_model(reads):
         assert name in shipped, f"{bench} printed no {name} with the shipped model"
         note = " (more than the halving tolerance)" if differs(kind, signed[name], shipped[name]) else ""
         print(f"{bench} at {corner}: {name} {signed[name]:.6g} with qco 0, {shipped[name]:.6g} shipped{note}", flush=True)
-        if kind != "level":
+        if kind == "level":
+            decisions = logic_state(signed[name]), logic_state(shipped[name])
+        elif kind == "count":
+            decisions = signed[name], shipped[name]
+        else:
             continue
         if (bench, name) in misses:
-            assert logic_state(signed[name]) != logic_state(shipped[name]), "a listed miss now agrees: remove its row from signoff/pending"
+            assert decisions[0] != decisions[1], "a listed miss now agrees: remove its row from signoff/pending"
         else:
-            assert logic_state(signed[name]) == logic_state(shipped[name]), f"{name} decides otherwise with the shipped model"
+            assert decisions[0] == decisions[1], f"{name} decides otherwise with the shipped model"
 
 
 def test_listed_misses_are_figures_of_the_set():
