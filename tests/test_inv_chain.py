@@ -205,3 +205,103 @@ def test_script_fails_without_a_log(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode == 1
     assert "cannot read" in done.stderr
+
+
+# Kit inverter and latch
+sys.path.insert(0, str(ROOT / "scripts"))
+import kit_pair  # noqa: E402
+
+LEF = """MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+END sg13g2_inv_1
+MACRO sg13g2_dlhq_1
+  SIZE 8.16 BY 3.78 ;
+END sg13g2_dlhq_1
+"""
+
+
+def power(related, rise, fall, when=None):
+    condition = f'when : "{when}";' if when else ""
+    related_line = f'related_pin : "{related}";' if related else ""
+    return f"""internal_power () {{ {related_line} {condition}
+      rise_power (POWER_7x7ds1) {{ index_1 ("0.0186, 0.0966"); values ( \\
+        "{rise}, 9.0", \\
+        "9.0, 9.0" ); }}
+      fall_power (POWER_7x7ds1) {{ index_1 ("0.0186, 0.0966"); values ("{fall}, 9.0", "9.0, 9.0"); }} }}"""
+
+
+def kit_liberty(gate_groups=None, volts="1.2", q_power=None):
+    gate = gate_groups or [power(None, 0.008, 0.014)]
+    return f"""/* trimmed */
+library (typ) {{
+  nom_voltage : {volts};
+  cell (sg13g2_inv_1) {{
+    area : 5.4432;
+    pin (Y) {{ direction : "output"; {power("A", 0.0015, 0.0017)} }}
+    pin (A) {{ direction : "input"; capacitance : 0.003; }}
+  }}
+  cell (sg13g2_dlhq_1) {{
+    pin (Q) {{ direction : "output"; {q_power or power("D", 0.014, 0.016)} }}
+    pin (D) {{ capacitance : 0.002; }}
+    pin (GATE) {{ clock : true; capacitance : 0.0025; {" ".join(gate)} }}
+  }}
+}}
+"""
+
+
+def test_kit_pair_energy():
+    energy, parts = kit_pair.pair_energy(kit_pair.liberty(kit_liberty()), 0.5)
+    clock = 0.008 + 0.014 + 0.0025 * 1.44
+    change = 0.0016 + 0.015 + 0.005 * 1.44 / 2
+    assert parts["clock_fj"] == pytest.approx(clock * 1e3)
+    assert parts["change_fj"] == pytest.approx(change * 1e3)
+    assert energy == pytest.approx((clock + change / 2) * 1e3)
+
+
+@pytest.mark.parametrize("first, second", [(0.001, 0.05), (0.05, 0.001)])
+def test_kit_pair_takes_the_unconditioned_gate_group(first, second):
+    groups = [power(None, first, first, "(!D * !Q)"), power(None, 0.008, 0.014), power(None, second, second, "(D * Q)")]
+    _, parts = kit_pair.pair_energy(kit_pair.liberty(kit_liberty(groups)), 0.5)
+    assert parts["clock_fj"] == pytest.approx((0.022 + 0.0025 * 1.44) * 1e3)
+
+
+def test_kit_pair_areas():
+    assert kit_pair.area(LEF, "sg13g2_inv_1") == pytest.approx(5.4432)
+    assert kit_pair.area(LEF, "sg13g2_dlhq_1") == pytest.approx(30.8448)
+    with pytest.raises(kit_pair.KitError):
+        kit_pair.area(LEF, "sg13g2_inv_2")
+    with pytest.raises(kit_pair.KitError):
+        kit_pair.area(LEF.replace("SIZE 8.16", "SIZE 8.1x6"), "sg13g2_dlhq_1")
+
+
+def test_change_share():
+    assert kit_pair.change_share([1, 0, 1, 1, 0]) == pytest.approx(0.75)
+    assert kit_pair.change_share(BITS) == pytest.approx(11 / 19)
+    with pytest.raises(kit_pair.KitError):
+        kit_pair.change_share([1])
+
+
+@pytest.mark.parametrize("case", ["no gate group", "two gate groups", "garbled entry", "no volts", "no latch",
+                                  "unclosed group", "unterminated string", "no fall table"])
+def test_kit_pair_broken_liberty_fails(case):
+    texts = {
+        "no gate group": kit_liberty([power(None, 0.008, 0.014, "(D * Q)")]),
+        "two gate groups": kit_liberty([power(None, 0.008, 0.014), power(None, 0.009, 0.015)]),
+        "garbled entry": kit_liberty([power(None, "0.0o8", 0.014)]),
+        "no volts": kit_liberty().replace("nom_voltage : 1.2;", ""),
+        "no latch": kit_liberty().replace("cell (sg13g2_dlhq_1)", "cell (sg13g2_dlhq_2)"),
+        "unclosed group": kit_liberty().rstrip().rstrip("}"),
+        "unterminated string": kit_liberty().replace('"output"; ', '"output; ', 1),
+        "no fall table": kit_liberty(q_power=power("D", 0.014, 0.016).replace("fall_power", "fall_energy")),
+    }
+    print(f"checking that a Liberty with {case} fails", flush=True)
+    with pytest.raises(kit_pair.KitError):
+        kit_pair.pair_energy(kit_pair.liberty(texts[case]), 0.5)
+
+
+def test_kit_pair_script_fails_without_its_files(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "kit_pair.py"), "--liberty", str(tmp_path / "none.lib")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "cannot read" in done.stderr and "FAILED" in done.stderr
