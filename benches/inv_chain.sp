@@ -1,7 +1,7 @@
 MOBILE inverter four-phase chain
 * inv_chain: four acs_mobile_inv_1 in a chain on four VS phases, with a fifth as the last one's
 * load, clocked through a fixed 20-bit PRBS at each period of a descending list until one fails
-* Point count: each period T runs 1 ns + 21 T at a 10 ps maximum step, 243.6 thousand points for
+* Point count: each period T runs 1 ns + 21 T at a 10 ps maximum step, 244400 points for
 * the whole list of 116 ns, fewer where a period fails; the step-halving test runs one period
 
 * Operating point

@@ -12,6 +12,7 @@ and signed off by ``signoff run signoff/acslice.toml``.
    slice_template
    operating_point
    mobile_inv
+   inv_chain
    transient_model
    design_review
 

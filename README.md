@@ -8,6 +8,8 @@ The first cell is acs_ndr_1, the NDR element on its own, with an abutment array 
 template. The second is acs_mobile_inv_1, the MOBILE inverter, with an array that abuts it to
 itself and to acs_ndr_1. The user guide is in doc/ (start at doc/index.rst). The element's
 operating point is in doc/operating_point.rst, and the inverter's in doc/mobile_inv.rst.
+The guide's page on the four-phase inverter chain gives the shortest clock period of four
+inverters in a pipeline and their energy per bit.
 
 ## The element's I-V curve
 
