@@ -59,8 +59,8 @@ four equal bits and single bits of both values. ``python3 benches/inv_chain.py -
 the input source and the bit list that the deck carries, and ``tests/test_inv_chain.py`` holds
 the deck to them.
 
-The bench sets the period, resets the circuit, sets qco to 0 on all ten npn13G2 again (a reset
-restores the kit's value, see :doc:`transient_model`) and runs 1 ns plus 21 periods. It stops at
+For each period the bench sets the period, resets the circuit, sets qco to 0 on all ten npn13G2
+again, since a reset restores the kit's value, and runs 1 ns plus 21 periods. It stops at
 the first period with a wrong bit. Each stage has its own VS, VGGL and VGGD source, and each
 source's power is integrated over the stage's own 20 periods from its phase's first rise, so
 that the fifth stage's energy stays out. A run of the whole list is 244400 points.
@@ -158,9 +158,44 @@ simulation ran beside it, inside the 6 minutes a corner may take.
 Time step
 ---------
 
-``tests/test_bench_steps.py`` reruns the chain at typ at its shortest passing period with the
-step halved to 5 ps, and compares every read, the count of wrong bits and the three energies. It
-then reads the same period once with the kit's model as shipped, at 10 ps.
+``tests/test_bench_steps.py`` reruns the chain at typ at its shortest passing period, 4 ns, with
+the step halved to 5 ps, and compares every read, its state, the count of wrong bits and the
+three energies. It then reads the same period once with the kit's model as shipped, at 10 ps.
+
+.. list-table:: inv_chain at typ and 4 ns (tests/test_bench_steps.py)
+   :header-rows: 1
+
+   * - Figure
+     - qco 0, 10 ps
+     - qco 0, 5 ps
+     - Shipped model, 10 ps
+   * - wrong bits
+     - 0
+     - 0
+     - 20
+   * - greatest move of a read from 10 ps
+     -
+     - 0.018 mV
+     - 0.983 V
+   * - ``energy_vs_fj``
+     - 1247.4 fJ
+     - 1248.2 fJ
+     - 1292.1 fJ
+   * - ``energy_vggl_fj``
+     - 73.0 fJ
+     - 73.0 fJ
+     - 116.4 fJ
+   * - ``energy_vggd_fj``
+     - 71.8 fJ
+     - 71.8 fJ
+     - 36.7 fJ
+
+Halving the step moves no read by more than 0.02 mV and no energy by more than 0.06 %, and
+changes no state. With the kit's model as shipped every stage latches 0, whatever its input, so
+the 40 reads that are a 1 with qco 0 read 0 and all 20 bits are wrong. The test took 382 s with
+the ``signoff sim`` run it starts from. That decision differs from the one with qco 0 and stands as a listed
+miss in ``signoff/pending``. It is the largest effect of the shipped model on any bench so far,
+and no figure of the chain is taken from a shipped-model run.
 
 Comparison with kit cells
 -------------------------

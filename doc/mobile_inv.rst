@@ -375,9 +375,11 @@ pass are in :doc:`transient_model`. At a 10 ps maximum step every bench of the g
 rule's halving test, which ``tests/test_bench_steps.py`` runs on each at one point at 5 ps.
 
 The figures of that test, with a read of each at the kit's model as shipped, are tabled in
-:doc:`transient_model` under shipped-model reads. No decision differs between the reads, and the
-shipped model understates the 1 level by up to 32 mV and the fast-corner collector current per
-emitter by 13 %, so no figure, limit or budget of this page is taken from a shipped-model run.
+:doc:`transient_model` under shipped-model reads. No decision of the benches on this page
+differs between the reads, and the shipped model understates the 1 level by up to 32 mV and the
+fast-corner collector current per emitter by 13 %, so no figure, limit or budget of this page is
+taken from a shipped-model run. The four-phase chain of :doc:`inv_chain` is the exception: with
+the shipped model every stage of it latches 0.
 
 The earlier time-step study of the shipped model (``inv_time_step.sp`` in
 ``benches/study/run_inv.sh``) ran the schematic gate at 30, 10, 3 and 1 ps. Its levels moved by at

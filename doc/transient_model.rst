@@ -548,6 +548,11 @@ on any other. None differs at this point.
      - 17522 ns
      - 17522 ns
      - 17488 ns
+   * - ``inv_chain``, typ, 4 ns
+     - wrong bits of 20
+     - 0
+     - 0
+     - 20
 
    * - ``acslice cell``, typ, A = 0
      - ``y_read``
@@ -570,8 +575,10 @@ on any other. None differs at this point.
      - the same
      - the same
 
-No decision differs between the three reads, and halving the step moves no figure by more than
-0.7 uA or 0.1 mV. Five figures differ under the shipped model by more than the halving tolerance:
+Halving the step moves no figure by more than 0.7 uA or 0.1 mV. One decision differs between the
+reads: with the shipped model every stage of ``inv_chain`` latches 0 and all 20 bits read wrong,
+against none with qco 0, a listed miss that :doc:`inv_chain` describes under time step. No other
+decision differs. Five figures differ under the shipped model by more than the halving tolerance:
 the 1 level of ``mobile_inv`` by 16 mV and that of ``recovery`` by 32 mV at typ, the 1 level of
 ``acslice cell`` by 20 mV at fast, and at fast the greatest collector-emitter voltage by 52 mV
 and the collector current per emitter by 13 %, each lower with the shipped model. The ``inv_hold`` bench is in the same test, at typ, and its

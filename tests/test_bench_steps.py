@@ -22,11 +22,12 @@ LEVEL_VOLTS = 0.010
 SHARE = 0.02
 
 # The chain's figures at its one period: each stage's read at each bit, its state, the count of
-# wrong bits and the energies
+# wrong bits and the energies. The count is the chain's decision. Each read's state must not move
+# with the step, and is printed beside the shipped model's.
 CHAIN_ENERGIES = ["energy_vs_fj", "energy_vggl_fj", "energy_vggd_fj"]
 CHAIN_KINDS = {"wrong_bits": "count", **{name: "share" for name in CHAIN_ENERGIES},
                **{f"y_{bit}_{stage}": "volts" for bit in range(inv_chain.BIT_COUNT) for stage in range(inv_chain.STAGES)},
-               **{f"state_{bit}_{stage}": "count" for bit in range(inv_chain.BIT_COUNT) for stage in range(inv_chain.STAGES)}}
+               **{f"state_{bit}_{stage}": "state" for bit in range(inv_chain.BIT_COUNT) for stage in range(inv_chain.STAGES)}}
 
 # Bench, the corner of its one point, and its transient figures by kind
 POINTS = {
@@ -69,7 +70,7 @@ def chain_figures(text, period=None):
     found = dict(found)
     if period is None:
         period = found["period_ns"] if found["period_ns"] in run["periods"] else run["periods"][0]
-    figures = {name: found[name] for name in CHAIN_ENERGIES if name in found}
+    figures = {f"energy_{source}_fj": inv_chain.energy_per_bit(run, period, source) for source in inv_chain.SOURCES}
     figures["wrong_bits"] = found[inv_chain.figure_name(period)]
     level_0, level_1 = run["levels"]
     for (at, bit, stage), volts in run["reads"].items():
@@ -81,7 +82,7 @@ def chain_figures(text, period=None):
 
 def differs(kind, first, second):
     """Whether two reads of a figure lie further apart than the rule on transients allows."""
-    if kind == "count":
+    if kind in ("count", "state"):
         return first != second
     if kind in ("level", "volts"):
         return abs(first - second) > LEVEL_VOLTS
