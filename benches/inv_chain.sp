@@ -119,8 +119,7 @@ foreach period_text $periods
     echo "chain short period_ns $&period_ns ended_at $&run_last"
   end
 
-  * Read each stage when the next phase reaches its high level. A stage is right at a valid
-  * level equal to the PRBS bit, inverted at stages 0 and 2, and a bit only at all four stages.
+  * Read each stage as the next phase reaches its high level
   let wrong = 0
   let bit = 0
   while bit lt bit_count
@@ -145,7 +144,7 @@ foreach period_text $periods
   end
   echo chain wrong period_ns $&period_ns bits $&wrong
 
-  * Integrate each source's power over the stage's own 20 periods, from its phase's first rise
+  * Integrate each stage's source power over its own 20 periods
   foreach stage 0 1 2 3
     let window_start = start + $stage * period_now / 4
     let window_end = window_start + bit_count * period_now

@@ -138,9 +138,9 @@ figures show the bench working, not the gate at its final point.
      - not measured
      - 1301.1 fJ
    * - ``signoff sim`` run time, elapsed
-     - 329 s
-     - 105 s
-     - 159 s
+     - 262 s
+     - 118 s
+     - 146 s
 
 At slow every read of the 40 ns run is a 0 (the greatest Y is 12 mV), so every stage latches 0
 whatever its input. At fast the chain passes at 40 ns and reads every bit wrong at 20 ns. At typ
@@ -152,8 +152,8 @@ takes about 2 mA from VS (a probe of the 20 ns run at typ). The bias lines draw 
 throughout, so their energy grows with the period, from 73.0 and 71.8 fJ at 4 ns to 975.1 and
 866.5 fJ at 40 ns for VGGL and VGGD at typ.
 
-At typ, where every period runs, ``signoff sim`` took 5.5 minutes on one core while another
-simulation ran beside it, inside the 6 minutes a corner may take.
+At typ, where every period runs, ``signoff sim`` took 262 and 329 s in two runs on one core, each
+with another simulation beside it, inside the 6 minutes a corner may take.
 
 Time step
 ---------
