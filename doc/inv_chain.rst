@@ -208,10 +208,11 @@ with acs_mobile_inv_1's own LEF, and prints the figures.
 
 The kit pair's energy is read from the internal_power tables, in pJ, at their first entry, an
 input transition of 18.6 ps and a load of 1 fF. Every bit, the latch's GATE rises and falls with
-Q unchanged, and the clock charges the GATE pin's capacitance at 1.2 V. On a bit that differs
-from the one before, the inverter switches, Q follows D through the open latch, and each of the
-two changing nets charges or discharges the next pin's capacitance. The PRBS changes on 11 of its
-19 bit pairs. Leakage and wiring are left out.
+Q unchanged, and the clock draws C V² for the GATE pin's capacitance at 1.2 V. On a bit that
+differs from the one before, the inverter switches, Q follows D through the open latch, and each
+of the two changing nets takes half of C V², with C the capacitance of the pin it drives (the
+latch's D and the next inverter's A). The PRBS changes on 11 of its 19 bit pairs. Leakage and
+wiring are left out.
 
 .. list-table:: MOBILE inverter and the kit pair at typ (figures, not limits)
    :header-rows: 1
