@@ -6,13 +6,13 @@ MOBILE inverter four-phase chain
 
 * Operating point
 .param vs_high = 1.0
-.param vggl = 1.7
+.param vggl = 1.6
 .param vggd = 1.6
 .param a_high = {vs_high}
 
 * Read levels of a valid 0 and a valid 1
 .param level_0 = 0.2
-.param level_1 = 0.6
+.param level_1 = 0.8
 
 * Clock: phase k rises k quarter periods after phase 0, and each is high for half a period between
 * the midpoints of its edges. The period is set for each run from the list in the control block.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kit has had six reviews, each by a reviewer with no part in the work under
+The plan of the kit has had seven reviews, each by a reviewer with no part in the work under
 review. Each finding below names the test or run that covers it. A test that belongs to a cell not built yet is marked
 planned, and stands as a ``planned:`` row in ``signoff/pending`` until it exists.
 
@@ -545,6 +545,121 @@ round's, with its figures. The third fault (L1) was in the load-line solver.
      - ``state_either_side_of_the_0_level``, ``state_either_side_of_the_1_level`` and the two
        stable-point tests in ``tests/unit/test_loadline.cpp``;
        ``test_final_y_against_a_dc_sweep_of_the_gate`` (within 0.5 mV at every corner)
+
+Seventh review: the thick-oxide operating point
+-----------------------------------------------
+
+A reviewer who had no part in the work was given the operating-point issue of the bistable
+inverter and the architecture, and tried to break the point that a schematic search had chosen:
+VS 1.0 V, VGGL 1.7 V, VGGD 1.6 V, a thick-oxide MN1 of 0.3/2.0 um in both elements, a load of two
+npn13G2 emitters and a 3 um input. The reviewer ran the schematic netlist, and the extracted
+netlist of the thin-oxide layout with its MN1 lines replaced, at qco = 0 with the step halved on
+every reported figure. The point then moved before it was drawn, partly on these findings: VGGL is
+1.6 V and the input 6 um wide, and the 1 level is 0.8 V, set from the fan-out's turnover. The
+figures below are the reviewer's, at the reviewed point. The last column names what now covers
+each finding at the drawn point, and ``signoff/pending`` holds every case that is not covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - B1
+     - high
+     - At fast the held 0 in a four-phase chain sits at the 0.2 V limit (0.189 to 0.192 V read,
+       0.218 V after the input returns), and a fan-out of four, VS 50 mV low, VGGL 50 mV high or
+       both bias lines 50 mV low each push it over.
+     - The drawn point has a weaker load (VGGL 1.6 V) and a stronger input. The chain is a bench
+       of its own at every corner, and every stage is read at the next phase.
+     - spec row ``chain_period`` of the ``inv_chain`` bench at every corner; the fan-out, VS and
+       bias offsets are not run at the drawn point (``planned:spec:chain_margins``)
+   * - B2
+     - high
+     - The held 0 barely tolerates VGGD droop at fast: in transient the 0 level fails at 10 mV
+       of droop, and in DC the 0 is lost between 1.52 and 1.55 V. A gate holding 1 draws
+       11.4 uA from VGGD at fast, so a row of 16 needs a bias source below about 58 ohm.
+     - The droop at which a held 0 is lost is a row at every corner, and gives acs_vgg_bias its
+       greatest output resistance. The transient droop of a row is part of the row bench.
+     - spec row ``inv_hold_droop`` of the ``inv_bistable`` bench (DC, 10 mV steps);
+       ``planned:spec:bias_droop`` for the row bench
+   * - B3
+     - high
+     - With mismatch at fast, a held 0 flips to 1 once its input returns in 4 of 30 schematic and
+       7 of 30 extracted samples, though every sample is bistable in DC.
+     - The decision margin under mismatch is a row at every corner, from the turnover bench.
+       The hold bench under mismatch is not written.
+     - spec rows ``inv_noise_margin_low_mismatch`` and ``inv_noise_margin_high_mismatch``
+       (30 samples a corner); ``planned:spec:hold_mismatch``
+   * - B4
+     - high
+     - A fixed bias loses the held 0 on a cold die outside ff: at tt and ss at -40 C the 0 point
+       moves to 0.205 and 0.326 V.
+     - Bias lines that track temperature, which acs_vgg_bias is to make.
+     - ``planned:spec:off_corner``
+   * - B5
+     - high
+     - At fast the A = 1 decision is a slow contest: Y sits at 0.6 to 0.7 V for about 3.5 ns
+       before the input wins, so the shortest passing period at fast is 20 ns.
+     - The shortest passing period is a row at every corner.
+     - spec row ``chain_period`` of the ``inv_chain`` bench
+   * - B6
+     - high
+     - A 1 level of about 0.6 V lies below the fan-out's turnover at typ and fast, and the DC
+       held 1 (0.769 V at typ, 0.790 V at fast, 0.72 to 0.75 V under mismatch) lies below it too.
+     - The 1 level is set from the turnover at each corner, 0.8 V at the drawn point, and the
+       noise margins are rows. The DC held 1 of the drawn point (0.74 V) is below that level,
+       which stands open.
+     - spec rows ``inv_turnovers``, ``inv_noise_margin_low`` and ``inv_noise_margin_high`` of
+       the ``inv_turnover`` bench; ``inv_stable_1`` stands open in ``signoff/pending``
+   * - B7
+     - high
+     - The one-dimensional load line names the wrong state for A = 0 at every corner. The
+       transient's 1 comes from charge on the load's base, precharged while VS is low.
+     - None at this point. The disagreement stands as listed misses of the load-line test.
+     - ``test:loadline:mobile_inv/*/in0/*`` rows of ``signoff/pending``, from
+       ``tests/test_gate_commands.py``
+   * - B8
+     - medium
+     - The held 1 is a charge state: after 500 ns the load's base is 1.37 to 1.69 V against its
+       DC value of about 1.0 V, and Y stays near VS.
+     - The library states a retention time at every corner, since the hold rows fail there, and
+       the held 1's base offset stands open.
+     - spec rows ``inv_held_1_base`` and ``retention`` (every corner)
+   * - B9
+     - medium
+     - The load's base node reaches 1.56 to 1.86 V. The oxide across MN2L stays at or below
+       0.85 V, so this is a question of MN2L's drain junction rating, which is not stated.
+     - The gate oxide of every device is a row; the junction rating is not looked up yet.
+     - spec rows ``thin_gate_voltage`` and ``thick_gate_voltage`` of the ``npn_stress`` bench;
+       ``planned:spec:inner_node_voltage`` for the junction
+   * - B10
+     - medium
+     - With VS at 1.05 V and VGGD at 1.65 V, the driver's collector current at fast reaches
+       1.643 mA per emitter, over the 1.5 mA budget.
+     - None yet. The stress bench runs at the stated levels only.
+     - ``planned:spec:stress_high_supplies``
+   * - B11
+     - medium
+     - The shipped model and the schematic both flatter fast: a held 0 of 0.152 V against
+       0.192 V with qco 0, and the schematic and extracted held 0 differ by 25 to 30 mV.
+     - Every figure is taken on the extracted netlist of the thick-oxide layout, and each
+       transient bench is read once with the kit's qco.
+     - ``tests/test_bench_steps.py`` (halving and shipped reads)
+   * - B12
+     - low
+     - Energy per bit is about four times the landed point's (554 to 596 fJ from VS at typ).
+     - The energy per bit and stage is stated from each source.
+     - rows ``chain_energy_vs``, ``chain_energy_vggl`` and ``chain_energy_vggd``
+
+Cases the seventh review tried that held: halving the step on the fast chain, hold and stress
+runs; the held 0 settling on its DC point at fast within about 50 ns, base nodes included; typ
+and slow with a fan-out of four, VS 0.95 V and bias offsets of 50 mV; ff at 125 C; VS edges of
+1.0 to 3 ns at every corner. The review did not run a resistive bias line, mismatch in the chain
+or in transient at typ and slow, the project's own load-line command, or any layout check.
 
 First-look studies of the second review's cases
 -----------------------------------------------

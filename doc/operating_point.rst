@@ -1,17 +1,15 @@
 Operating point
 ===============
 
-Every MOBILE gate of the kit is sized against one operating point of the NDR element: the VS high
-level, the two bias levels VGGL and VGGD, and the peak current Ip that follows from them. This
-page states the point once, with the limits it must keep, and the figures that the ``ndr_iv``
-bench measures on the netlist that ``signoff extract`` writes.
+Every MOBILE gate of the kit is sized against one operating point: the VS high level, the two
+bias levels VGGL and VGGD, and the element devices they act on. This page states the point once,
+with the limits it must keep, the signal levels that follow from it, and the figures that the
+benches measure on the netlist that ``signoff extract`` writes.
 
-The point on this page was chosen for the first drawn element, whose MN1 was a thin-oxide
-sg13_lv_nmos of W 0.3 um, L 1.4 um, with MN2 W 0.3 um, L 0.13 um and one npn13G2 emitter, and
-every figure below was measured on that element. acs_ndr_1 now draws MN1 as a thick-oxide
-sg13_hv_nmos of W 0.3 um, L 2.0 um, because the next operating point puts the bias lines above the
-1.32 V limit of a thin gate. The bias levels and figures on this page stand until the point is
-restated for that element.
+The element acs_ndr_1 draws MN1 as the kit's thick-oxide sg13_hv_nmos of W 0.3 um, L 2.0 um,
+and MN2 as a thin-oxide sg13_lv_nmos of W 0.3 um, L 0.13 um, with one npn13G2 emitter. The
+inverter's load has two emitters, and its input is 6 um wide (see :doc:`mobile_inv`). MN1 is
+thick because the hold condition puts the bias lines above the 1.32 V limit of a thin gate.
 
 .. list-table:: The operating point
    :header-rows: 1
@@ -21,27 +19,28 @@ restated for that element.
      - Value
      - Reason
    * - VS high level
-     - 1.0 V
-     - inside 2 Vp < VS < 2 Vv at every corner with at least 0.27 V to spare, and at least
-       0.2 V above the least level at which a two-element stack latches (see below)
+     - 1.0 V, from the VSH supply
+     - inside 2 Vp < VS < 2 Vv at every corner, and the highest level that the fast corner's
+       window allows (2 Vv is 1.088 V there)
    * - VGGL, VGGD
-     - 0.85 VDD: 1.02 V at typ, 0.918 V at slow, 1.122 V at fast
-     - Ip of tens of microamperes at every corner, with VDD at least 0.15 V above the bias
-   * - Ip target
-     - 10 to 100 uA at every corner
-     - tens of microamperes at typ, so that input branches stay small and the bias-line current
-       of a switched element stays within its budget
-   * - Bias-line current of a switched element
-     - at most 40 uA at every corner
-     - the share of one element in a row's bias budget
-   * - Margin of the VS window
-     - at least 0.1 V on each side
-     - a 10 % tolerance on the VS high level
+     - 1.6 V each, at every corner
+     - a driver peak at least four times the load's current into Y at the 0 level, and a load
+       strong enough that A = 0 decides 1 at fast with a fan-out of three
+   * - Bias supply
+     - 3.3 V, the kit's thick-oxide supply, 10 % low at worst
+     - acs_vgg_bias makes both lines from it; its headroom over VGGD is 1.37 V
+   * - 0 level
+     - at most 0.2 V
+     - 0.39 V or more below the input level at which a fan-out turns over
+   * - 1 level
+     - at least 0.8 V
+     - 0.05 V or more above the highest turnover, 0.716 V at fast, rounded up to 50 mV
+   * - npn13G2 collector-emitter voltage
+     - at most 1.4 V
+     - the BVCEO minimum of the SG13G2 Process Specification, section 3.1
 
-The VS high level is a level of its own, taken from the VSH supply, and does not follow VDD. The
-bias levels do follow VDD in the benches. Until acs_vgg_bias exists, the element's benches take
-VGGL and VGGD as 0.85 VDD, which is what a plain divider from VDD gives. The gates lower VGGD to
-0.70 VDD, so that the load is the stronger element (see :doc:`mobile_inv`).
+The VS high level and the bias levels are levels of their own and do not follow VDD. Until
+acs_vgg_bias exists, every bench takes VGGL and VGGD as fixed sources of 1.6 V.
 
 Limits
 ------
@@ -57,38 +56,49 @@ The operating point must keep these limits in every state and at every corner.
      - How the operating point keeps it
    * - npn13G2 collector-emitter voltage
      - 1.4 V
-     - The BVCEO minimum of the SG13G2 Process Specification, section 3.1. An element spans at
-       most the VS high level of 1.0 V at DC. Transients are judged by the ``npn_stress``
-       bench over the inverter's transients (see :doc:`mobile_inv`).
-   * - MOS gate voltage
-     - 1.32 V
-     - VGGD and VGGL reach 1.122 V at fast, and MN2's gate (the anode) at most the VS high level.
-       Rows ``mos_gate_vggd`` and ``mos_gate_vs`` check the levels that the bench applies, so
-       they fail only when the operating point itself is moved past the limit. Inner nodes are
-       not judged yet (see below).
-   * - Bias levels against the slow-corner VDD of 1.08 V
-     - at least 0.15 V of headroom
-     - 0.918 V at slow leaves 0.162 V for the bias cell (row ``bias_headroom``)
+     - An element spans at most the VS high level of 1.0 V at DC. Transients are judged by the
+       ``npn_stress`` bench over the inverter's transients (row ``npn_vce``).
    * - npn13G2 current per emitter
-     - 1.5 mA at the fast corner
-     - At DC only. With VGGD at VDD, the most that any bias made from VDD can give, Ip at fast
-       is 1.013 mA (row ``ndr_peak_per_emitter``). On a nanosecond VS edge the collector
-       current is far above the DC peak and breaks the limit at fast (see below).
+     - 1.5 mA
+     - The DC peak is tens of microamperes, but on a VS edge the collector current is set by the
+       base charge that MN1 stores while VS is low. Row ``npn_current_per_emitter`` judges the
+       inverter's transients, with the load's current divided by its two emitters.
+   * - Thin-oxide gate voltage
+     - 1.32 V
+     - MN2 of both elements and the input. Their gates see the VS high level, Y or A, and row
+       ``thin_gate_voltage`` judges each gate against every terminal over the transients.
+   * - Thick-oxide gate voltage
+     - 3.3 V
+     - MN1 of both elements, gate and drain on a bias line. 3.3 V is the nominal supply of the
+       kit's 3.3 V devices. The process specification's own maximum was not read, because the
+       PDF does not yield its text on this machine. Rows ``mos_gate_vggd`` and
+       ``thick_gate_voltage``.
+   * - Bias supply headroom
+     - at least 0.15 V
+     - 0.9 times 3.3 V less VGGD is 1.37 V (row ``bias_headroom``)
+   * - Bias error
+     - 50 mV
+     - With both lines 50 mV high, Ip per emitter is 79.0, 89.4 and 75.5 uA at typ, slow and
+       fast (row ``ndr_peak_per_emitter``). A held 0 survives a VGGD droop of 160, 360 and 70 mV
+       at typ, slow and fast (row ``inv_hold_droop``, see below).
+
+The load's base node rises above VS while the inverter holds a 1 (to about 1.5 to 1.8 V). This
+is a reverse-biased drain junction of MN2L, not a gate-oxide stress, and its rating in the
+process specification is not looked up yet (``planned:spec:inner_node_voltage``).
 
 Measured I-V
 ------------
 
 The ``ndr_iv`` bench (``benches/ndr_iv.sp``) sweeps the anode of the extracted acs_ndr_1 from 0 to
-1.3 V in 2 mV steps with the cathode on VSS, VS at its high level and both bias tracks at 0.85 VDD,
+1.3 V in 2 mV steps with the cathode on VSS, VS at its high level and both bias tracks at 1.6 V,
 with ngspice's gmin stated as 1e-12 S.
 Ip is the greatest anode current, and Vp is its voltage. A peak counts only if the current falls
 after it. Vv is the voltage of the least current past the peak, and counts only if the current
-rises again after it. The valley current is a few picoamperes, so Vv moves with gmin. The same
-deck with its gmin line set to 1e-14 S gives Vv of 0.722, 0.976 and 0.662 V at typ, slow and
-fast, so the stated gmin gives the lower and stricter Vv. The bias-line current of a switched element is the current into VGGD with
-the anode at the VS high level, where MN2 holds the base near the cathode and MN1 conducts with
-its full gate voltage. The bench then sweeps once more with VGGD and VGGL at VDD, for the peak per
-emitter.
+rises again after it. The valley current is a few picoamperes, so Vv moves with gmin, and the
+stated gmin gives the lower, stricter Vv. The bias-line current of a switched element is the
+current into VGGD with the anode at the VS high level, where MN2 holds the base near the cathode
+and MN1 conducts with its full gate voltage. The bench then sweeps once more with both bias lines
+50 mV high, for the peak per emitter under a bias error.
 
 The figures below are those of ``signoff sim signoff/acslice.toml ndr_iv --corner NAME`` on this
 release's layout. ``signoff run signoff/acslice.toml`` judges the same figures in its spec table.
@@ -101,53 +111,47 @@ release's layout. ``signoff run signoff/acslice.toml`` judges the same figures i
      - slow
      - fast
      - Row and limit
-   * - VGGD
-     - 1.02 V
-     - 0.918 V
-     - 1.122 V
-     - ``mos_gate_vggd``, at most 1.32 V
    * - Vp
-     - 0.174 V
-     - 0.196 V
-     - 0.166 V
+     - 0.190 V
+     - 0.224 V
+     - 0.156 V
      -
    * - Vv
-     - 0.690 V
-     - 0.916 V
-     - 0.638 V
+     - 0.620 V
+     - 0.844 V
+     - 0.544 V
      -
    * - VS high level less 2 Vp
-     - 0.652 V
-     - 0.608 V
-     - 0.668 V
+     - 0.620 V
+     - 0.552 V
+     - 0.688 V
      - ``ndr_vs_above_2vp``, at least 0.1 V
    * - 2 Vv less the VS high level
-     - 0.380 V
-     - 0.832 V
-     - 0.276 V
-     - ``ndr_vs_below_2vv``, at least 0.1 V
+     - 0.240 V
+     - 0.688 V
+     - 0.088 V
+     - ``ndr_vs_below_2vv``, at least 0.1 V (missed at fast)
    * - Ip
-     - 15.45 uA
-     - 14.23 uA
-     - 65.71 uA
+     - 44.93 uA
+     - 67.10 uA
+     - 29.71 uA
      - ``ndr_peak_current``, 10 to 100 uA
    * - Bias-line current, switched
-     - 17.22 uA
-     - 8.48 uA
-     - 30.14 uA
+     - 8.30 uA
+     - 5.64 uA
+     - 12.34 uA
      - ``ndr_bias_current_high``, at most 40 uA
-   * - Ip per emitter, VGGD at VDD
-     - 189.9 uA
-     - 71.5 uA
-     - 1013 uA
+   * - Ip per emitter, bias lines 50 mV high
+     - 79.0 uA
+     - 89.4 uA
+     - 75.5 uA
      - ``ndr_peak_per_emitter``, at most 1500 uA
-   * - VDD less VGGD
-     - 0.180 V
-     - 0.162 V
-     - 0.198 V
-     - ``bias_headroom``, at least 0.15 V
 
-At A = K the anode current is negative: 2.05 uA at typ, 1.13 uA at slow and 11.73 uA at fast
+The window's upper margin at fast, 0.088 V, misses the row's 0.1 V, and the row stands open in
+``signoff/pending``. A higher VS would raise the inverter's stable 1 (see below), so this window
+is what caps the point.
+
+At A = K the anode current is negative: 5.48 uA at typ, 4.55 uA at slow and 5.69 uA at fast
 leave the anode (first rows of ``build/iv/ndr_CORNER.csv`` from ``acslice iv``). With the anode
 at the cathode, the bias holds Q1 in saturation and its base-collector junction conducts, as section II
 of "Logic Circuit Design Based on Series-Connected CMOS-NDR Circuit" notes for its element.
@@ -168,8 +172,15 @@ the curve with its own code. It writes the curve to ``build/iv/ndr_slow.csv`` an
 starts, so that a failed run leaves no curve of another run behind. Its Ip at typ is checked against a second simulation, of the schematic
 netlist with ngspice's own measurements, in ``tests/test_iv.py``.
 
-How the point was chosen
-------------------------
+The first operating point
+-------------------------
+
+The sections below record how the first, thin-oxide point was chosen (MN1 sg13_lv_nmos 0.3/1.4 um,
+both bias lines at 0.85 VDD). That point failed the hold condition, and the figures stand as
+that study measured them.
+
+Sizing study of the first point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/study/run_sizing.sh`` sweeps four element sizes side by side on the schematic netlist at
 each corner (and at one point off them, see below), at 0.85 VDD and at a fixed 1.02 V. It takes about a second. It loads only the MOS
@@ -226,7 +237,7 @@ replica input branch, and its bench is planned (``planned:spec:bias_levels`` in
 ``signoff/pending``).
 
 Two elements in a stack
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The window 2 Vp < VS < 2 Vv of one element is a necessary condition for a MOBILE gate, not a
 sufficient one, because the load's bias is referred to VSS while its cathode is the output. The

@@ -10,8 +10,8 @@ Whole extracted inverter, VS swept with Y free
 
 XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1
 VA A 0 {a_level}
-VGGD VGGD 0 {0.7 * vdd}
-VGGL VGGL 0 {0.85 * vdd}
+VGGD VGGD 0 1.6
+VGGL VGGL 0 1.6
 VS VS 0 0
 VDD VDD 0 {vdd}
 

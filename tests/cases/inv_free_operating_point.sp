@@ -15,8 +15,8 @@ XFAN3 Y FAN3 VGGD VGGL VS_NEXT VDD 0 acs_mobile_inv_1
 VA A 0 0
 VS VS 0 1.0
 VS_NEXT VS_NEXT 0 1.0
-VGGD VGGD 0 {0.7 * vdd}
-VGGL VGGL 0 {0.85 * vdd}
+VGGD VGGD 0 1.6
+VGGL VGGL 0 1.6
 VDD VDD 0 {vdd}
 .nodeset v(Y)=1.0
 

@@ -11,8 +11,8 @@ Driver element of the inverter, alone, at typ
 
 XDRIVER A 0 VGGD VGGL VS VDD 0 acs_ndr_1
 VA A 0 0
-VGGD VGGD 0 {0.7 * vdd}
-VGGL VGGL 0 {0.85 * vdd}
+VGGD VGGD 0 1.6
+VGGL VGGL 0 1.6
 VS VS 0 0
 VDD VDD 0 {vdd}
 

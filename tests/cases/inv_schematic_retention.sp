@@ -19,8 +19,8 @@ CFAN3 FAN3 0 2f
 VA A 0 0
 VS VS 0 PWL(0 0 0.5n 0 1n 1.0)
 VS_NEXT VS_NEXT 0 PWL(0 0 3n 0 3.5n 1.0)
-VGGD VGGD 0 {0.7 * vdd}
-VGGL VGGL 0 {0.85 * vdd}
+VGGD VGGD 0 1.6
+VGGL VGGL 0 1.6
 VDD VDD 0 {vdd}
 
 .control

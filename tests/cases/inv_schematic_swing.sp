@@ -22,8 +22,8 @@ CFAN3 FAN3 0 2f
 VA A 0 {a_level}
 VS VS 0 PULSE(0 1.0 0.5n {edge} {edge} 3n 10n)
 VS_NEXT VS_NEXT 0 PULSE(0 1.0 3n {edge} {edge} 3n 10n)
-VGGD VGGD 0 {0.7 * vdd}
-VGGL VGGL 0 {0.85 * vdd}
+VGGD VGGD 0 1.6
+VGGL VGGL 0 1.6
 VDD VDD 0 {vdd}
 
 .control

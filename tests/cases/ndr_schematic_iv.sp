@@ -12,7 +12,7 @@ NDR element I-V from the schematic
 
 * Operating bias at the typical corner
 .param vdd = 1.2
-.param vgg = {0.85 * vdd}
+.param vgg = 1.6
 XDUT A 0 VGGD VGGL VS VDD 0 acs_ndr_1
 VGGD VGGD 0 {vgg}
 VGGL VGGL 0 {vgg}
