@@ -85,7 +85,7 @@ def typical():
 def test_typ_prints_the_figures_and_writes_the_views(typical):
     assert typical.returncode == 0, typical.stderr
     text = typical.stdout
-    assert "acslice: ndr_iv at typ (tt, 1.2 V, 25 C): VGGD 1.02 V, VS high 1.0 V" in text
+    assert "acslice: ndr_iv at typ (tt, 1.2 V, 25 C): VGGD 1.6 V, VS high 1.0 V" in text
     vp, vv, ip = figure(text, "Vp", "V"), figure(text, "Vv", "V"), figure(text, "Ip", "uA")
     bias = figure(text, r"bias-line current in the high state \(A-K at 1.0 V\)", "uA")
     assert 0 < vp < vv < 1.3 and ip > 0 and bias > 0
