@@ -285,7 +285,7 @@ def test_driver_peak_against_a_second_simulation(tmp_path):
     folder = tmp_path / "driver"
     folder.mkdir()
     models = f"{kit()}/libs.tech/ngspice/models"
-    (folder / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
+    (folder / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerMOShv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
     (folder / ".spiceinit").write_text(spiceinit())
     shutil.copy(ROOT / "cells/acs_ndr_1.cdl", folder)
     shutil.copy(ROOT / "tests/cases/inv_schematic_driver.sp", folder / "deck.sp")
@@ -366,7 +366,7 @@ def cell_project_copy(folder):
     (folder / "tech").mkdir()
     shutil.copy(ROOT / "tech/sg13g2.rules", folder / "tech")
     (folder / "build/devices").mkdir(parents=True)
-    for name in ("npn13G2_nx1.gds", "npn13G2_nx1.txt"):
+    for name in ("npn13G2_nx1.gds", "npn13G2_nx1.txt", "npn13G2_nx2.gds", "npn13G2_nx2.txt"):
         shutil.copy(BUILD / "devices" / name, folder / "build/devices")
 
 

@@ -299,7 +299,7 @@ def test_stable_1_against_a_free_operating_point(tmp_path):
     assert netlist.exists(), f"signoff sim left no {netlist}"
     shutil.copy(netlist, tmp_path / "netlist.spice")
     models = f"{kit()}/libs.tech/ngspice/models"
-    (tmp_path / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
+    (tmp_path / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerMOShv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
     (tmp_path / ".spiceinit").write_text(spiceinit())
     shutil.copy(CASES / "inv_free_operating_point.sp", tmp_path / "deck.sp")
 
