@@ -172,6 +172,92 @@ the curve with its own code. It writes the curve to ``build/iv/ndr_slow.csv`` an
 starts, so that a failed run leaves no curve of another run behind. Its Ip at typ is checked against a second simulation, of the schematic
 netlist with ngspice's own measurements, in ``tests/test_iv.py``.
 
+Signal levels
+-------------
+
+Every MOBILE input is driven by another gate, so the 0 and 1 levels follow from the input level
+at which a fan-out gate's decision turns over. The ``inv_turnover`` bench holds the input of the
+extracted acs_mobile_inv_1 at a level, raises VS with a 0.5 ns edge and reads Y 2 ns after VS is
+high, with a fan-out of three. It steps the input from 0 to 1.0 V in 0.1 V steps, counts the
+changes of decision, and halves the bracket of the change seven times. Each level must clear the
+turnover by at least 50 mV at every corner (rows ``inv_noise_margin_low`` and
+``inv_noise_margin_high``).
+
+.. list-table:: Turnover and noise margins (inv_turnover)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - Input turnover
+     - TURN_TYP V
+     - TURN_SLOW V
+     - TURN_FAST V
+   * - Margin to the 0 level of 0.2 V
+     - NML_TYP V
+     - NML_SLOW V
+     - NML_FAST V
+   * - Margin to the 1 level of 0.8 V
+     - NMH_TYP V
+     - NMH_SLOW V
+     - NMH_FAST V
+
+The highest turnover, at fast, sets the 1 level at 0.8 V. Under the kit's mismatch models the
+turnover spreads (30 samples a corner, rows ``inv_noise_margin_low_mismatch`` and
+``inv_noise_margin_high_mismatch``), and :doc:`mobile_inv` states the decision margin in sigma.
+
+Hold margin
+-----------
+
+With VS high and the input at 0, the inverter has two stable points at every corner, found by
+the ``inv_bistable`` bench from the net current into Y with a fan-out of three. The hold ratio is
+the driver side's peak current up to the 0 level over the load's current into Y at that level.
+The bench then lowers VGGD in 10 mV steps, with the fan-out on the same line, until the held 0 is
+lost: no stable point at or below 0.2 V, or a hold ratio under 1.
+
+.. list-table:: Bistability at VS high (inv_bistable)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Row and limit
+   * - Stable 0
+     - ST0_TYP V
+     - ST0_SLOW V
+     - ST0_FAST V
+     - ``inv_stable_0``, at most 0.2 V
+   * - Stable 1
+     - ST1_TYP V
+     - ST1_SLOW V
+     - ST1_FAST V
+     - ``inv_stable_1``, at least 0.8 V (missed)
+   * - Hold ratio
+     - HR_TYP
+     - HR_SLOW
+     - HR_FAST
+     - ``inv_hold_ratio``, at least 3
+   * - VGGD droop that loses a held 0
+     - DR_TYP mV
+     - DR_SLOW mV
+     - DR_FAST mV
+     - ``inv_hold_droop``, at least 50 mV
+
+The fast corner's droop bounds acs_vgg_bias: a gate holding 1 draws BIAS_FAST uA from VGGD at
+fast (the switched bias-line current above), so a row of n gates with one holding 0 droops that
+gate's line by (n - 1) times that current times the source's output resistance. For the held 0
+to survive 50 mV, the source must stay below about RMAX ohm for a row of 16 gates. The transient
+droop of a row is not judged yet (``planned:spec:bias_droop``).
+
+The stable 1 lies below the 1 level at every corner. At VS high the load can hold Y only where
+its MN1 still conducts with the base at Y plus a base-emitter voltage, and the currents there are
+picoamperes, so the level settles about 0.26 V below VS. In every transient a latched 1 stays
+near VS (0.94 V or more 2 ns after VS is high), because charge on the load's base holds it up,
+and it decays toward the DC point over microseconds (``inv_hold`` and ``retention`` benches,
+:doc:`mobile_inv`). A 1 is therefore valid for a stated retention time, not indefinitely.
+
 The first operating point
 -------------------------
 

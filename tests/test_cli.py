@@ -225,7 +225,7 @@ def test_failed_inverter_rerun_keeps_the_earlier_set(acslice, devices, tmp_path)
 def test_mixed_array_pins(acslice, devices, tmp_path):
     result = run(acslice, devices, "array", "mobile_inv", "--rows", "inv ndr:MX/ndr inv:MX", "-o", str(tmp_path / "array.gds"))
     assert result.returncode == 0, result.stderr
-    assert "acs_mobile_inv_1_array 24.48 x 15.12 um" in result.stdout
+    assert "acs_mobile_inv_1_array 27.36 x 15.12 um" in result.stdout
     cdl = (tmp_path / "acs_mobile_inv_1_array.cdl").read_text().splitlines()
     assert cdl[3] == (".SUBCKT acs_mobile_inv_1_array A_0_0 Y_0_0 VGGD_0 VGGL_0 VS_0 VDD VSS A_0_1 K_0_1 "
                       "A_1_0 K_1_0 VGGD_1 VGGL_1 VS_1 A_1_1 Y_1_1")
@@ -290,9 +290,9 @@ def rules():
     return values
 
 
-def npn_boxes(devices):
+def npn_boxes(devices, nx=1):
     boxes = {}
-    for line in (devices / "npn13G2_nx1.txt").read_text().splitlines():
+    for line in (devices / f"npn13G2_nx{nx}.txt").read_text().splitlines():
         words = line.split()
         if words and words[0] in ("trans", "ring", "ring_hole", "collector", "psd"):
             boxes[words[0]] = [int(word) for word in words[1:5]]
@@ -302,8 +302,8 @@ def npn_boxes(devices):
     return boxes
 
 
-def trans_width(devices):
-    trans = npn_boxes(devices)["trans"]
+def trans_width(devices, nx=1):
+    trans = npn_boxes(devices, nx)["trans"]
     return trans[2] - trans[0]
 
 
@@ -313,13 +313,13 @@ def pad_margin(rule, area="M2.d"):
     return (side - rule["V1.a"]) // 2
 
 
-def column_x(rule, devices, thick):
+def column_x(rule, devices, thick, nx=1):
     """x of the element's MOS column: npnG2.d right of TRANS, which sits npnG2.d less half of Act.b
     from the left edge, and for thick oxide its ThickGateOx TGO.b from the ring and its gate pSD.j1
     from the npn13G2's pSD"""
-    npn = npn_boxes(devices)
+    npn = npn_boxes(devices, nx)
     side = rule["npnG2.d"] - rule["Act.b"] // 2
-    x = side + trans_width(devices) + rule["npnG2.d"]
+    x = side + trans_width(devices, nx) + rule["npnG2.d"]
     if thick:
         x = max(x, side + npn["ring"][2] - npn["trans"][0] + rule["TGO.b"] + rule["TGO.c"],
                 side + npn["psd"][2] - npn["trans"][0] + rule["pSD.j1"])
@@ -368,6 +368,7 @@ def test_width_against_hand_calculation(acslice, devices, tmp_path, wn1, wn2, ox
 def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
     rule = rules()
     npn = npn_boxes(devices)
+    load_npn = npn_boxes(devices, 2)
     side = rule["npnG2.d"] - rule["Act.b"] // 2
     activ_x = column_x(rule, devices, True)
 
@@ -376,21 +377,21 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
     ring_x0 = side + npn["ring"][0] - npn["trans"][0]
     hole_x0 = side + npn["ring_hole"][0] - npn["trans"][0]
     load_x = driver_right - ring_x0 - hole_x0
-    load_right, load_pad = element_edges(rule, activ_x, 300, 300)
+    load_right, load_pad = element_edges(rule, column_x(rule, devices, True, 2), 300, 300)
 
     # The VS via stack's Metal3 pad over the load's anode via reaches past the anode pin
     stack = load_pad + rule["Cnt.a"] // 2 + rule["V1.a"] // 2 + pad_margin(rule, "M3.d") + rule["M2.b"] // 2
 
     # Centre TRANS in the slice; the upside-down load's collector strap then starts this far up
     height = 7560
-    trans_height = npn["trans"][3] - npn["trans"][1]
-    origin_y = 5 * ((height - trans_height) // 2 // 5) - npn["trans"][1]
-    strap_y0 = height - (origin_y + npn["collector"][3])
+    trans_height = load_npn["trans"][3] - load_npn["trans"][1]
+    origin_y = 5 * ((height - trans_height) // 2 // 5) - load_npn["trans"][1]
+    strap_y0 = height - (origin_y + load_npn["collector"][3])
 
     # Stack the input's equal fingers from the VSS rail, source and drain rows in turn, with the gate
     # contact above the top row, M1.b clear of its Metal1, and its Metal1 M1.b below the strap
-    input_x = load_x + column_x(rule, devices, False)
-    input_width, input_length = 3000, 130
+    input_x = load_x + column_x(rule, devices, False, 2)
+    input_width, input_length = 6000, 130
     pitch = rule["Cnt.a"] + 2 * rule["Cnt.f"] + input_length
     candidates = []
     for fingers in range(1, input_width // 300 + 1):
@@ -449,7 +450,8 @@ def test_mn1_wider_than_mn2_is_refused(acslice, devices, tmp_path):
     (["--wn2", "40.005"], "at most 40u wide"),
     (["--wn1", "40.005", "--wn2", "40.005"], "at most 40u wide"),
     (["--nx", "1"], None),
-    (["--nx", "2"], "only Nx = 1"),
+    (["--nx", "2"], None),
+    (["--nx", "3"], "the template draws Nx = 1 to 2"),
     (["--nx", "0"], "expected a whole number"),
     (["--wn2", "2147483.645"], "at most 40u wide"),
     (["--wn1", "40.005", "--wn2", "40"], "at most 40u wide"),

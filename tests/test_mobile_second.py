@@ -66,9 +66,11 @@ def test_swing_against_the_schematic(schematic):
 
 def test_peak_current_against_the_vs_source(schematic):
     figures = bench_figures("npn_stress")
-    supply = max(amps for _, _, amps in schematic) * 1e6
+    # The VS source carries the load's collector current, shared by its two emitters; the bench's
+    # greatest may be the driver's, which runs within a few percent of the load's per emitter
+    supply = max(amps for _, _, amps in schematic) * 1e6 / 2
     print(f"collector peak per emitter: bench {figures['ic_per_emitter_greatest']} uA, "
-          f"VS source of the schematic {supply:.1f} uA", flush=True)
+          f"VS source of the schematic over two emitters {supply:.1f} uA", flush=True)
     assert float(figures["ic_per_emitter_greatest"]) == pytest.approx(supply, rel=0.3)
 
 

@@ -1,6 +1,8 @@
 Inverter operating point with Y free at typ
 * Second simulation for the inv_bistable bench: a plain operating point of the extracted gate with
-* VS high, A at 0 and Y left free, started from Y at the VS high level, measured with print
+* VS high, A at 0 and Y left free, measured with print. The solver starts from a guess near the
+* stable 1 on all three nodes: from Y alone at the VS high level it settles on the unstable point
+* between the two stable ones (0.426 V at typ).
 
 .include models.spice
 .include netlist.spice
@@ -18,7 +20,7 @@ VS_NEXT VS_NEXT 0 1.0
 VGGD VGGD 0 1.6
 VGGL VGGL 0 1.6
 VDD VDD 0 {vdd}
-.nodeset v(Y)=1.0
+.nodeset v(Y)=0.75 v(xdut.bl)=0.85 v(xdut.bd)=0.08
 
 .control
 set num_threads=1
