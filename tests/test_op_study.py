@@ -13,19 +13,23 @@ CASES = ROOT / "tests" / "cases"
 
 EXTRACTED = """* acs_mobile_inv_1, extracted by Magic
 .subckt acs_mobile_inv_1 A Y VGGD VGGL VS VDD VSS
-X0 Y A VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0
-X1 VGGL VGGL bl VSS sg13_lv_nmos ad=0.102p pd=1.28u as=61.5f ps=0.71u w=0.3u l=1.4u pre_layout=0
-X2 bl VS Y VSS sg13_lv_nmos ad=61.5f pd=0.71u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
-X3 VSS Y bd VSS sg13_lv_nmos ad=0.102p pd=1.28u as=61.5f ps=0.71u w=0.3u l=0.13u pre_layout=0
-X4 bd VGGD VGGD VSS sg13_lv_nmos ad=61.5f pd=0.71u as=0.102p ps=1.28u w=0.3u l=1.4u pre_layout=0
-X5 VSS A Y VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
-X6 Y A VSS VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
-XQ1L VS bl Y VSS npn13g2 nx=2
+X0 VSS Y bd VSS sg13_lv_nmos ad=0.102p pd=1.28u as=0.102p ps=0.98u w=0.3u l=0.13u pre_layout=0
+X1 VSS A Y VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X2 bd VGGD VGGD VSS sg13_hv_nmos ad=0.102p pd=0.98u as=0.102p ps=1.28u w=0.3u l=2u pre_layout=0
+X3 Y A VSS VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X4 bl VS Y VSS sg13_lv_nmos ad=0.102p pd=0.98u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
+X5 Y A VSS VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
+X6 VGGL VGGL bl VSS sg13_hv_nmos ad=0.102p pd=1.28u as=0.102p ps=0.98u w=0.3u l=2u pre_layout=0
 XQ1D Y bd VSS VSS npn13g2 nx=1
-Cw0 A VGGD 1.163e-17
+XQ1L VS bl Y VSS npn13g2 nx=2
+Cw0 A VGGD 1.532e-17
 Cw28 Y bl 3.74e-16
 .ends acs_mobile_inv_1
 """
+
+# The first drawn inverter: thin-oxide MN1 of 0.3/1.4 um, one emitter in the load and a 3 um input
+THIN = (EXTRACTED.replace("sg13_hv_nmos", "sg13_lv_nmos").replace("w=0.3u l=2u", "w=0.3u l=1.4u")
+        .replace("w=2u l=0.13u", "w=1u l=0.13u").replace("npn13g2 nx=2", "npn13g2 nx=1"))
 
 
 def device(text, name):
@@ -35,44 +39,44 @@ def device(text, name):
 # Netlist copy
 
 def test_copy_sets_each_named_device():
-    point = study.build_point({"mn1_driver_l": 3.0, "mn2_load_w": 0.6, "nx_driver": 2, "input_w": 6.0})
+    point = study.build_point({"mn1_driver_l": 3.0, "mn2_load_w": 0.6, "nx_driver": 2, "input_w": 3.0,
+                               "mn1_model": "sg13_lv_nmos"})
     copy = study.point_netlist(EXTRACTED, point)
     print(copy)
-    assert device(copy, "X1")[5:] == ["sg13_hv_nmos", "ad=0.102p", "pd=1.28u", "as=61.5f", "ps=0.71u", "w=0.3u",
+    assert device(copy, "X6")[5:] == ["sg13_lv_nmos", "ad=0.102p", "pd=1.28u", "as=0.102p", "ps=0.98u", "w=0.3u",
                                       "l=2u", "pre_layout=0"]
-    assert "l=3u" in device(copy, "X4") and "sg13_hv_nmos" in device(copy, "X4")
-    assert "w=0.6u" in device(copy, "X2") and "w=0.3u" in device(copy, "X3")
-    assert all("w=2u" in device(copy, name) for name in ("X0", "X5", "X6"))
+    assert "l=3u" in device(copy, "X2") and "sg13_lv_nmos" in device(copy, "X2")
+    assert "w=0.6u" in device(copy, "X4") and "w=0.3u" in device(copy, "X0")
+    assert all("w=1u" in device(copy, name) for name in ("X1", "X3", "X5"))
     assert device(copy, "XQ1L")[-1] == "nx=2" and device(copy, "XQ1D")[-1] == "nx=2"
-    assert "Cw28 Y bl 3.74e-16" in copy and "Cw0 A VGGD 1.163e-17" in copy
+    assert "Cw28 Y bl 3.74e-16" in copy and "Cw0 A VGGD 1.532e-17" in copy
 
 
 def test_copy_keeps_the_wiring():
-    copy = study.point_netlist(EXTRACTED, study.build_point({}))
-    for original, copied in zip(EXTRACTED.splitlines(), copy.splitlines()):
+    copy = study.point_netlist(THIN, study.build_point({}))
+    for original, copied in zip(THIN.splitlines(), copy.splitlines()):
         assert original.split()[:5] == copied.split()[:5]
 
 
 def test_base_note_names_what_the_copy_changes():
-    assert "MN1 of load and driver set to sg13_hv_nmos 0.3/2.0 um" in study.base_note(study.drawn_devices(EXTRACTED))
-    drawn = EXTRACTED.replace("sg13_lv_nmos ad=0.102p pd=1.28u as=61.5f ps=0.71u w=0.3u l=1.4u",
-                              "sg13_hv_nmos ad=0.102p pd=1.28u as=61.5f ps=0.71u w=0.3u l=2u")
-    drawn = drawn.replace("sg13_lv_nmos ad=61.5f pd=0.71u as=0.102p ps=1.28u w=0.3u l=1.4u",
-                          "sg13_hv_nmos ad=61.5f pd=0.71u as=0.102p ps=1.28u w=0.3u l=2u")
-    assert study.base_note(study.drawn_devices(drawn)) == "base netlist: the extracted acs_mobile_inv_1 as drawn"
-    one_emitter = drawn.replace("XQ1L VS bl Y VSS npn13g2 nx=2", "XQ1L VS bl Y VSS npn13g2 nx=1")
-    assert "Nx set to 2 and 1 (drawn 1 and 1)" in study.base_note(study.drawn_devices(one_emitter))
+    assert study.base_note(study.drawn_devices(EXTRACTED)) == "base netlist: the extracted acs_mobile_inv_1 as drawn"
+    note = study.base_note(study.drawn_devices(THIN))
+    print(note)
+    assert "mn1_load set to sg13_hv_nmos 0.3/2 um (drawn sg13_lv_nmos 0.3/1.4 um)" in note
+    assert "mn1_driver set to sg13_hv_nmos 0.3/2 um (drawn sg13_lv_nmos 0.3/1.4 um)" in note
+    assert "nx_load set to 2 (drawn 1)" in note
+    assert "input set to 6 um (drawn 3 um)" in note
 
 
 @pytest.mark.parametrize("change, message", [
-    (("X2 bl VS Y VSS", "X2 bl VS VDD VSS"), "no role"),
-    (("X3 VSS Y bd VSS", "X3 VSS Y bd VDD"), "no role"),
+    (("X4 bl VS Y VSS", "X4 bl VS VDD VSS"), "no role"),
+    (("X0 VSS Y bd VSS", "X0 VSS Y bd VDD"), "no role"),
     (("XQ1D Y bd VSS VSS npn13g2 nx=1", "XQ1D Y bd VSS VSS npn13g2"), "states no nx"),
     (("XQ1L VS bl Y", "XQ1L Y bl VS"), "not wired"),
-    (("X6 Y A VSS VSS sg13_lv_nmos", "X6 Y A VSS VSS sg13_lv_pmos"), "unknown device"),
+    (("X5 Y A VSS VSS sg13_lv_nmos", "X5 Y A VSS VSS sg13_lv_pmos"), "unknown device"),
     (("A Y VGGD VGGL VS VDD VSS", "A Y VGGD VGGL VS VSS"), "ports"),
-    (("w=0.3u l=1.4u", "w=0.3 l=1.4u"), "unreadable size"),
-    (("X4 bd VGGD VGGD VSS sg13_lv_nmos ad=61.5f pd=0.71u as=0.102p ps=1.28u w=0.3u l=1.4u pre_layout=0\n", ""),
+    (("w=0.3u l=2u", "w=0.3 l=2u"), "unreadable size"),
+    (("X2 bd VGGD VGGD VSS sg13_hv_nmos ad=0.102p pd=0.98u as=0.102p ps=1.28u w=0.3u l=2u pre_layout=0\n", ""),
      "lacks mn1_driver"),
 ])
 def test_garbled_netlist_fails(change, message):

@@ -69,20 +69,24 @@ NODES = {"Y": "v(y)", "A": "v(a)", "VS": "v(vs)", "VGGL": "v(vggl)", "VGGD": "v(
          "BL": "v(xdut.bl)", "BD": "v(xdut.bd)", "VSS": None}
 
 CHOSEN = {
-    "vs_high": 1.0, "vggl": "1.7", "vggd": "1.6",
+    "vs_high": 1.0, "vggl": "1.5", "vggd": "1.6",
     "mn1_model": "sg13_hv_nmos", "mn1_load_w": 0.3, "mn1_load_l": 2.0,
     "mn1_driver_w": 0.3, "mn1_driver_l": 2.0,
     "mn2_load_w": 0.3, "mn2_driver_w": 0.3,
-    "nx_load": 2, "nx_driver": 1, "input_w": 3.0,
+    "nx_load": 2, "nx_driver": 1, "input_w": 6.0,
 }
 
-# A second point that holds its 0 against more VGGD droop at fast, with the driver's MN1 longer
-# to keep its collector current within budget
-CANDIDATE = {"vggd": "1.65", "mn1_driver_l": 3.0}
+# The schematic search's point, which main's cell moved from to VGGL 1.5 V and a 6 um input
+SEARCH = {"vggl": "1.7", "input_w": 3.0}
+
+# Two points that decide right at fast where the chosen point does not: the bias lines alone
+# moved, and with the driver's MN1 longer to keep its collector current further within budget
+BIAS_ONLY = {"vggl": "1.6", "vggd": "1.65"}
+CANDIDATE = {"vggl": "1.6", "vggd": "1.65", "mn1_driver_l": 3.0}
 
 # Levers, each around the chosen point with the others fixed
 LEVERS = [
-    ("VGGL", [(f"VGGL {v} V", {"vggl": v}) for v in ("1.5", "1.6", "1.7", "1.8", "1.9")]),
+    ("VGGL", [(f"VGGL {v} V", {"vggl": v}) for v in ("1.4", "1.5", "1.6", "1.7", "1.8", "1.9")]),
     ("VGGD", [(f"VGGD {v} V", {"vggd": v}) for v in ("1.4", "1.5", "1.6", "1.7", "1.8")]),
     ("VS high level", [(f"VS {v} V", {"vs_high": v}) for v in (0.8, 0.9, 1.0, 1.1)]),
     ("MN1 length", [
@@ -94,19 +98,21 @@ LEVERS = [
         ("load 1 driver 1", {"nx_load": 1}), ("load 2 driver 1", {}),
         ("load 1 driver 2", {"nx_load": 1, "nx_driver": 2}), ("load 2 driver 2", {"nx_driver": 2})]),
     ("MN1 oxide", [
-        ("thick 0.3/2.0, 1.7/1.6 V", {}),
+        ("thick 0.3/2.0, 1.5/1.6 V", {}),
         ("thin 0.3/1.4, 0.85/0.70 VDD", {"mn1_model": "sg13_lv_nmos", "mn1_load_l": 1.4,
                                          "mn1_driver_l": 1.4, "vggl": "{0.85 * vdd}",
                                          "vggd": "{0.70 * vdd}"}),
         ("thin 0.3/1.4, 1.32/1.22 V", {"mn1_model": "sg13_lv_nmos", "mn1_load_l": 1.4,
                                        "mn1_driver_l": 1.4, "vggl": "1.32", "vggd": "1.22"})]),
-    ("Input width", [(f"input {w:g} um", {"input_w": w}) for w in (2.0, 3.0, 4.0, 6.0)]),
-    ("Candidate", [("chosen", {}), ("VGGD 1.65 V, driver MN1 L 3.0", CANDIDATE)]),
+    ("Input width", [(f"input {w:g} um", {"input_w": w}) for w in (2.0, 3.0, 4.0, 6.0, 8.0)]),
+    ("Other points", [("chosen", {}), ("search point", SEARCH), ("bias only", BIAS_ONLY),
+                      ("candidate", CANDIDATE)]),
 ]
 
 # Points of the droop and turnover studies
-DROOP_POINTS = [("chosen", {}), ("candidate", CANDIDATE)]
-TURNOVER_POINTS = [("chosen", {}), ("candidate", CANDIDATE), ("input 6 um", {"input_w": 6.0})]
+DROOP_POINTS = [("chosen", {}), ("search point", SEARCH), ("bias only", BIAS_ONLY), ("candidate", CANDIDATE)]
+TURNOVER_POINTS = DROOP_POINTS
+STEP_POINTS = [("chosen", {}), ("candidate", CANDIDATE)]
 
 
 class StudyError(Exception):
@@ -217,16 +223,22 @@ def point_netlist(text, point):
 
 def base_note(drawn):
     """How the drawn gate differs from the chosen point, or that it is drawn at it."""
+    wanted = {
+        "mn1_load": (CHOSEN["mn1_model"], CHOSEN["mn1_load_w"], CHOSEN["mn1_load_l"]),
+        "mn1_driver": (CHOSEN["mn1_model"], CHOSEN["mn1_driver_w"], CHOSEN["mn1_driver_l"]),
+        "mn2_load": ("sg13_lv_nmos", CHOSEN["mn2_load_w"], 0.13),
+        "mn2_driver": ("sg13_lv_nmos", CHOSEN["mn2_driver_w"], 0.13),
+    }
     differences = []
-    if drawn["mn1_load"] != ("sg13_hv_nmos", 0.3, 2.0) or drawn["mn1_driver"] != ("sg13_hv_nmos", 0.3, 2.0):
-        differences.append("MN1 of load and driver set to sg13_hv_nmos 0.3/2.0 um (drawn "
-                           f"{drawn['mn1_load'][0]} {drawn['mn1_load'][1]:g}/{drawn['mn1_load'][2]:g} um)")
-    if drawn["mn2_load"][1:] != (0.3, 0.13) or drawn["mn2_driver"][1:] != (0.3, 0.13):
-        differences.append("MN2 set to 0.3/0.13 um")
-    if (drawn["nx_load"], drawn["nx_driver"]) != (2, 1):
-        differences.append(f"Nx set to 2 and 1 (drawn {drawn['nx_load']} and {drawn['nx_driver']})")
-    if abs(drawn["input_w"] - 3.0) > 1e-9:
-        differences.append(f"input set to 3.0 um (drawn {drawn['input_w']:g} um)")
+    for role, (model, w, l) in wanted.items():
+        if drawn[role] != (model, w, l):
+            was = drawn[role]
+            differences.append(f"{role} set to {model} {w:g}/{l:g} um (drawn {was[0]} {was[1]:g}/{was[2]:g} um)")
+    for role in ("nx_load", "nx_driver"):
+        if drawn[role] != CHOSEN[role]:
+            differences.append(f"{role} set to {CHOSEN[role]} (drawn {drawn[role]})")
+    if abs(drawn["input_w"] - CHOSEN["input_w"]) > 1e-9:
+        differences.append(f"input set to {CHOSEN['input_w']:g} um (drawn {drawn['input_w']:g} um)")
     if not differences:
         return "base netlist: the extracted acs_mobile_inv_1 as drawn"
     return "base netlist: a copy of the extracted acs_mobile_inv_1 with " + "; ".join(differences)
@@ -597,7 +609,9 @@ def turnover_rows(corner, levels, dc):
     rows = []
     for name, read in (("decision_read", "3 ns"), ("decision_end", "end")):
         changes = turnovers([(x, run[name]) for x, run in levels])
-        text = ", ".join(f"{x0:.2f} to {x1:.2f} V ({d0} to {d1})" for x0, x1, d0, d1 in changes) or "none"
+        text = ", ".join(f"{x0:.2f} to {x1:.2f} V ({d0} to {d1})" for x0, x1, d0, d1 in changes)
+        if not changes:
+            text = f"none, {levels[0][1][name]} at every level"
         margins = ""
         if len(changes) == 1 and dc["stable_0"] is not None and dc["stable_1"] is not None:
             x0, x1, _, _ = changes[0]
@@ -635,7 +649,6 @@ def main():
     print(note)
 
     # Collect the runs, each distinct point once
-    chosen = build_point({})
     points = {}
     for label, changes in DROOP_POINTS + TURNOVER_POINTS:
         points.setdefault(point_key(build_point(changes)), (label, build_point(changes)))
@@ -658,16 +671,19 @@ def main():
                 jobs[("turnover", label, corner)] = (tran_job, ("turnover", label, corner, build_point(changes),
                                                                 netlist, COARSE_LEVELS))
         if "step" in parts:
-            levels = [0, chosen["vs_high"]]
-            jobs[("halved", "chosen", corner)] = (tran_job, ("halved", "chosen", corner, chosen, netlist, levels,
-                                                             HALVED_STEP))
-            jobs[("shipped", "chosen", corner)] = (tran_job, ("shipped", "chosen", corner, chosen, netlist, levels,
-                                                              MAX_STEP, True))
+            for label, changes in STEP_POINTS:
+                point = build_point(changes)
+                levels = [0, point["vs_high"]]
+                jobs[("halved", label, corner)] = (tran_job, ("halved", label, corner, point, netlist, levels,
+                                                              HALVED_STEP))
+                jobs[("shipped", label, corner)] = (tran_job, ("shipped", label, corner, point, netlist, levels,
+                                                               MAX_STEP, True))
     log(f"{len(jobs)} runs on {WORKERS} workers")
     results = run_jobs(jobs)
 
     # Refine each turnover to the fine step
     fine = {}
+    missing = []
     if "turnover" in parts:
         for label, changes in TURNOVER_POINTS:
             for corner in CORNERS:
@@ -676,13 +692,13 @@ def main():
                 for name in ("decision_read", "decision_end"):
                     changes_found += turnovers([(x, run[name]) for x, run in zip(COARSE_LEVELS, runs)])
                 if not changes_found:
-                    raise StudyError(f"{label} at {corner}: the decision does not turn over between 0 and "
-                                     f"{COARSE_LEVELS[-1]} V")
+                    missing.append(f"turnover of {label} at {corner}: the decision does not turn over "
+                                   f"between 0 and {COARSE_LEVELS[-1]} V")
                 fine[(label, corner)] = fine_levels(changes_found)
         results.update(run_jobs({("fine", label, corner): (tran_job, ("fine", label, corner,
                                                                       build_point(dict(TURNOVER_POINTS)[label]),
                                                                       netlist, levels))
-                                 for (label, corner), levels in fine.items()}))
+                                 for (label, corner), levels in fine.items() if levels}))
 
     # Lever tables
     if "levers" in parts:
@@ -707,23 +723,28 @@ def main():
             source = points[point_key(build_point(changes))][0]
             for corner in CORNERS:
                 levels = list(zip(COARSE_LEVELS, results[("turnover", label, corner)]["runs"]))
-                levels += list(zip(fine[(label, corner)], results[("fine", label, corner)]["runs"]))
+                if fine[(label, corner)]:
+                    levels += list(zip(fine[(label, corner)], results[("fine", label, corner)]["runs"]))
                 rows += [[label] + row for row in
                          turnover_rows(corner, levels, results[("dc", source, corner)]["steps"][0])]
         print_table("Turnover of the decision with A held at x",
                     ["point", "corner", "read", "turns over between", "margin 0 / 1 V"], rows)
     if "step" in parts:
         rows = []
-        for corner in CORNERS:
-            base = results[("tran", "chosen", corner)]["runs"]
-            for kind in ("halved", "shipped"):
-                for level, coarse, other in zip(("A=0", "A=1"), base, results[(kind, "chosen", corner)]["runs"]):
-                    rows.append(step_row(corner, kind, level, coarse, other))
-        print_table("Chosen point at 10 ps with qco 0, against the halved step and the shipped model",
-                    ["corner", "run", "input", "Y 3ns/end", "mA/em load/driver", "moves"], rows)
+        for label, changes in STEP_POINTS:
+            source = points[point_key(build_point(changes))][0]
+            for corner in CORNERS:
+                base = results[("tran", source, corner)]["runs"]
+                for kind in ("halved", "shipped"):
+                    for level, coarse, other in zip(("A=0", "A=1"), base, results[(kind, label, corner)]["runs"]):
+                        rows.append([label] + step_row(corner, kind, level, coarse, other))
+        print_table("Transients at 10 ps with qco 0, against the halved step and the shipped model",
+                    ["point", "corner", "run", "input", "Y 3ns/end", "mA/em load/driver", "moves"], rows)
 
     print(f"\n{note}")
     log(f"operating point study done in {time.monotonic() - started:.0f} s")
+    if missing:
+        raise StudyError("figures missing:\n" + "\n".join(missing))
 
 
 PARTS = ["levers", "droop", "turnover", "step"]
