@@ -740,6 +740,15 @@ def main():
                         rows.append([label] + step_row(corner, kind, level, coarse, other))
         print_table("Transients at 10 ps with qco 0, against the halved step and the shipped model",
                     ["point", "corner", "run", "input", "Y 3ns/end", "mA/em load/driver", "moves"], rows)
+        rows = []
+        for label, changes in STEP_POINTS:
+            point = build_point(changes)
+            source = points[point_key(point)][0]
+            for corner in CORNERS:
+                runs = results[("tran", source, corner)]["runs"]
+                rows.append([label, corner] + [f"{worst(runs, 'gate_' + role):.3f}" for role in MOS_ROLES])
+        print_table("Greatest gate-to-terminal voltage of each MOS device (V), both inputs",
+                    ["point", "corner"] + list(MOS_ROLES), rows)
 
     print(f"\n{note}")
     log(f"operating point study done in {time.monotonic() - started:.0f} s")
