@@ -69,20 +69,21 @@ NODES = {"Y": "v(y)", "A": "v(a)", "VS": "v(vs)", "VGGL": "v(vggl)", "VGGD": "v(
          "BL": "v(xdut.bl)", "BD": "v(xdut.bd)", "VSS": None}
 
 CHOSEN = {
-    "vs_high": 1.0, "vggl": "1.5", "vggd": "1.6",
+    "vs_high": 1.0, "vggl": "1.6", "vggd": "1.6",
     "mn1_model": "sg13_hv_nmos", "mn1_load_w": 0.3, "mn1_load_l": 2.0,
     "mn1_driver_w": 0.3, "mn1_driver_l": 2.0,
     "mn2_load_w": 0.3, "mn2_driver_w": 0.3,
     "nx_load": 2, "nx_driver": 1, "input_w": 6.0,
 }
 
-# The schematic search's point, which main's cell moved from to VGGL 1.5 V and a 6 um input
+# The schematic search's point, which the drawn cell and its benches moved from to VGGL 1.6 V and a
+# 6 um input
 SEARCH = {"vggl": "1.7", "input_w": 3.0}
 
-# Two points that decide right at fast where the chosen point does not: the bias lines alone
-# moved, and with the driver's MN1 longer to keep its collector current further within budget
-BIAS_ONLY = {"vggl": "1.6", "vggd": "1.65"}
-CANDIDATE = {"vggl": "1.6", "vggd": "1.65", "mn1_driver_l": 3.0}
+# Two points that hold their 0 against more VGGD droop: VGGD alone raised, and with the driver's
+# MN1 longer to keep its collector current further within budget
+BIAS_ONLY = {"vggd": "1.65"}
+CANDIDATE = {"vggd": "1.65", "mn1_driver_l": 3.0}
 
 # Levers, each around the chosen point with the others fixed
 LEVERS = [
@@ -98,19 +99,19 @@ LEVERS = [
         ("load 1 driver 1", {"nx_load": 1}), ("load 2 driver 1", {}),
         ("load 1 driver 2", {"nx_load": 1, "nx_driver": 2}), ("load 2 driver 2", {"nx_driver": 2})]),
     ("MN1 oxide", [
-        ("thick 0.3/2.0, 1.5/1.6 V", {}),
+        ("thick 0.3/2.0, 1.6/1.6 V", {}),
         ("thin 0.3/1.4, 0.85/0.70 VDD", {"mn1_model": "sg13_lv_nmos", "mn1_load_l": 1.4,
                                          "mn1_driver_l": 1.4, "vggl": "{0.85 * vdd}",
                                          "vggd": "{0.70 * vdd}"}),
         ("thin 0.3/1.4, 1.32/1.22 V", {"mn1_model": "sg13_lv_nmos", "mn1_load_l": 1.4,
                                        "mn1_driver_l": 1.4, "vggl": "1.32", "vggd": "1.22"})]),
     ("Input width", [(f"input {w:g} um", {"input_w": w}) for w in (2.0, 3.0, 4.0, 6.0, 8.0)]),
-    ("Other points", [("chosen", {}), ("search point", SEARCH), ("bias only", BIAS_ONLY),
+    ("Other points", [("chosen", {}), ("search point", SEARCH), ("VGGD 1.65 V", BIAS_ONLY),
                       ("candidate", CANDIDATE)]),
 ]
 
 # Points of the droop and turnover studies
-DROOP_POINTS = [("chosen", {}), ("search point", SEARCH), ("bias only", BIAS_ONLY), ("candidate", CANDIDATE)]
+DROOP_POINTS = [("chosen", {}), ("search point", SEARCH), ("VGGD 1.65 V", BIAS_ONLY), ("candidate", CANDIDATE)]
 TURNOVER_POINTS = DROOP_POINTS
 STEP_POINTS = [("chosen", {}), ("candidate", CANDIDATE)]
 
