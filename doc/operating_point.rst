@@ -1651,6 +1651,11 @@ no stable point at or below 0.2 V, or with a hold ratio below 1.
      - 120 mV
      - 3.80, 1.40, 0.16
 
+The ``inv_bistable`` bench, with three fan-out inverters instead of one, gives the same hold ratio
+at the chosen point to three digits and loses the held 0 at the same droop, 160, 360 and 70 mV at
+typ, slow and fast (``signoff sim signoff/acslice.toml inv_bistable --corner NAME``). Its stable 1
+is 0.740, 0.737 and 0.737 V, and its row ``inv_stable_1`` misses the 0.8 V 1 level at every corner.
+
 Turnover
 ~~~~~~~~
 
@@ -1740,6 +1745,11 @@ fan-out at the same corner.
      - 0.656, 0.074
      - 0.58 to 0.59 V
      - 0.566, 0.164
+
+The ``inv_turnover`` bench reads Y 2 ns after VS is high, with three fan-out inverters whose VS
+stays low, and turns at 0.656, 0.579 and 0.716 V at typ, slow and fast
+(``signoff sim signoff/acslice.toml inv_turnover --corner NAME``). Read 1 ns earlier than the
+study's 3 ns, its turnover lies 10 to 30 mV higher.
 
 Time step and the shipped model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
