@@ -1748,8 +1748,8 @@ fan-out at the same corner.
 
 The ``inv_turnover`` bench reads Y 2 ns after VS is high, with three fan-out inverters whose VS
 stays low, and turns at 0.656, 0.579 and 0.716 V at typ, slow and fast
-(``signoff sim signoff/acslice.toml inv_turnover --corner NAME``). Read 1 ns earlier than the
-study's 3 ns, its turnover lies 10 to 30 mV higher.
+(``signoff sim signoff/acslice.toml inv_turnover --corner NAME``), 16 to 29 mV above the study's
+turnover read at 3 ns.
 
 Time step and the shipped model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
