@@ -2021,11 +2021,11 @@ figures are thin.
   1.57 at 50 mV. The planned ``bias_droop`` row in ``signoff/pending`` names a row droop of 90 mV
   at fast, which would lose it.
 - The 1 level. With one fan-out the stable 1 is 0.744, 0.737 and 0.754 V at typ, slow and fast,
-  below the cell's stated 1 level of 0.8 V at every corner, so a 1 that sits at its DC point
+  below the 1 level of 0.8 V on this page at every corner, so a 1 that sits at its DC point
   reads below that level. At fast the decision read 3 ns after VS is high turns at 0.69 to 0.70 V,
   54 mV under that stable 1.
-- The VS window at fast ends at 1.070 V, 70 mV above the VS high level, under the 0.1 V margin
-  that the first table of this page asks for.
+- The VS window of the gate's own curves at fast ends at 1.070 V, 70 mV above the VS high level,
+  so a VS high level 7 % above 1.0 V leaves it.
 - A = 0 is one VGGL step from failing. At VGGL 1.5 V A = 0 latches 0 at fast.
 - The driver's collector current at fast is 1.230 mA per emitter, 0.27 mA under the budget, with
   0.5 ns VS edges only.
