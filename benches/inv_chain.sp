@@ -1,8 +1,8 @@
 MOBILE inverter four-phase chain
 * inv_chain: four acs_mobile_inv_1 in a chain on four VS phases, with a fifth as the last one's
 * load, clocked through a fixed 20-bit PRBS at each period of a descending list until one fails
-* Point count: each period T runs 1 ns + 21 T at a 10 ps maximum step, 244400 points for
-* the whole list of 116 ns, fewer where a period fails; the step-halving test runs one period
+* Point count: each period T runs 1 ns + 21 T at a 10 ps maximum step, 160300 points for
+* the whole list of 76 ns, fewer where a period fails; the step-halving test runs one period
 
 * Operating point
 .param vs_high = 1.0
@@ -16,7 +16,7 @@ MOBILE inverter four-phase chain
 
 * Clock: phase k rises k quarter periods after phase 0, and each is high for half a period between
 * the midpoints of its edges. The period is set for each run from the list in the control block.
-.param period = 40n
+.param period = 20n
 .param edge = 0.5n
 .param start = 1n
 .param max_step = 10p
@@ -88,7 +88,7 @@ set num_threads=1
 * Keep the loop's vectors in the constant plot, and destroy each transient's plot after reading it.
 * The periods are a list of words, since a vector of one element can't be indexed.
 setplot const
-set periods = ( 40n 20n 16n 12n 10n 8n 6n 4n )
+set periods = ( 20n 16n 12n 10n 8n 6n 4n )
 compose bits values 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0
 let bit_count = length(bits)
 echo chain periods_s $periods

@@ -11,6 +11,7 @@ and signed off by ``signoff run signoff/acslice.toml``.
 
    slice_template
    operating_point
+   operating_point_study
    mobile_inv
    inv_chain
    transient_model

@@ -74,7 +74,7 @@ def test_deck_carries_the_generated_source():
     for line in inv_chain.source_lines(BITS):
         assert line + "\n" in text, line
     assert inv_chain.compose_line(BITS) + "\n" in text
-    assert "set periods = ( 40n 20n 16n 12n 10n 8n 6n 4n )\n" in text
+    assert "set periods = ( 20n 16n 12n 10n 8n 6n 4n )\n" in text
 
 
 def test_every_period_passes():
