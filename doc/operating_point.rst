@@ -69,18 +69,17 @@ The operating point must keep these limits in every state and at every corner.
        ``thin_gate_voltage`` judges each gate against every terminal over the transients.
    * - Thick-oxide gate voltage
      - 3.3 V
-     - MN1 of both elements, gate and drain on a bias line. 3.3 V is the nominal supply of the
-       kit's 3.3 V devices. The process specification's own maximum was not read, because the
-       PDF does not yield its text on this machine. Rows ``mos_gate_vggd`` and
-       ``thick_gate_voltage``.
+     - MN1 of both elements, gate and drain on a bias line. 3.3 V is the HV-NMOS gate-source
+       maximum of the SG13G2 Process Specification, section 2.4, at 27 C for a gate of 0.6 um or
+       longer. Rows ``mos_gate_vggd`` and ``thick_gate_voltage``.
    * - Bias supply headroom
      - at least 0.15 V
      - 0.9 times 3.3 V less VGGD is 1.37 V (row ``bias_headroom``)
    * - Bias error
      - 50 mV
      - With both lines 50 mV high, Ip per emitter is 79.0, 89.4 and 75.5 uA at typ, slow and
-       fast (row ``ndr_peak_per_emitter``). A held 0 survives a VGGD droop of 160, 360 and 70 mV
-       at typ, slow and fast (row ``inv_hold_droop``, see below).
+       fast (row ``ndr_peak_per_emitter``). A held 0 is lost at a VGGD droop of 160, 360 and
+       70 mV at typ, slow and fast (row ``inv_hold_droop``, see below).
 
 The load's base node rises above VS while the inverter holds a 1 (to about 1.5 to 1.8 V). This
 is a reverse-biased drain junction of MN2L, not a gate-oxide stress, and its rating in the
@@ -360,4 +359,35 @@ slow. The VS high level of 1.0 V therefore leaves at least 0.2 V below it, and t
 window leaves 0.276 V above it at fast. Which stack latches which way depends on the balance of
 load and driver, which is a matter for each gate and is judged by its own bench.
 
-UNMET_SECTION
+What the point does not meet
+----------------------------
+
+No point of the study meets every criterion at every corner. The drawn point decides both inputs
+right at every corner, is bistable with a hold ratio of at least 4.35, and keeps the collector,
+collector-emitter and gate-oxide budgets. It misses these, each of which stands open in
+``signoff/pending`` with its figures:
+
+- The stable 1. At VS high with the input at 0 the stable 1 is 0.74 V at every corner, below the
+  0.8 V 1 level that the fan-out's turnover sets, and only 21 to 54 mV above the turnover at fast.
+  A latched 1 is held near VS by charge on the load's base, which decays over microseconds, so the
+  held 1 never reaches its DC point in the hold bench, and the library states a retention time at
+  every corner.
+- The VS window at fast. 2 Vv of the element is 1.088 V, so the upper margin is 0.088 V against
+  the row's 0.1 V, and the gate's own window ends 0.07 V above VS.
+- The margin under mismatch. The turnover spreads with a sigma of tens of millivolts under the
+  kit's mismatch models, which leaves a margin of only a few sigma to the 1 level at fast (see
+  :doc:`mobile_inv`).
+- The droop margin at fast, 70 mV, is below the 90 mV of droop that the planned row bench names
+  for a row of gates holding 1. The study's candidate with VGGD at 1.65 V holds 120 mV, at
+  1.44 mA per emitter against the 1.5 mA budget (:doc:`operating_point_study`).
+
+The smallest change of structure that the study points to is a higher VS high level with a
+wider window at fast. The stable 1 follows VS: at VS 1.1 V it is 0.824, 0.794 and 0.828 V at typ,
+slow and fast with one fan-out, against 0.744, 0.737 and 0.754 V at 1.0 V, and both inputs still
+decide right (VS table of :doc:`operating_point_study`, ``benches/study/run_op_point.py``). The
+fast window of the gate's own curves ends at 1.070 V, so VS 1.1 V needs an element whose valley
+lies about 0.1 V higher at fast. The study shows that a wider MN2 moves the valley the wrong way,
+and it did not find a device change that moves it up. The second route is the one the
+architecture plans: bias lines from acs_vgg_bias that track the corner would let VGGL fall at
+fast, where the load is strongest, and lower the fast turnover that sets the 1 level. Neither
+route has been drawn or run beyond these first-look figures.
