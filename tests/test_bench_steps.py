@@ -39,6 +39,7 @@ POINTS = {
     "inv_hold": ("typ", {"held_0_end": "level", "held_1_end": "level", "held_0_rise_0_ns": "share",
                          "held_0_base_offset_mv": "millivolts", "held_1_base_offset_mv": "millivolts"}),
     "inv_chain": ("typ", CHAIN_KINDS),
+    "inv_turnover": ("fast", {"turnover": "volts", "turnovers": "count"}),
 }
 
 
