@@ -31,7 +31,7 @@ thick because the hold condition puts the bias lines above the 1.32 V limit of a
      - acs_vgg_bias makes both lines from it; its headroom over VGGD is 1.37 V
    * - 0 level
      - at most 0.2 V
-     - 0.39 V or more below the input level at which a fan-out turns over
+     - 0.38 V or more below the input level at which a fan-out turns over
    * - 1 level
      - at least 0.8 V
      - 0.05 V or more above the highest turnover, 0.716 V at fast, rounded up to 50 mV
@@ -190,21 +190,41 @@ turnover by at least 50 mV at every corner (rows ``inv_noise_margin_low`` and
      - slow
      - fast
    * - Input turnover
-     - TURN_TYP V
-     - TURN_SLOW V
-     - TURN_FAST V
+     - 0.656 V
+     - 0.578 V
+     - 0.716 V
    * - Margin to the 0 level of 0.2 V
-     - NML_TYP V
-     - NML_SLOW V
-     - NML_FAST V
+     - 0.456 V
+     - 0.379 V
+     - 0.516 V
    * - Margin to the 1 level of 0.8 V
-     - NMH_TYP V
-     - NMH_SLOW V
-     - NMH_FAST V
+     - 0.144 V
+     - 0.221 V
+     - 0.084 V
 
-The highest turnover, at fast, sets the 1 level at 0.8 V. Under the kit's mismatch models the
+The highest turnover, at fast, sets the 1 level at 0.8 V. The figures are those of
+``signoff run signoff/acslice.toml`` for this release. Under the kit's mismatch models the
 turnover spreads (30 samples a corner, rows ``inv_noise_margin_low_mismatch`` and
-``inv_noise_margin_high_mismatch``), and :doc:`mobile_inv` states the decision margin in sigma.
+``inv_noise_margin_high_mismatch``, each judged as the mean less three sigma).
+
+.. list-table:: Decision margin under mismatch, 30 samples a corner (inv_turnover)
+   :header-rows: 1
+
+   * - Margin
+     - typ
+     - slow
+     - fast
+   * - To the 0 level, mean and sigma
+     - 0.441 V, 34 mV (13 sigma)
+     - 0.364 V, 31 mV (11.6 sigma)
+     - 0.493 V, 55 mV (9.0 sigma)
+   * - To the 1 level, mean and sigma
+     - 0.159 V, 34 mV (4.7 sigma)
+     - 0.236 V, 31 mV (7.5 sigma)
+     - 0.107 V, 55 mV (1.9 sigma)
+
+The mean and sigma are read from the bounds that the run prints for each row (the mean less and
+plus three sigma), so they carry that rounding.
 
 Hold margin
 -----------
@@ -224,30 +244,30 @@ lost: no stable point at or below 0.2 V, or a hold ratio under 1.
      - fast
      - Row and limit
    * - Stable 0
-     - ST0_TYP V
-     - ST0_SLOW V
-     - ST0_FAST V
+     - 0.015 V
+     - 0.012 V
+     - 0.023 V
      - ``inv_stable_0``, at most 0.2 V
    * - Stable 1
-     - ST1_TYP V
-     - ST1_SLOW V
-     - ST1_FAST V
+     - 0.740 V
+     - 0.737 V
+     - 0.737 V
      - ``inv_stable_1``, at least 0.8 V (missed)
    * - Hold ratio
-     - HR_TYP
-     - HR_SLOW
-     - HR_FAST
+     - 9.84
+     - 20.96
+     - 4.35
      - ``inv_hold_ratio``, at least 3
    * - VGGD droop that loses a held 0
-     - DR_TYP mV
-     - DR_SLOW mV
-     - DR_FAST mV
+     - 160 mV
+     - 360 mV
+     - 70 mV
      - ``inv_hold_droop``, at least 50 mV
 
-The fast corner's droop bounds acs_vgg_bias: a gate holding 1 draws BIAS_FAST uA from VGGD at
+The fast corner's droop bounds acs_vgg_bias: a gate holding 1 draws 12.3 uA from VGGD at
 fast (the switched bias-line current above), so a row of n gates with one holding 0 droops that
 gate's line by (n - 1) times that current times the source's output resistance. For the held 0
-to survive 50 mV, the source must stay below about RMAX ohm for a row of 16 gates. The transient
+to survive 50 mV, the source must stay below about 270 ohm for a row of 16 gates. The transient
 droop of a row is not judged yet (``planned:spec:bias_droop``).
 
 The stable 1 lies below the 1 level at every corner. At VS high the load can hold Y only where
@@ -368,15 +388,15 @@ collector-emitter and gate-oxide budgets. It misses these, each of which stands 
 ``signoff/pending`` with its figures:
 
 - The stable 1. At VS high with the input at 0 the stable 1 is 0.74 V at every corner, below the
-  0.8 V 1 level that the fan-out's turnover sets, and only 21 to 54 mV above the turnover at fast.
+  0.8 V 1 level that the fan-out's turnover sets, and only 21 mV above the turnover at fast.
   A latched 1 is held near VS by charge on the load's base, which decays over microseconds, so the
   held 1 never reaches its DC point in the hold bench, and the library states a retention time at
   every corner.
 - The VS window at fast. 2 Vv of the element is 1.088 V, so the upper margin is 0.088 V against
   the row's 0.1 V, and the gate's own window ends 0.07 V above VS.
-- The margin under mismatch. The turnover spreads with a sigma of tens of millivolts under the
-  kit's mismatch models, which leaves a margin of only a few sigma to the 1 level at fast (see
-  :doc:`mobile_inv`).
+- The margin under mismatch. Over 30 samples of the kit's mismatch models the turnover's sigma is
+  34, 31 and 55 mV at typ, slow and fast, so the 1 level clears it by 4.7, 7.5 and 1.9 sigma, and
+  the fast corner's mean less three sigma is -58 mV (row ``inv_noise_margin_high_mismatch``).
 - The droop margin at fast, 70 mV, is below the 90 mV of droop that the planned row bench names
   for a row of gates holding 1. The study's candidate with VGGD at 1.65 V holds 120 mV, at
   1.44 mA per emitter against the 1.5 mA budget (:doc:`operating_point_study`).

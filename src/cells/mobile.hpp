@@ -10,8 +10,8 @@ namespace acs::cells {
 // Longest time a high output holds while VS stays high, in ns. The Verilog models drive X past it.
 constexpr double kRetentionNs = 10000;
 
-// Inverter sizes in nm. The load has two emitters, so that its peak current at the fast corner
-// stays within the npn13G2 budget per emitter.
+// Inverter sizes in nm. Both bias lines sit at one level, so the load's second emitter is what
+// makes it the stronger element and lets the driver fold first for A = 0.
 struct MobileInvSizes {
     NdrSizes load = [] { NdrSizes sizes; sizes.nx = 2; return sizes; }();
     NdrSizes driver;
