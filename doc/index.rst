@@ -242,16 +242,15 @@ bench rows, faults and blocks of the specification that are not built yet.
        has a logic function. After the run, ``make test`` compares signoff logic's verdict and
        levels for acs_mobile_inv_1 with the project's ``inv_logic`` bench
    * - spec
-     - the rows of :doc:`operating_point` and :doc:`mobile_inv`, at typ, slow and fast (retention
-       at slow and fast), on the extracted netlists
+     - the rows of :doc:`operating_point`, :doc:`mobile_inv` and :doc:`inv_chain`, at typ, slow
+       and fast, on the extracted netlists
    * - faults
-     - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail) and ``slice_pitch_shifted``,
-       ``slice_pitch_narrowed`` and ``row_pitch_narrowed`` (drc of an array must fail) are
-       caught; a pitch one grid step short brings two slices' ThickGateOx closer than TGO.e.
-       ``row_pitch_widened`` is not caught, and stands in ``signoff/pending`` as a listed miss
-       with its reason. ``mn2_widened`` (the ``ndr_vs_below_2vv`` row must fail) and
-       ``vggl_vggd_swapped`` (logic of acs_mobile_inv_1 must fail) are not caught while the
-       benches keep the thin-oxide bias: with the thick-oxide MN1 that row and that check fail
-       without the fault too
+     - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail), ``slice_pitch_shifted``,
+       ``slice_pitch_narrowed`` and ``row_pitch_narrowed`` (drc of an array must fail) and
+       ``npn_emitters_swapped`` (logic of acs_mobile_inv_1 must fail) are caught; a pitch one
+       grid step short brings two slices' ThickGateOx closer than TGO.e. Three stand in
+       ``signoff/pending`` as listed misses with their reasons: ``row_pitch_widened``,
+       ``mn2_widened``, whose window row already misses at fast without the fault, and
+       ``vggl_vggd_swapped``, which changes nothing while both bias lines are at 1.6 V
 
 ``make drc`` and ``make lvs`` run one check while you work.

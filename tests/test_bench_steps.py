@@ -36,8 +36,8 @@ POINTS = {
     "recovery": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
     "inv_array": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
     "retention": ("slow", {"retention_least_ns": "share"}),
-    "inv_hold": ("typ", {"held_0_end": "level", "held_1_end": "level", "held_0_rise_0_ns": "share",
-                         "held_0_base_offset_mv": "millivolts", "held_1_base_offset_mv": "millivolts"}),
+    "inv_hold": ("typ", {"held_0_end": "level", "held_1_end": "level", "held_0_base_offset_mv": "millivolts",
+                         "held_1_base_offset_mv": "millivolts"}),
     "inv_chain": ("typ", CHAIN_KINDS),
     "inv_turnover": ("fast", {"turnover": "volts", "turnovers": "count"}),
 }
