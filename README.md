@@ -7,7 +7,9 @@ The cells are slices on one template, so that they abut into a nanopipelined add
 The first cell is acs_ndr_1, the NDR element on its own, with an abutment array that proves the
 template. The second is acs_mobile_inv_1, the MOBILE inverter, with an array that abuts it to
 itself and to acs_ndr_1. The user guide is in doc/ (start at doc/index.rst). The element's
-operating point is in doc/operating_point.rst, and the inverter's in doc/mobile_inv.rst.
+operating point is in doc/operating_point.rst, and the inverter's in doc/mobile_inv.rst. The study
+that chose the thick-oxide point, `python3 benches/study/run_op_point.py`, takes about six minutes on
+three workers and is not part of `make test`; doc/operating_point_study.rst holds its tables.
 The guide's page on the four-phase inverter chain gives the shortest clock period of four
 inverters in a pipeline and their energy per bit.
 
