@@ -32,13 +32,13 @@ and the bit itself at stages 1 and 3. A bit is right only when all four stages r
      - 1.0 V
      - VS high level, and the input's 1
    * - ``vggl``, ``vggd``
-     - 1.7 V, 1.6 V
-     - bias lines, the same at every corner, as a bias supply above VDD gives them
+     - 1.6 V, 1.6 V
+     - bias lines, the same at every corner, as the bias supply gives them
    * - ``level_0``
      - 0.2 V
      - a valid 0 is at or below it
    * - ``level_1``
-     - 0.6 V
+     - 0.8 V
      - a valid 1 is at or above it
    * - ``edge``
      - 0.5 ns
@@ -50,7 +50,7 @@ and the bit itself at stages 1 and 3. A bit is right only when all four stages r
      - 10 ps
      - maximum transient step
    * - period list
-     - 40, 20, 16, 12, 10, 8, 6, 4 ns
+     - 20, 16, 12, 10, 8, 6, 4 ns
      - ``set periods`` in the control block, longest first
 
 The PRBS is PRBS7, x^7 + x^6 + 1, from the seed 1011010 with the output taken from register stage
@@ -63,7 +63,7 @@ For each period the bench sets the period, resets the circuit, sets qco to 0 on 
 again, since a reset restores the kit's value, and runs 1 ns plus 21 periods. It stops at
 the first period with a wrong bit. Each stage has its own VS, VGGL and VGGD source, and each
 source's power is integrated over the stage's own 20 periods from its phase's first rise, so
-that the fifth stage's energy stays out. A run of the whole list is 244400 points.
+that the fifth stage's energy stays out. A run of the whole list is 160300 points.
 
 Figures
 -------
@@ -79,11 +79,11 @@ passing period or ran past a failing one.
 
    * - Figure
      - Meaning
-   * - ``wrong_bits_40ns`` and so on
+   * - ``wrong_bits_20ns`` and so on
      - bits read wrong at each period tried
    * - ``period_ns``
-     - the period before the first one with a wrong bit; twice the longest period where even
-       that one fails
+     - the period before the first one with a wrong bit, or 40 ns, twice the longest period,
+       where even 20 ns has a wrong bit
    * - ``energy_vs_fj``
      - energy from VS per bit and stage at ``period_ns``, the four chain stages only
    * - ``energy_vggl_fj``, ``energy_vggd_fj``
@@ -96,13 +96,13 @@ limit. Where no period passes, no energy is printed, and the energy rows read as
 Results
 -------
 
-The figures below were made by ``signoff sim signoff/acslice.toml inv_chain --corner NAME`` on the
-cells as drawn on this branch, whose MN1 is the thin-oxide sg13_lv_nmos of 0.3/1.4 um in both
-elements, with Nx 2 in the load. The bench's bias of 1.7 and 1.6 V is above the 1.32 V gate limit
-of that device, and is meant for the thick-oxide MN1 that the operating point moves to, so these
-figures show the bench working, not the gate at its final point.
+The figures below are those of the sign-off run of this release,
+``signoff run signoff/acslice.toml``, on the extracted cells at the operating point of
+:doc:`operating_point`. Each corner's log is
+``build/signoff/acslice/spec/inv_chain/CORNER/run.log``, and ``benches/inv_chain.py`` prints the
+figures to ``post.log`` beside it.
 
-.. list-table:: inv_chain on the extracted cells of this branch
+.. list-table:: inv_chain at the operating point (``signoff run signoff/acslice.toml``)
    :header-rows: 1
 
    * - Figure
@@ -110,92 +110,67 @@ figures show the bench working, not the gate at its final point.
      - slow
      - fast
    * - ``chain_period``, at most 20 ns
-     - 4 ns
-     - 80 ns, not met
-     - 40 ns, not met
-   * - wrong bits, 40 ns
-     - 0
-     - 20
-     - 0
+     - 16 ns
+     - 12 ns
+     - 20 ns
+   * - Highest clock rate, one over ``period_ns``
+     - 62.5 MHz
+     - 83.3 MHz
+     - 50 MHz
    * - wrong bits, 20 ns
      - 0
+     - 0
+     - 0
+   * - wrong bits, 16 ns
+     - 0
+     - 0
+     - 8
+   * - wrong bits, 12 ns
+     - 8
+     - 0
      -
-     - 20
-   * - wrong bits, 16 to 4 ns
-     - 0 at each
+   * - wrong bits, 10 ns
      -
+     - 8
      -
    * - ``energy_vs_fj``
-     - 1247.4 fJ
-     - not measured
-     - 5917 fJ
+     - 283.7 fJ
+     - 200.1 fJ
+     - 365.3 fJ
    * - ``energy_vggl_fj``
-     - 73.0 fJ
-     - not measured
-     - 829.1 fJ
+     - 58.5 fJ
+     - 35.6 fJ
+     - 100.2 fJ
    * - ``energy_vggd_fj``
-     - 71.8 fJ
-     - not measured
-     - 1301.1 fJ
-   * - ``signoff sim`` run time, elapsed
-     - 262 s
-     - 118 s
-     - 146 s
+     - 54.2 fJ
+     - 32.2 fJ
+     - 96.7 fJ
+   * - Energy per bit and stage, all three sources
+     - 396.4 fJ
+     - 267.9 fJ
+     - 562.2 fJ
 
-At slow every read of the 40 ns run is a 0 (the greatest Y is 12 mV), so every stage latches 0
-whatever its input. At fast the chain passes at 40 ns and reads every bit wrong at 20 ns. At typ
-the chain passes at every period of the list, so 4 ns is the shortest period tried, not the
-shortest that works. The VS energy hardly depends on the period, 1.251 pJ a stage and bit at
-40 ns and 1.247 pJ at 4 ns at typ. Almost all of it is drawn in the first nanosecond after VS
-rises, when the load's npn13G2, which the bias line has driven into saturation while VS was low,
-takes about 2 mA from VS (a probe of the 20 ns run at typ). The bias lines draw their current
-throughout, so their energy grows with the period, from 73.0 and 71.8 fJ at 4 ns to 975.1 and
-866.5 fJ at 40 ns for VGGL and VGGD at typ.
+The row ``chain_period`` passes at every corner. The chain hands on all 20 bits at 20 ns at every
+corner, the period at which VS is low for 10 ns, the least VS low time that the library states.
+At typ and slow it also passes shorter periods, 16 and 12 ns, where VS is low for only 8 and 6 ns.
+At fast the chain fails at 16 ns, so 20 ns is the shortest period that works there, and the fast
+corner sets the highest clock rate of the chain at 50 MHz. The energies are taken at each corner's
+own shortest passing period, so they do not compare one to one across corners.
 
-At typ, where every period runs, ``signoff sim`` took 262 and 329 s in two runs on one core, each
-with another simulation beside it, inside the 6 minutes a corner may take.
+At each first failing period the wrong bits are the eight 0 bits of the PRBS, the bits on which
+stage 0 must latch a 1. At typ and slow stage 0 reads near 0 on all eight (0.033 and 0.024 V), and
+the later stages pass the wrong value on. At fast stage 0 misses its 1 on seven of them, and on
+the last bit stage 2 reads wrong. At every passing period the least read 1 is 0.964 V or more and
+the greatest read 0 is 0.020 V or less.
 
 Time step
 ---------
 
-``tests/test_bench_steps.py`` reruns the chain at typ at its shortest passing period, 4 ns, with
-the step halved to 5 ps, and compares every read, its state, the count of wrong bits and the
-three energies. It then reads the same period once with the kit's model as shipped, at 10 ps.
-
-.. list-table:: inv_chain at typ and 4 ns (tests/test_bench_steps.py)
-   :header-rows: 1
-
-   * - Figure
-     - qco 0, 10 ps
-     - qco 0, 5 ps
-     - Shipped model, 10 ps
-   * - wrong bits
-     - 0
-     - 0
-     - 20
-   * - greatest move of a read from 10 ps
-     -
-     - 0.018 mV
-     - 0.983 V
-   * - ``energy_vs_fj``
-     - 1247.4 fJ
-     - 1248.2 fJ
-     - 1292.1 fJ
-   * - ``energy_vggl_fj``
-     - 73.0 fJ
-     - 73.0 fJ
-     - 116.4 fJ
-   * - ``energy_vggd_fj``
-     - 71.8 fJ
-     - 71.8 fJ
-     - 36.7 fJ
-
-Halving the step moves no read by more than 0.02 mV and no energy by more than 0.06 %, and
-changes no state. With the kit's model as shipped every stage latches 0, whatever its input, so
-the 40 reads that are a 1 with qco 0 read 0 and all 20 bits are wrong. The test took 382 s with
-the ``signoff sim`` run it starts from. That decision differs from the one with qco 0 and stands as a listed
-miss in ``signoff/pending``. It is the largest effect of the shipped model on any bench so far,
-and no figure of the chain is taken from a shipped-model run.
+``tests/test_bench_steps.py`` reruns the chain at one period with the step halved to 5 ps and
+reads it once with the kit's model as shipped, at 10 ps. That test is not part of the sign-off
+run, and the table this section gave before was measured on the thin-oxide cells of the first
+operating point, so it is dropped. The halving and shipped-model reads of the chain at the present
+point are not restated here. No figure of the chain is taken from a shipped-model run.
 
 Comparison with kit cells
 -------------------------
@@ -221,11 +196,13 @@ wiring are left out.
      - acs_mobile_inv_1
      - sg13g2_inv_1 and sg13g2_dlhq_1
    * - Area
-     - 130.6 um² (17.28 by 7.56 um)
+     - 141.5 um² (18.72 by 7.56 um)
      - 36.3 um² (5.4 and 30.8 um²)
    * - Energy per bit and stage
-     - 1392 fJ at 4 ns (VS 1247, VGGL 73, VGGD 72 fJ)
+     - 396.4 fJ at 16 ns (VS 283.7, VGGL 58.5, VGGD 54.2 fJ)
      - 38.0 fJ (26.4 fJ of clock every bit, 20.1 fJ on each change)
 
-On the cells of this branch the MOBILE stage takes 3.6 times the pair's area and about 37 times
-its energy per bit at typ, most of it the VS current into the saturated load as VS rises.
+At typ the MOBILE stage takes 3.9 times the pair's area and about 10 times its energy per bit.
+The MOBILE figure comes from the sign-off run above and the pair's from ``scripts/kit_pair.py``.
+The MOBILE figure is taken at its shortest passing period. The kit pair's figure does not depend
+on the period, since its leakage is left out.
