@@ -1,7 +1,7 @@
 MOBILE inverter input turnover
 * inv_turnover: the input level of acs_mobile_inv_1 at which its decision turns from 1 to 0, and the
 * noise margins it leaves to the stated 0 and 1 levels
-* Point count: 3.5 ns over 10 ps is 350 points a run, 11 coarse runs and 7 refining runs a corner
+* Point count: 3.5 ns over 10 ps is 350 points a run, 21 coarse runs and 6 refining runs a corner
 
 * Operating point
 .param vs_high = 1.0
@@ -23,8 +23,8 @@ MOBILE inverter input turnover
 .csparam read_at = {vs_delay + edge + read_after}
 .csparam run_end = {vs_delay + edge + read_after + 0.5n}
 .csparam max_step = {max_step}
-.csparam coarse_step = 0.1
-.csparam refinements = 7
+.csparam coarse_step = 0.05
+.csparam refinements = 6
 
 * Gate with its input at a held level and its fanout of three inverters, whose VS stays low
 XDUT A Y VGGD VGGL VS VDD 0 acs_mobile_inv_1

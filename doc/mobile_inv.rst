@@ -356,7 +356,7 @@ output.
        to any of its terminals.
    * - ``inv_turnover``
      - Holds A at a level, raises VS with a 0.5 ns edge and reads Y 2 ns after VS is high. It
-       steps A from 0 to 1.0 V in 0.1 V steps, halves the bracket of the change seven times, and
+       steps A from 0 to 1.0 V in 50 mV steps, halves the bracket of the change six times, and
        prints the turnover and its margins to the 0 and 1 levels. The fan-out's VS stays low.
    * - ``retention``
      - Latches a 1 with a 0.5 ns edge and holds VS high for 100 us, at a 10 ps maximum step for

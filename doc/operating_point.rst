@@ -177,8 +177,8 @@ Signal levels
 Every MOBILE input is driven by another gate, so the 0 and 1 levels follow from the input level
 at which a fan-out gate's decision turns over. The ``inv_turnover`` bench holds the input of the
 extracted acs_mobile_inv_1 at a level, raises VS with a 0.5 ns edge and reads Y 2 ns after VS is
-high, with a fan-out of three. It steps the input from 0 to 1.0 V in 0.1 V steps, counts the
-changes of decision, and halves the bracket of the change seven times. Each level must clear the
+high, with a fan-out of three. It steps the input from 0 to 1.0 V in 50 mV steps, counts the
+changes of decision, and halves the bracket of the change six times. Each level must clear the
 turnover by at least 50 mV at every corner (rows ``inv_noise_margin_low`` and
 ``inv_noise_margin_high``).
 

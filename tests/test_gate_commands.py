@@ -9,7 +9,7 @@ import tomllib
 import pytest
 
 from conftest import BUILD, ROOT
-from test_iv import fake_program, kit, path_without, project_copy, run, spiceinit
+from test_iv import fake_program, kit, model_libraries, path_without, project_copy, run, spiceinit
 
 CORNERS = ["typ", "slow", "fast"]
 EDGES = ["0.1", "0.3", "1"]
@@ -284,8 +284,7 @@ def test_driver_peak_against_a_second_simulation(tmp_path):
     # Sweep the schematic element alone on the driver's bias, with ngspice's own meas
     folder = tmp_path / "driver"
     folder.mkdir()
-    models = f"{kit()}/libs.tech/ngspice/models"
-    (folder / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerMOShv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
+    (folder / "models.spice").write_text(model_libraries())
     (folder / ".spiceinit").write_text(spiceinit())
     shutil.copy(ROOT / "cells/acs_ndr_1.cdl", folder)
     shutil.copy(ROOT / "tests/cases/inv_schematic_driver.sp", folder / "deck.sp")

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 from test_benches import check_absent, simulate
-from test_iv import kit, spiceinit
+from test_iv import model_libraries, spiceinit
 from test_mobile_benches import qco_check
 from test_mobile_second import bench_figures
 
@@ -298,8 +298,7 @@ def test_stable_1_against_a_free_operating_point(tmp_path):
     netlist = ROOT / "build/signoff/acslice.sim.inv_bistable/netlists/acs_mobile_inv_1.spice"
     assert netlist.exists(), f"signoff sim left no {netlist}"
     shutil.copy(netlist, tmp_path / "netlist.spice")
-    models = f"{kit()}/libs.tech/ngspice/models"
-    (tmp_path / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerMOShv.lib mos_tt\n.lib {models}/cornerHBT.lib hbt_typ\n")
+    (tmp_path / "models.spice").write_text(model_libraries())
     (tmp_path / ".spiceinit").write_text(spiceinit())
     shutil.copy(CASES / "inv_free_operating_point.sp", tmp_path / "deck.sp")
 

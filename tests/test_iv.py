@@ -36,6 +36,13 @@ def kit():
     return f"{root}/ihp-sg13g2"
 
 
+def model_libraries(process="tt", hbt="typ"):
+    """The kit's thin- and thick-oxide MOS and HBT model sections of one corner, as .lib lines."""
+    models = f"{kit()}/libs.tech/ngspice/models"
+    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n.lib {models}/cornerMOShv.lib mos_{process}\n"
+            f".lib {models}/cornerHBT.lib hbt_{hbt}\n")
+
+
 def spiceinit():
     folder = f"{kit()}/libs.tech/ngspice/osdi"
     models = sorted(f"{folder}/{name}" for name in os.listdir(folder) if name.endswith(".osdi"))

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from test_iv import kit, spiceinit
+from test_iv import model_libraries, spiceinit
 
 
 def bench_figures(bench, corner="typ"):
@@ -27,8 +27,7 @@ def bench_figures(bench, corner="typ"):
 
 def run_case(folder, case, process, hbt):
     """The log of one schematic case deck, run with plain ngspice."""
-    models = f"{kit()}/libs.tech/ngspice/models"
-    (folder / "models.spice").write_text(f".lib {models}/cornerMOSlv.lib mos_{process}\n.lib {models}/cornerMOShv.lib mos_{process}\n.lib {models}/cornerHBT.lib hbt_{hbt}\n")
+    (folder / "models.spice").write_text(model_libraries(process, hbt))
     (folder / ".spiceinit").write_text(spiceinit())
     shutil.copy(ROOT / "cells/acs_mobile_inv_1.cdl", folder)
     shutil.copy(ROOT / "tests/cases" / case, folder / "deck.sp")
