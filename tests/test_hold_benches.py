@@ -115,6 +115,29 @@ def test_bistable_least_and_greatest(tmp_path, deeper):
     check_near(figures, "stable_1", 0.85, VOLTS)
 
 
+# VGGD droop: the bench lowers VGGD from 1.6 V in 10 mV steps. Lost just under 50 mV of droop is
+# found at the fifth step, and just over it at the sixth.
+@pytest.mark.parametrize("lost_below, droop", [(1.6 - 0.045, 50), (1.6 - 0.055, 60)])
+def test_bistable_droop_either_side_of_a_step(tmp_path, lost_below, droop):
+    result, figures = run_cleanly(tmp_path, "inv_bistable", f"bench_droop_gate lost_below={lost_below}")
+    check_near(figures, "hold_droop_mv", droop, 0.001)
+    assert re.search(r"(?m)^held 0 lost with VGGD \S+ V low: stable point found 0", result.stdout), result.stdout
+
+
+def test_bistable_droop_kept_through_every_step(tmp_path):
+    result, figures = run_cleanly(tmp_path, "inv_bistable", "bench_droop_gate lost_below=0")
+    check_absent(figures, ["hold_droop_mv"])
+    assert "the held 0 survives every stated droop" in result.stdout
+
+
+# A load current from 0.18 V up keeps the stable 0 at 0.15 V but lowers the hold ratio to 1.5 / 2,
+# so the held 0 is lost by its ratio
+def test_bistable_droop_lost_by_the_ratio(tmp_path):
+    result, figures = run_cleanly(tmp_path, "inv_bistable", f"bench_droop_gate lost_below={1.6 - 0.025} extra=1 from=0.18")
+    check_near(figures, "hold_droop_mv", 30, 0.001)
+    assert re.search(r"(?m)^held 0 lost with VGGD \S+ V low: stable point found 1, hold ratio 0\.", result.stdout), result.stdout
+
+
 # Stable levels just either side of the 0 and the 1 level
 LEVELS = {
     "0 just under": (net(n3=-0.01, n2=1), "stable_0", zero(0.1, 1, -0.01), True),

@@ -155,6 +155,52 @@ def test_npn_stress_renamed_devices(tmp_path):
     check_absent(figures, STRESS)
 
 
+# inv_turnover. The bench steps A by 50 mV from 0 and halves the first 1-to-0 bracket six times,
+# so it finds a turnover within 0.8 mV.
+TURN_VOLTS = 0.001
+
+
+@pytest.mark.parametrize("turn", [0.6, 0.7495, 0.7505])
+def test_turnover_and_margins(tmp_path, turn):
+    figures = simulate_cleanly(tmp_path, "inv_turnover", gate(f"bench_turn_gate turn={turn}"))
+    check_near(figures, "turnovers", 1, 0)
+    check_near(figures, "turnover", turn, TURN_VOLTS)
+    check_near(figures, "noise_margin_low", turn - 0.2, TURN_VOLTS)
+    check_near(figures, "noise_margin_high", 0.8 - turn, TURN_VOLTS)
+
+
+# Just either side of the 50 mV margin to the 1 level: 0.7495 V leaves more, 0.7505 V less
+def test_turnover_margin_either_side_of_its_limit(tmp_path):
+    (tmp_path / "inside").mkdir()
+    (tmp_path / "outside").mkdir()
+    first = simulate_cleanly(tmp_path / "inside", "inv_turnover", gate("bench_turn_gate turn=0.7495"))
+    second = simulate_cleanly(tmp_path / "outside", "inv_turnover", gate("bench_turn_gate turn=0.7505"))
+    assert first["noise_margin_high"] > 0.05 > second["noise_margin_high"]
+
+
+# A second change of decision after the first 1-to-0 change, and before it; the turnover is the
+# 1-to-0 change either way
+@pytest.mark.parametrize("model, turn", [("bench_turn_gate turn=0.4 back=0.8", 0.4),
+                                         ("bench_turn_gate turn=0.6 under=0.2", 0.6)])
+def test_turnover_takes_the_one_to_zero_change(tmp_path, model, turn):
+    figures = simulate_cleanly(tmp_path, "inv_turnover", gate(model))
+    check_near(figures, "turnovers", 2, 0)
+    check_near(figures, "turnover", turn, TURN_VOLTS)
+
+
+def test_turnover_never_reached(tmp_path):
+    result, figures = simulate(tmp_path, "inv_turnover", gate("bench_turn_gate turn=2"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    check_near(figures, "turnovers", 0, 0)
+    check_absent(figures, ["turnover", "noise_margin_low", "noise_margin_high"])
+
+
+def test_turnover_with_misnamed_devices(tmp_path):
+    result, figures = simulate(tmp_path, "inv_turnover", gate("bench_turn_gate", load="XQ1", driver="XQ2"))
+    assert errors(result), "a qco setting of a missing device gave no error"
+    assert qco_check(tmp_path, "inv_turnover").returncode != 0
+
+
 # mobile_inv
 
 @pytest.mark.parametrize("high", [0.79, 0.81])

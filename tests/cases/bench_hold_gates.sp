@@ -30,6 +30,15 @@ BBL BL VSS V = 0.5 + 0.5 * V(Y, VSS)
 BBD BD VSS V = 0.3 - 0.2 * V(Y, VSS)
 .ends
 
+* Gate for the droop search of inv_bistable: the net-current gate above, with an extra load
+* current of extra uA into Y, where Y lies above from, while VGGD lies below lost_below. From
+* below the sweep it lifts the net current over zero up to the 0 level, so that the stable 0 is
+* lost; from just under the 0 level it leaves the stable 0 and lowers only the hold ratio.
+.subckt bench_droop_gate A Y VGGD VGGL VS VDD VSS BL BD lost_below=0 extra=5 from=-10
+XNET A Y VGGD VGGL VS VDD VSS BL BD bench_net_gate
+BEXTRA VS Y I = (V(VGGD, VSS) < {lost_below}) * (V(Y, VSS) > {from}) * {extra * 1u}
+.ends
+
 * Gate for inv_hold. In DC it has the net current and base nodes above, by default with stable
 * points at 0.1 and 0.9 V and an unstable one at 0.5 V. In a transient Y follows a target
 * through 1 S, with the base nodes at set values. MEMO charges while A is high, so that the gate

@@ -37,6 +37,16 @@ BDRIVER Y VSS I = pwl(V(Y, VSS), -10, 0, 0, 0, {drive_vp}, {drive_ip}, {drive_vv
 + 1.3, {drive_end}, 10, {drive_end})
 .ends
 
+* Gate for inv_turnover: Y is 0.95 VS where it decides 1 and 0.05 VS where it decides 0. It decides 0
+* with A between turn and back, and also with A below under, so that a case can add a second
+* change of decision after the first 1-to-0 change or before it.
+.subckt bench_turn_gate A Y VGGD VGGL VS VDD VSS LOAD DRIVE turn=0.5 back=10 under=-10
+BY VSS Y I = (time > 0) * (V(VS, VSS) * ((V(A, VSS) > {turn}) * (V(A, VSS) < {back}) + (V(A, VSS) < {under}) > 0
++ ? 0.05 : 0.95) - V(Y, VSS))
+BLOAD_CONTROL LOAD VSS V = 0
+BDRIVE_CONTROL DRIVE VSS V = 0
+.ends
+
 * Gate that stores a 1 of a set level, holds it and then lets it fall linearly to a lower level
 .subckt bench_hold A Y VGGD VGGL VS VDD VSS LOAD DRIVE level=0.95 fall_start=10u fall_end=30u low_level=0.6
 BY VSS Y I = (time > 0) * (time < 1m) * (V(VS, VSS) * pwl(time, 0, {level}, {fall_start}, {level},
