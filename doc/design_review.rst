@@ -589,15 +589,15 @@ each finding at the drawn point, and ``signoff/pending`` holds every case that i
    * - B3
      - high
      - With mismatch at fast, a held 0 flips to 1 once its input returns in 4 of 30 schematic and
-       7 of 30 extracted samples, though every sample is bistable in DC.
+       7 of 30 extracted samples, though every schematic sample is bistable in DC.
      - The decision margin under mismatch is a row at every corner, from the turnover bench.
        The hold bench under mismatch is not written.
      - spec rows ``inv_noise_margin_low_mismatch`` and ``inv_noise_margin_high_mismatch``
        (30 samples a corner); ``planned:spec:hold_mismatch``
    * - B4
      - high
-     - A fixed bias loses the held 0 on a cold die outside ff: at tt and ss at -40 C the 0 point
-       moves to 0.205 and 0.326 V.
+     - A fixed bias leaves no valid 0 on a cold die outside ff: at tt and ss at -40 C the 0 point
+       moves to 0.205 and 0.326 V, above the 0.2 V level.
      - Bias lines that track temperature, which acs_vgg_bias is to make.
      - ``planned:spec:off_corner``
    * - B5
