@@ -14,8 +14,38 @@ TEST(gate_table_names_the_inverter) {
     CHECK(gate.inputs == std::vector<std::string>{"A"});
     CHECK(gate.function({0}) == 1);
     CHECK(gate.function({1}) == 0);
-    CHECK_THROWS_WITH(sim::find_gate("mobile_nand"), "the gates are mobile_inv");
+    CHECK_THROWS_WITH(sim::find_gate("mobile_nand"), "the gates are mobile_inv, mobile_xor2, mobile_nmaj3");
     CHECK_THROWS_WITH(sim::find_gate(""), "unknown gate");
+}
+
+TEST(gate_table_gives_xor2_and_nmaj3_their_functions) {
+    const auto& xor2 = sim::find_gate("mobile_xor2");
+    CHECK(xor2.cell == "acs_mobile_xor2_1");
+    CHECK(xor2.inputs == (std::vector<std::string>{"A", "B"}));
+    CHECK(xor2.ports == "A B Y VGGD VGGL VS VDD VSS");
+    const std::vector<std::vector<int>> pairs{{0, 0}, {0, 1}, {1, 0}, {1, 1}};
+    const std::vector<int> xor2_table{0, 1, 1, 0};
+    for (std::size_t row = 0; row < pairs.size(); ++row)
+        CHECK(xor2.function(pairs[row]) == xor2_table[row]);
+
+    const auto& nmaj3 = sim::find_gate("mobile_nmaj3");
+    CHECK(nmaj3.cell == "acs_mobile_nmaj3_1");
+    CHECK(nmaj3.inputs == (std::vector<std::string>{"A", "B", "C"}));
+    for (int bits = 0; bits < 8; ++bits) {
+        const std::vector<int> levels{(bits >> 2) & 1, (bits >> 1) & 1, bits & 1};
+        const int ones = levels[0] + levels[1] + levels[2];
+        CHECK(nmaj3.function(levels) == (ones >= 2 ? 0 : 1));
+    }
+    CHECK(sim::parse_pattern(nmaj3, "110") == (std::vector<int>{1, 1, 0}));
+    CHECK(sim::pattern_text(nmaj3, {1, 0, 1}) == "A = 1, B = 0, C = 1");
+    for (const char* garbled : {"11", "1100", "1a0", "0 1"})
+        CHECK_THROWS_WITH(sim::parse_pattern(nmaj3, garbled), "one 0 or 1 for each input of mobile_nmaj3 (ABC)");
+}
+
+TEST(sweep_deck_sets_every_input_of_a_pattern) {
+    const std::string deck = sim::sweep_deck(sim::find_gate("mobile_xor2"), {1, 0}, -0.1, 0.005, 0.02);
+    CHECK(deck.find("XDUT A B Y VGGD VGGL VS VDD 0 acs_mobile_xor2_1\n") != std::string::npos);
+    CHECK(deck.find("VA A 0 1\nVB B 0 0\n") != std::string::npos);
 }
 
 TEST(patterns_take_one_bit_an_input) {

@@ -1,0 +1,71 @@
+MOBILE NMAJ3 peak-current margin
+* nmaj3_margin: the load side's and the driver side's peak currents of acs_mobile_nmaj3_1 at every
+* input pattern, from DC sweeps; benches/gate_margin.py finds the peaks and their separation
+
+* Operating point
+.param vs_high = 1.0
+.param vggl = 1.6
+.param vggd = 1.6
+
+.option gmin=1e-12
+.csparam vs_high = {vs_high}
+.csparam sweep_step = 0.002
+
+* Driver side: Y swept with VS tied to it, so that the load element carries nothing, less the load's base current that VGGL gives. Load side: VS swept with Y held at the
+* driver element's peak voltage, where the driver folds, its current taken from VS alone (the
+* load's collector). The load's current depends on Y as well as on VS, so
+* a load swept with Y at VSS would overstate it.
+XLOAD_SIDE A B C LOAD_Y VGGD VGGL LOAD_VS VDD 0 acs_mobile_nmaj3_1
+XDRIVER_SIDE A B C DRIVER_Y VGGD DRIVER_VGGL DRIVER_VS VDD 0 acs_mobile_nmaj3_1
+VSWEEP SWEEP 0 0
+VLOAD_VS SWEEP LOAD_VS 0
+VDRIVER_Y SWEEP DRIVER_Y 0
+VDRIVER_VS SWEEP DRIVER_VS 0
+VDRIVER_VGGL VGGL DRIVER_VGGL 0
+VLOAD_Y LOAD_Y 0 0
+
+* Inputs, bias and supply
+VA A 0 0
+VB B 0 0
+VC C 0 0
+VGGD VGGD 0 {vggd}
+VGGL VGGL 0 {vggl}
+VDD VDD 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let vs_level = $&vs_high
+
+* Find the driver element's peak voltage with every input at 0
+dc VSWEEP 0 $&vs_level $&sweep_step
+let driver = i(VDRIVER_Y) + i(VDRIVER_VS) - i(VDRIVER_VGGL)
+meas dc driver_vp max_at driver
+alter VLOAD_Y dc = $&driver_vp
+echo "driver element peak with Y at $&driver_vp V"
+
+* Sweep both sides at each input pattern, inputs at 0 or the VS high level
+foreach bit_a 0 1
+foreach bit_b 0 1
+foreach bit_c 0 1
+  let level_a = $bit_a * vs_level
+  let level_b = $bit_b * vs_level
+  let level_c = $bit_c * vs_level
+  alter VA dc = $&level_a
+  alter VB dc = $&level_b
+  alter VC dc = $&level_c
+  dc VSWEEP 0 $&vs_level $&sweep_step
+  let load = i(VLOAD_VS)
+  let driver = i(VDRIVER_Y) + i(VDRIVER_VS) - i(VDRIVER_VGGL)
+  set sweep_file = "margin_{$bit_a}{$bit_b}{$bit_c}.txt"
+  let load_y = v(LOAD_Y)
+  wrdata $sweep_file load driver load_y
+  echo "swept A B C = $bit_a$bit_b$bit_c"
+end
+end
+end
+.endc
+
+.end
