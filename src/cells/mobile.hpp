@@ -19,9 +19,34 @@ struct MobileInvSizes {
     geom::Coord input_l = 130;
 };
 
+// XOR2 sizes in nm. The followers (MLA, MLB) take Y up from VS beside the load, and the series
+// pair (MSA, MSB) pulls Y to VSS beside the driver only when both inputs are 1.
+struct MobileXor2Sizes {
+    NdrSizes load;
+    NdrSizes driver;
+    geom::Coord follower_w = 6000;
+    geom::Coord follower_l = 130;
+    geom::Coord series_w = 24000;
+    geom::Coord series_l = 130;
+};
+
+// Inverted majority sizes in nm: three equal inputs (MA, MB, MC) from Y to VSS
+struct MobileNmaj3Sizes {
+    NdrSizes load = [] { NdrSizes sizes; sizes.nx = 2; return sizes; }();
+    NdrSizes driver;
+    geom::Coord input_w = 1000;
+    geom::Coord input_l = 130;
+};
+
 Circuit mobile_inv_circuit(const std::string& name, const MobileInvSizes& sizes);
+Circuit mobile_xor2_circuit(const std::string& name, const MobileXor2Sizes& sizes);
+Circuit mobile_nmaj3_circuit(const std::string& name, const MobileNmaj3Sizes& sizes);
 // The device cells must have the emitter counts of the load and the driver
 Cell draw_mobile_inv(const std::string& name, const MobileInvSizes& sizes, const NpnCell& load_npn, const NpnCell& driver_npn,
                      const tech::RuleTable& rules);
+Cell draw_mobile_xor2(const std::string& name, const MobileXor2Sizes& sizes, const NpnCell& load_npn, const NpnCell& driver_npn,
+                      const tech::RuleTable& rules);
+Cell draw_mobile_nmaj3(const std::string& name, const MobileNmaj3Sizes& sizes, const NpnCell& load_npn, const NpnCell& driver_npn,
+                       const tech::RuleTable& rules);
 
 }  // namespace acs::cells
