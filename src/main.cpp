@@ -7,6 +7,7 @@
 #include <iostream>
 #include <limits>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -28,16 +29,20 @@ const char* kUsage =
     "usage: acslice ndr [--wn1 UM] [--ln1 UM] [--mn1-oxide thick|thin] [--wn2 UM] [--ln2 UM] [--nx N] [--name CELL]\n"
     "           -o FILE.gds\n"
     "       acslice mobile_inv [--name CELL] -o FILE.gds\n"
+    "       acslice mobile_xor2 [--follower-w UM] [--follower-l UM] [--series-w UM] [--series-l UM] [--name CELL]\n"
+    "           -o FILE.gds\n"
+    "       acslice mobile_nmaj3 [--input-w UM] [--input-l UM] [--name CELL] -o FILE.gds\n"
     "       acslice array ndr --rows \"N MX/MX N\" [sizes as for ndr] [--name CELL] -o FILE.gds\n"
-    "       acslice array mobile_inv --rows \"inv ndr:MX/ndr inv:MX\" [--name CELL] -o FILE.gds\n"
+    "       acslice array mobile_inv|mobile_xor2|mobile_nmaj3 --rows \"N ndr:MX/ndr inv:MX\" [sizes as for the gate]\n"
+    "           [--name CELL] -o FILE.gds\n"
     "       acslice iv ndr --corner NAME\n"
     "       acslice loadline mobile_inv --in 0|1 [--corner NAME]\n"
     "       acslice cell mobile_inv --corner NAME [--edge NS]\n"
     "common: [--views DIR] [--kit ihp-sg13g2] [--rules FILE] [--devices DIR]\n"
-    "ndr, mobile_inv and array write FILE.gds and, in DIR (default: FILE's folder), CELL.cdl, CELL.lef,\n"
+    "ndr, the gates and array write FILE.gds and, in DIR (default: FILE's folder), CELL.cdl, CELL.lef,\n"
     "CELL.v and CELL.layers\n"
     "a row of an array lists its slices: N or MX (the array's own kind, as drawn or mirrored left to right),\n"
-    "or a kind by name: ndr, ndr:MX, inv, inv:MX\n"
+    "or a kind by name: ndr, inv, xor2 or nmaj3, each also with :MX\n"
     "iv runs from the project's root: it extracts acs_ndr_1 with signoff, simulates benches/ndr_iv.sp on it\n"
     "with ngspice at a corner of signoff/acslice.limits.toml, and writes build/iv/ndr_NAME.csv and .svg\n"
     "loadline sweeps the extracted gate's load family and driver side at one input pattern (corner typ\n"
@@ -45,7 +50,27 @@ const char* kUsage =
     "from one transient for each input pattern, with VS edges of NS ns (default 0.5)\n";
 
 const std::vector<std::string> kDrawOptions{"--wn1", "--ln1", "--mn1-oxide", "--wn2", "--ln2", "--nx", "--name", "-o",
-                                            "--views", "--kit", "--rules", "--devices", "--rows"};
+                                            "--views", "--kit", "--rules", "--devices", "--rows", "--follower-w",
+                                            "--follower-l", "--series-w", "--series-l", "--input-w", "--input-l"};
+const std::vector<std::string> kElementSizes{"--wn1", "--ln1", "--mn1-oxide", "--wn2", "--ln2", "--nx"};
+const std::vector<std::string> kXor2Sizes{"--follower-w", "--follower-l", "--series-w", "--series-l"};
+const std::vector<std::string> kNmaj3Sizes{"--input-w", "--input-l"};
+
+// Slice kinds of an array row, each with the command that draws it and its cell name
+struct Kind {
+    std::string slice;
+    std::string command;
+    std::string cell;
+};
+
+const std::vector<Kind>& kinds()
+{
+    static const std::vector<Kind> known{{"ndr", "ndr", ""},
+                                         {"inv", "mobile_inv", "acs_mobile_inv_1"},
+                                         {"xor2", "mobile_xor2", "acs_mobile_xor2_1"},
+                                         {"nmaj3", "mobile_nmaj3", "acs_mobile_nmaj3_1"}};
+    return known;
+}
 
 using acs::cli::Options;
 using acs::cli::UsageError;
@@ -144,13 +169,13 @@ SlotToken slot_token(const std::string& word, const std::string& own_kind)
 {
     if (word == "N" || word == "MX")
         return {own_kind, word == "MX"};
-    for (const std::string kind : {"ndr", "inv"}) {
-        if (word == kind)
-            return {kind, false};
-        if (word == kind + ":MX")
-            return {kind, true};
+    for (const auto& kind : kinds()) {
+        if (word == kind.slice)
+            return {kind.slice, false};
+        if (word == kind.slice + ":MX")
+            return {kind.slice, true};
     }
-    throw UsageError("unknown slice " + word + " in --rows (N, MX, ndr, ndr:MX, inv or inv:MX)");
+    throw UsageError("unknown slice " + word + " in --rows (N, MX, ndr, inv, xor2 or nmaj3, each also with :MX)");
 }
 
 
@@ -167,16 +192,20 @@ int run(int argc, char** argv)
         return acs::cli::run_cell(argc, argv);
     bool array = false;
     int first = 2;
-    std::string kind = command;
+    std::string command_kind = command;
     if (command == "array") {
-        kind = argc < 3 ? "" : argv[2];
-        if (kind != "ndr" && kind != "mobile_inv")
-            throw UsageError("acslice array takes the cell kind ndr or mobile_inv");
+        command_kind = argc < 3 ? "" : argv[2];
         array = true;
         first = 3;
-    } else if (command != "ndr" && command != "mobile_inv") {
-        throw UsageError("unknown command " + command + " (ndr, mobile_inv, array, iv, loadline or cell)");
     }
+    const Kind* own = nullptr;
+    for (const auto& kind : kinds())
+        if (kind.command == command_kind)
+            own = &kind;
+    if (!own && array)
+        throw UsageError("acslice array takes the cell kind ndr, mobile_inv, mobile_xor2 or mobile_nmaj3");
+    if (!own)
+        throw UsageError("unknown command " + command + " (ndr, mobile_inv, mobile_xor2, mobile_nmaj3, array, iv, loadline or cell)");
     Options options = parse(argc, argv, first, kDrawOptions);
     if (!options.words.empty())
         throw UsageError("unexpected argument " + options.words.front());
@@ -190,10 +219,21 @@ int run(int argc, char** argv)
         throw UsageError("-o FILE.gds is required");
     if (std::filesystem::path(output).extension() != ".gds")
         throw UsageError("-o " + output + ": the layout file must be named FILE.gds");
-    if (kind == "mobile_inv")
-        for (const std::string size : {"--wn1", "--ln1", "--mn1-oxide", "--wn2", "--ln2", "--nx"})
+    auto refuse = [&](const std::vector<std::string>& keys, const std::string& owner) {
+        for (const auto& size : keys)
+            if (options.values.count(size))
+                throw UsageError(size + " goes with acslice " + owner + " and acslice array " + owner);
+    };
+    if (own->slice == "inv")
+        for (const auto& size : kElementSizes)
             if (options.values.count(size))
                 throw UsageError(size + " goes with acslice ndr and acslice array ndr; the inverter's sizes are fixed in src/cells/mobile.hpp");
+    if (own->slice != "ndr")
+        refuse(kElementSizes, "ndr");
+    if (own->slice != "xor2")
+        refuse(kXor2Sizes, "mobile_xor2");
+    if (own->slice != "nmaj3")
+        refuse(kNmaj3Sizes, "mobile_nmaj3");
     acs::cells::NdrSizes sizes;
     sizes.wn1 = microns(options, "--wn1", sizes.wn1);
     sizes.ln1 = microns(options, "--ln1", sizes.ln1);
@@ -201,45 +241,65 @@ int run(int argc, char** argv)
     sizes.wn2 = microns(options, "--wn2", sizes.wn2);
     sizes.ln2 = microns(options, "--ln2", sizes.ln2);
     sizes.nx = count(options, "--nx", sizes.nx);
+    acs::cells::MobileXor2Sizes xor2_sizes;
+    xor2_sizes.follower_w = microns(options, "--follower-w", xor2_sizes.follower_w);
+    xor2_sizes.follower_l = microns(options, "--follower-l", xor2_sizes.follower_l);
+    xor2_sizes.series_w = microns(options, "--series-w", xor2_sizes.series_w);
+    xor2_sizes.series_l = microns(options, "--series-l", xor2_sizes.series_l);
+    acs::cells::MobileNmaj3Sizes nmaj3_sizes;
+    nmaj3_sizes.input_w = microns(options, "--input-w", nmaj3_sizes.input_w);
+    nmaj3_sizes.input_l = microns(options, "--input-l", nmaj3_sizes.input_l);
     if (array && !options.values.count("--rows"))
         throw UsageError("acslice array needs --rows");
     if (!array && options.values.count("--rows"))
         throw UsageError("--rows goes with acslice array");
     const acs::cells::MobileInvSizes inverter_sizes;
     const std::string ndr_name = "acs_ndr_" + std::to_string(sizes.nx);
-    const std::string inverter_name = "acs_mobile_inv_1";
-    const std::string unit_name = kind == "ndr" ? ndr_name : inverter_name;
-    const std::string top_name = cell_name(options, array ? unit_name + "_array" : unit_name);
-    if (array && top_name == ndr_name)
-        throw UsageError("--name " + top_name + ": that is the name of the array's element");
-    if (array && top_name == inverter_name)
-        throw UsageError("--name " + top_name + ": that is the name of the array's inverter");
+    auto unit_name = [&](const std::string& slice) {
+        for (const auto& kind : kinds())
+            if (kind.slice == slice)
+                return kind.cell.empty() ? ndr_name : kind.cell;
+        throw std::logic_error("no slice kind " + slice);
+    };
+    const std::string top_name = cell_name(options, array ? unit_name(own->slice) + "_array" : unit_name(own->slice));
 
     // Read the array's rows before drawing anything
     std::vector<std::vector<SlotToken>> tokens;
-    bool uses_ndr = !array && kind == "ndr", uses_inverter = !array && kind == "mobile_inv";
+    std::set<std::string> used;
     if (array) {
         for (const auto& words : parse_rows(options.values["--rows"])) {
             tokens.emplace_back();
             for (const auto& word : words) {
-                tokens.back().push_back(slot_token(word, kind == "ndr" ? "ndr" : "inv"));
-                uses_ndr = uses_ndr || tokens.back().back().kind == "ndr";
-                uses_inverter = uses_inverter || tokens.back().back().kind == "inv";
+                tokens.back().push_back(slot_token(word, own->slice));
+                used.insert(tokens.back().back().kind);
             }
         }
+        const std::map<std::string, std::string> roles{
+            {"ndr", "element"}, {"inv", "inverter"}, {"xor2", "XOR2"}, {"nmaj3", "inverted majority gate"}};
+        for (const auto& slice : used)
+            if (top_name == unit_name(slice))
+                throw UsageError("--name " + top_name + ": that is the name of the array's " + roles.at(slice));
+    } else {
+        used.insert(own->slice);
     }
 
     const std::string root = ACS_SOURCE_DIR;
     const auto rules = acs::tech::RuleTable::load(value(options, "--rules", root + "/tech/sg13g2.rules"));
-    if (uses_ndr)
+    if (used.count("ndr"))
         acs::cells::check_sizes(sizes, rules);
     const std::string devices = value(options, "--devices", root + "/build/devices");
+    std::set<int> emitters;
+    if (used.count("ndr"))
+        emitters.insert(sizes.nx);
+    if (used.count("inv"))
+        emitters.insert({inverter_sizes.load.nx, inverter_sizes.driver.nx});
+    if (used.count("xor2"))
+        emitters.insert({xor2_sizes.load.nx, xor2_sizes.driver.nx});
+    if (used.count("nmaj3"))
+        emitters.insert({nmaj3_sizes.load.nx, nmaj3_sizes.driver.nx});
     std::map<int, acs::cells::NpnCell> npn_cells;
-    for (int nx : {sizes.nx, inverter_sizes.load.nx, inverter_sizes.driver.nx}) {
-        const bool needed = (nx == sizes.nx && uses_ndr) || (uses_inverter && (nx == inverter_sizes.load.nx || nx == inverter_sizes.driver.nx));
-        if (needed && !npn_cells.count(nx))
-            npn_cells.emplace(nx, acs::cells::load_npn(devices, nx));
-    }
+    for (int nx : emitters)
+        npn_cells.emplace(nx, acs::cells::load_npn(devices, nx));
     for (const auto& [nx, npn] : npn_cells) {
         std::error_code unrelated;
         if (std::filesystem::equivalent(output, npn.gds, unrelated))
@@ -247,43 +307,46 @@ int run(int argc, char** argv)
     }
 
     // Draw the cells, and the array of them where asked
-    std::vector<acs::cells::Cell> units;
-    units.reserve(2);
-    const acs::cells::Cell* ndr = nullptr;
-    const acs::cells::Cell* inverter = nullptr;
-    if (uses_ndr) {
-        units.push_back(acs::cells::draw_ndr(array ? ndr_name : top_name, sizes, npn_cells.at(sizes.nx), rules));
-        ndr = &units.back();
-    }
-    if (uses_inverter) {
-        units.push_back(acs::cells::draw_mobile_inv(array ? inverter_name : top_name, inverter_sizes,
-                                                    npn_cells.at(inverter_sizes.load.nx), npn_cells.at(inverter_sizes.driver.nx), rules));
-        inverter = &units.back();
+    std::map<std::string, acs::cells::Cell> units;
+    for (const auto& slice : used) {
+        const std::string name = array ? unit_name(slice) : top_name;
+        if (slice == "ndr")
+            units.emplace(slice, acs::cells::draw_ndr(name, sizes, npn_cells.at(sizes.nx), rules));
+        else if (slice == "inv")
+            units.emplace(slice, acs::cells::draw_mobile_inv(name, inverter_sizes, npn_cells.at(inverter_sizes.load.nx),
+                                                             npn_cells.at(inverter_sizes.driver.nx), rules));
+        else if (slice == "xor2")
+            units.emplace(slice, acs::cells::draw_mobile_xor2(name, xor2_sizes, npn_cells.at(xor2_sizes.load.nx),
+                                                              npn_cells.at(xor2_sizes.driver.nx), rules));
+        else
+            units.emplace(slice, acs::cells::draw_mobile_nmaj3(name, nmaj3_sizes, npn_cells.at(nmaj3_sizes.load.nx),
+                                                               npn_cells.at(nmaj3_sizes.driver.nx), rules));
     }
     std::vector<std::vector<acs::cells::Slot>> rows;
     for (const auto& row : tokens) {
         rows.emplace_back();
         for (const auto& token : row)
-            rows.back().push_back(token.kind == "ndr" ? acs::cells::Slot{ndr, token.mirrored, "E"}
-                                                      : acs::cells::Slot{inverter, token.mirrored, "G"});
+            rows.back().push_back({&units.at(token.kind), token.mirrored, token.kind == "ndr" ? "E" : "G"});
     }
-    acs::cells::Cell top = array ? acs::cells::draw_array(top_name, rows) : units.front();
+    acs::cells::Cell top = array ? acs::cells::draw_array(top_name, rows) : units.at(own->slice);
 
     acs::gds::Library library(top.circuit.name);
     for (const auto& [nx, npn] : npn_cells)
         for (const auto& raw : npn.structures)
             library.embed(raw);
     if (array)
-        for (const auto& unit : units)
+        for (const auto& [slice, unit] : units)
             library.add(unit.drawing.structure());
     library.add(top.drawing.structure());
 
-    // Model the inverter by clock phase; give the others their ports only
+    // Model the gates by clock phase; give the others their ports only
     const std::string generator = "acslice " + command;
     std::string model;
-    if (!array && kind == "mobile_inv")
-        model = acs::views::mobile_verilog_text(top.circuit, generator, "!A", acs::cells::kRetentionNs);
-    else if (uses_inverter)
+    const std::map<std::string, std::string> functions{
+        {"inv", "!A"}, {"xor2", "A ^ B"}, {"nmaj3", "!((A & B) | (B & C) | (C & A))"}};
+    if (!array && functions.count(own->slice))
+        model = acs::views::mobile_verilog_text(top.circuit, generator, functions.at(own->slice), acs::cells::kRetentionNs);
+    else if (array && (used.size() > 1 || own->slice != "ndr"))
         model = acs::views::verilog_text(top.circuit, generator,
                                          "The array is an abutment structure for drc and lvs, so the module only declares its ports.");
     else
