@@ -7,12 +7,15 @@ ACSLICE := $(BUILD)/cmake/acslice
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 ARRAY_ROWS := N N MX MX N/MX MX N N MX/MX N MX MX N
 INV_ARRAY_ROWS := inv ndr inv inv:MX ndr/ndr inv:MX inv ndr:MX inv:MX/inv:MX ndr:MX inv inv ndr
+XOR2_ARRAY_ROWS := N ndr N MX inv/inv:MX N ndr:MX MX N/MX inv N ndr MX
+NMAJ3_ARRAY_ROWS := N ndr N MX inv/inv:MX N ndr:MX MX N/MX inv N ndr MX
 
 SOURCES := $(shell find src tests/unit -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tech/sg13g2.rules
-CELLS := acs_ndr_1 acs_ndr_1_array acs_mobile_inv_1 acs_mobile_inv_1_array
+CELLS := acs_ndr_1 acs_ndr_1_array acs_mobile_inv_1 acs_mobile_inv_1_array acs_mobile_xor2_1 acs_mobile_xor2_1_array \
+	acs_mobile_nmaj3_1 acs_mobile_nmaj3_1_array
 VIEWS := $(foreach cell,$(CELLS),$(addprefix $(BUILD)/cells/$(cell),.cdl .lef .v))
 
-.PHONY: all acslice devices cells views test unit pytest signoff drc lvs sim corners size-limits clean
+.PHONY: all acslice devices cells views test unit pytest signoff drc lvs sim corners size-limits gate-sizes clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -48,6 +51,22 @@ $(BUILD)/gds/acs_mobile_inv_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1
 	mkdir -p $(BUILD)/gds $(BUILD)/cells
 	$(ACSLICE) array mobile_inv --rows "$(INV_ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
 
+$(BUILD)/gds/acs_mobile_xor2_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) mobile_xor2 --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
+$(BUILD)/gds/acs_mobile_xor2_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds $(BUILD)/devices/npn13G2_nx2.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) array mobile_xor2 --rows "$(XOR2_ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
+$(BUILD)/gds/acs_mobile_nmaj3_1.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds $(BUILD)/devices/npn13G2_nx2.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) mobile_nmaj3 --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
+$(BUILD)/gds/acs_mobile_nmaj3_1_array.gds: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds $(BUILD)/devices/npn13G2_nx2.gds
+	mkdir -p $(BUILD)/gds $(BUILD)/cells
+	$(ACSLICE) array mobile_nmaj3 --rows "$(NMAJ3_ARRAY_ROWS)" --rules tech/sg13g2.rules --devices $(BUILD)/devices --views $(BUILD)/cells -o $@
+
 # Refresh the committed views from the build
 views: cells
 	cp $(VIEWS) cells/
@@ -78,6 +97,10 @@ corners: cells
 # Draw the element at every size limit and run drc and lvs on each
 size-limits: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds
 	BUILD=$(BUILD) scripts/size_limits.sh
+
+# Draw the gates at their default input sizes and at the ends of each range, and run drc and lvs on each
+gate-sizes: $(ACSLICE) $(BUILD)/devices/npn13G2_nx1.gds $(BUILD)/devices/npn13G2_nx2.gds
+	BUILD=$(BUILD) scripts/gate_sizes.sh
 
 clean:
 	rm -rf $(BUILD)
