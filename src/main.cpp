@@ -326,7 +326,7 @@ int run(int argc, char** argv)
     for (const auto& row : tokens) {
         rows.emplace_back();
         for (const auto& token : row)
-            rows.back().push_back({&units.at(token.kind), token.mirrored, token.kind == "ndr" ? "E" : "G"});
+            rows.back().push_back({&units.at(token.kind), token.mirrored, token.kind == "ndr" ? "E" : token.kind == own->slice ? "G" : "I"});
     }
     acs::cells::Cell top = array ? acs::cells::draw_array(top_name, rows) : units.at(own->slice);
 
