@@ -6,7 +6,8 @@ import pytest
 
 from conftest import BUILD
 
-CELLS = ["acs_ndr_1", "acs_ndr_1_array", "acs_mobile_inv_1", "acs_mobile_inv_1_array"]
+CELLS = ["acs_ndr_1", "acs_ndr_1_array", "acs_mobile_inv_1", "acs_mobile_inv_1_array", "acs_mobile_xor2_1",
+         "acs_mobile_xor2_1_array", "acs_mobile_nmaj3_1", "acs_mobile_nmaj3_1_array"]
 
 
 def reported(cell):
@@ -45,7 +46,7 @@ def test_layers_match_report(cell):
     assert sorted(ref.cell.name for ref in top.references) == sorted(refs)
 
 
-@pytest.mark.parametrize("cell, count", [("acs_ndr_1", 1), ("acs_mobile_inv_1", 2)])
+@pytest.mark.parametrize("cell, count", [("acs_ndr_1", 1), ("acs_mobile_inv_1", 2), ("acs_mobile_xor2_1", 2), ("acs_mobile_nmaj3_1", 2)])
 def test_npn_stays_a_reference(cell, count):
     print(f"reading {cell}.gds back with gdstk")
     library = gdstk.read_gds(str(BUILD / "gds" / f"{cell}.gds"))

@@ -412,3 +412,55 @@ TEST(mobile_model_refuses_what_it_cannot_model) {
     no_input.ports.erase(no_input.ports.begin());
     CHECK_THROWS_WITH(views::mobile_verilog_text(no_input, "trial", "!A", 200), "needs inputs and an output");
 }
+
+TEST(gate_input_size_limits) {
+    const auto rules = tech::RuleTable::load(kTable);
+    auto xor2 = [&](Coord follower, Coord series, Coord length) {
+        cells::MobileXor2Sizes sizes;
+        sizes.follower_w = follower;
+        sizes.series_w = series;
+        sizes.series_l = length;
+        return cells::draw_mobile_xor2("acs_mobile_xor2_1", sizes, device(), device(), rules);
+    };
+    auto nmaj3 = [&](Coord width, Coord length) {
+        cells::MobileNmaj3Sizes sizes;
+        sizes.input_w = width;
+        sizes.input_l = length;
+        return cells::draw_mobile_nmaj3("acs_mobile_nmaj3_1", sizes, device(2), device(), rules);
+    };
+
+    // Take the ends of the ranges and each limit one grid step beyond
+    xor2(2000, 8000, 130);
+    xor2(12000, 40000, 130);
+    CHECK_THROWS_WITH(xor2(295, 8000, 130), "the follower NMOS must be 0.3u to 40u wide");
+    CHECK_THROWS_WITH(xor2(2000, 40005, 130), "the series NMOS must be 0.3u to 40u wide");
+    CHECK_THROWS_WITH(xor2(2000, 8000, 125), "the series NMOS must be 0.13u to 40u long");
+    nmaj3(500, 130);
+    nmaj3(3000, 130);
+    nmaj3(300, 1000);
+    nmaj3(6220, 130);
+    CHECK_THROWS_WITH(nmaj3(6225, 130), "may be at most 6.22u wide");
+    CHECK_THROWS_WITH(nmaj3(1002, 130), "off the 0.005 um grid");
+    CHECK_THROWS_WITH(cells::draw_mobile_nmaj3("acs_mobile_nmaj3_1", cells::MobileNmaj3Sizes{}, device(), device(), rules),
+                      "emitter counts of the load and the driver");
+}
+
+TEST(gate_circuits_name_their_devices) {
+    const std::string xor2 = views::cdl_text(cells::mobile_xor2_circuit("acs_mobile_xor2_1", cells::MobileXor2Sizes{}), "trial");
+    CHECK(xor2.find(".SUBCKT acs_mobile_xor2_1 A B Y VGGD VGGL VS VDD VSS\n") != std::string::npos);
+    CHECK(xor2.find("XQ1L VS BL Y VSS npn13G2 Nx=1\n") != std::string::npos);
+    CHECK(xor2.find("XMLB VS B Y VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1\n") != std::string::npos);
+    CHECK(xor2.find("XMSA Y A M VSS sg13_lv_nmos w=24u l=0.13u ng=1 m=1\n") != std::string::npos);
+    const std::string nmaj3 = views::cdl_text(cells::mobile_nmaj3_circuit("acs_mobile_nmaj3_1", cells::MobileNmaj3Sizes{}), "trial");
+    CHECK(nmaj3.find(".SUBCKT acs_mobile_nmaj3_1 A B C Y VGGD VGGL VS VDD VSS\n") != std::string::npos);
+    CHECK(nmaj3.find("XQ1L VS BL Y VSS npn13G2 Nx=2\n") != std::string::npos);
+    CHECK(nmaj3.find("XMB Y B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n") != std::string::npos);
+}
+
+TEST(gate_models_sample_every_input) {
+    const cells::Circuit circuit = cells::mobile_nmaj3_circuit("acs_mobile_nmaj3_1", cells::MobileNmaj3Sizes{});
+    const std::string model = views::mobile_verilog_text(circuit, "trial", "!((A & B) | (B & C) | (C & A))", 10000);
+    CHECK(model.find("held = (^{A, B, C} === 1'bx) ? 1'bx : !((A & B) | (B & C) | (C & A));") != std::string::npos);
+    for (const std::string input : {"A", "B", "C"})
+        CHECK(model.find("  always @(" + input + ")\n    if (VS === 1'b1 && " + input + " !== 1'b0)") != std::string::npos);
+}
