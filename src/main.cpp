@@ -36,8 +36,8 @@ const char* kUsage =
     "       acslice array mobile_inv|mobile_xor2|mobile_nmaj3 --rows \"N ndr:MX/ndr inv:MX\" [sizes as for the gate]\n"
     "           [--name CELL] -o FILE.gds\n"
     "       acslice iv ndr --corner NAME\n"
-    "       acslice loadline mobile_inv --in 0|1 [--corner NAME]\n"
-    "       acslice cell mobile_inv --corner NAME [--edge NS]\n"
+    "       acslice loadline GATE --in BITS [--corner NAME]\n"
+    "       acslice cell GATE --corner NAME [--edge NS]\n"
     "common: [--views DIR] [--kit ihp-sg13g2] [--rules FILE] [--devices DIR]\n"
     "ndr, the gates and array write FILE.gds and, in DIR (default: FILE's folder), CELL.cdl, CELL.lef,\n"
     "CELL.v and CELL.layers\n"
@@ -45,6 +45,7 @@ const char* kUsage =
     "or a kind by name: ndr, inv, xor2 or nmaj3, each also with :MX\n"
     "iv runs from the project's root: it extracts acs_ndr_1 with signoff, simulates benches/ndr_iv.sp on it\n"
     "with ngspice at a corner of signoff/acslice.limits.toml, and writes build/iv/ndr_NAME.csv and .svg\n"
+    "GATE is mobile_inv, mobile_xor2 or mobile_nmaj3, and BITS one 0 or 1 for each of its inputs, such as 10\n"
     "loadline sweeps the extracted gate's load family and driver side at one input pattern (corner typ\n"
     "unless given) and predicts its state; cell draws the gate, extracts it and prints its truth table\n"
     "from one transient for each input pattern, with VS edges of NS ns (default 0.5)\n";

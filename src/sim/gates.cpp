@@ -13,6 +13,16 @@ int inverter(const std::vector<int>& levels)
     return levels.at(0) ? 0 : 1;
 }
 
+int exclusive_or(const std::vector<int>& levels)
+{
+    return levels.at(0) != levels.at(1) ? 1 : 0;
+}
+
+int inverted_majority(const std::vector<int>& levels)
+{
+    return levels.at(0) + levels.at(1) + levels.at(2) >= 2 ? 0 : 1;
+}
+
 std::string number(double value)
 {
     std::ostringstream text;
@@ -43,6 +53,8 @@ const std::vector<Gate>& gates()
 {
     static const std::vector<Gate> known{
         {"mobile_inv", "acs_mobile_inv_1", {"A"}, "A Y VGGD VGGL VS VDD VSS", {"xq1l", "xq1d"}, inverter},
+        {"mobile_xor2", "acs_mobile_xor2_1", {"A", "B"}, "A B Y VGGD VGGL VS VDD VSS", {"xq1l", "xq1d"}, exclusive_or},
+        {"mobile_nmaj3", "acs_mobile_nmaj3_1", {"A", "B", "C"}, "A B C Y VGGD VGGL VS VDD VSS", {"xq1l", "xq1d"}, inverted_majority},
     };
     return known;
 }

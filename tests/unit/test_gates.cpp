@@ -18,6 +18,18 @@ TEST(gate_table_names_the_inverter) {
     CHECK_THROWS_WITH(sim::find_gate(""), "unknown gate");
 }
 
+TEST(gate_table_names_the_xor2_and_the_majority_gate) {
+    const auto& xor2 = sim::find_gate("mobile_xor2");
+    CHECK(xor2.cell == "acs_mobile_xor2_1");
+    CHECK(xor2.ports == "A B Y VGGD VGGL VS VDD VSS");
+    CHECK(xor2.function({0, 0}) == 0 && xor2.function({1, 0}) == 1 && xor2.function({0, 1}) == 1 && xor2.function({1, 1}) == 0);
+    const auto& nmaj3 = sim::find_gate("mobile_nmaj3");
+    CHECK(nmaj3.inputs == (std::vector<std::string>{"A", "B", "C"}));
+    CHECK(nmaj3.function({0, 0, 0}) == 1 && nmaj3.function({0, 0, 1}) == 1 && nmaj3.function({1, 0, 1}) == 0);
+    CHECK(nmaj3.function({1, 1, 0}) == 0 && nmaj3.function({1, 1, 1}) == 0 && nmaj3.function({0, 1, 0}) == 1);
+    CHECK(sim::pattern_text(nmaj3, sim::parse_pattern(nmaj3, "101")) == "A = 1, B = 0, C = 1");
+}
+
 TEST(patterns_take_one_bit_an_input) {
     const auto& gate = sim::find_gate("mobile_inv");
     CHECK(sim::parse_pattern(gate, "0") == std::vector<int>{0});
