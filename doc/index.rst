@@ -13,6 +13,7 @@ and signed off by ``signoff run signoff/acslice.toml``.
    operating_point
    operating_point_study
    mobile_inv
+   mobile_gates
    inv_chain
    transient_model
    design_review
@@ -192,8 +193,17 @@ time (the ``RETENTION_NS`` parameter, 10 us). A falling input keeps the stored l
 four-phase clocking the previous phase returns to zero while this one holds. The circuit, its
 operating point and its figures are in :doc:`mobile_inv`.
 
-An array can mix the two cells. Besides ``N`` and ``MX``, which place the array's own kind, a row
-can name a slice as ``ndr``, ``ndr:MX``, ``inv`` or ``inv:MX``. Every row must hold as many slices
+To draw the XOR2 and the inverted majority gate, run::
+
+    build/cmake/acslice mobile_xor2 -o build/xor2.gds
+    build/cmake/acslice mobile_nmaj3 -o build/nmaj3.gds
+
+They take the same options as ``acslice mobile_inv`` and write the same set of files. Their input
+sizes can be given as options for trials, and the defaults are in ``src/cells/mobile.hpp``. The
+gates are described in :doc:`mobile_gates`.
+
+An array can mix the cells. Besides ``N`` and ``MX``, which place the array's own kind, a row
+can name a slice as ``ndr``, ``inv``, ``xor2`` or ``nmaj3``, each also with ``:MX``. Every row must hold as many slices
 as the first and be as wide. In ``acslice array mobile_inv --rows "inv ndr:MX/ndr inv:MX" ...``
 the pins of an inverter slot are ``A_ROW_COLUMN`` and ``Y_ROW_COLUMN``, those of an element slot
 ``A_ROW_COLUMN`` and ``K_ROW_COLUMN``, and ``VGGD_ROW``, ``VGGL_ROW`` and ``VS_ROW`` are shared
