@@ -10,7 +10,9 @@ GATES = {
     "xor2": {f"{a}{b}": a ^ b for a in (0, 1) for b in (0, 1)},
     "nmaj3": {f"{a}{b}{c}": int(a + b + c < 2) for a in (0, 1) for b in (0, 1) for c in (0, 1)},
 }
-COLUMNS = ["v-sweep", "load", "driver", "load_y"]
+COLUMNS = ["v-sweep", "load", "driver", "load_y", "load_high"]
+# The highest 0 and the lowest 1 of Y, in V
+LEVELS = (0.2, 0.8)
 # A curve has folded once it falls this far below its greatest current so far
 FOLD = 0.95
 
@@ -20,7 +22,7 @@ class MarginError(Exception):
 
 
 def read_sweep(path):
-    """(sweep, load, driver, load_y) columns of one pattern's wrdata file."""
+    """(sweep, load, driver, load_y, load_high) columns of one pattern's wrdata file."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -67,14 +69,23 @@ def at(sweep, amps, volts):
     return amps[-1]
 
 
-def margins(folder, gate, high):
-    """Each pattern's (separation, load amps, driver amps), and the driver's peak voltage."""
+def separation(ahead, behind):
+    """How far the side that must carry more does so, as a share of the larger current."""
+    larger = max(abs(ahead), abs(behind))
+    if larger == 0:
+        raise MarginError("neither side carries current")
+    return (ahead - behind) / larger
+
+
+def margins(folder, gate, high, levels=LEVELS):
+    """Each pattern's (separation, decision separation, level separation, load amps, driver amps),
+    and the driver's peak voltage."""
     table = GATES[gate]
     sweeps = {}
     for pattern in table:
         sweeps[pattern] = read_sweep(folder / f"margin_{pattern}.txt")
     rest = "0" * len(next(iter(table)))
-    sweep, _, driver, _ = sweeps[rest]
+    sweep, _, driver, _, _ = sweeps[rest]
     if sweep[-1] < high:
         raise MarginError(f"the sweeps end at {sweep[-1]} V, below the VS high level of {high} V")
     driver_vp, driver_ip = peak(sweep, driver)
@@ -83,17 +94,27 @@ def margins(folder, gate, high):
 
     found = {}
     for pattern, expected in table.items():
-        sweep, load, driver, load_y = sweeps[pattern]
+        sweep, load, driver, load_y, load_high = sweeps[pattern]
         if any(abs(value - driver_vp) > 1e-6 for value in load_y):
             raise MarginError(f"margin_{pattern}.txt: the load side was swept at Y = {load_y[0]} V, not at the driver's peak {driver_vp} V")
+
+        # Y latches 1 when the driver folds first, so the load side must carry more
         load_amps = peak(sweep, load)[1]
         driver_amps = at(sweep, driver, driver_vp)
-        larger = max(load_amps, driver_amps)
-        if larger <= 0:
-            raise MarginError(f"margin_{pattern}.txt: neither side carries current")
-        # Y latches 1 when the driver folds first, so the load side must carry more
-        separation = (load_amps - driver_amps) / larger
-        found[pattern] = (separation if expected else -separation, load_amps, driver_amps)
+        try:
+            decision = separation(load_amps, driver_amps) if expected else separation(driver_amps, load_amps)
+        except MarginError as error:
+            raise MarginError(f"margin_{pattern}.txt: {error}")
+
+        # With VS high the state must also stand: past the 1 level the load side gives Y more than
+        # the driver side takes, and past the 0 level the driver side takes more
+        level = levels[1] if expected else levels[0]
+        load_level, driver_level = at(sweep, load_high, level), at(sweep, driver, level)
+        try:
+            standing = separation(load_level, driver_level) if expected else separation(driver_level, load_level)
+        except MarginError as error:
+            raise MarginError(f"margin_{pattern}.txt at Y = {level} V: {error}")
+        found[pattern] = (min(decision, standing), decision, standing, load_amps, driver_amps)
     return found, driver_vp
 
 
@@ -114,9 +135,10 @@ def main():
 
     # Report every pattern, then the least
     print(f"driver element peak with Y at {driver_vp:.4g} V")
-    for pattern, (separation, load_amps, driver_amps) in found.items():
-        print(f"pattern {pattern}: load side {load_amps * 1e6:.4g} uA, driver side {driver_amps * 1e6:.4g} uA")
-        print(f"separation_{pattern} = {separation:.6g}")
+    for pattern, (least, decision, standing, load_amps, driver_amps) in found.items():
+        print(f"pattern {pattern}: load side {load_amps * 1e6:.4g} uA, driver side {driver_amps * 1e6:.4g} uA, "
+              f"decision {decision:.4g}, state at its level {standing:.4g}")
+        print(f"separation_{pattern} = {least:.6g}")
     least = min(found, key=lambda pattern: found[pattern][0])
     print(f"least separation at pattern {least}")
     print(f"separation_least = {found[least][0]:.6g}")

@@ -39,8 +39,9 @@ VA A 0 0
 
 * Load and driver curves from one swept source, each through its own ammeters. The load's VS is
 * swept with Y and A at 0. The driver's Y is swept with VS tied to it and A at 0. The load's base
-* current then enters by VGGL and leaves by both VS and Y, so the driver's anode current is what
-* Y and VS take less what VGGL gives, each through an ammeter of that instance.
+* current then enters by VGGL and leaves by both VS and Y back into the swept source, so the
+* driver's anode current is what Y and VS take plus what VGGL gives, each through an ammeter of
+* that instance.
 XLOAD_IV 0 0 VGGD VGGL LOAD_PORT VDD 0 acs_mobile_inv_1
 XDRIVER_IV 0 DRIVER_PORT VGGD DRIVER_VGGL DRIVER_VS VDD 0 acs_mobile_inv_1
 VSWEEP SWEEP 0 0
@@ -67,7 +68,7 @@ let vs_level = $&vs_high
 * a DC sweep after a transient in the same session gave a linear curve of about 0.7 mS.
 dc VSWEEP 0 $&sweep_end $&sweep_step
 let load = i(VLOAD_IN)
-let driver = i(VDRIVER_IN) + i(VDRIVER_VS) - i(VDRIVER_VGGL)
+let driver = i(VDRIVER_IN) + i(VDRIVER_VS) + i(VDRIVER_VGGL)
 let sweep_first = vecmin(v(SWEEP))
 let sweep_last = vecmax(v(SWEEP))
 let sweep_pitch = v(SWEEP)[1] - v(SWEEP)[0]

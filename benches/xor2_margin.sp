@@ -11,19 +11,25 @@ MOBILE XOR2 peak-current margin
 .csparam vs_high = {vs_high}
 .csparam sweep_step = 0.002
 
-* Driver side: Y swept with VS tied to it, so that the load element and the load-side inputs carry
-* nothing, less the load's base current that VGGL gives. Load side: VS swept with Y held at the
-* driver element's peak voltage, where the driver folds, its current taken from VS alone (the
-* load's collector and the load-side inputs). The load's current depends on Y as well as on VS, so
-* a load swept with Y at VSS would overstate it.
-XLOAD_SIDE A B LOAD_Y VGGD VGGL LOAD_VS VDD 0 acs_mobile_xor2_1
+* Driver side: Y swept with VS tied to it, so that the load element and the load-side inputs carry nothing.
+* The load's base current enters by VGGL and leaves by Y and VS into the swept source, so it is
+* added back. Load side, for the decision: VS swept with Y held at the driver element's peak
+* voltage, where the driver folds; the load's current depends on Y as well as on VS, so a load
+* swept with Y at VSS would overstate it. Load side, for the levels: Y swept with VS at its high
+* level. Both load sides count what VS and VGGL give Y.
 XDRIVER_SIDE A B DRIVER_Y VGGD DRIVER_VGGL DRIVER_VS VDD 0 acs_mobile_xor2_1
+XLOAD_SIDE A B LOAD_Y VGGD LOAD_VGGL LOAD_VS VDD 0 acs_mobile_xor2_1
+XLOAD_HIGH A B SWEEP VGGD HIGH_VGGL HIGH_VS VDD 0 acs_mobile_xor2_1
 VSWEEP SWEEP 0 0
-VLOAD_VS SWEEP LOAD_VS 0
 VDRIVER_Y SWEEP DRIVER_Y 0
 VDRIVER_VS SWEEP DRIVER_VS 0
 VDRIVER_VGGL VGGL DRIVER_VGGL 0
+VLOAD_VS SWEEP LOAD_VS 0
+VLOAD_VGGL VGGL LOAD_VGGL 0
 VLOAD_Y LOAD_Y 0 0
+VHIGH_VS VS_HIGH HIGH_VS 0
+VHIGH_VGGL VGGL HIGH_VGGL 0
+VVS_HIGH VS_HIGH 0 {vs_high}
 
 * Inputs, bias and supply
 VA A 0 0
@@ -41,7 +47,7 @@ let vs_level = $&vs_high
 
 * Find the driver element's peak voltage with every input at 0
 dc VSWEEP 0 $&vs_level $&sweep_step
-let driver = i(VDRIVER_Y) + i(VDRIVER_VS) - i(VDRIVER_VGGL)
+let driver = i(VDRIVER_Y) + i(VDRIVER_VS) + i(VDRIVER_VGGL)
 meas dc driver_vp max_at driver
 alter VLOAD_Y dc = $&driver_vp
 echo "driver element peak with Y at $&driver_vp V"
@@ -67,11 +73,12 @@ foreach pattern 00 01 10 11
   alter VA dc = $&level_a
   alter VB dc = $&level_b
   dc VSWEEP 0 $&vs_level $&sweep_step
-  let load = i(VLOAD_VS)
-  let driver = i(VDRIVER_Y) + i(VDRIVER_VS) - i(VDRIVER_VGGL)
+  let load = i(VLOAD_VS) + i(VLOAD_VGGL)
+  let load_high = i(VHIGH_VS) + i(VHIGH_VGGL)
+  let driver = i(VDRIVER_Y) + i(VDRIVER_VS) + i(VDRIVER_VGGL)
   set sweep_file = "margin_{$pattern}.txt"
   let load_y = v(LOAD_Y)
-  wrdata $sweep_file load driver load_y
+  wrdata $sweep_file load driver load_y load_high
   echo "swept A B = $pattern"
 end
 .endc

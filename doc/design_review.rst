@@ -54,7 +54,11 @@ First review of the architecture
        sized at typ misreads a single 1 at slow or loses the carry at the fast bipolar corner.
      - A bias loop holds a replica's peak at a fixed multiple of a replica input branch; a fast
        corner; a margin row for each threshold cell.
-     - planned: margin spec rows at typ, slow and fast; signoff logic at every corner
+     - spec rows ``margin_xor2`` and ``margin_nmaj3`` of the ``xor2_margin`` and
+       ``nmaj3_margin`` benches at typ, slow and fast, and signoff logic of both gates at typ,
+       slow and fast, in every ``signoff run``. They show the case: the XOR2's least separation
+       is 0.389, 0.536 and 0.083 at the three corners (see :doc:`mobile_gates`); planned: the
+       bias loop of acs_vgg_bias
    * - R6
      - high
      - There is no static high state: a stored 1 leaks away in microseconds while VS stays high,
@@ -124,7 +128,10 @@ concerns a part that is not built yet, so its rule is written into that part's r
        second review's cases).
      - Mismatch rows for each threshold cell and the bias replica, with the kit's statistical
        models, fixed seeds and a fixed run count, at a stated sigma for the whole adder.
-     - planned: mismatch spec rows of NMAJ3, XOR2 and the bias replica
+     - spec rows ``mismatch_xor2``, ``mismatch_xor2_sigma``, ``mismatch_nmaj3`` and
+       ``mismatch_nmaj3_sigma`` (30 samples at each of typ, slow and fast, signoff's fixed
+       seeds) in every ``signoff run``; planned: the bias replica's row
+       (``planned:spec:mismatch_bias_replica``)
    * - 2
      - high
      - A macro output is a bare MOBILE node, so a routed wire of tens of femtofarads loads the
@@ -168,7 +175,9 @@ schematic ngspice runs of the element.
        per gate for 3 sigma. A replica offset moves every gate of its row together.
      - State the per-gate sigma; let the mismatch row set r, the MN1 area and the replica's
        averaging; extrapolate in ln(Ip); simulate a row's replica and gates in one netlist.
-     - planned: mismatch spec rows (``planned:spec:mismatch_*``)
+     - the same mismatch rows of XOR2 and NMAJ3, which state sigma over mean of the least
+       separation against 0.25 (4 sigma per gate) and the mean less three sigma against 0;
+       planned: ``planned:spec:mismatch_bias_replica`` and ``planned:spec:mismatch_bias_variants``
    * - B2
      - high
      - A first-look inverter that latched 1 is pulled to 0.024 V when its input rises 1.5 ns

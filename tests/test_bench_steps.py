@@ -40,6 +40,12 @@ POINTS = {
                          "held_1_base_offset_mv": "millivolts"}),
     "inv_chain": ("typ", CHAIN_KINDS),
     "inv_turnover": ("fast", {"turnover": "volts", "turnovers": "count"}),
+    "xor2_gate": ("typ", {"y_high_least": "level", "y_low_greatest": "level", "vce_greatest": "volts",
+                          "ic_per_emitter_greatest": "share"}),
+    "nmaj3_gate": ("fast", {"y_high_least": "level", "y_low_greatest": "level", "vce_greatest": "volts",
+                            "ic_per_emitter_greatest": "share"}),
+    "xor2_array": ("slow", {"y_high_least": "level", "y_low_greatest": "level"}),
+    "nmaj3_array": ("typ", {"y_high_least": "level", "y_low_greatest": "level"}),
 }
 
 

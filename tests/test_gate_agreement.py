@@ -1,5 +1,6 @@
 # Load line against transient on XOR2 and NMAJ3
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -42,34 +43,50 @@ def table_states(gate, text):
     return {levels.replace(" ", ""): (state, float(volts)) for levels, volts, state, _ in rows}
 
 
+def gate_predictions(gate):
+    found = {}
+    for corner in CORNERS:
+        for pattern in patterns(gate):
+            result = run(["loadline", gate, "--in", pattern, "--corner", corner])
+            if result.returncode == 1 and "acslice: no crossing at VS" in result.stderr:
+                found[gate, corner, pattern] = "no prediction"
+                continue
+            assert result.returncode == 0, result.stderr
+            found[gate, corner, pattern] = prediction(gate, result.stdout)
+    return found
+
+
+def gate_transients(gate):
+    found = {}
+    for corner in CORNERS:
+        for edge in EDGES:
+            result = run(["cell", gate, "--corner", corner, "--edge", edge])
+            assert result.returncode in (0, 1), result.stderr
+            for pattern, read in table_states(gate, result.stdout).items():
+                found[gate, corner, pattern, edge] = read
+    return found
+
+
+def each_gate(work):
+    """work for every gate, the gates side by side. Runs of one gate share its extracted netlist,
+    so they stay in turn."""
+    found = {}
+    with ThreadPoolExecutor(max_workers=len(GATES)) as pool:
+        for part in pool.map(work, GATES):
+            found.update(part)
+    return found
+
+
 @pytest.fixture(scope="module")
 def predictions():
     needs_tools()
-    found = {}
-    for gate in GATES:
-        for corner in CORNERS:
-            for pattern in patterns(gate):
-                result = run(["loadline", gate, "--in", pattern, "--corner", corner])
-                if result.returncode == 1 and "acslice: no crossing at VS" in result.stderr:
-                    found[gate, corner, pattern] = "no prediction"
-                    continue
-                assert result.returncode == 0, result.stderr
-                found[gate, corner, pattern] = prediction(gate, result.stdout)
-    return found
+    return each_gate(gate_predictions)
 
 
 @pytest.fixture(scope="module")
 def transients():
     needs_tools()
-    found = {}
-    for gate in GATES:
-        for corner in CORNERS:
-            for edge in EDGES:
-                result = run(["cell", gate, "--corner", corner, "--edge", edge])
-                assert result.returncode in (0, 1), result.stderr
-                for pattern, read in table_states(gate, result.stdout).items():
-                    found[gate, corner, pattern, edge] = read
-    return found
+    return each_gate(gate_transients)
 
 
 def test_listed_misses_are_cases_of_the_set():
