@@ -35,7 +35,7 @@ def pending_rows(prefix, pattern):
 
 def listed_misses():
     """The agreement cases that signoff/pending lists as misses."""
-    return pending_rows("test:loadline:", MISS)
+    return pending_rows("test:loadline:mobile_inv/", MISS)
 
 
 def listed_dc_misses():
