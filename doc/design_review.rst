@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kit has had seven reviews, each by a reviewer with no part in the work under
+The plan of the kit has had eight reviews, each by a reviewer with no part in the work under
 review. Each finding below names the test or run that covers it. A test that belongs to a cell not built yet is marked
 planned, and stands as a ``planned:`` row in ``signoff/pending`` until it exists.
 
@@ -669,6 +669,117 @@ runs; the held 0 settling on its DC point at fast within about 50 ns, base nodes
 and slow with a fan-out of four, VS 0.95 V and bias offsets of 50 mV; ff at 125 C; VS edges of
 1.0 to 3 ns at every corner. The review did not run a resistive bias line, mismatch in the chain
 or in transient at typ and slow, the project's own load-line command, or any layout check.
+
+Eighth review: XOR2 and NMAJ3
+-----------------------------
+
+A reviewer who had no part in the work was given the XOR2 and NMAJ3 issue and the architecture,
+and tried to break the two gates, their margin and mismatch rows and their tests, with signoff
+sim and ngspice runs of the extracted gates. Its worktree predated the arrays' sign-off entries,
+the fault and the pending rows, so X3, X4, X6 and X7 were already in hand when it reported. The
+lead knew that both gates fail logic before the review began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - X1
+     - high
+     - The margin took the load side's current at VS high as its peak where a load-side input
+       never folds, so the XOR2 with A and B unequal read 0.93 while the gate reads X (Y 0.45,
+       0.51 and 0.37 V).
+     - Each pattern is also judged by whether its state stands at VS high (at 0.8 V for a 1,
+       0.2 V for a 0). The XOR2's A = 0, B = 1 now sets the least separation at slow (0.210).
+       The DC row still passes at typ, where a DC 1 near 0.82 V exists but is reached too slowly.
+     - rows ``margin_xor2`` and ``margin_nmaj3``; ``xor2_y_high`` and signoff logic judge the
+       XOR2's slow 1; ``tests/test_gate_margin.py`` (a state that does not stand)
+   * - X2
+     - high
+     - A = B = 1 was judged only at the driver element's peak voltage, so its separation followed
+       that voltage (from -0.094 to 0.175 over the fast samples), while the gate's 0 is set by
+       the load-side inputs against the series pair.
+     - The 0 must also stand at 0.2 V with VS high, where the series pair meets the load-side
+       inputs.
+     - rows ``margin_xor2``, ``mismatch_xor2`` and ``mismatch_xor2_sigma`` at every corner
+   * - X3
+     - high
+     - ``margin_xor2`` and the XOR2 mismatch rows miss at fast with no pending row.
+     - Every miss stands in ``signoff/pending`` with its figures.
+     - ``signoff run`` in CI ends in SIGNOFF OPEN
+   * - X4
+     - high
+     - The load-line agreement test failed on cases it did not list (9 at typ).
+     - All 27 disagreements at typ, slow and fast are listed misses.
+     - ``tests/test_gate_agreement.py``
+   * - X5
+     - high
+     - With A = B = 1 the XOR2 draws 2.11 mA steadily from VS at fast (2.75 mA peak) through
+       single-via stacks, at least 1.05 mA a via against 0.4 mA.
+     - Not drawn yet. The VS stacks must carry the steady XOR2 current and the loads' peaks.
+     - planned: ``planned:spec:vs_current``
+   * - X6
+     - medium
+     - The XOR2 fault can't be caught by logic, which already fails, and halving the series pair
+       moves the 0 level (0.218 V at fast) instead of a decision.
+     - The fault is listed for logic and caught by ``xor2_y_low``.
+     - faults ``xor2_driver_input_halved`` (listed miss) and ``xor2_driver_input_halved_swing``
+   * - X7
+     - medium
+     - The gates' arrays were built but not signed off.
+     - Both arrays are in the library with joined supplies and stand-in benches.
+     - drc and lvs of ``acs_mobile_xor2_1_array`` and ``acs_mobile_nmaj3_1_array``; rows
+       ``xor2_array_*`` and ``nmaj3_array_*``
+   * - X8
+     - medium
+     - The sigma-over-mean rows passed with a negative mean, since signoff divides by the
+       mean's size.
+     - The rows state the mean (at least 0.2) and the sigma (at most 0.05) apart.
+     - rows ``mismatch_xor2``, ``mismatch_xor2_sigma``, ``mismatch_nmaj3`` and
+       ``mismatch_nmaj3_sigma``
+   * - X9
+     - medium
+     - With both bias lines at the 3.3 V bias supply the XOR2's collector current is 5.1 to
+       6.3 mA per emitter at fast.
+     - A power-up order or clamp is to be stated with the bias cell.
+     - planned: ``planned:spec:bias_fault_level``
+   * - X10
+     - low
+     - The XOR2's load reaches 1351 and 1806 uA per emitter at fast with 0.3 and 0.1 ns edges,
+       and 1418 uA with the supplies 50 mV high, at A = B = 1.
+     - The edge and supply rows take the XOR2's A = B = 1 as well as the inverter.
+     - planned: ``planned:spec:vs_edge_range`` and ``planned:spec:stress_high_supplies``
+   * - X11
+     - low
+     - The driver-side sweeps took the load's bias current off where it must be added back
+       (0.02 % at typ), in ``mobile_inv`` too.
+     - The sign is corrected in ``mobile_inv``, ``xor2_margin`` and ``nmaj3_margin``. The
+       operating-point study's deck keeps the earlier sign, since its tables were made with it.
+     - the same benches at every corner
+   * - X12
+     - low
+     - The load side left out the load's bias current into Y (4.7 uA at typ).
+     - Both load sides count what VS and VGGL give Y.
+     - rows ``margin_xor2`` and ``margin_nmaj3``
+   * - X13
+     - low
+     - The margin had no check against a hand calculation.
+     - Committed sweeps of the extracted XOR2 at typ are worked by hand.
+     - ``tests/test_gate_margin.py::test_a_real_sweep_against_a_hand_calculation``
+   * - X14
+     - low
+     - The gates' Verilog models carry the inverter's retention time, measured on neither gate.
+     - Retention of both gates is to be measured.
+     - planned: ``planned:spec:gate_retention``
+
+Cases the eighth review tried that held: drc and lvs of both gates and both arrays; the gate-oxide
+and VCE rows at every corner (node m of the series pair included); the collector current at the
+stated edges; the XOR2's 0 level; the margin script's handling of its files and its picks; that
+mismatch samples differ; and the Verilog models' sampling, holding and X on a rising input.
 
 First-look studies of the second review's cases
 -----------------------------------------------

@@ -238,29 +238,34 @@ items of the specification are still open, the run ends in ``SIGNOFF OPEN`` and 
 stands in ``signoff/pending`` with its reason. Rows with the prefix ``planned:`` name the cells,
 bench rows, faults and blocks of the specification that are not built yet.
 
-.. list-table:: What the sign-off judges for acs_ndr_1, acs_mobile_inv_1 and their arrays
+.. list-table:: What the sign-off judges for the four cells and their arrays
    :header-rows: 1
 
    * - Check
      - Status
    * - drc, lvs, pex, lef, original, rebuilt
-     - run on all four cells
+     - run on all eight cells
    * - logic
-     - acs_mobile_inv_1 against its Verilog model at typ, slow and fast, with the bias, levels
-       and vectors of :doc:`mobile_inv`. The ``ndr_iv`` bench stands in for acs_ndr_1,
-       ``ndr_array_iv`` for its array and ``inv_array`` for the mixed array, since none of them
-       has a logic function. After the run, ``make test`` compares signoff logic's verdict and
-       levels for acs_mobile_inv_1 with the project's ``inv_logic`` bench
+     - acs_mobile_inv_1, acs_mobile_xor2_1 and acs_mobile_nmaj3_1 against their Verilog models at
+       typ, slow and fast, with the bias, levels and vectors of :doc:`mobile_inv` and
+       :doc:`mobile_gates`. The XOR2 and the inverted majority gate fail it, and stand in
+       ``signoff/pending`` with the reason. The ``ndr_iv`` bench stands in for acs_ndr_1,
+       ``ndr_array_iv`` for its array, and ``inv_array``, ``xor2_array`` and ``nmaj3_array`` for the
+       gates' arrays, since none of them has a logic function. After the run, ``make test``
+       compares signoff logic's verdict and levels for acs_mobile_inv_1 with the project's
+       ``inv_logic`` bench
    * - spec
-     - the rows of :doc:`operating_point`, :doc:`mobile_inv` and :doc:`inv_chain`, at typ, slow
-       and fast, on the extracted netlists
+     - the rows of :doc:`operating_point`, :doc:`mobile_inv`, :doc:`mobile_gates` and
+       :doc:`inv_chain`, at typ, slow and fast, on the extracted netlists
    * - faults
      - ``npn_base_dropped`` (lvs of acs_ndr_1 must fail), ``slice_pitch_shifted``,
-       ``slice_pitch_narrowed`` and ``row_pitch_narrowed`` (drc of an array must fail) and
-       ``npn_emitters_swapped`` (logic of acs_mobile_inv_1 must fail) are caught; a pitch one
-       grid step short brings two slices' ThickGateOx closer than TGO.e. Three stand in
+       ``slice_pitch_narrowed`` and ``row_pitch_narrowed`` (drc of an array must fail),
+       ``npn_emitters_swapped`` (logic of acs_mobile_inv_1 must fail) and
+       ``xor2_driver_input_halved_swing`` (the XOR2's ``xor2_y_low`` row must fail) are caught; a
+       pitch one grid step short brings two slices' ThickGateOx closer than TGO.e. Four stand in
        ``signoff/pending`` as listed misses with their reasons: ``row_pitch_widened``,
-       ``mn2_widened``, whose window row already misses at fast without the fault, and
-       ``vggl_vggd_swapped``, which changes nothing while both bias lines are at 1.6 V
+       ``mn2_widened``, whose window row already misses at fast without the fault,
+       ``vggl_vggd_swapped``, which changes nothing while both bias lines are at 1.6 V, and
+       ``xor2_driver_input_halved``, whose logic check already fails without the fault
 
 ``make drc`` and ``make lvs`` run one check while you work.

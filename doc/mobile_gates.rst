@@ -258,9 +258,142 @@ The XOR2 does not reach a 1 at its default sizes. With A at 1.0 V and B at 0, Y 
 the array stays between 0.36 and 0.50 V at the three corners, so the rows ``xor2_array_y_high``
 fail until the gate is sized again.
 
-``acslice cell mobile_xor2 --corner typ`` and ``acslice cell mobile_nmaj3 --corner typ`` give the
-single gates' truth tables, read 2 ns after VS reaches its high level. At the default sizes the
-XOR2 reads Y = 0.023 V for A = B = 0 and 0.140 V for A = B = 1, but 0.484 V (A = 0, B = 1) and
-0.462 V (A = 1, B = 0), between the levels. The inverted majority gate reads 0.990 V with every
-input at 0 and at most 0.004 V with two or three inputs at 1, but 0.523 V with one input at 1.
-Both gates need their inputs sized again before the rows that judge them can be met.
+Figures at the three corners
+----------------------------
+
+The figures below come from ``signoff sim signoff/acslice.toml BENCH --corner CORNER`` on the
+extracted gates, with the margin benches' 30 mismatch samples at each corner. ``xor2_gate`` and
+``nmaj3_gate`` latch the gate at every input pattern with VS edges of 0.5 and 1.0 ns and a fan-out
+of three inverters, and read Y 2 ns after VS reaches its high level.
+
+.. list-table:: acs_mobile_xor2_1
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - ``xor2_y_high``, least Y with A and B unequal
+     - at least 0.8 V
+     - 0.454 V
+     - 0.505 V
+     - 0.372 V
+   * - ``xor2_y_low``, greatest Y with A equal to B
+     - at most 0.2 V
+     - 0.140 V
+     - 0.141 V
+     - 0.146 V
+   * - ``xor2_npn_vce``
+     - at most 1.4 V
+     - 0.976 V
+     - 0.986 V
+     - 0.968 V
+   * - ``xor2_npn_current_per_emitter``
+     - at most 1500 uA
+     - 850 uA
+     - 552 uA
+     - 1170 uA
+   * - ``margin_xor2``, least separation
+     - at least 0.2
+     - 0.387
+     - 0.210
+     - 0.079
+   * - ``mismatch_xor2``, mean over 30 samples
+     - at least 0.2
+     - 0.372
+     - 0.142
+     - 0.069
+   * - ``mismatch_xor2_sigma``
+     - at most 0.05
+     - 0.065
+     - 0.088
+     - 0.118
+
+.. list-table:: acs_mobile_nmaj3_1
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - ``nmaj3_y_high``, least Y with at most one input at 1
+     - at least 0.8 V
+     - 0.039 V
+     - 0.007 V
+     - 0.620 V
+   * - ``nmaj3_y_low``, greatest Y with two or three inputs at 1
+     - at most 0.2 V
+     - 0.006 V
+     - 0.006 V
+     - 0.007 V
+   * - ``nmaj3_npn_vce``
+     - at most 1.4 V
+     - 1.047 V
+     - 1.031 V
+     - 1.052 V
+   * - ``nmaj3_npn_current_per_emitter``
+     - at most 1500 uA
+     - 814 uA
+     - 513 uA
+     - 1228 uA
+   * - ``margin_nmaj3``, least separation
+     - at least 0.2
+     - -1.0
+     - -1.0
+     - -1.0
+
+The gate-oxide rows hold at every corner: at most 1.05 V on a thin gate against 1.32 V, and
+1.66 V on a thick gate against 3.3 V. Halving the step to 5 ps moves no level by more than 0.1 mV
+and no current by more than 0.2 % (``tests/test_bench_steps.py`` at one corner each).
+
+Peak-current margin
+-------------------
+
+The margin benches (``xor2_margin`` and ``nmaj3_margin``, with ``benches/gate_margin.py``) take
+DC sweeps of the extracted gate at every input pattern. The decision compares the load side's
+greatest current, with Y held at the driver element's peak voltage and VS swept up to its high
+level, against the driver side's current at that voltage. The side that must fold first for the
+pattern's own outcome must carry the smaller current. The state must then stand at VS high: at
+0.8 V the load side must give Y more than the driver side takes where Y is to be 1, and at 0.2 V
+the driver side must take more where Y is to be 0. Each comparison is the difference as a share
+of the larger current, signed so that the right outcome is positive, and a pattern's separation
+is the smaller of the two. The row takes the least over every pattern.
+
+The margin is a DC figure. It passes the XOR2 at typ and slow, where the gate fails to latch its 1
+in time, because a DC 1 exists near 0.82 V with A and B unequal and the row does not see how
+slowly Y reaches it. For the inverted majority gate it gives the load-line answer (0 with no input
+at 1), not the transient's, for the reason given in :doc:`mobile_inv`.
+
+Area
+----
+
+.. include:: area_table.rst
+
+The table is written by ``scripts/area_table.py``. A MOBILE gate is seven to eleven times the area
+of the kit's CMOS gates of the same function. Most of it is the two npn13G2 with their substrate
+rings, the thick-oxide keep-outs of the template and, in the XOR2, the 60 um of input width.
+
+What the gates do not do yet
+----------------------------
+
+Neither gate meets its logic check at this operating point, and every missed row stands in
+``signoff/pending`` with its figures.
+
+* The XOR2 does not latch a 1 when A and B differ. The load element folds before Y follows VS,
+  and the load-side input then lifts Y only to about A less its threshold (0.45 V at typ 2 ns
+  after VS is high, 0.70 V after 54 ns in signoff logic). The outcome turns on the load's base
+  node. With the extracted capacitances removed from the netlist Y reaches 0.83 V at typ, and with
+  the input widths raised in the same netlist to 12 um followers and a 40 um series pair (their
+  added wiring not drawn) Y reaches only 0.63 V at 2 ns.
+* The inverted majority gate does not hold a 1 while one input conducts. The load's MN1 is cut off
+  once its base, at Y plus a base-emitter voltage, comes within a threshold of VGGL, so the load
+  gives Y only the charge on its base. The same cause leaves the inverter's stable 1 at 0.74 V.
+  Two or three inputs at 1 give 0 and no input gives 1 at every corner.
+
+Both causes lie in the operating point that all gates share, with the load's bias referred to
+VSS. A higher VGGL alone did not help in a schematic trial (6 fF on Y, no fan-out): with VGGL at
+2.4 V a single input of 0.3 by 0.5 um still pulled the majority gate's 1 to 0.69 to 0.79 V within
+60 ns at the three corners. The study of the
+next operating point has to start from these two cases.

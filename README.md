@@ -6,7 +6,9 @@ The cells are slices on one template, so that they abut into a nanopipelined add
 
 The first cell is acs_ndr_1, the NDR element on its own, with an abutment array that proves the
 template. The second is acs_mobile_inv_1, the MOBILE inverter, with an array that abuts it to
-itself and to acs_ndr_1. The user guide is in doc/ (start at doc/index.rst). The element's
+itself and to acs_ndr_1. acs_mobile_xor2_1 and acs_mobile_nmaj3_1, the XOR2 and the inverted
+majority gate of the adder, are drawn and characterised with their arrays, but do not yet meet
+their logic check (doc/mobile_gates.rst). The user guide is in doc/ (start at doc/index.rst). The element's
 operating point is in doc/operating_point.rst, and the inverter's in doc/mobile_inv.rst. The study
 that chose the thick-oxide point, `python3 benches/study/run_op_point.py`, takes about six minutes on
 three workers and is not part of `make test`; doc/operating_point_study.rst holds its tables.
@@ -29,6 +31,13 @@ the extracted netlist:
 
     build/cmake/acslice loadline mobile_inv --in 1 --corner typ
     build/cmake/acslice cell mobile_inv --corner slow
+
+The same commands take the two gates, with one bit an input:
+
+    build/cmake/acslice loadline mobile_xor2 --in 10
+    build/cmake/acslice cell mobile_xor2 --corner slow
+    build/cmake/acslice loadline mobile_nmaj3 --in 110
+    build/cmake/acslice cell mobile_nmaj3 --corner slow
 
 ## Transients
 
