@@ -384,9 +384,9 @@ Neither gate meets its logic check at this operating point, and every missed row
 * The XOR2 does not latch a 1 when A and B differ. The load element folds before Y follows VS,
   and the load-side input then lifts Y only to about A less its threshold (0.45 V at typ 2 ns
   after VS is high, 0.70 V after 54 ns in signoff logic). The outcome turns on the load's base
-  node. With the extracted capacitances removed from the netlist Y reaches 0.83 V at typ, and with
-  the input widths raised in the same netlist to 12 um followers and a 40 um series pair (their
-  added wiring not drawn) Y reaches only 0.63 V at 2 ns.
+  node. With the extracted capacitances removed from the netlist Y reaches 0.84 V at typ (A = 1,
+  B = 0, 0.5 ns edges), and with the input widths raised in the same netlist to 12 um followers
+  and a 40 um series pair (their added wiring not drawn) Y reaches only 0.63 V at 2 ns.
 * The inverted majority gate does not hold a 1 while one input conducts. The load's MN1 is cut off
   once its base, at Y plus a base-emitter voltage, comes within a threshold of VGGL, so the load
   gives Y only the charge on its base. The same cause leaves the inverter's stable 1 at 0.74 V.
@@ -395,5 +395,7 @@ Neither gate meets its logic check at this operating point, and every missed row
 Both causes lie in the operating point that all gates share, with the load's bias referred to
 VSS. A higher VGGL alone did not help in a schematic trial (6 fF on Y, no fan-out): with VGGL at
 2.4 V a single input of 0.3 by 0.5 um still pulled the majority gate's 1 to 0.69 to 0.79 V within
-60 ns at the three corners. The study of the
+60 ns at the three corners. These trials are ``python3 benches/study/gate_trials.py``, which runs
+in under a minute after ``acslice cell`` has extracted the gates and is not part of ``make
+test``. The study of the
 next operating point has to start from these two cases.
