@@ -371,7 +371,10 @@ Area
 
 .. include:: area_table.rst
 
-The table is written by ``scripts/area_table.py``. A MOBILE gate is seven to eleven times the area
+The table is written by ``scripts/area_table.py`` from the LEF boxes, 7.56 um high. The area
+figures that ``signoff run`` prints (``acs_mobile_xor2_1.area_um2`` of 172.8 um2 and
+``acs_mobile_nmaj3_1.area_um2`` of 149.76 um2) take the layout's 8.0 um height, with the half of
+each rail that lies past the cell's edge. A MOBILE gate is seven to eleven times the area
 of the kit's CMOS gates of the same function. Most of it is the two npn13G2 with their substrate
 rings, the thick-oxide keep-outs of the template and, in the XOR2, the 60 um of input width.
 
