@@ -90,7 +90,7 @@ def margins(folder, gate, high, levels=LEVELS):
         raise MarginError(f"the sweeps end at {sweep[-1]} V, below the VS high level of {high} V")
     driver_vp, driver_ip = peak(sweep, driver)
     if driver_ip <= 0 or driver_vp >= sweep[-1]:
-        raise MarginError(f"the driver side with every input at 0 has no peak inside the sweep")
+        raise MarginError("the driver side with every input at 0 has no peak inside the sweep")
 
     found = {}
     for pattern, expected in table.items():

@@ -677,7 +677,9 @@ A reviewer who had no part in the work was given the XOR2 and NMAJ3 issue and th
 and tried to break the two gates, their margin and mismatch rows and their tests, with signoff
 sim and ngspice runs of the extracted gates. Its worktree predated the arrays' sign-off entries,
 the fault and the pending rows, so X3, X4, X6 and X7 were already in hand when it reported. The
-lead knew that both gates fail logic before the review began.
+lead knew that both gates fail logic before the review began. The reviewer's own transients set
+qco 0 on every npn13G2 but were not rerun at a halved step, so its current figures (X5, X9, X10)
+count as findings to be measured, not as characterised figures.
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,20 @@ def ngspice(folder, deck):
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^\s*Error", done.stdout, re.M):
         raise RuntimeError(f"ngspice failed in {folder}")
+
+    # Check qco 0 on every npn13G2 as after every bench run
+    check = subprocess.run([sys.executable, str(ROOT / "benches/npn_qco.py"), str(folder), "--deck", "deck.sp",
+                            "--log", "ngspice.log"], capture_output=True, text=True)
+    if check.returncode != 0:
+        raise RuntimeError(f"the qco check failed in {folder}:\n{check.stdout}{check.stderr}")
     return done.stdout
+
+
+def halved(reads, halves, name):
+    """Fail where halving the step moves a level by more than 10 mV, as the rule on transients allows."""
+    for key, volts in reads.items():
+        if abs(volts - halves[key]) > 0.010:
+            raise RuntimeError(f"{name}: {key} reads {volts:.4f} V at 10 ps and {halves[key]:.4f} V at 5 ps")
 
 
 def element(tag, anode, cathode, bias, nx):
@@ -55,7 +68,7 @@ def element(tag, anode, cathode, bias, nx):
             f"XQ1{tag} {anode} {base} {cathode} 0 npn13G2 Nx={nx}\n")
 
 
-def majority_trial(case):
+def majority_trial(case, step="10p"):
     """Y of the schematic inverted majority gate with input A at 1, at a raised VGGL."""
     vggl, corner, width, length = case
     deck = ("Inverted majority gate, one input at 1\n" + header(corner) + ".option gmin=1e-12\n" +
@@ -64,15 +77,18 @@ def majority_trial(case):
             "VA A 0 1.0\nVB B 0 0\nVC C 0 0\n"
             f"VGGL VGGL 0 {vggl}\nVGGD VGGD 0 1.6\nVVS VS 0 PULSE(0 1.0 0.5n 0.5n 0.5n 100n 200n)\nCY Y 0 6f\n"
             ".control\nforeach npn xq1l xq1d\n  altermod $npn:npn13g2_nx_vbic qco = 0\nend\n"
-            "tran 1p 62n 0 10p\nmeas tran y_early find v(y) at=3n\nmeas tran y_late find v(y) at=61.99n\n"
+            f"tran 1p 62n 0 {step}\nmeas tran y_early find v(y) at=3n\nmeas tran y_late find v(y) at=61.99n\n"
             "showmod q : qco\n.endc\n.end\n")
-    log = ngspice(RUNS / f"majority_{vggl}_{corner}", deck)
+    log = ngspice(RUNS / f"majority_{vggl}_{corner}_{step}", deck)
     early = float(re.search(r"^y_early\s*=\s*(\S+)", log, re.M)[1])
     late = float(re.search(r"^y_late\s*=\s*(\S+)", log, re.M)[1])
+    if step == "10p":
+        _, early_half, late_half = majority_trial(case, "5p")
+        halved({"3 ns": early, "62 ns": late}, {"3 ns": early_half, "62 ns": late_half}, f"majority {case}")
     return case, early, late
 
 
-def xor2_trial(case):
+def xor2_trial(case, step="10p"):
     """Y of the extracted XOR2 with A and B unequal, as xor2_gate reads it, on a changed netlist."""
     name, change = case
     netlist = (ROOT / "build/extracted/acs_mobile_xor2_1.spice").read_text()
@@ -88,14 +104,20 @@ def xor2_trial(case):
                 line = line.replace("w=6u", "w=10u")
             lines.append(line)
         netlist = "\n".join(lines)
-    folder = RUNS / f"xor2_{name}"
+    folder = RUNS / f"xor2_{name}_{step}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "xor2.spice").write_text(netlist + "\n")
     bench = (ROOT / "benches/xor2_gate.sp").read_text().splitlines()
     deck = "\n".join([bench[0], header("typ"), f".include {folder / 'xor2.spice'}",
                       f".include {ROOT / 'build/extracted/acs_mobile_inv_1.spice'}", *bench[1:]]) + "\n"
+    deck = deck.replace(".param max_step = 10p", f".param max_step = {step}")
     log = ngspice(folder, deck)
-    return case, {(edge, pattern): float(volts) for edge, pattern, volts in RESULT.findall(log)}
+    reads = {(edge, pattern): float(volts) for edge, pattern, volts in RESULT.findall(log)}
+    if len(reads) != 8:
+        raise RuntimeError(f"{folder}: xor2_gate printed {len(reads)} of its 8 reads")
+    if step == "10p":
+        halved(reads, xor2_trial(case, "5p")[1], f"xor2 {name}")
+    return case, reads
 
 
 def main():
@@ -113,6 +135,7 @@ def main():
         majority = list(pool.map(majority_trial, majority_cases))
         xor2 = list(pool.map(xor2_trial, xor2_cases))
 
+    print("Every read below moves by at most 10 mV when the step is halved to 5 ps, with qco 0 checked")
     print("Inverted majority gate, schematic, A at 1, 6 fF on Y: Y at 3 ns and at 62 ns")
     for (vggl, corner, width, length), early, late in majority:
         print(f"  VGGL {vggl} V, {corner}, inputs {width}/{length} um: {early:.3f} V, {late:.3f} V")
