@@ -19,6 +19,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PERIODS = re.compile(r"^chain periods_s((?:\s+\S+)+)\s*$")
 BITS = re.compile(r"^chain bits((?:\s+\S+)+)\s*$")
 LEVELS = re.compile(r"^chain levels\s+(\S+)\s+(\S+)\s*$")
+SHORTEST = re.compile(r"^chain shortest_s\s+(\S+)\s*$")
 READ = re.compile(r"^chain read period_ns (\S+) bit (\S+) stage (\S+) y (\S+)\s*$")
 ENERGY = re.compile(r"^chain energy period_ns (\S+) stage (\S+) source (\S+) joules (\S+)\s*$")
 WRONG = re.compile(r"^chain wrong period_ns (\S+) bits (\S+)\s*$")
@@ -73,8 +74,8 @@ def whole(text, what):
 
 def parse(lines):
     """The chain's lines of an ngspice log, as a dictionary of what the deck stated and measured."""
-    run = {"periods": None, "bits": None, "levels": None, "reads": {}, "energies": {}, "wrong": {},
-           "done": False}
+    run = {"periods": None, "bits": None, "levels": None, "shortest": None, "reads": {}, "energies": {},
+           "wrong": {}, "done": False}
     for line in lines:
         line = line.strip()
         if not line.startswith("chain "):
@@ -87,6 +88,8 @@ def parse(lines):
                 raise ChainError(f"a bit is neither 0 nor 1: {line}")
         elif match := LEVELS.match(line):
             run["levels"] = (number(match[1], "the 0 level"), number(match[2], "the 1 level"))
+        elif match := SHORTEST.match(line):
+            run["shortest"] = round(number(match[1], "the shortest period") * 1e9, 6)
         elif match := READ.match(line):
             key = (number(match[1], "a period"), whole(match[2], "a bit"), whole(match[3], "a stage"))
             if key in run["reads"]:
@@ -110,9 +113,17 @@ def parse(lines):
         elif not line.startswith("chain:"):
             raise ChainError(f"unparsed chain line: {line}")
 
-    for name, what in (("periods", "period list"), ("bits", "bits"), ("levels", "read levels")):
-        if not run[name]:
+    for name, what in (("periods", "period list"), ("bits", "bits"), ("levels", "read levels"),
+                       ("shortest", "shortest period")):
+        if run[name] is None or run[name] == []:
             raise ChainError(f"the log states no {what}")
+    if run["shortest"] <= 0:
+        raise ChainError(f"the shortest period is not positive: {run['shortest']:g} ns")
+
+    # Drop the periods below the shortest one, which the deck does not try
+    run["periods"] = [period for period in run["periods"] if period >= run["shortest"] * 0.999]
+    if not run["periods"]:
+        raise ChainError(f"no period of the list is {run['shortest']:g} ns or longer")
     if not run["done"]:
         raise ChainError("the deck did not reach its end")
     return run

@@ -2,7 +2,8 @@ MOBILE inverter four-phase chain
 * inv_chain: four acs_mobile_inv_1 in a chain on four VS phases, with a fifth as the last one's
 * load, clocked through a fixed 20-bit PRBS at each period of a descending list until one fails
 * Point count: each period T runs 1 ns + 21 T at a 10 ps maximum step, 160300 points for
-* the whole list of 76 ns, fewer where a period fails; the step-halving test runs one period
+* the whole list of 76 ns, fewer where a period fails or lies below shortest_period (42100 points
+* at 20 ns alone); the step-halving test runs one period
 
 * Operating point
 .param vs_high = 1.0
@@ -21,12 +22,16 @@ MOBILE inverter four-phase chain
 .param start = 1n
 .param max_step = 10p
 
+* Periods below this one are not tried (20n runs the least stated VS low time alone)
+.param shortest_period = 4n
+
 .option gmin=1e-12
 .csparam level_0 = {level_0}
 .csparam level_1 = {level_1}
 .csparam edge = {edge}
 .csparam start = {start}
 .csparam max_step = {max_step}
+.csparam shortest_period = {shortest_period}
 
 * Chain of four stages, each Y straight to the next A
 XSTAGE0 A Y0 VGGD0 VGGL0 VS0 VDD 0 acs_mobile_inv_1
@@ -94,9 +99,13 @@ let bit_count = length(bits)
 echo chain periods_s $periods
 echo chain bits $&bits
 echo chain levels $&level_0 $&level_1
+echo chain shortest_s $&shortest_period
 
 foreach period_text $periods
   let period_now = $period_text
+  if period_now lt shortest_period * 0.999
+    break
+  end
   let period_ns = period_now * 1e9
   let run_end = start + (bit_count + 1) * period_now
   echo "chain: running the PRBS at a $&period_ns ns period"

@@ -52,6 +52,10 @@ and the bit itself at stages 1 and 3. A bit is right only when all four stages r
    * - period list
      - 20, 16, 12, 10, 8, 6, 4 ns
      - ``set periods`` in the control block, longest first
+   * - ``shortest_period``
+     - 4 ns
+     - periods below it are not tried; the mismatch row sets it to 20 ns, so that each sample
+       runs the least stated VS low time alone
 
 The PRBS is PRBS7, x^7 + x^6 + 1, from the seed 1011010 with the output taken from register stage
 7, and its first 20 bits are 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0. They hold runs of up to
@@ -61,9 +65,10 @@ the deck to them.
 
 For each period the bench sets the period, resets the circuit, sets qco to 0 on all ten npn13G2
 again, since a reset restores the kit's value, and runs 1 ns plus 21 periods. It stops at
-the first period with a wrong bit. Each stage has its own VS, VGGL and VGGD source, and each
-source's power is integrated over the stage's own 20 periods from its phase's first rise, so
-that the fifth stage's energy stays out. A run of the whole list is 160300 points.
+the first period with a wrong bit, or after ``shortest_period``. Each stage has its own VS, VGGL
+and VGGD source, and each source's power is integrated over the stage's own 20 periods from its
+phase's first rise, so that the fifth stage's energy stays out. A run of the whole list is 160300
+points, and a run at 20 ns alone 42100.
 
 Figures
 -------

@@ -20,11 +20,13 @@ def expected(bit, stage):
     return bit if stage % 2 else 1 - bit
 
 
-def chain_log(results, energies=None, periods=PERIODS, wrong=None, done=True):
+def chain_log(results, energies=None, periods=PERIODS, wrong=None, done=True, shortest=None):
     """A log as the deck writes it. results maps each period run to the list of its bits read wrong."""
+    shortest = min(periods) if shortest is None else shortest
     lines = ["chain periods_s " + " ".join(f"{period * 1e-9:G}" for period in periods),
              "chain bits " + " ".join(str(bit) for bit in BITS),
-             f"chain levels {LEVEL_0} {LEVEL_1}"]
+             f"chain levels {LEVEL_0} {LEVEL_1}",
+             f"chain shortest_s {shortest * 1e-9:G}"]
     for period, bad in results.items():
         lines.append(f"chain: running the PRBS at a {period:g} ns period")
         for index, bit in enumerate(BITS):
@@ -138,6 +140,32 @@ def test_valid_level_of_the_wrong_value_is_wrong():
     assert found["period_ns"] == 40
 
 
+def test_shortest_period_ends_the_list():
+    print("checking that a chain run down to its shortest period gives that period", flush=True)
+    found, notes = figures_of(chain_log({40: [], 20: []}, shortest=20))
+    assert found["period_ns"] == 20
+    assert found["wrong_bits_20ns"] == 0
+    assert "wrong_bits_16ns" not in found
+    assert "shortest period of the list, 20 ns, passes" in notes[0]
+
+
+def test_shortest_period_failing_is_counted():
+    found, _ = figures_of(chain_log({20: [1, 4, 6]}, periods=[20, 16, 12], shortest=20))
+    assert found["wrong_bits_20ns"] == 3
+    assert found["period_ns"] == 40
+
+
+@pytest.mark.parametrize("shortest, passes", [(20, True), (20.5, False)])
+def test_shortest_period_just_past_a_period(shortest, passes):
+    print(f"checking a shortest period of {shortest} ns against a run down to 20 ns", flush=True)
+    lines = chain_log({40: [], 20: []}, shortest=shortest)
+    if passes:
+        assert figures_of(lines)[0]["period_ns"] == 20
+    else:
+        with pytest.raises(inv_chain.ChainError, match="outside the chain or the list"):
+            figures_of(lines)
+
+
 def test_fifth_stage_energy_is_refused():
     lines = chain_log({40: [], 20: [1]})
     lines.insert(-1, "chain energy period_ns 40 stage 4 source vs joules 5e-13")
@@ -161,6 +189,11 @@ def broken_logs():
         "no end": good[:-1],
         "no levels": [line for line in good if not line.startswith("chain levels")],
         "no period list": [line for line in good if not line.startswith("chain periods_s")],
+        "no shortest period": [line for line in good if not line.startswith("chain shortest_s")],
+        "garbled shortest period": replaced(good, "chain shortest_s 1.2E-08", "chain shortest_s 1.2E-0x"),
+        "shortest period of 0": replaced(good, "chain shortest_s 1.2E-08", "chain shortest_s 0"),
+        "shortest period above the list": chain_log({40: [], 20: [1]}, shortest=50),
+        "ran below the shortest period": chain_log({40: [], 20: [], 16: [1]}, shortest=20),
         "bit of 2": replaced(good, good[1], good[1].replace("chain bits 1", "chain bits 2")),
         "short run": good[:-1] + ["chain short period_ns 20 ended_at 1e-07", "chain done"],
         "unparsed line": good[:-1] + ["chain wrong period 20", "chain done"],
