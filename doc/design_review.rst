@@ -783,6 +783,24 @@ and VCE rows at every corner (node m of the series pair included); the collector
 stated edges; the XOR2's 0 level; the margin script's handling of its files and its picks; that
 mismatch samples differ; and the Verilog models' sampling, holding and X on a rising input.
 
+Findings of the project's own benches
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - At fast, 8 of 10 mismatch samples lost a 1 after a held 0 in the chain at 20 ns.
+     - MN1 0.6 um long in both elements, driver MN2 0.6 um wide, input 7.5 um.
+     - rows ``chain_mismatch`` and ``recovery_y_high_mismatch``
+
 First-look studies of the second review's cases
 -----------------------------------------------
 

@@ -87,8 +87,8 @@ passing period or ran past a failing one.
    * - ``wrong_bits_20ns`` and so on
      - bits read wrong at each period tried
    * - ``period_ns``
-     - the period before the first one with a wrong bit, or 40 ns, twice the longest period,
-       where even 20 ns has a wrong bit
+     - the period before the first one with a wrong bit, the shortest period tried where none
+       has a wrong bit, or 40 ns, twice the longest period, where even 20 ns has a wrong bit
    * - ``energy_vs_fj``
      - energy from VS per bit and stage at ``period_ns``, the four chain stages only
    * - ``energy_vggl_fj``, ``energy_vggd_fj``
@@ -98,16 +98,22 @@ The row ``chain_period`` holds ``period_ns`` to at most 20 ns, the period at whi
 10 ns, the least VS low time the library states. The three energy rows are stretch rows with no
 limit. Where no period passes, no energy is printed, and the energy rows read as not measured.
 
+The row ``chain_mismatch`` runs the bench in ten samples of the kit's mismatch models at typ, slow
+and fast, with ``shortest_period`` set to 20 ns, so that each sample tries the 20 ns period
+alone. It holds ``wrong_bits_20ns`` to 0 in every sample. Each sample leaves its log in
+``CORNER_shortest_period_20n_sample_N`` beside the corner's own folder.
+
 Results
 -------
 
-The figures below are those of the sign-off run of this release,
-``signoff run signoff/acslice.toml``, on the extracted cells at the operating point of
-:doc:`operating_point`. Each corner's log is
+The figures below are those of one sign-off run of the present cells,
+``signoff run signoff/acslice.toml``, on the extracted cells at the
+operating point of :doc:`operating_point`. Each corner's log is
 ``build/signoff/acslice/spec/inv_chain/CORNER/run.log``, and ``benches/inv_chain.py`` prints the
 figures to ``post.log`` beside it.
 
-.. list-table:: inv_chain at the operating point (``signoff run signoff/acslice.toml``)
+.. list-table:: inv_chain at the operating point
+   (``signoff run signoff/acslice.toml``)
    :header-rows: 1
 
    * - Figure
@@ -115,13 +121,13 @@ figures to ``post.log`` beside it.
      - slow
      - fast
    * - ``chain_period``, at most 20 ns
-     - 16 ns
-     - 12 ns
-     - 20 ns
+     - 6 ns
+     - 4 ns, the shortest tried
+     - 6 ns
    * - Highest clock rate, one over ``period_ns``
-     - 62.5 MHz
-     - 83.3 MHz
-     - 50 MHz
+     - 166.7 MHz
+     - 250 MHz or more
+     - 166.7 MHz
    * - wrong bits, 20 ns
      - 0
      - 0
@@ -129,44 +135,91 @@ figures to ``post.log`` beside it.
    * - wrong bits, 16 ns
      - 0
      - 0
-     - 8
-   * - wrong bits, 12 ns
-     - 8
      - 0
-     -
+   * - wrong bits, 12 ns
+     - 0
+     - 0
+     - 0
    * - wrong bits, 10 ns
-     -
-     - 8
-     -
+     - 0
+     - 0
+     - 0
+   * - wrong bits, 8 ns
+     - 0
+     - 0
+     - 0
+   * - wrong bits, 6 ns
+     - 0
+     - 0
+     - 0
+   * - wrong bits, 4 ns
+     - 7
+     - 0
+     - 7
    * - ``energy_vs_fj``
-     - 283.7 fJ
-     - 200.1 fJ
-     - 365.3 fJ
+     - 304.4 fJ
+     - 216.0 fJ
+     - 400.4 fJ
    * - ``energy_vggl_fj``
-     - 58.5 fJ
-     - 35.6 fJ
-     - 100.2 fJ
+     - 53.6 fJ
+     - 28.1 fJ
+     - 71.2 fJ
    * - ``energy_vggd_fj``
-     - 54.2 fJ
-     - 32.2 fJ
-     - 96.7 fJ
+     - 58.9 fJ
+     - 29.0 fJ
+     - 81.4 fJ
    * - Energy per bit and stage, all three sources
-     - 396.4 fJ
-     - 267.9 fJ
-     - 562.2 fJ
+     - 416.9 fJ
+     - 273.1 fJ
+     - 553.0 fJ
 
-The row ``chain_period`` passes at every corner. The chain hands on all 20 bits at 20 ns at every
-corner, the period at which VS is low for 10 ns, the least VS low time that the library states.
-At typ and slow it also passes shorter periods, 16 and 12 ns, where VS is low for only 8 and 6 ns.
-At fast the chain fails at 16 ns, so 20 ns is the shortest period that works there, and the fast
-corner sets the highest clock rate of the chain at 50 MHz. The energies are taken at each corner's
-own shortest passing period, so they do not compare one to one across corners.
+The row ``chain_period`` passes at every corner. At every corner the chain hands on all 20 bits at
+each period of the list from 20 ns, where VS is low for 10 ns, down to 6 ns. At typ and fast it
+fails at 4 ns, where VS is low for 2 ns. At slow it passes 4 ns as well, the shortest period of the
+list, and no shorter one is tried. The periods below 20 ns are run without mismatch. The least VS
+low time that the library states is 10 ns, the one that ``chain_mismatch`` checks (see
+Mismatch). The energies are taken at each corner's own shortest passing period, so they do not
+compare one to one across corners.
 
-At each first failing period the wrong bits are the eight 0 bits of the PRBS, the bits on which
-stage 0 must latch a 1. At typ and slow stage 0 reads near 0 on all eight (0.033 and 0.024 V), and
-the later stages pass the wrong value on. At fast stage 0 misses its 1 on seven of them, and on
-the last bit stage 2 reads wrong. At every passing period the least read 1 is 0.964 V or more and
-the greatest read 0 is 0.020 V or less.
+At 4 ns the chain reads 7 bits wrong at typ and at fast. At typ six of them are 0 bits that follow
+a 1, on which stages 0 and 2 must latch a 1 and read 0.755 to 0.787 V, just under the 1 level. The
+seventh is bit 7 (counting the first bit as 0), a 1 that follows a 0, where stages 1 and 3 read
+0.787 and 0.791 V. At fast stage 0 misses its 1 on the same six 0 bits (0.22 to 0.79 V), and on bit
+18, a 0 that follows a 0, stage 2 reads 0.235 V where it must latch a 1. At every passing period
+the least read 1 is 0.939 V (slow, 4 ns) and the greatest read 0 is 0.037 V (fast, 6 ns).
+
+Mismatch
+--------
+
+.. list-table:: chain_mismatch, ten samples a corner at 20 ns
+   (``signoff run signoff/acslice.toml``)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - ``chain_mismatch``, wrong bits in any sample, at most 0
+     - 0
+     - 0
+     - 0
+   * - Least read 1 over the ten samples
+     - 0.985 V
+     - 0.992 V
+     - 0.978 V
+   * - Greatest read 0 over the ten samples
+     - 0.031 V
+     - 0.020 V
+     - 0.039 V
+
+Every sample hands on all 20 bits at every corner. The samples carry the same mismatch seeds as
+those of the ``recovery_y_high_mismatch`` and ``recovery_y_low_mismatch`` rows (:doc:`mobile_inv`,
+section Mismatch).
+
+Outside the sign-off, a copy of the bench was run directly in ngspice on the same extracted
+netlist. At 20 ns it handed on every bit in samples 11 to 30 at typ, slow and fast, and in
+samples 1 to 10 at fast with the step halved to 5 ps. That run is not part of the sign-off and is
+not a CI check.
 
 Time step
 ---------
@@ -201,13 +254,13 @@ wiring are left out.
      - acs_mobile_inv_1
      - sg13g2_inv_1 and sg13g2_dlhq_1
    * - Area
-     - 141.5 um² (18.72 by 7.56 um)
+     - 145.2 um² (19.20 by 7.56 um)
      - 36.3 um² (5.4 and 30.8 um²)
    * - Energy per bit and stage
-     - 396.4 fJ at 16 ns (VS 283.7, VGGL 58.5, VGGD 54.2 fJ)
+     - 416.9 fJ at 6 ns (VS 304.4, VGGL 53.6, VGGD 58.9 fJ)
      - 38.0 fJ (26.4 fJ of clock every bit, 20.1 fJ on each change)
 
-At typ the MOBILE stage takes 3.9 times the pair's area and about 10 times its energy per bit.
+At typ the MOBILE stage takes 4.0 times the pair's area and about 11 times its energy per bit.
 The MOBILE figure comes from the sign-off run above and the pair's from ``scripts/kit_pair.py``.
 The MOBILE figure is taken at its shortest passing period. The kit pair's figure does not depend
 on the period, since its leakage is left out.

@@ -60,12 +60,12 @@ Devices
      - VS (anode)
      - VGGL (bias)
      - Y (cathode)
-     - the inverter's load, npn13G2 with Nx = 2
+     - MN1 0.3 by 2.0 um and MN2 0.3 by 0.13 um as in acs_ndr_1, npn13G2 with Nx = 2
    * - driver (XMN1D, XMN2D, XQ1D)
      - Y (anode)
      - VGGD (bias)
      - VSS (cathode)
-     - the inverter's driver, npn13G2 with Nx = 1
+     - as acs_ndr_1, npn13G2 with Nx = 1
    * - XMA, XMB, XMC
      - Y
      - A, B, C
@@ -392,7 +392,7 @@ Neither gate meets its logic check at this operating point, and every missed row
   and a 40 um series pair (their added wiring not drawn) Y reaches only 0.63 V at 2 ns.
 * The inverted majority gate does not hold a 1 while one input conducts. The load's MN1 is cut off
   once its base, at Y plus a base-emitter voltage, comes within a threshold of VGGL, so the load
-  gives Y only the charge on its base. The same cause leaves the inverter's stable 1 at 0.74 V.
+  gives Y only the charge on its base. The same cause leaves the inverter's stable 1 at 0.73 V.
   Two or three inputs at 1 give 0 and no input gives 1 at every corner.
 
 Both causes lie in the operating point that all gates share, with the load's bias referred to

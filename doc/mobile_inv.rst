@@ -1,12 +1,12 @@
 MOBILE inverter
 ===============
 
-acs_mobile_inv_1 is the kit's first MOBILE gate. Two acs_ndr_1 elements are stacked on the
-clocked supply VS, the load from VS to Y on the VGGL track and the driver from Y to VSS on the
-VGGD track, and one input NMOS from Y to VSS takes A. While VS is low, Y is low. As VS rises, the
-series current grows until one element folds into its high-voltage state. For A = 0 the driver
-folds and Y rises close to the VS high level. For A = 1 the input branch carries the driver side
-past the load, the load folds and Y stays low.
+acs_mobile_inv_1 is the kit's first MOBILE gate. Two NDR elements of the acs_ndr_1 kind, sized
+for the gate, are stacked on the clocked supply VS, the load from VS to Y on the VGGL track and
+the driver from Y to VSS on the VGGD track, and one input NMOS from Y to VSS takes A. While VS is
+low, Y is low. As VS rises, the series current grows until one element folds into its
+high-voltage state. For A = 0 the driver folds and Y rises close to the VS high level. For A = 1
+the input branch carries the driver side past the load, the load folds and Y stays low.
 
 .. list-table:: Devices of acs_mobile_inv_1
    :header-rows: 1
@@ -18,24 +18,24 @@ past the load, the load folds and Y stays low.
      - Cathode or source
      - Size
    * - load (XMN1L, XMN2L, XQ1L)
-     - the acs_ndr_1 element
+     - element as acs_ndr_1
      - VS
      - VGGL
      - Y
-     - MN1 sg13_hv_nmos (thick oxide), W 0.3 um, L 2.0 um. MN2 sg13_lv_nmos, W 0.3 um,
+     - MN1 sg13_hv_nmos (thick oxide), W 0.3 um, L 0.6 um. MN2 sg13_lv_nmos, W 0.3 um,
        L 0.13 um. npn13G2 with Nx = 2.
    * - driver (XMN1D, XMN2D, XQ1D)
-     - the acs_ndr_1 element
+     - element as acs_ndr_1
      - Y
      - VGGD
      - VSS
-     - as the load, with npn13G2 Nx = 1
+     - MN1 as the load's. MN2 sg13_lv_nmos, W 0.6 um, L 0.13 um. npn13G2 with Nx = 1.
    * - input (XMA)
      - sg13_lv_nmos
      - Y
      - A
      - VSS
-     - W 6.0 um, L 0.13 um, drawn as three 2.0 um fingers
+     - W 7.5 um, L 0.13 um, drawn as three 2.5 um fingers
 
 .. list-table:: Ports of acs_mobile_inv_1
    :header-rows: 1
@@ -59,15 +59,16 @@ past the load, the load folds and Y stays low.
      - Metal1 rails
      - supplies; VSS also ties the substrate
 
-The cell is 18.72 um wide (39 width units) and 7.56 um high, 141.5 um². The kit's sg13g2_inv_1
-is 1.44 um by 3.78 um, 5.4 um², so the MOBILE inverter takes about 26 times its area
+The cell is 19.20 um wide (40 width units) and 7.56 um high, 145.2 um². The kit's sg13g2_inv_1
+is 1.44 um by 3.78 um, 5.4 um², so the MOBILE inverter takes about 27 times its area
 (``python3 scripts/kit_pair.py`` reads both areas from the LEF views). Its energy per bit beside
 the kit's inverter and latch is given in :doc:`inv_chain`. How the two elements and the input are
 placed on the template is described in :doc:`slice_template`.
 
-Every simulated figure on this page comes from the sign-off run of this release,
-``signoff run signoff/acslice.toml``, on the netlist that ``signoff extract`` writes. Each bench
-leaves its log in ``build/signoff/acslice/spec/BENCH/CORNER/run.log``, and the mismatch samples in
+Every simulated figure on this page comes from one sign-off run of the present cells,
+``signoff run signoff/acslice.toml``, on the netlist that
+``signoff extract`` writes. Each bench leaves its log in
+``build/signoff/acslice/spec/BENCH/CORNER/run.log``, and the mismatch samples in
 ``CORNER_sample_N`` folders beside it. The judged rows are in ``spec/table.md`` and
 ``spec/values.csv`` and in ``report.json``.
 
@@ -86,8 +87,7 @@ How each lever of it was chosen is in :doc:`operating_point_study`.
      - Reason
    * - VS high level
      - 1.0 V, from the VSH supply
-     - inside the VS window of the gate's own curves at typ and slow, and 70 mV short of the
-       window's upper side at fast (see Decision and swing)
+     - inside the VS window of the gate's own curves at every corner (see Decision and swing)
    * - VGGL, VGGD
      - 1.6 V each, fixed at every corner, made from a 3.3 V bias supply
      - the hold margin and the decision for A = 0 at fast, as :doc:`operating_point` states.
@@ -106,7 +106,7 @@ How each lever of it was chosen is in :doc:`operating_point_study`.
    * - VS low time
      - at least 10 ns
      - the ``recovery`` bench clocks the gate with VS low for 10 ns and holds both output levels
-       after each at every corner
+       after each at every corner, also in ten mismatch samples (see Mismatch)
    * - Retention
      - 10 us
      - a stored 1 is a charge state (see Bistability and hold), and the ``retention`` bench
@@ -118,10 +118,15 @@ operating point finds that only a load of two emitters over a driver of one deci
 with both lines at 1.6 V. Since the bias lines are shared by every gate of a row, the balance of
 each gate is set by its sizing.
 
+MN1 of both elements is 0.6 um long, short enough that the load's base recharges within the
+10 ns VS low time that follows a held 0. The driver's MN2 is twice as wide as the load's, so
+that it holds the driver's base down against the stronger MN1 and the gate keeps its second
+stable point at slow. The 7.5 um input keeps the input turnover at fast below the 1 level.
+
 Both bias lines are at 1.6 V, so swapping VGGL and VGGD no longer changes what either element
 sees. The planted fault ``vggl_vggd_swapped`` therefore can't turn the logic check over at this
-point, and in the sign-off run its patch did not apply to the present sources, so the faults
-check reports it as an error.
+point. In the sign-off run no logic item goes from pass to fail under it, and ``signoff/pending``
+lists it as a known miss.
 
 Decision and swing
 ------------------
@@ -136,7 +141,8 @@ two more instances of the extracted gate. The driver's current is what Y and VS 
 VGGL gives, since the load's base current enters by VGGL and leaves by both VS and Y. For two
 unequal elements the VS window is Vp(load) + Vp(driver) < VS < Vv(load) + Vv(driver).
 
-.. list-table:: Swing and VS window (``mobile_inv``, ``signoff run signoff/acslice.toml``)
+.. list-table:: Swing and VS window (``mobile_inv``,
+   ``signoff run signoff/acslice.toml``)
    :header-rows: 1
 
    * - Row or figure
@@ -146,41 +152,41 @@ unequal elements the VS window is Vp(load) + Vp(driver) < VS < Vv(load) + Vv(dri
      - fast
    * - ``inv_y_high`` (``y_high_least``)
      - at least 0.8 V
-     - 0.953 V
-     - 0.953 V
-     - 0.941 V
+     - 0.989 V
+     - 0.991 V
+     - 0.985 V
    * - ``inv_y_low`` (``y_low_greatest``)
      - at most 0.2 V
-     - 0.0027 V
-     - 0.0028 V
-     - 0.0028 V
+     - 0.0041 V
+     - 0.0041 V
+     - 0.0046 V
    * - Vp(load) + Vp(driver)
      -
-     - 0.386 V
-     - 0.454 V
-     - 0.318 V
+     - 0.390 V
+     - 0.462 V
+     - 0.326 V
    * - Vv(load) + Vv(driver)
      -
-     - 1.194 V
-     - 1.502 V
-     - 1.070 V
+     - 1.406 V
+     - 1.834 V
+     - 1.260 V
    * - ``inv_vs_above_vp_sum``
      - at least 0.1 V
-     - 0.614 V
-     - 0.546 V
-     - 0.682 V
+     - 0.610 V
+     - 0.538 V
+     - 0.674 V
    * - ``inv_vs_below_vv_sum``
      - at least 0.1 V
-     - 0.194 V
-     - 0.502 V
-     - 0.070 V, not met
+     - 0.406 V
+     - 0.834 V
+     - 0.260 V
 
-Y for A = 0 is least with the fastest edge. With 1.0 ns edges it reads 0.982, 0.970 and 0.984 V
-at typ, slow and fast. Y for A = 1 stays under 3 mV with every edge. The upper side of the VS
-window at fast, 0.070 V, misses its row's 0.1 V, so a VS high level 7 % above 1.0 V leaves the
-window there. The row fails in this run and has no entry in ``signoff/pending``. The element
-alone misses its own window row at fast in the same way (:doc:`operating_point`, section Measured
-I-V).
+Y for A = 0 is least with the fastest edge. With 1.0 ns edges it reads 1.017, 1.011 and 1.024 V
+at typ, slow and fast. Y for A = 1 stays under 5 mV with every edge. The VS high level lies
+inside the window at every corner, and the window's upper side is closest at fast, 0.260 V above
+it. The acs_ndr_1 element alone misses its own window row at fast, where its Vv is 0.544 V
+(:doc:`operating_point`, section Measured I-V). The gate's load and driver have their valleys at
+0.678 and 0.582 V there.
 
 Bistability and hold
 --------------------
@@ -210,7 +216,8 @@ a line saying that it does not. Each base node at the end is judged against its 
 stable point of the held state, taken from a sweep of Y in the same deck. The tolerance is 10 mV,
 the level tolerance of the step-halving rule in :doc:`transient_model`.
 
-.. list-table:: Bistability and hold (``inv_bistable``, ``inv_hold``, ``signoff run signoff/acslice.toml``)
+.. list-table:: Bistability and hold (``inv_bistable``, ``inv_hold``,
+   ``signoff run signoff/acslice.toml``)
    :header-rows: 1
 
    * - Row or figure
@@ -225,74 +232,74 @@ the level tolerance of the step-halving rule in :doc:`transient_model`.
      - 2
    * - ``inv_stable_0``
      - at most 0.2 V
-     - 0.015 V
-     - 0.012 V
-     - 0.023 V
+     - 0.022 V
+     - 0.016 V
+     - 0.028 V
    * - ``inv_stable_1``
      - at least 0.8 V
-     - 0.740 V, not met
-     - 0.737 V, not met
-     - 0.737 V, not met
+     - 0.733 V, not met
+     - 0.725 V, not met
+     - 0.733 V, not met
    * - ``inv_hold_ratio``
      - at least 3
-     - 9.84
-     - 20.96
-     - 4.35
+     - 6.70
+     - 15.15
+     - 3.82
    * - driver side's peak up to 0.2 V
      -
-     - 44.93 uA
-     - 66.88 uA
-     - 29.71 uA
+     - 77.76 uA
+     - 124.14 uA
+     - 64.28 uA
    * - load's current into Y at 0.2 V
      -
-     - 4.57 uA
-     - 3.19 uA
-     - 6.83 uA
+     - 11.60 uA
+     - 8.20 uA
+     - 16.81 uA
    * - ``inv_hold_droop``
      - at least 50 mV
-     - 160 mV
-     - 360 mV
+     - 130 mV
+     - 280 mV
      - 70 mV
    * - ``inv_held_0``
      - at most 0.2 V
-     - 0.015 V
-     - 0.012 V
-     - 0.023 V
+     - 0.022 V
+     - 0.016 V
+     - 0.028 V
    * - ``inv_held_0_base``
      - at most 10 mV
-     - 0.005 mV
+     - 0.004 mV
      - 0.001 mV
-     - 0.012 mV
+     - 0.001 mV
    * - ``inv_held_1``
      - at least 0.8 V
      - 0.995 V
-     - 0.992 V
+     - 0.991 V
      - 0.994 V
    * - ``inv_held_1_base``
      - at most 10 mV
-     - 596 mV, not met
-     - 356 mV, not met
-     - 742 mV, not met
+     - 585 mV, not met
+     - 361 mV, not met
+     - 722 mV, not met
    * - load's base at the end of the held 1, and at the stable 1
      -
-     - 1.535, 0.939 V
-     - 1.334, 0.978 V
-     - 1.659, 0.917 V
+     - 1.537, 0.952 V
+     - 1.334, 0.973 V
+     - 1.664, 0.943 V
 
-The gate has two stable points at VS high at every corner. The stable 0 lies within 23 mV of VSS,
-and the driver side's peak stays 4.35 times the load's current into Y or more, so a held 0 is a DC
+The gate has two stable points at VS high at every corner. The stable 0 lies within 28 mV of VSS,
+and the driver side's peak stays 3.82 times the load's current into Y or more, so a held 0 is a DC
 state. In ``inv_hold`` a latched 0 never leaves the 0 level after A falls, and at the end of the
-hold Y and both base nodes sit within 12 uV of their values at the stable 0. The held 0 is lost
+hold Y and both base nodes sit within 4 uV of their values at the stable 0. The held 0 is lost
 at fast once VGGD droops by 70 mV, the least margin of the three corners. The section Hold margin
 of :doc:`operating_point` turns that droop into a bound on the output resistance of
 acs_vgg_bias.
 
-The stable 1 lies at about 0.74 V at every corner, below the 1 level, so ``inv_stable_1`` fails
-at every corner. A latched 1 still stays above 0.99 V for the whole 1 us hold and never crosses
-the 1 level, because charge on the load's base holds it up. That base sits 0.36 to 0.74 V above
-its value at the stable 1 at the end of the hold, so ``inv_held_1_base`` fails at every corner
-while ``inv_held_1`` passes. A held 1 is therefore a charge state, which decays toward the stable
-1 while VS stays high, and the library states a retention time for it (see Retention).
+The stable 1 lies at 0.725 to 0.733 V, below the 1 level, so ``inv_stable_1`` fails at every
+corner. A latched 1 still ends the 1 us hold at 0.990 V or more and never falls through the 1
+level, because charge on the load's base holds it up. That base sits 0.36 to 0.72 V above its
+value at the stable 1 at the end of the hold, so ``inv_held_1_base`` fails at every corner while
+``inv_held_1`` passes. A held 1 is therefore a charge state, which decays toward the stable 1
+while VS stays high, and the library states a retention time for it (see Retention).
 
 Retention
 ---------
@@ -303,28 +310,29 @@ time instead of an indefinite hold. The ``retention`` bench latches a 1 with A a
 for 100 us and prints the time from VS reaching its high level until Y falls below 0.8 V, or the
 run length where Y stays above it.
 
-.. list-table:: Retention of a stored 1 (``retention``, ``signoff run signoff/acslice.toml``)
+.. list-table:: Retention of a stored 1 (``retention``,
+   ``signoff run signoff/acslice.toml``)
    :header-rows: 1
 
    * - Corner
      - ``retention``, at least 10000 ns
      - Y at the end of the 100 us run
    * - typ
-     - over 99999 ns (Y holds)
-     - 0.878 V
+     - 95437 ns
+     - 0.787 V
    * - slow
-     - 23766 ns
-     - 0.737 V
+     - 19966 ns
+     - 0.725 V
    * - fast
      - over 99999 ns (Y holds)
-     - 0.818 V
+     - 0.868 V
 
 Every corner keeps the stated retention time (see Operating point). The shortest measured time,
-23.8 us at slow, is 2.4 times it, and by the end of the run Y at slow has settled near its stable
+20.0 us at slow, is 2.0 times it, and by the end of the run Y at slow has settled at its stable
 1. The Verilog model (``RETENTION_NS`` of 10000) drives Y to X once VS has stayed high longer than
 the stated time. Past its first 200 ns the bench runs at the step that ngspice takes with
-``nostepsizelimit``, which the step-halving test does not reach, so the slow-corner figure is not
-checked by halving, as ``signoff/pending`` says.
+``nostepsizelimit``, which the step-halving test does not reach, so the typ and slow figures are
+not checked by halving, as ``signoff/pending`` says.
 
 Benches
 -------
@@ -382,7 +390,8 @@ output.
    * - ``inv_chain``
      - Clocks four inverters on four VS phases through a 20-bit PRBS (see :doc:`inv_chain`).
 
-.. list-table:: Stress, recovery and array figures (``signoff run signoff/acslice.toml``)
+.. list-table:: Stress, recovery and array figures
+   (``signoff run signoff/acslice.toml``)
    :header-rows: 1
 
    * - Row
@@ -392,73 +401,77 @@ output.
      - fast
    * - ``npn_vce``
      - at most 1.4 V
+     - 1.050 V
      - 1.041 V
-     - 1.025 V
-     - 1.045 V
+     - 1.061 V
    * - ``npn_current_per_emitter``
      - at most 1500 uA
-     - 814 uA
-     - 512 uA
-     - 1228 uA
+     - 952 uA
+     - 633 uA
+     - 1438 uA
    * - ``thin_gate_voltage``
      - at most 1.32 V
+     - 1.050 V
      - 1.041 V
-     - 1.025 V
-     - 1.045 V
+     - 1.061 V
    * - ``thick_gate_voltage``
      - at most 3.3 V
      - 1.600 V
-     - 1.661 V
+     - 1.600 V
      - 1.600 V
    * - ``recovery_y_high``
      - at least 0.8 V
-     - 0.922 V
-     - 0.951 V
-     - 0.849 V
+     - 0.989 V
+     - 0.991 V
+     - 0.983 V
    * - ``recovery_y_low``
      - at most 0.2 V
-     - 0.0017 V
-     - 0.0017 V
-     - 0.0020 V
+     - 0.0032 V
+     - 0.0030 V
+     - 0.0038 V
    * - ``inv_array_y_high``
      - at least 0.8 V
-     - 0.985 V
-     - 0.988 V
-     - 0.973 V
+     - 0.995 V
+     - 0.996 V
+     - 0.994 V
    * - ``inv_array_y_low``
      - at most 0.2 V
-     - 0.0017 V
-     - 0.0017 V
-     - 0.0020 V
+     - 0.0032 V
+     - 0.0030 V
+     - 0.0038 V
    * - ``inv_array_ip_spread``
      - at most 1.02
      - 1.00
      - 1.00
      - 1.00
 
-The greatest collector-emitter voltage and the greatest collector current per emitter are both
-on the driver's npn13G2, with 0.5 ns edges and A at 0, at every corner (``npn_stress`` names the
-device and run). The load's greatest collector current per emitter is 773, 496 and 1134 uA at
-typ, slow and fast, with 0.5 ns edges and A at 1.0 V. The driver at fast, 1228 uA, keeps 272 uA
-from the 1.5 mA budget, and slower edges lower it (972 uA with 1.0 ns edges). The greatest
-thin-oxide gate voltage is MN2 of the driver, whose gate is Y, and it equals the driver's
-collector-emitter voltage. The greatest thick-oxide gate voltage is the 1.6 V bias on MN1, and
-1.661 V at slow. In ``recovery`` the 1 that follows a 0 at fast reads 0.849 V, 49 mV above the 1
-level. Each element of the array peaks at 44.93, 67.10 and
-29.71 uA at typ, slow and fast, the single element's Ip.
+The greatest collector-emitter voltage is on the driver's npn13G2, with 0.5 ns edges and A at 0, at
+every corner. The greatest collector current per emitter is on the load's npn13G2 with A at 1.0 V
+at typ and slow, and on the driver's with A at 0 at fast, in each case with 0.5 ns edges
+(``npn_stress`` names the device and run). The driver's greatest at typ and slow is 935 and 620 uA
+per emitter, and the load's at fast 1415 uA. The driver at fast, 1438 uA, keeps 62 uA from the 1.5
+mA budget, and slower edges lower it (1153 uA with 1.0 ns edges). The greatest thin-oxide gate
+voltage is MN2 of the driver, whose gate is Y, and it equals the driver's collector-emitter
+voltage. The greatest thick-oxide gate voltage is the 1.6 V bias on MN1 at every corner. In
+``recovery`` the 1 that follows a 0 reads 0.983 V at fast, 183 mV above the 1 level. Each element
+of the array peaks at 44.93, 67.10 and 29.71 uA at typ, slow and fast, the Ip of a single
+acs_ndr_1.
 
 Mismatch
 --------
 
-The mismatch rows run two benches in 30 samples of the kit's mismatch models at each corner.
-``inv_y_high_mismatch`` and ``inv_y_low_mismatch`` judge the swing of ``mobile_inv`` in every
-sample. ``inv_noise_margin_low_mismatch`` and ``inv_noise_margin_high_mismatch`` take the input
-turnover of ``inv_turnover`` (see :doc:`operating_point`, section Signal levels) in every sample,
-and judge the mean less three standard deviations of each noise margin. The decision margin in
-sigma below is the mean of a noise margin over its standard deviation, both over the 30 samples
-(the standard deviation with n - 1, which gives the rows' figures).
+The mismatch rows run three benches in the kit's mismatch models at each corner.
+``inv_y_high_mismatch`` and ``inv_y_low_mismatch`` judge the swing of ``mobile_inv`` in every one
+of 30 samples. ``inv_noise_margin_low_mismatch`` and ``inv_noise_margin_high_mismatch`` take the
+input turnover of ``inv_turnover`` (see :doc:`operating_point`, section Signal levels) in the same
+30 samples, and judge the mean less three standard deviations of each noise margin. The decision
+margin in sigma below is the mean of a noise margin over its standard deviation, both over the 30
+samples (the standard deviation with n - 1, which gives the rows' figures).
+``recovery_y_high_mismatch`` and ``recovery_y_low_mismatch`` judge the six phases of ``recovery``
+in every one of 10 samples, the samples of the chain's ``chain_mismatch`` row (see
+:doc:`inv_chain`).
 
-.. list-table:: Mismatch, 30 samples a corner (``signoff run signoff/acslice.toml``)
+.. list-table:: Mismatch (``signoff run signoff/acslice.toml``)
    :header-rows: 1
 
    * - Row or figure
@@ -466,53 +479,64 @@ sigma below is the mean of a noise margin over its standard deviation, both over
      - typ
      - slow
      - fast
-   * - ``inv_y_high_mismatch``, least Y for A = 0
+   * - ``inv_y_high_mismatch``, least Y for A = 0, 30 samples
      - at least 0.8 V
-     - 0.882 V
-     - 0.843 V
-     - 0.878 V
-   * - ``inv_y_low_mismatch``, greatest Y for A = 1
+     - 0.942 V
+     - 0.892 V
+     - 0.935 V
+   * - ``inv_y_low_mismatch``, greatest Y for A = 1, 30 samples
      - at most 0.2 V
-     - 0.0029 V
-     - 0.0029 V
+     - 0.0044 V
+     - 0.0043 V
+     - 0.0049 V
+   * - ``recovery_y_high_mismatch``, least Y for A = 0 over the six phases, 10 samples
+     - at least 0.8 V
+     - 0.945 V
+     - 0.954 V
+     - 0.929 V
+   * - ``recovery_y_low_mismatch``, greatest Y for A = 1 over the six phases, 10 samples
+     - at most 0.2 V
+     - 0.0034 V
      - 0.0031 V
-   * - ``noise_margin_low``, mean and standard deviation
+     - 0.0039 V
+   * - ``noise_margin_low``, mean and standard deviation, 30 samples
      -
-     - 0.441, 0.034 V
-     - 0.364, 0.031 V
-     - 0.493, 0.055 V
-   * - ``noise_margin_high``, mean and standard deviation
+     - 0.466, 0.027 V
+     - 0.395, 0.024 V
+     - 0.539, 0.044 V
+   * - ``noise_margin_high``, mean and standard deviation, 30 samples
      -
-     - 0.159, 0.034 V
-     - 0.236, 0.031 V
-     - 0.107, 0.055 V
+     - 0.134, 0.027 V
+     - 0.205, 0.024 V
+     - 0.061, 0.044 V
    * - Decision margin to the 0 level
      -
-     - 13.0 sigma
-     - 11.6 sigma
-     - 9.0 sigma
+     - 17.1 sigma
+     - 16.7 sigma
+     - 12.3 sigma
    * - Decision margin to the 1 level
      -
-     - 4.7 sigma
-     - 7.5 sigma
-     - 1.9 sigma
+     - 4.9 sigma
+     - 8.7 sigma
+     - 1.4 sigma
    * - ``inv_noise_margin_low_mismatch``, mean less 3 sigma
      - at least 0
-     - 0.339 V
-     - 0.270 V
-     - 0.328 V
+     - 0.384 V
+     - 0.324 V
+     - 0.408 V
    * - ``inv_noise_margin_high_mismatch``, mean less 3 sigma
      - at least 0
-     - 0.058 V
-     - 0.141 V
-     - -0.058 V, not met
+     - 0.052 V
+     - 0.134 V
+     - -0.071 V, not met
 
-Every sample latches both inputs inside the levels at every corner. The margin to the 1 level is
-the thin one. At fast it is 1.9 sigma, and one of the 30 samples turns over at 0.825 V, above the
-1 level, so that sample decides 1 for an input at 0.8 V, which is a valid 1. The row
-``inv_noise_margin_high_mismatch`` fails at fast in this run and has no entry in
-``signoff/pending``. A decision margin for a stated yield, beyond 30 samples a corner, is still
-planned (``planned:spec:mismatch_inv``).
+Every sample latches both inputs inside the levels at every corner. In ``recovery`` the least 1
+at each corner is a 1 that follows a 0 in sample 1, and it reads 0.929 V or more. The margin to
+the 1 level is the thin one. At fast it is 1.4 sigma, and three of the 30 samples turn over above
+the 1 level, at 0.803, 0.807 and 0.810 V, so those samples decide 1 for an input at 0.8 V, which
+is a valid 1. The row ``inv_noise_margin_high_mismatch`` fails at fast and is listed in
+``signoff/pending``. No decision margin for a stated yield, beyond 30 samples a corner, is given
+at this point.
 
 signoff logic and the inv_logic bench
 -------------------------------------
@@ -554,59 +578,59 @@ the two verdicts differ at a corner, or when a level differs by more than 10 mV,
    * - 1
      - VS 1, A 0
      - 1
-     - 0.9950
-     - 0.9960
-     - 0.9944
+     - 0.9949
+     - 0.9959
+     - 0.9942
    * - 2
      - VS 0, A 0
      - 0
-     - -0.0007
-     - -0.0003
      - -0.0009
+     - -0.0005
+     - -0.0012
    * - 3
      - VS 0, A 1
      - 0
+     - -0.0003
      - -0.0002
-     - -0.0001
-     - -0.0002
+     - -0.0004
    * - 4
      - VS 1, A 1
      - 0
-     - 0.0018
-     - 0.0017
-     - 0.0021
+     - 0.0032
+     - 0.0030
+     - 0.0038
    * - 5
      - VS 0, A 1
      - 0
+     - -0.0003
      - -0.0002
-     - -0.0001
-     - -0.0002
+     - -0.0004
    * - 6
      - VS 0, A 0
      - 0
-     - -0.0007
-     - -0.0003
      - -0.0009
+     - -0.0005
+     - -0.0012
    * - 7
      - VS 1, A 0
      - 1
-     - 0.9950
-     - 0.9960
-     - 0.9944
+     - 0.9949
+     - 0.9959
+     - 0.9942
    * - 8
      - VS 0, A 0
      - 0
-     - -0.0007
-     - -0.0003
      - -0.0009
+     - -0.0005
+     - -0.0012
 
-signoff logic passes acs_mobile_inv_1 at typ, slow and fast ("8 steps agree" in
-``report.json``). Its levels, read from ``logic.0.txt`` at the same times, differ from the
-bench's by at most 0.003, 0.001 and 0.009 mV at typ, slow and fast, so the two sides agree well
-inside the 10 mV bound, and no ``compare:logic`` row is needed. These levels were read from the
-run's files by hand. ``scripts/logic_against_bench.py`` is not part of the sign-off run and was not
-run on it. The bench's halving figures are 0, 0 and 1e-7 V at typ, slow and fast, with no
-decision changed.
+signoff logic passes acs_mobile_inv_1 at typ, slow and fast ("8 steps agree" in ``report.json``).
+Its levels, interpolated linearly from ``logic.0.txt`` at the same times, differ from the bench's
+by at most 0.012, 0.002 and 0.008 mV at typ, slow and fast, so the two sides agree well inside the
+10 mV bound, and no ``compare:logic`` row is needed. ``scripts/logic_against_bench.py``, run on
+that run's ``report.json``, finds the same verdicts on both sides and every level within 10 mV. The
+bench's halving figures are 1e-7, 0 and 1e-7 V at typ, slow and
+fast, with no decision changed.
 
 The agreement covers Y at the end of each vector only, 59.75 ns after its edges, where both
 models have settled. It says nothing about Y in the first nanoseconds after VS rises, which the

@@ -8,8 +8,9 @@ benches measure on the netlist that ``signoff extract`` writes.
 
 The element acs_ndr_1 draws MN1 as the kit's thick-oxide sg13_hv_nmos of W 0.3 um, L 2.0 um,
 and MN2 as a thin-oxide sg13_lv_nmos of W 0.3 um, L 0.13 um, with one npn13G2 emitter. The
-inverter's load has two emitters, and its input is 6 um wide (see :doc:`mobile_inv`). MN1 is
-thick because the hold condition puts the bias lines above the 1.32 V limit of a thin gate.
+inverter draws MN1 0.6 um long in both elements and its driver's MN2 0.6 um wide, its load has two
+emitters, and its input is 7.5 um wide (see :doc:`mobile_inv`). MN1 is thick because the hold
+condition puts the bias lines above the 1.32 V limit of a thin gate.
 
 .. list-table:: The operating point
    :header-rows: 1
@@ -34,7 +35,7 @@ thick because the hold condition puts the bias lines above the 1.32 V limit of a
      - 0.38 V or more below the input level at which a fan-out turns over
    * - 1 level
      - at least 0.8 V
-     - 0.05 V or more above the highest turnover, 0.716 V at fast, rounded up to 50 mV
+     - 0.05 V or more above the highest turnover, 0.743 V at fast, rounded up to 50 mV
    * - npn13G2 collector-emitter voltage
      - at most 1.4 V
      - the BVCEO minimum of the SG13G2 Process Specification, section 3.1
@@ -78,7 +79,7 @@ The operating point must keep these limits in every state and at every corner.
    * - Bias error
      - 50 mV
      - With both lines 50 mV high, Ip per emitter is 79.0, 89.4 and 75.5 uA at typ, slow and
-       fast (row ``ndr_peak_per_emitter``). A held 0 is lost at a VGGD droop of 160, 360 and
+       fast (row ``ndr_peak_per_emitter``). A held 0 is lost at a VGGD droop of 130, 280 and
        70 mV at typ, slow and fast (row ``inv_hold_droop``, see below).
 
 The load's base node rises above VS while the inverter holds a 1 (to about 1.5 to 1.8 V). This
@@ -190,17 +191,17 @@ turnover by at least 50 mV at every corner (rows ``inv_noise_margin_low`` and
      - slow
      - fast
    * - Input turnover
-     - 0.656 V
-     - 0.578 V
-     - 0.716 V
+     - 0.668 V
+     - 0.596 V
+     - 0.743 V
    * - Margin to the 0 level of 0.2 V
-     - 0.456 V
-     - 0.379 V
-     - 0.516 V
+     - 0.468 V
+     - 0.396 V
+     - 0.543 V
    * - Margin to the 1 level of 0.8 V
-     - 0.144 V
-     - 0.221 V
-     - 0.084 V
+     - 0.132 V
+     - 0.204 V
+     - 0.057 V
 
 The highest turnover, at fast, sets the 1 level at 0.8 V. The figures are those of
 ``signoff run signoff/acslice.toml`` for this release. Under the kit's mismatch models the
@@ -215,16 +216,16 @@ turnover spreads (30 samples a corner, rows ``inv_noise_margin_low_mismatch`` an
      - slow
      - fast
    * - To the 0 level, mean and sigma
-     - 0.441 V, 34 mV (13 sigma)
-     - 0.364 V, 31 mV (11.6 sigma)
-     - 0.493 V, 55 mV (9.0 sigma)
+     - 0.466 V, 27 mV (17 sigma)
+     - 0.395 V, 24 mV (17 sigma)
+     - 0.539 V, 44 mV (12 sigma)
    * - To the 1 level, mean and sigma
-     - 0.159 V, 34 mV (4.7 sigma)
-     - 0.236 V, 31 mV (7.5 sigma)
-     - 0.107 V, 55 mV (1.9 sigma)
+     - 0.134 V, 27 mV (4.9 sigma)
+     - 0.205 V, 24 mV (8.7 sigma)
+     - 0.061 V, 44 mV (1.4 sigma)
 
-The mean and sigma are read from the bounds that the run prints for each row (the mean less and
-plus three sigma), so they carry that rounding.
+The mean and sigma are taken from the 30 samples' figures in the run's logs
+(``spec/inv_turnover/CORNER_sample_N/run.log``).
 
 Hold margin
 -----------
@@ -244,36 +245,40 @@ lost: no stable point at or below 0.2 V, or a hold ratio under 1.
      - fast
      - Row and limit
    * - Stable 0
-     - 0.015 V
-     - 0.012 V
-     - 0.023 V
+     - 0.022 V
+     - 0.016 V
+     - 0.028 V
      - ``inv_stable_0``, at most 0.2 V
    * - Stable 1
-     - 0.740 V
-     - 0.737 V
-     - 0.737 V
+     - 0.733 V
+     - 0.725 V
+     - 0.733 V
      - ``inv_stable_1``, at least 0.8 V (missed)
    * - Hold ratio
-     - 9.84
-     - 20.96
-     - 4.35
+     - 6.70
+     - 15.15
+     - 3.82
      - ``inv_hold_ratio``, at least 3
    * - VGGD droop that loses a held 0
-     - 160 mV
-     - 360 mV
+     - 130 mV
+     - 280 mV
      - 70 mV
      - ``inv_hold_droop``, at least 50 mV
 
-The fast corner's droop bounds acs_vgg_bias: a gate holding 1 draws 12.3 uA from VGGD at
-fast (the switched bias-line current above), so a row of n gates with one holding 0 droops that
-gate's line by (n - 1) times that current times the source's output resistance. For the held 0
-to survive 50 mV, the source must stay below about 270 ohm for a row of 16 gates. The transient
-droop of a row is not judged yet (``planned:spec:bias_droop``).
+The fast corner's droop bounds acs_vgg_bias. The inverter's driver has a shorter MN1 than
+acs_ndr_1, so a gate holding 1 draws about three times the element's switched bias-line current
+from VGGD: 26.0, 17.8 and 37.2 uA at typ, slow and fast, against 8.3, 5.6 and 12.3 uA for a driver
+with the element's 2.0 um MN1. These figures come from a DC operating point of the extracted gate
+with VS at 1.0 V, A at 0 and Y held at 0.99 V, run with ngspice outside the sign-off, and the same
+deck gives the element's 12.3 uA at fast for the 2.0 um driver. A row of n gates with one holding
+0 droops that gate's line by (n - 1) times that current times the source's output resistance. For
+the held 0 to survive 50 mV, the source must stay below about 90 ohm for a row of 16 gates. The
+transient droop of a row is not judged yet (``planned:spec:bias_droop``).
 
 The stable 1 lies below the 1 level at every corner. At VS high the load can hold Y only where
 its MN1 still conducts with the base at Y plus a base-emitter voltage, and the currents there are
 picoamperes, so the level settles about 0.26 V below VS. In every transient a latched 1 stays
-near VS (0.94 V or more 2 ns after VS is high), because charge on the load's base holds it up,
+near VS (0.98 V or more 2 ns after VS is high), because charge on the load's base holds it up,
 and it decays toward the DC point over microseconds (``inv_hold`` and ``retention`` benches,
 :doc:`mobile_inv`). A 1 is therefore valid for a stated retention time, not indefinitely.
 
@@ -383,31 +388,32 @@ What the point does not meet
 ----------------------------
 
 No point of the study meets every criterion at every corner. The drawn point decides both inputs
-right at every corner, is bistable with a hold ratio of at least 4.35, and keeps the collector,
+right at every corner, is bistable with a hold ratio of at least 3.82, and keeps the collector,
 collector-emitter and gate-oxide budgets. It misses these, each of which stands open in
 ``signoff/pending`` with its figures:
 
-- The stable 1. At VS high with the input at 0 the stable 1 is 0.74 V at every corner, below the
-  0.8 V 1 level that the fan-out's turnover sets, and only 21 mV above the turnover at fast.
+- The stable 1. At VS high with the input at 0 the stable 1 is 0.725 to 0.733 V, below the
+  0.8 V 1 level that the fan-out's turnover sets, and 10 mV below the turnover at fast.
   A latched 1 is held near VS by charge on the load's base, which decays over microseconds, so the
   held 1 never reaches its DC point in the hold bench, and the library states a retention time at
   every corner.
-- The VS window at fast. 2 Vv of the element is 1.088 V, so the upper margin is 0.088 V against
-  the row's 0.1 V, and the gate's own window ends 0.07 V above VS.
+- The VS window of acs_ndr_1 at fast. 2 Vv of the element is 1.088 V, so the upper margin is
+  0.088 V against the row's 0.1 V. The inverter's own window, with its shorter MN1, ends 0.26 V
+  above VS at fast and meets its row.
 - The margin under mismatch. Over 30 samples of the kit's mismatch models the turnover's sigma is
-  34, 31 and 55 mV at typ, slow and fast, so the 1 level clears it by 4.7, 7.5 and 1.9 sigma, and
-  the fast corner's mean less three sigma is -58 mV (row ``inv_noise_margin_high_mismatch``).
+  27, 24 and 44 mV at typ, slow and fast, so the 1 level clears it by 4.9, 8.7 and 1.4 sigma, and
+  the fast corner's mean less three sigma is -71 mV (row ``inv_noise_margin_high_mismatch``).
 - The droop margin at fast, 70 mV, is below the 90 mV of droop that the planned row bench names
-  for a row of gates holding 1. The study's candidate with VGGD at 1.65 V holds 120 mV, at
-  1.44 mA per emitter against the 1.5 mA budget (:doc:`operating_point_study`).
+  for a row of gates holding 1, and the collector current per emitter at fast, 1438 uA, leaves
+  4 % of the 1.5 mA budget.
 
-The smallest change of structure that the study points to is a higher VS high level with a
-wider window at fast. The stable 1 follows VS: at VS 1.1 V it is 0.824, 0.794 and 0.828 V at typ,
-slow and fast with one fan-out, against 0.744, 0.737 and 0.754 V at 1.0 V, and both inputs still
-decide right (VS table of :doc:`operating_point_study`, ``benches/study/run_op_point.py``). The
-fast window of the gate's own curves ends at 1.070 V, so VS 1.1 V needs an element whose valley
-lies about 0.1 V higher at fast. The study shows that a wider MN2 moves the valley the wrong way,
-and it did not find a device change that moves it up. The second route is the one the
-architecture plans: bias lines from acs_vgg_bias that track the corner would let VGGL fall at
-fast, where the load is strongest, and lower the fast turnover that sets the 1 level. Neither
-route has been drawn or run beyond these first-look figures.
+The smallest change of structure that the study points to is a higher VS high level. The stable 1
+follows VS: at the study's point (MN1 2.0 um long, a 6 um input) it is 0.824, 0.794 and 0.828 V at
+typ, slow and fast at VS 1.1 V with one fan-out, against 0.744, 0.737 and 0.754 V at 1.0 V, and
+both inputs still decide right (VS table of :doc:`operating_point_study`,
+``benches/study/run_op_point.py``). The inverter's own window at fast now ends at 1.260 V, but
+2 Vv of acs_ndr_1 at fast is 1.088 V, so VS 1.1 V would leave the element's window, and the study
+did not find a device change of the element that moves its valley up. The second route is the
+one the architecture plans: bias lines from acs_vgg_bias that track the corner would let VGGL
+fall at fast, where the load is strongest, and lower the fast turnover that sets the 1 level.
+Neither route has been drawn or run at the present inverter.

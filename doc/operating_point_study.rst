@@ -1,10 +1,14 @@
 Operating point study
 =====================
 
-acs_mobile_inv_1 is now drawn with a thick-oxide MN1 in both elements, and its bias lines come from
-a bias supply above VDD. This section measures that gate, as ``signoff extract`` writes it, at the
-point the cell and its benches use, and moves one lever at a time around it. The figures are
-those of one run of the study, ``benches/study/run_op_point.py``.
+acs_mobile_inv_1 is drawn with a thick-oxide MN1 in both elements, and its bias lines come from
+a bias supply above VDD. This study chose that operating point. It measures the gate, as
+``signoff extract`` writes it, at the chosen point below and moves one lever at a time around it.
+The figures are those of one run of the study, ``benches/study/run_op_point.py``, made when the
+cell was drawn at the chosen point. The cell has since been resized (MN1 0.6 um long in both
+elements, the driver's MN2 0.6 um wide and a 7.5 um input, see :doc:`mobile_inv`), so that a 1
+that follows a held 0 latches within the least VS low time in the kit's mismatch samples. The
+tables below describe the chosen point, not the drawn cell, and they were not run again.
 
 .. list-table:: The chosen point of the study
    :header-rows: 1
@@ -37,8 +41,9 @@ After ``make -j2``, run from the project's root::
     benches/study/run_op_point.py
 
 The runner extracts acs_mobile_inv_1, checks that every device of the netlist has its expected role,
-and prints whether it uses the netlist as drawn or a copy with the chosen point's devices. It uses
-the netlist as drawn on this release. Each other point is a copy of the extracted netlist in which
+and prints whether it uses the netlist as drawn or a copy with the chosen point's devices. On the
+present cell it uses a copy, since the drawn MN1 lengths, driver MN2 width and input width differ
+from the chosen point's. Each other point is a copy of the extracted netlist in which
 only the model, W, L or Nx of named devices change, so the wiring parasitics stay. The junction
 areas and perimeters of a resized device stay as extracted. Runs go to ``/tmp/study-runs/op_point``,
 three ngspice runs at a time with one thread each, and the whole study takes about six minutes. It

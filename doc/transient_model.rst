@@ -505,97 +505,99 @@ decision that differs under the shipped model is a listed miss in ``signoff/pend
      - Shipped model, 10 ps
    * - ``mobile_inv``, typ
      - ``y_high_least``
-     - 0.9534 V
-     - 0.9534 V
-     - 0.9509 V
+     - 0.9888 V
+     - 0.9888 V
+     - 0.9850 V
    * - ``mobile_inv``, typ
      - ``y_low_greatest``
-     - 0.0027 V
-     - 0.0027 V
-     - 0.0025 V
+     - 0.0041 V
+     - 0.0041 V
+     - 0.0039 V
    * - ``npn_stress``, fast
      - ``vce_greatest``
-     - 1.0451 V
-     - 1.0451 V
-     - 1.0403 V
+     - 1.0613 V
+     - 1.0613 V
+     - 1.0596 V
    * - ``npn_stress``, fast
      - ``ic_per_emitter_greatest``
-     - 1228.2 uA
-     - 1229.5 uA
-     - 1109.0 uA
+     - 1437.6 uA
+     - 1438.6 uA
+     - 1321.4 uA
    * - ``recovery``, typ
      - ``y_high_least``
-     - 0.9222 V
-     - 0.9221 V
-     - 0.9233 V
+     - 0.9888 V
+     - 0.9887 V
+     - 0.9797 V
    * - ``recovery``, typ
      - ``y_low_greatest``
-     - 0.0017 V
-     - 0.0017 V
-     - 0.0015 V
+     - 0.0032 V
+     - 0.0032 V
+     - 0.0030 V
    * - ``inv_array``, typ
      - ``y_high_least``
-     - 0.9847 V
-     - 0.9847 V
-     - 0.9843 V
+     - 0.9947 V
+     - 0.9947 V
+     - 0.9946 V
    * - ``inv_array``, typ
      - ``y_low_greatest``
-     - 0.0017 V
-     - 0.0017 V
-     - 0.0015 V
+     - 0.0032 V
+     - 0.0032 V
+     - 0.0030 V
    * - ``retention``, slow
      - ``retention_least_ns``
-     - 23766 ns
-     - 23766 ns
-     - 23750 ns
+     - 19966 ns
+     - 19966 ns
+     - 19947 ns
    * - ``inv_hold``, typ
      - ``held_0_end``
-     - 0.0154 V
-     - 0.0154 V
-     - 0.0241 V
+     - 0.0217 V
+     - 0.0217 V
+     - 0.0326 V
    * - ``inv_hold``, typ
      - ``held_1_end``
-     - 0.9949 V
-     - 0.9949 V
      - 0.9948 V
+     - 0.9948 V
+     - 0.9946 V
    * - ``inv_hold``, typ
      - ``held_0_base_offset_mv``
-     - 0.005 mV
-     - 0.005 mV
-     - 15.5 mV
+     - 0.004 mV
+     - 0.004 mV
+     - 12.7 mV
    * - ``inv_hold``, typ
      - ``held_1_base_offset_mv``
-     - 596.1 mV
-     - 596.1 mV
-     - 590.2 mV
+     - 585.3 mV
+     - 585.3 mV
+     - 578.6 mV
    * - ``inv_turnover``, fast
      - ``turnover``
-     - 0.7160 V
-     - 0.7160 V
-     - 0.7145 V
-   * - ``inv_chain``, typ, 16 ns
+     - 0.7434 V
+     - 0.7434 V
+     - 0.7348 V
+   * - ``inv_chain``, typ, 6 ns
      - wrong bits of 20
      - 0
      - 0
      - 0
-   * - ``inv_chain``, typ, 16 ns
+   * - ``inv_chain``, typ, 6 ns
      - ``energy_vs_fj``
-     - 283.7 fJ
-     - 283.9 fJ
-     - not printed: that run stopped at the wrong-bit count, where a stale listed miss failed
+     - 304.4 fJ
+     - 304.7 fJ
+     - 268.4 fJ
 
 These reads are those of one run of ``tests/test_bench_steps.py`` on this release's cells (the
-test prints each pair as it runs). The ``acslice cell`` reads of ``tests/test_gate_commands.py``
-were not restated at this operating point.
+test prints each pair as it runs). In one run of ``tests/test_gate_commands.py`` the ``acslice
+cell`` reads of the inverter (0.5 ns edges, both inputs, every corner) move by less than 0.01 mV
+with the step halved and by at most 0.2 mV with the shipped model, and no decision changes.
 
-Halving the step moves no level by more than 0.1 mV and no current or energy by more than 0.11 %
-(1.3 uA of 1228 uA at fast), and changes no decision. No decision differs under the shipped model
-either. Two figures differ under it by more than the halving tolerance: the collector current per
-emitter at fast, 9.7 % lower with the shipped model, and the held 0's base offset at typ, 15.5 mV
-against 0.005 mV, since the shipped model does not settle a saturated transistor on its DC point.
-No figure, limit or budget of the kit is taken from a shipped-model run.
+Halving the step moves no level by more than 0.13 mV and no current or energy by more than 0.11 %
+(0.33 fJ of the chain's 304.4 fJ from VS), and changes no decision. No decision differs under the
+shipped model either. Four figures differ under it by more than the halving tolerance: the
+collector current per emitter at fast, 8.1 % lower with the shipped model, the chain's energy from
+VS at typ, 11.8 % lower, the held 0 at typ, 10.9 mV higher, and the held 0's base offset at typ,
+12.7 mV against 0.004 mV, since the shipped model does not settle a saturated transistor on its DC
+point. No figure, limit or budget of the kit is taken from a shipped-model run.
 
 The ``retention`` bench runs its first 200 ns at the stated step and the rest at the step that
 ngspice takes with ``nostepsizelimit`` (a fiftieth of the run, 2 us). The halving test reaches only
-the first part, while the figure at slow is read in the second, so that part is not checked by
+the first part, while the figures at typ and slow are read in the second, so that part is not checked by
 halving, and ``signoff/pending`` says so.

@@ -238,7 +238,7 @@ def test_failed_inverter_rerun_keeps_the_earlier_set(acslice, devices, tmp_path)
 def test_mixed_array_pins(acslice, devices, tmp_path):
     result = run(acslice, devices, "array", "mobile_inv", "--rows", "inv ndr:MX/ndr inv:MX", "-o", str(tmp_path / "array.gds"))
     assert result.returncode == 0, result.stderr
-    assert "acs_mobile_inv_1_array 27.36 x 15.12 um" in result.stdout
+    assert "acs_mobile_inv_1_array 27.84 x 15.12 um" in result.stdout
     cdl = (tmp_path / "acs_mobile_inv_1_array.cdl").read_text().splitlines()
     assert cdl[3] == (".SUBCKT acs_mobile_inv_1_array A_0_0 Y_0_0 VGGD_0 VGGL_0 VS_0 VDD VSS A_0_1 K_0_1 "
                       "A_1_0 K_1_0 VGGD_1 VGGL_1 VS_1 A_1_1 Y_1_1")
@@ -429,7 +429,7 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
     activ_x = column_x(rule, devices, True)
 
     # Mirror the driver so that its ring's left side lies under the load's ring's left side
-    driver_right, _ = element_edges(rule, activ_x, 300, 300)
+    driver_right, _ = element_edges(rule, activ_x, 300, 600)
     ring_x0 = side + npn["ring"][0] - npn["trans"][0]
     hole_x0 = side + npn["ring_hole"][0] - npn["trans"][0]
     load_x = driver_right - ring_x0 - hole_x0
@@ -447,7 +447,7 @@ def test_inverter_width_against_hand_calculation(acslice, devices, tmp_path):
     # Stack the input's equal fingers from the VSS rail, source and drain rows in turn, with the gate
     # contact above the top row, M1.b clear of its Metal1, and its Metal1 M1.b below the strap
     input_x = load_x + column_x(rule, devices, False, 2)
-    input_width, input_length = 6000, 130
+    input_width, input_length = 7500, 130
     pitch = rule["Cnt.a"] + 2 * rule["Cnt.f"] + input_length
     candidates = []
     for fingers in range(1, input_width // 300 + 1):

@@ -273,6 +273,21 @@ def test_load_line_agrees_with_the_transient(predictions, transients, corner, pa
         assert predicted == latched
 
 
+def driver_subcircuit(cdl):
+    """The inverter's driver devices from its CDL, as a subcircuit of Y, VGGD and VSS."""
+    lines = [line for line in cdl.splitlines() if line.split()[:1] in (["XMN1D"], ["XMN2D"], ["XQ1D"])]
+    assert len(lines) == 3, f"the inverter's CDL does not hold the driver's three devices:\n{cdl}"
+    return "\n".join([".SUBCKT inv_driver Y VGGD VSS", *lines, ".ENDS inv_driver", ""])
+
+
+def test_driver_subcircuit_takes_the_three_driver_devices():
+    cdl = (ROOT / "cells/acs_mobile_inv_1.cdl").read_text()
+    text = driver_subcircuit(cdl)
+    assert text.count("\nX") == 3 and "XMN1L" not in text and "XMA" not in text
+    with pytest.raises(AssertionError, match="driver's three devices"):
+        driver_subcircuit(cdl.replace("XMN2D", "XMN2Z"))
+
+
 def test_driver_peak_against_a_second_simulation(tmp_path):
     needs_tools()
     result = run(["loadline", "mobile_inv", "--in", "0", "--corner", "typ"])
@@ -286,7 +301,7 @@ def test_driver_peak_against_a_second_simulation(tmp_path):
     folder.mkdir()
     (folder / "models.spice").write_text(model_libraries())
     (folder / ".spiceinit").write_text(spiceinit())
-    shutil.copy(ROOT / "cells/acs_ndr_1.cdl", folder)
+    (folder / "driver.cdl").write_text(driver_subcircuit((ROOT / "cells/acs_mobile_inv_1.cdl").read_text()))
     shutil.copy(ROOT / "tests/cases/inv_schematic_driver.sp", folder / "deck.sp")
     print("running ngspice on tests/cases/inv_schematic_driver.sp in", folder, flush=True)
     done = subprocess.run([shutil.which("ngspice"), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

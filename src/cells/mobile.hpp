@@ -11,11 +11,13 @@ namespace acs::cells {
 constexpr double kRetentionNs = 10000;
 
 // Inverter sizes in nm. Both bias lines sit at one level, so the load's second emitter is what
-// makes it the stronger element and lets the driver fold first for A = 0.
+// makes it the stronger element and lets the driver fold first for A = 0. MN1 of both elements is
+// short, so that the load's base recharges within the least VS low time after a held 0, and the
+// driver's wider MN2 keeps its base down under the stronger MN1 while the gate holds a 1.
 struct MobileInvSizes {
-    NdrSizes load = [] { NdrSizes sizes; sizes.nx = 2; return sizes; }();
-    NdrSizes driver;
-    geom::Coord input_w = 6000;                     // MA, Y to VSS, gate on A, drawn as equal fingers
+    NdrSizes load = [] { NdrSizes sizes; sizes.ln1 = 600; sizes.nx = 2; return sizes; }();
+    NdrSizes driver = [] { NdrSizes sizes; sizes.ln1 = 600; sizes.wn2 = 600; return sizes; }();
+    geom::Coord input_w = 7500;                     // MA, Y to VSS, gate on A, drawn as equal fingers
     geom::Coord input_l = 130;
 };
 

@@ -1,20 +1,17 @@
 Driver element of the inverter, alone, at typ
-* Second simulation for the driver peak of acslice loadline: the schematic acs_ndr_1 element on
-* the driver's bias, with no load element beside it, so that no split of the gate's currents is
-* shared with the command, measured with ngspice's own meas
+* Second simulation for the driver peak of acslice loadline: the driver's three devices from the
+* inverter's committed CDL (written to driver.cdl by the test) on the driver's bias, with no load
+* element beside them, so that no split of the gate's currents is shared with the command,
+* measured with ngspice's own meas
 
 .include models.spice
-.include acs_ndr_1.cdl
-.param vdd = 1.2
+.include driver.cdl
 .temp 25
 .option gmin=1e-12
 
-XDRIVER A 0 VGGD VGGL VS VDD 0 acs_ndr_1
+XDRIVER A VGGD 0 inv_driver
 VA A 0 0
 VGGD VGGD 0 1.6
-VGGL VGGL 0 1.6
-VS VS 0 0
-VDD VDD 0 {vdd}
 
 .control
 set num_threads=1

@@ -238,9 +238,10 @@ TEST(mn1_model_follows_its_oxide) {
     sizes.mn1_oxide = cells::Oxide::Thin;
     CHECK(cells::ndr_circuit("acs_ndr_1", sizes).devices.at(0).model == "sg13_lv_nmos");
     const std::string cdl = views::cdl_text(cells::mobile_inv_circuit("acs_mobile_inv_1", cells::MobileInvSizes{}), "trial");
-    CHECK(cdl.find("XMN1L VGGL VGGL BL VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1") != std::string::npos);
-    CHECK(cdl.find("XMN1D VGGD VGGD BD VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1") != std::string::npos);
-    CHECK(cdl.find("XMA Y A VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1") != std::string::npos);
+    CHECK(cdl.find("XMN1L VGGL VGGL BL VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1") != std::string::npos);
+    CHECK(cdl.find("XMN1D VGGD VGGD BD VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1") != std::string::npos);
+    CHECK(cdl.find("XMN2D BD Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1") != std::string::npos);
+    CHECK(cdl.find("XMA Y A VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1 m=1") != std::string::npos);
 }
 
 TEST(thick_oxide_keep_out_against_the_rules) {
@@ -311,7 +312,7 @@ TEST(flipped_body_needs_a_centred_ring) {
 TEST(inverter_shares_the_ring_side) {
     const auto rules = tech::RuleTable::load(kTable);
     const cells::Cell cell = cells::draw_mobile_inv("acs_mobile_inv_1", cells::MobileInvSizes{}, device(2), device(), rules);
-    CHECK(cell.width_units == 39);
+    CHECK(cell.width_units == 40);
     CHECK(cell.drawing.refs().size() == 2);
     CHECK(cell.circuit.devices.size() == 7);
 
@@ -386,10 +387,10 @@ TEST(inverter_input_fingers) {
     CHECK(draw(600).width_units == 37);
 
     // Take the three fingers' gate ends one grid step either side of the right keep-out
-    const cells::Cell widest = draw(3960);
+    const cells::Cell widest = draw(3360);
     CHECK(widest.width_units == 37);
     CHECK(input_channels(widest).size() == 3);
-    CHECK(draw(3975).width_units == 38);
+    CHECK(draw(3375).width_units == 38);
 
     // Fall back to two fingers where three are off the grid and four crowd the collector strap
     const cells::Cell broad = draw(40000);
