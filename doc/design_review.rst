@@ -800,6 +800,12 @@ Findings of the project's own benches
      - At fast, 8 of 10 mismatch samples lost a 1 after a held 0 in the chain at 20 ns.
      - MN1 0.6 um long in both elements, driver MN2 0.6 um wide, input 7.5 um.
      - rows ``chain_mismatch`` and ``recovery_y_high_mismatch``
+   * - C2
+     - high
+     - At fast a 50 mV bias error breaks the operating point's limits; the fixed bias fails
+       cold on tt and ss and hot on ff and tt.
+     - none; cells specified at typ, slow and fast only
+     - no sign-off row yet
 
 First-look studies of the second review's cases
 -----------------------------------------------

@@ -89,7 +89,7 @@ How each lever of it was chosen is in :doc:`operating_point_study`.
      - 1.0 V, from the VSH supply
      - inside the VS window of the gate's own curves at every corner (see Decision and swing)
    * - VGGL, VGGD
-     - 1.6 V each, fixed at every corner, made from a 3.3 V bias supply
+     - 1.6 V each, fixed at typ, slow and fast, made from a 3.3 V bias supply
      - the hold margin and the decision for A = 0 at fast, as :doc:`operating_point` states.
        The levels do not follow VDD.
    * - Input levels
@@ -108,7 +108,7 @@ How each lever of it was chosen is in :doc:`operating_point_study`.
      - the ``recovery`` bench clocks the gate with VS low for 10 ns and holds both output levels
        after each at every corner, also in ten mismatch samples (see Mismatch)
    * - Retention
-     - 10 us
+     - 10 us, at typ, slow and fast
      - a stored 1 is a charge state (see Bistability and hold), and the ``retention`` bench
        measures how long it lasts at every corner (see Retention)
 

@@ -24,7 +24,7 @@ condition puts the bias lines above the 1.32 V limit of a thin gate.
      - inside 2 Vp < VS < 2 Vv at every corner, and the highest level that the fast corner's
        window allows (2 Vv is 1.088 V there)
    * - VGGL, VGGD
-     - 1.6 V each, at every corner
+     - 1.6 V each, at typ, slow and fast
      - a driver peak at least four times the load's current into Y at the 0 level, and a load
        strong enough that A = 0 decides 1 at fast with a fan-out of three
    * - Bias supply
@@ -41,7 +41,10 @@ condition puts the bias lines above the 1.32 V limit of a thin gate.
      - the BVCEO minimum of the SG13G2 Process Specification, section 3.1
 
 The VS high level and the bias levels are levels of their own and do not follow VDD. Until
-acs_vgg_bias exists, every bench takes VGGL and VGGD as fixed sources of 1.6 V.
+acs_vgg_bias exists, every bench takes VGGL and VGGD as fixed sources of 1.6 V. With this fixed
+bias the cells are specified at typ, slow and fast only. At -40 C with typical or slow transistors
+a held 0 does not stay at the 0 level, and at 125 C with fast or typical transistors a held 1
+lasts less than the stated retention (``planned:spec:off_corner``).
 
 Limits
 ------
@@ -80,7 +83,12 @@ The operating point must keep these limits in every state and at every corner.
      - 50 mV
      - With both lines 50 mV high, Ip per emitter is 79.0, 89.4 and 75.5 uA at typ, slow and
        fast (row ``ndr_peak_per_emitter``). A held 0 is lost at a VGGD droop of 130, 280 and
-       70 mV at typ, slow and fast (row ``inv_hold_droop``, see below).
+       70 mV at typ, slow and fast (row ``inv_hold_droop``, see below). At fast the inverter
+       does not keep every limit at this error. With VGGD 50 mV high its collector current per
+       emitter exceeds 1.5 mA, with VGGL 50 mV low and VGGD 50 mV high a 1 that follows a 0 is
+       under the 1 level 2 ns after VS is high with 1.0 ns VS edges, and under the kit's
+       mismatch models some samples lose a held 0 with VGGD 50 mV low. These cases were run
+       outside the sign-off and no sign-off row judges them yet (``planned:spec:bias_levels``).
 
 The load's base node rises above VS while the inverter holds a 1 (to about 1.5 to 1.8 V). This
 is a reverse-biased drain junction of MN2L, not a gate-oxide stress, and its rating in the
@@ -272,8 +280,10 @@ with the element's 2.0 um MN1. These figures come from a DC operating point of t
 with VS at 1.0 V, A at 0 and Y held at 0.99 V, run with ngspice outside the sign-off, and the same
 deck gives the element's 12.3 uA at fast for the 2.0 um driver. A row of n gates with one holding
 0 droops that gate's line by (n - 1) times that current times the source's output resistance. For
-the held 0 to survive 50 mV, the source must stay below about 90 ohm for a row of 16 gates. The
-transient droop of a row is not judged yet (``planned:spec:bias_droop``).
+the held 0 to survive 50 mV, the source must stay below about 90 ohm for a row of 16 gates. This
+bound holds at the nominal models only: under the kit's mismatch models some gates at fast lose a
+held 0 at less than 50 mV of droop (``planned:spec:hold_mismatch``). The transient droop of a row
+is not judged yet (``planned:spec:bias_droop``).
 
 The stable 1 lies below the 1 level at every corner. At VS high the load can hold Y only where
 its MN1 still conducts with the base at Y plus a base-emitter voltage, and the currents there are

@@ -165,7 +165,7 @@ for record and places it by reference. Only connecting metal enters its TRANS re
 The MOBILE inverter
 -------------------
 
-acs_mobile_inv_1 holds two elements and the input NMOS on one slice, 15.84 um wide (33 width
+acs_mobile_inv_1 holds two elements and the input NMOS on one slice, 19.20 um wide (40 width
 units). The driver element is placed at the left edge mirrored left to right, so that its MOS
 column lies on the left and its npn13G2 on the right. The load element is placed upside down
 beside it, with its npn13G2 on the left, so that the two substrate rings overlap on the side where
@@ -176,11 +176,11 @@ slice. The ring ties of an upside-down element are drawn the right way up, so th
 meets the VSS rail. This needs the ring centred in the slice, which ``acslice`` checks.
 
 The input NMOS (MA) stands under the load's MOS column, in the half of the slice that the
-upside-down load leaves free. It is drawn as three fingers of 1.0 um, stacked upwards from the VSS
+upside-down load leaves free. It is drawn as three fingers of 2.5 um, stacked upwards from the VSS
 rail with source and drain rows in turn, so that the lowest source row overlaps the rail. A Metal1
 strap left of the drain rows joins the upper source row to it. A poly spine on the left joins the
 gates, and the gate contact sits above the top row. Its N+Activ is 1.21 um from the load's TRANS
-(npnG2.d) and its poly 0.9 um (npnG2.d1). The CDL keeps MA as one 3.0 um device, since the
+(npnG2.d) and its poly 0.9 um (npnG2.d1). The CDL keeps MA as one 7.5 um device, since the
 sign-off's LVS merges parallel fingers before it compares sizes.
 
 .. list-table:: Wiring of acs_mobile_inv_1
@@ -203,20 +203,22 @@ sign-off's LVS merges parallel fingers before it compares sizes.
    * - VGGD, VGGL
      - each element's own Via1 and Via2 onto its track
 
-The width is set as follows. The mirrored driver needs 8.415 um to its ThickGateOx keep-out. The
-shared ring side puts the load's footprint 7.105 um from the left edge, so that the load's own
-ThickGateOx keep-out ends at 15.52 um and the Metal3 and Metal4 pads of the VS via stack, with
-their keep-out, at 15.395 um. The MA gates end Gat.c (0.18 um) past the 1.0 um fingers, which
-puts the right edge at 15.59 um with the GatPoly keep-out, and that rounds up to 33 units. One
-3.0 um finger would need 37 units and two fingers 34. A fourth finger does not fit, because the
-gate contact's Metal1 would then end 2.865 um above the bottom edge and the load's collector strap
-begins at 2.755 um (M1.b needs 0.18 um). Two separate elements would take 36 units (18 each).
+The width is set as follows. The shared ring side puts the load's TRANS 8.41 to 15.16 um from the
+left edge, so that the load's own ThickGateOx keep-out ends at 17.57 um and the Metal3 and Metal4
+pads of the VS via stack, with their keep-out, at 17.445 um. The MA Activ starts npnG2.d (1.21 um)
+right of the load's TRANS, at 16.37 um, and the MA gates end Gat.c (0.18 um) past the 2.5 um
+fingers, which puts the right edge at 19.14 um with the GatPoly keep-out, and that rounds up to
+40 units. One 7.5 um finger would need 51 units and two fingers 43. Four fingers would need 39
+units but do not fit, because the gate contact's Metal1 would then end 2.865 um above the bottom
+edge and the load's collector strap begins at 2.545 um (M1.b needs 0.18 um). Two separate
+elements of these sizes take 40 units before any input (``acslice ndr`` draws the driver 18 units
+wide and the two-emitter load 22).
 
 The input NMOS is thin-oxide and stands below the load's collector strap, while the load's
 ThickGateOx lies above it, so MA keeps well clear of TGO.b and TGO.d. ``acslice`` checks that
 distance and stops if an input would come closer.
 
-The inverter meets these keep-outs exactly:
+The inverter meets two keep-outs exactly and the others with margin:
 
 .. list-table::
    :header-rows: 1
@@ -225,16 +227,22 @@ The inverter meets these keep-outs exactly:
      - As drawn in acs_mobile_inv_1
    * - N+Activ from the bottom edge
      - 0.105 um (MA), at the limit
-   * - ThickGateOx from the left, bottom and top edges
-     - 0.43 um (the driver's at the left and bottom, the load's at the top), at the limit
+   * - N+Activ from the right edge
+     - 0.33 um (MA)
+   * - ThickGateOx from the left edge
+     - 0.43 um (the driver's), at the limit
+   * - ThickGateOx from the bottom and top edges
+     - 0.985 um (the driver's at the bottom, the load's at the top)
    * - ThickGateOx from the right edge
-     - 0.75 um
+     - 2.06 um
    * - Signal metal from the left edge
-     - 0.275 um (the driver's anode pin)
+     - 0.335 um (the driver's anode pin)
    * - GatPoly from the left edge
-     - 0.27 um
+     - 0.33 um
+   * - GatPoly from the right edge
+     - 0.15 um (the MA gate ends)
    * - TRANS from the sides
-     - 2.41 um (left) and 2.73 um (right)
+     - 2.61 um (left) and 4.04 um (right)
 
 How the numbers were confirmed
 ------------------------------
@@ -289,10 +297,11 @@ template at those limits only:
      - 0.655 um
 
 The two arrays put ThickGateOx against each kind of neighbour as the next table lists. Each
-distance is the sum of two keep-outs as drawn: 0.43 um for an element's bottom edge and for each
-edge of the inverter, 0.655 um for an element's right edge. The closest pairs sit at TGO.e, and
-every Activ of a neighbour (an npn13G2 ring, an MN2, an input NMOS) lies at least 0.835 um from a
-ThickGateOx (0.43 um and the ring's 0.405 um), against 0.27 um for TGO.b.
+distance is the sum of two keep-outs as drawn: 0.43 um for an element's bottom edge and for the
+inverter's left edge, 0.985 um for the inverter's bottom and top edges, 0.655 um for an element's
+right edge. The closest pairs sit at TGO.e, and every Activ of a neighbour (an npn13G2 ring, an
+MN2, an input NMOS) lies at least 0.76 um from a ThickGateOx (the input NMOS's 0.33 um and the
+inverter's 0.43 um), against 0.27 um for TGO.b.
 
 .. list-table:: Nearest ThickGateOx of two neighbouring slices
    :header-rows: 1
@@ -314,13 +323,13 @@ ThickGateOx (0.43 um and the ring's 0.405 um), against 0.27 um for TGO.b.
      - 1.085 um
    * - inverter across the VSS rail from element, either above
      - acs_mobile_inv_1_array
-     - 0.86 um, at TGO.e
+     - 1.415 um
    * - inverter beside inverter, drivers facing
      - acs_mobile_inv_1_array, middle row
      - 0.86 um, at TGO.e
    * - inverter across either rail from inverter
      - acs_mobile_inv_1_array
-     - 0.86 um, at TGO.e
+     - 1.97 um
 
 The planted fault ``slice_pitch_shifted`` moves the slices of the array one grid step apart, and
 the drc check then fails on M1.b between the rails, which shows that the array is judged as abutted.

@@ -375,7 +375,7 @@ TEST(inverter_input_fingers) {
         return cells::draw_mobile_inv("acs_mobile_inv_1", sizes, device(2), npn, rules);
     };
 
-    // Expect three 1.0 um fingers of 0.13 um for the default input
+    // Expect three 1.0 um fingers of 0.13 um for a 3.0 um input
     const cells::Cell standard = draw(3000);
     const std::vector<Box> channels = input_channels(standard);
     CHECK(channels.size() == 3);
