@@ -44,7 +44,8 @@ The VS high level and the bias levels are levels of their own and do not follow 
 acs_vgg_bias exists, every bench takes VGGL and VGGD as fixed sources of 1.6 V. With this fixed
 bias the cells are specified at typ, slow and fast only. At -40 C with typical or slow transistors
 a held 0 does not stay at the 0 level, and at 125 C with fast or typical transistors a held 1
-lasts less than the stated retention (``planned:spec:off_corner``).
+lasts less than the stated retention. These cases come from runs outside the sign-off, whose
+transient setting is not reported (``planned:spec:off_corner``).
 
 Limits
 ------
@@ -87,8 +88,10 @@ The operating point must keep these limits in every state and at every corner.
        does not keep every limit at this error. With VGGD 50 mV high its collector current per
        emitter exceeds 1.5 mA, with VGGL 50 mV low and VGGD 50 mV high a 1 that follows a 0 is
        under the 1 level 2 ns after VS is high with 1.0 ns VS edges, and under the kit's
-       mismatch models some samples lose a held 0 with VGGD 50 mV low. These cases were run
-       outside the sign-off and no sign-off row judges them yet (``planned:spec:bias_levels``).
+       mismatch models some samples lose a held 0 with VGGD 50 mV low. These cases come from
+       runs outside the sign-off on the extracted cells with qco 0 and a 10 ps maximum step,
+       whose step halving is not reported, and no sign-off row judges them yet
+       (``planned:spec:bias_levels``).
 
 The load's base node rises above VS while the inverter holds a 1 (to about 1.5 to 1.8 V). This
 is a reverse-biased drain junction of MN2L, not a gate-oxide stress, and its rating in the
